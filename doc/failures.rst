@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Each failure met while the blocks and benches were brought up, with its cause and the fix taken.
+
+bias
+----
+
+Supply current rang by 13 uA with en low
+   Trapezoidal integration rang on capacitors driven by ideal bench sources. The bias bench uses
+   gear integration, and the off current now reads 1.3 nA.
+
+vmid sat 0.92 mV low
+   The on-resistance of the top switch of the divider unbalanced it. A matched nfet switch at the
+   bottom brings the error to 0.03 mV (w = 1 overcorrected to +0.94 mV, so it is w = 2).
+
+Start-up took 0.3 us
+   The first kick ran into nbias, and the start-up loop held nbias near 0.64 V, so pbias with its
+   1.1 pF of user gates slewed slowly. The kick now pulls pbias straight down, which brings
+   start-up to 170 ns at typical with a brief current overshoot.
+
+loop_filter
+-----------
+
+C1 came out 27.4 pF
+   The MIM model is 2.0 fF/um2 on (w + 0.15)(l + 0.15), not a flat 2.06 fF/um2. The capacitors
+   are sized from the model's own equation.
+
+Precharge divider offset of 1.7 mV
+   The 20 ohm of the switch in the bottom leg. The bottom leg is shortened by that much.
+
+Precharge offset up to 4 mV with mismatch
+   Narrow divider legs (w = 1.41). They are w = 2.85, and the worst of five seeds is 1.95 mV.
+
+pfd
+---
+
+Reset pulse of 450 ps
+   The first reset chain of three long-channel inverters was far too slow. Two short inverters and
+   a driver give 221 ps at typical.
+
+Reverse dead zone (gain 1.21 near zero error)
+   The four-input reset NAND loaded the arm node of the late side and kicked it back, and reset
+   came before the three-stack output gate had settled. A light NAND2 on each side into a NOR2 with
+   swapped stacks, wider output pfets and a stronger reset driver bring the gain to 1.03.
+
+Complement skew of 14 ps
+   A weak pfet in the inverter of the complement path made upb late. It is resized to 0.8/2.4 um
+   for 8.5 ps.
+
+charge_pump
+-----------
+
+No single input pair covers 0.5 V to vdd - 0.5 V
+   The nfet threshold rules out an nfet pair at 0.5 V and the pfet threshold a pfet pair above
+   0.65 V. Both amplifiers have complementary input pairs summed into one output.
+
+Servo could not drive the up-source gate
+   Its output nfet entered triode at high vctrl. The up-source gate is a pfet diode fed by a fixed
+   copy and a trim current from a long nfet that the servo drives.
+
+Up current 18.6% high
+   The replica resistor returned to the dummy node, which sits 60 to 100 mV off vctrl while the
+   buffer carries a one-sided current. It returns to vctrl, and to the dummy node only while cal is
+   high.
+
+Servo loop unstable (-20 degrees of phase margin)
+   Too many poles between 10 and 30 MHz. Quarter-current stacked tails, lighter loads and 2.7 pF
+   with a 9 kohm zero give 61 to 72 degrees.
+
+Ratio trims 0.5% short
+   The narrow-width effect of 1.0 um trim legs. They are 1.16 and 1.21 um.
+
+Pump capacitance on vcp
+   The pump puts about 0.25 pF on vcp against 0.1 pF assumed when C2 was sized. The drawn C2 is
+   reduced from 385 fF to 235 fF, so that C2 with its parasitics stays near 0.5 pF.
+
+clock_buffer
+------------
+
+A single enable latch lost disables
+   With one latch open while in was low, gate_en falling 200 ps before in rose was lost, because
+   the latch could not charge the gate input in time and the keeper restored the enable. A stronger
+   latch only moves the setup race and can start a runt. The enable is sampled by a latch open
+   while in is high and passed on by a second latch open only while in is low, so it takes effect
+   one to two phase cycles after gate_en moves.
+
+Pulses 65 ps narrow
+   The series pull-up of the gate and a weak output pfet slowed the rising edge. Wider gate devices
+   and output pfets (100 um) bring the width error to 5 ps.
+
+ramp_core
+---------
+
+Latch delay of 1.02 ns at typical (1.57 ns at slow)
+   The first latch's ramp inputs were NAND inputs with a weak long nfet (w = 1, l = 2, for the
+   2 um2 matching rule) in the series stack and a pfet that turns on only about 1 V below vdd, so
+   the latch fired about 0.5 V below its DC threshold on a 0.6 V/ns ramp. The oscillator gave
+   210 MHz at 120 uA instead of 300 MHz.

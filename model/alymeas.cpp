@@ -1,0 +1,139 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+using namespace alyramp;
+
+namespace {
+
+void figure(const std::string& prefix, const std::string& name, double value)
+{
+    std::printf("%s%s = %.6g\n", prefix.c_str(), name.c_str(), value);
+}
+
+double number(const std::string& text, const char* what)
+{
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0') throw MeasureError(std::string(what) + " '" + text + "' is no number");
+    return value;
+}
+
+int usage()
+{
+    std::fprintf(stderr,
+                 "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--trace OUT]\n"
+                 "       alymeas phases VDD PHASE1 PHASE2 START FILE...\n"
+                 "       alymeas tuning FILE\n"
+                 "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n");
+    return 2;
+}
+
+int lock(const std::vector<std::string>& args)
+{
+    std::string trace;
+    std::vector<std::string> positional;
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--trace" && i + 1 < args.size()) trace = args[++i];
+        else positional.push_back(args[i]);
+    }
+    if (positional.size() < 4 || positional.size() > 5) return usage();
+
+    const Table table = read_table(positional[0]);
+    const double vdd = number(positional[1], "vdd");
+    const auto& t = table.time();
+    const auto ref = crossings(t, table.column(positional[2]), vdd / 2, Edge::rising, 0.1 * vdd);
+    const auto fb = crossings(t, table.column(positional[3]), vdd / 2, Edge::rising, 0.1 * vdd);
+    const LockFigures lock = lock_figures(ref, fb, 20, 0.05);
+
+    figure("", "residual_ps", lock.residual_ps);
+    figure("", "static_phase_error_ps", lock.static_phase_error_ps);
+    figure("", "phase_offset_ps", lock.phase_offset_ps);
+    figure("", "initial_error_ps", lock.initial_error_ps);
+    figure("", "settling_ns", lock.settling_ns);
+    figure("", "overshoot_pct", lock.overshoot_pct);
+    figure("", "lock_cycles", lock.cycles);
+    if (positional.size() == 5)
+        figure("", "power_mw",
+               supply_power_mw(t, table.column(positional[4]), vdd, lock.window_start, lock.window_stop));
+
+    if (!trace.empty()) {
+        std::ofstream out(trace);
+        out << "time_us error_ps\n";
+        for (size_t k = 0; k < lock.error_ps.size(); ++k)
+            out << lock.ref_edges[k] * 1e6 << ' ' << lock.error_ps[k] << '\n';
+        if (!out) throw MeasureError(trace + ": cannot be written");
+    }
+    return 0;
+}
+
+int phases(const std::vector<std::string>& args)
+{
+    if (args.size() < 5) return usage();
+    const double vdd = number(args[0], "vdd");
+    const double start = number(args[3], "start");
+    double worst_spacing = 0, worst_gap = 1e99;
+    for (size_t i = 4; i < args.size(); ++i) {
+        const Table table = read_table(args[i]);
+        const PhaseFigures phase =
+            phase_figures(table.time(), table.column(args[1]), table.column(args[2]), vdd, start);
+        std::string stem = args[i].substr(args[i].find_last_of('/') + 1);
+        stem = stem.substr(0, stem.find('.')) + "_";
+        figure(stem, "edge_spacing_pct", phase.edge_spacing_pct);
+        figure(stem, "gap_ps", phase.gap_ps);
+        figure(stem, "half_period_ps", phase.half_period_ps);
+        figure(stem, "sampling_intervals", phase.intervals);
+        worst_spacing = std::max(worst_spacing, phase.edge_spacing_pct);
+        worst_gap = std::min(worst_gap, phase.gap_ps);
+    }
+    figure("", "edge_spacing_pct", worst_spacing);
+    figure("", "gap_ps", worst_gap);
+    return 0;
+}
+
+int tuning(const std::vector<std::string>& args)
+{
+    if (args.size() != 1) return usage();
+    const TuningFigures tune = tuning_figures(read_band_points(args[0]));
+    figure("", "f_low_mhz", tune.f_low_mhz);
+    figure("", "f_high_mhz", tune.f_high_mhz);
+    figure("", "overlap_pct", tune.overlap_pct);
+    figure("", "worst_overlap_band", tune.worst_band);
+    figure("", "kvco_300_mhz_per_v", tune.gain_mhz_per_v);
+    return 0;
+}
+
+int spur(const std::vector<std::string>& args)
+{
+    if (args.size() != 5) return usage();
+    const Table table = read_table(args[0]);
+    figure("", "spur_dbc",
+           spur_dbc(table.time(), table.column(args[1]), number(args[2], "fref"),
+                    number(args[3], "kvco"), static_cast<int>(number(args[4], "periods"))));
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) return usage();
+    const std::string command = argv[1];
+    const std::vector<std::string> args(argv + 2, argv + argc);
+    try {
+        if (command == "lock") return lock(args);
+        if (command == "phases") return phases(args);
+        if (command == "tuning") return tuning(args);
+        if (command == "spur") return spur(args);
+        return usage();
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "alymeas: %s\n", error.what());
+        return 1;
+    }
+}

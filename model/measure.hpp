@@ -1,0 +1,90 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace alyramp {
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
+struct Table {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& column(const std::string& name) const;
+    const std::vector<double>& time() const { return columns.at(0); }
+};
+
+Table read_table(const std::string& path);
+Table parse_table(const std::string& text, const std::string& origin);
+
+enum class Edge { rising, falling };
+
+// level crossings, linearly interpolated; the signal must leave the band
+// level +- hysteresis before the next crossing of the same sense counts
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double level, Edge edge, double hysteresis);
+
+double mean_over(const std::vector<double>& time, const std::vector<double>& value,
+                 double start, double stop);
+
+struct LockFigures {
+    int cycles = 0;
+    double residual_ps = 0;
+    double phase_offset_ps = 0;
+    double static_phase_error_ps = 0;
+    double initial_error_ps = 0;
+    double settling_ns = 0;
+    double overshoot_pct = 0;
+    double window_start = 0;
+    double window_stop = 0;
+    std::vector<double> ref_edges;
+    std::vector<double> error_ps;
+};
+
+// phase error at the detector inputs: fb edge minus nearest ref edge, positive when fb lags
+LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                         int last_cycles, double settle_share);
+
+double supply_power_mw(const std::vector<double>& time, const std::vector<double>& supply_current,
+                       double vdd, double start, double stop);
+
+struct PhaseFigures {
+    int intervals = 0;
+    double half_period_ps = 0;
+    double edge_spacing_pct = 0;
+    double gap_ps = 0;
+};
+
+// sampling edges are the falling edges of both phases at mid-supply; the gap is the time
+// with both phases below 10% of the supply
+PhaseFigures phase_figures(const std::vector<double>& time, const std::vector<double>& phase1,
+                           const std::vector<double>& phase2, double vdd, double start);
+
+struct BandPoint {
+    int band;
+    double vctrl;
+    double frequency_mhz;
+};
+
+struct TuningFigures {
+    double f_low_mhz = 0;
+    double f_high_mhz = 0;
+    double overlap_pct = 0;
+    int worst_band = -1;
+    double gain_mhz_per_v = 0;
+};
+
+std::vector<BandPoint> read_band_points(const std::string& path);
+TuningFigures tuning_figures(const std::vector<BandPoint>& points);
+
+// reference spur from the control ripple: narrow-band FM sideband of kvco * amplitude at fref
+double spur_dbc(const std::vector<double>& time, const std::vector<double>& vctrl, double fref,
+                double kvco_hz_per_v, int periods);
+
+}  // namespace alyramp
