@@ -21,8 +21,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.param band_code = 7
-.param vctrl_preset = 0.9
+* band 2 is the highest band at or below 200 MHz at vdd/2 in the vco bench at typical, as the band
+* search would leave it, and 1.03 V on it gives 200 MHz (the ramp bench settles at 1.024 V)
+.param band_code = 2
+.param vctrl_preset = 1.03
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -71,19 +73,24 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .options method=trap
 
 .control
+* results live in the constant plot, which destroy keeps
+let ref_first = 0
+let fb_first_ns = 0
+
 * find the first fb edge with the reference still idle
 tran 10p 60n
-meas tran fb_first when v(fb)=$&vhalf rise=1
+meas tran fb_first when v(fb)=$&vhalf rise=1 > /dev/null
 if fb_first > 2.5e-9
   let ref_first = fb_first - 2e-9
 else
   let ref_first = fb_first + 2e-9
 end
-echo "fb_first_ns = $&fb_first"
+let fb_first_ns = fb_first*1e9
+echo "fb_first_ns = $&fb_first_ns"
 destroy all
 
 alter @vref[pulse] = [ 0 $&vsup $&ref_first 100p 100p 9.9n 20n ]
-tran 10p 3u 0 20p
+tran 10p 2.4u 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref_in) v(fb) i(vsupply) v(vctrl)

@@ -38,7 +38,11 @@ rcal band_low cal 1k
 
 xbias vdd 0 en nbias pbias vmid bias
 xvtoi vctrl vmid band3 band2 band1 band0 en itune iref_cp vlow vhigh nbias vdd 0 vtoi
-xcore itune en phi p1 p2 vdd 0 ramp_core
+* the core starts 1 ns in, from its DC state with en low, because a running relaxation oscillator
+* has no operating point
+vcore_enable core_enable_source 0 pwl(0 0 1n 0 1.1n {vdd})
+rcore_enable core_enable_source core_enable 1k
+xcore itune core_enable phi p1 p2 vdd 0 ramp_core
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb iref_cp sel5 sel6 cal vcp nbias vdd 0 charge_pump
 xfilter vcp vctrl cal vdd 0 loop_filter
@@ -55,27 +59,36 @@ cw_phi phi 0 35f
 .control
 * filter capacitance, c1 + c2 + c3 at their drawn values, for the current estimate
 let cfilter = 28.8e-12
+* results live in the constant plot, which destroy keeps
+let slope_up = 0
+let slope_down = 0
+let slope_zero = 0
+let slope = 0
 foreach offset 2e-9 -2e-9 0
   let delay = 10e-9 + $offset
   alter @vfb[pulse] = [ 0 $&vsup $&delay 100p 100p 9.9n 20n ]
   tran 20p 415n 0 20p
-  meas tran v_start find v(xfilter.plate) at=105n
-  meas tran v_stop find v(xfilter.plate) at=405n
+  meas tran v_start find v(xfilter.plate) at=105n > /dev/null
+  meas tran v_stop find v(xfilter.plate) at=405n > /dev/null
   let slope = (v_stop - v_start)/300e-9
   if $offset > 0
-    let icp_up = cfilter*slope*20e-9/2e-9
+    let slope_up = slope
   end
   if $offset < 0
-    let icp_down = -cfilter*slope*20e-9/2e-9
+    let slope_down = slope
   end
   if $offset = 0
-    let drift = slope*1e-6*1e3
+    let slope_zero = slope
     set wr_singlescale
     set wr_vecnames
     wrdata ripple.dat v(vctrl)
   end
   destroy all
 end
+* pump gain from the change of slope with phase, so that the static offset current drops out
+let icp_up = cfilter*(slope_up - slope_zero)*20e-9/2e-9
+let icp_down = cfilter*(slope_zero - slope_down)*20e-9/2e-9
+let drift = slope_zero*1e-6*1e3
 let icp_up_ua = icp_up*1e6
 let icp_down_ua = icp_down*1e6
 let gain_mismatch = 200*abs(icp_up - icp_down)/(icp_up + icp_down)

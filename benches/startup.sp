@@ -42,10 +42,14 @@ let final = 2.0e-6
 let worst_vmid = 0
 let worst_vctrl = 0
 foreach start empty offset
-  meas tran vmid_at find v(vmid_$start) at=$&decision
-  meas tran vmid_end find v(vmid_$start) at=$&final
-  meas tran vctrl_at find v(vctrl_$start) at=$&decision
-  meas tran vctrl_end find v(vctrl_$start) at=$&final
+  meas tran vmid_before find v(vmid_$start) at=19n > /dev/null
+  meas tran vctrl_before find v(vctrl_$start) at=19n > /dev/null
+  echo "{$start}_vmid_before_enable_v = $&vmid_before"
+  echo "{$start}_vctrl_before_enable_v = $&vctrl_before"
+  meas tran vmid_at find v(vmid_$start) at=$&decision > /dev/null
+  meas tran vmid_end find v(vmid_$start) at=$&final > /dev/null
+  meas tran vctrl_at find v(vctrl_$start) at=$&decision > /dev/null
+  meas tran vctrl_end find v(vctrl_$start) at=$&final > /dev/null
   let vmid_error = 100*abs(vmid_at - vmid_end)/vmid_end
   let vctrl_error = 100*abs(vctrl_at - vctrl_end)/vctrl_end
   echo "{$start}_vmid_error_pct = $&vmid_error"

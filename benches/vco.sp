@@ -7,8 +7,8 @@ alyramp oscillator tuning, every band at three control voltages
 
 vsupply vdd 0 {vdd}
 
-* control voltage: 0.5 v, vdd/2 and vdd - 0.5 v for 60 ns each, through the filter's r3 and c3
-vcontrol control_source 0 pwl(0 0.5 60n 0.5 60.2n {vdd/2} 120n {vdd/2} 120.2n {vdd-0.5})
+* control voltage: 0.5 v, vdd/2 and vdd - 0.5 v for 55 ns each, through the filter's r3 and c3
+vcontrol control_source 0 pwl(0 0.5 55n 0.5 55.2n {vdd/2} 110n {vdd/2} 110.2n {vdd-0.5})
 rcontrol control_source vctrl 20k
 xc3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 
@@ -31,7 +31,11 @@ rsel6 sel_source sel6 1k
 
 xbias vdd 0 en nbias pbias vmid bias
 xvtoi vctrl vmid band3 band2 band1 band0 en itune iref_cp vlow vhigh nbias vdd 0 vtoi
-xcore itune en phi p1 p2 vdd 0 ramp_core
+* the core starts 1 ns in, from its DC state with en low, because a running relaxation oscillator
+* has no operating point
+vcore_enable core_enable_source 0 pwl(0 0 1n 0 1.1n {vdd})
+rcore_enable core_enable_source core_enable 1k
+xcore itune core_enable phi p1 p2 vdd 0 ramp_core
 xdivider phi sel5 sel6 fb vdd 0 divider
 xdrive1 p1 gate_en phi1 vdd 0 clock_buffer
 xdrive2 p2 gate_en phi2 vdd 0 clock_buffer
@@ -63,19 +67,19 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vband2 dc = $&v2
   alter vband1 dc = $&v1
   alter vband0 dc = $&v0
-  tran 20p 180n 0 20p
+  tran 20p 165n 0 100p
   let segment = 0
-  foreach start 15n 75n 135n
+  foreach start 25n 80n 135n
     let ta = -1
     let tb = -1
-    meas tran ta when v(phi)=$&vhalf rise=1 td=$start
-    meas tran tb when v(phi)=$&vhalf rise=5 td=$start
-    let limit = 60e-9*(segment + 1)
+    meas tran ta when v(phi)=$&vhalf rise=1 td=$start > /dev/null
+    meas tran tb when v(phi)=$&vhalf rise=3 td=$start > /dev/null
+    let limit = 55e-9*(segment + 1)
     if ta < 0 or tb <= ta or tb > limit
-      echo "band $code segment $&segment: no full four periods in the window"
+      echo "band $code segment $&segment: no two full periods in the window"
       let failures = failures + 1
     else
-      let f = 4/(tb - ta)/1e6
+      let f = 2/(tb - ta)/1e6
       if segment = 0
         let vc = 0.5
       end

@@ -60,6 +60,9 @@ let idd_ua = 0
 let ioff_na = 0
 let off_levels_mv = 0
 let vtop = 0
+let vtest = 0
+let beta_low = 0
+let beta_high = 0
 let tune_low_v = 0
 let pump_low_v = 0
 let tune_compliance_pct = 0
@@ -123,8 +126,26 @@ let iband15_ua = tune[15]*1e6
 let istep_min_ua = step_min*1e6
 let istep_max_ua = step_max*1e6
 
+* pump share with vctrl at the two comparator thresholds, code 8
+let const.d0 = vh
+let const.d1 = vh
+let const.d2 = vh
+let const.d3 = 0
+alter vband0 dc=$&d0
+alter vband1 dc=$&d1
+alter vband2 dc=$&d2
+alter vband3 dc=$&d3
+let const.vtest = 0.55
+alter vctrl_source dc=$&vtest
+op
+let const.beta_low = i(vpump_meter)/i(vtune_meter)
+let const.vtest = vh - 0.55
+alter vctrl_source dc=$&vtest
+op
+let const.beta_high = i(vpump_meter)/i(vtune_meter)
+alter vctrl_source dc=$&vmid_v
+
 * enable low
-rusage time
 alter venable dc=$&vh
 op
 let const.ioff_na = (abs(i(vtune_meter)) + abs(i(vpump_meter)))*1e9
@@ -145,40 +166,54 @@ op
 let const.tune_compliance_pct = 100*(tune_low_v + i(vcheck_tune))/tune_low_v
 let const.pump_compliance_pct = 100*(pump_low_v + i(vcheck_pump))/pump_low_v
 
-* fine converter and comparators at code 8, rising sweep
+* fine converter and comparators at code 8, rising then falling ramp
 alter vband3 dc=0
 alter vband2 dc=$&vh
 alter vband1 dc=$&vh
 alter vband0 dc=$&vh
-dc vctrl_source 0.3 1.6 0.005
+alter vctrl_source pwl = [ 0 0.3 100u 1.6 200u 0.3 ]
+tran 0.1u 200u 0 0.1u
+
+* a failed meas leaves the -1 in place
+let vlow_rise = -1
+let vhigh_rise = -1
+let vlow_fall = -1
+let vhigh_fall = -1
+meas tran vlow_rise find v(vctrl) when v(vlow)=$&vmid_v fall=1 > /dev/null
+meas tran vhigh_rise find v(vctrl) when v(vhigh)=$&vmid_v rise=1 > /dev/null
+meas tran vlow_fall find v(vctrl) when v(vlow)=$&vmid_v rise=1 > /dev/null
+meas tran vhigh_fall find v(vctrl) when v(vhigh)=$&vmid_v fall=1 > /dev/null
+if vlow_rise < 0 or vhigh_rise < 0 or vlow_fall < 0 or vhigh_fall < 0
+  echo "comparator trip not found"
+  quit 1
+end
+let const.vlow_trip_v = vlow_rise
+let const.vhigh_trip_v = vhigh_rise
+let const.vlow_hysteresis_mv = (vlow_rise - vlow_fall)*1e3
+let const.vhigh_hysteresis_mv = (vhigh_rise - vhigh_fall)*1e3
+linearize v(vctrl) i(vtune_meter)
 let vc = v(vctrl)
 let it = i(vtune_meter)
-meas dc vlow_rise find v(vctrl) when v(vlow)=$&vmid_v fall=1
-meas dc vhigh_rise find v(vctrl) when v(vhigh)=$&vmid_v rise=1
+let rising = time le 100u
 let slope = deriv(it)/deriv(vc)
-meas dc gain_at_mid find slope at=$&vmid_v
+let gain_at_mid = -1
+meas tran gain_at_mid find slope when v(vctrl)=$&vmid_v rise=1 > /dev/null
+if gain_at_mid < 0
+  echo "fine gain not found"
+  quit 1
+end
 let lower = 0.5
 let upper = vh - 0.5
-let window = vc ge lower and vc le upper
-let count = sum(window)
-let mean_v = sum(window*vc)/count
-let mean_i = sum(window*it)/count
+let window = rising and vc ge lower and vc le upper
+let count = mean(window)
+let mean_v = mean(window*vc)/count
+let mean_i = mean(window*it)/count
 * deviation from the least-squares line
-let fit_slope = sum(window*(vc - mean_v)*(it - mean_i))/sum(window*(vc - mean_v)^2)
+let fit_slope = mean(window*(vc - mean_v)*(it - mean_i))/mean(window*(vc - mean_v)^2)
 let residual = window*abs(it - mean_i - fit_slope*(vc - mean_v))
 let span = fit_slope*(upper - lower)
 let const.fine_linearity_pct = 100*vecmax(residual)/span
 let const.fine_gain_ua_per_v = gain_at_mid*1e6
-let const.vlow_trip_v = vlow_rise
-let const.vhigh_trip_v = vhigh_rise
-
-rusage time
-* falling sweep for the hysteresis
-dc vctrl_source 1.6 0.3 -0.005
-meas dc vlow_fall find v(vctrl) when v(vlow)=$&vmid_v rise=1
-meas dc vhigh_fall find v(vctrl) when v(vhigh)=$&vmid_v fall=1
-let const.vlow_hysteresis_mv = (vlow_trip_v - vlow_fall)*1e3
-let const.vhigh_hysteresis_mv = (vhigh_trip_v - vhigh_fall)*1e3
 setplot const
 
 * figures
@@ -189,6 +224,8 @@ echo "istep_max_ua = $&istep_max_ua"
 echo "fine_gain_ua_per_v = $&fine_gain_ua_per_v"
 echo "fine_linearity_pct = $&fine_linearity_pct"
 echo "beta = $&beta"
+echo "beta_low = $&beta_low"
+echo "beta_high = $&beta_high"
 echo "vlow_trip_v = $&vlow_trip_v"
 echo "vhigh_trip_v = $&vhigh_trip_v"
 echo "vlow_hysteresis_mv = $&vlow_hysteresis_mv"
@@ -197,6 +234,5 @@ echo "tune_compliance_pct = $&tune_compliance_pct"
 echo "pump_compliance_pct = $&pump_compliance_pct"
 echo "idd_ua = $&idd_ua"
 echo "ioff_na = $&ioff_na"
-rusage time
 .endc
 .end

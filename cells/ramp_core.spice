@@ -1,26 +1,27 @@
 .subckt ramp_core itune en phi p1 p2 vdd vss
 
-* enable, master gate clamp
+* enable
+* en low forces the latches but leaves the sinks biased, so the core has a DC state and restarts
+* at once. The V-to-I removes itune when its own en is low.
 xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclamp itune en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 * holds every sink off while en is low
 
 * diode master
-xmaster1 itune itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 * 2 units, unit current itune/2
+xmaster1 itune itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 units, unit current itune/2
 xmaster2 itune itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * vco
 xvco_ramp phase phase_b vco_a vco_b vco_sink_a vco_sink_b vdd vss ramp_core_ramp
-xvco_latch vco_a vco_b en phase phase_b vdd vss ramp_core_latch
-xvco_sink_a1 vco_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 * 64 um2 unit, sigma(di/i) near 0.2%
+xvco_latch vco_a vco_b en_b phase phase_b en vdd vss ramp_core_latch
+xvco_sink_a1 vco_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 unit, sigma(di/i) near 0.2%
 xvco_sink_a2 vco_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xvco_sink_b1 vco_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xvco_sink_b2 vco_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * phase generator 1, started by phase
 xpg1_ramp phase phase_b pg1_a pg1_b pg1_sink_a pg1_sink_b vdd vss ramp_core_ramp
-xpg1_latch pg1_a pg1_b en p1 p1_b vdd vss ramp_core_latch
-xpg1_sink_a1 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 * 3 units, ends p1 at 1.5 i
+xpg1_latch pg1_a pg1_b en_b p1 p1_b en vdd vss ramp_core_latch
+xpg1_sink_a1 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 units, ends p1 at 1.5 i
 xpg1_sink_a2 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg1_sink_a3 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg1_sink_b1 pg1_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -28,8 +29,8 @@ xpg1_sink_b2 pg1_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 a
 
 * phase generator 2, started by phase_b
 xpg2_ramp phase_b phase pg2_a pg2_b pg2_sink_a pg2_sink_b vdd vss ramp_core_ramp
-xpg2_latch pg2_a pg2_b en p2 p2_b vdd vss ramp_core_latch
-xpg2_sink_a1 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 * 3 units, ends p2 at 1.5 i
+xpg2_latch pg2_a pg2_b en_b p2 p2_b en vdd vss ramp_core_latch
+xpg2_sink_a1 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 units, ends p2 at 1.5 i
 xpg2_sink_a2 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg2_sink_a3 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg2_sink_b1 pg2_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -42,7 +43,7 @@ xbuffer_dummy phase_b dummy vdd vss ramp_core_buffer
 * dummy load, divider clock input and wiring
 xdummy_n dummy_out dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdummy_p dummy_out dummy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdummy_wire dummy vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 * 20 fF, logic and port wiring on phi
+xdummy_wire dummy vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, logic and port wiring on phi
 
 * wiring
 cw_phase phase vss 5f
@@ -54,19 +55,19 @@ cw_en_b en_b vss 1f
 .subckt ramp_core_ramp phase phase_b ramp_a ramp_b sink_a sink_b vdd vss
 
 * ramp capacitors
-xcap_a ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 * 152 fF, matching floor
+xcap_a ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 152 fF, matching floor
 xcap_b ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * resets to vdd
-xreset_a ramp_a phase vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 * settles a full swing within a half-period
+xreset_a ramp_a phase vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles a full swing within a half-period
 xreset_b ramp_b phase_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * discharge switches
-xswitch_a ramp_a phase sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 * light gate load on phase
-xswitch_b ramp_b phase_b sink_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswitch_a ramp_a phase sink_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the pass, takes the current as the phase rises
+xswitch_b ramp_b phase_b sink_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pass to vdd while idle
-xpass_a vdd phase_b sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 * same as the switch, smooth hand-over
+xpass_a vdd phase_b sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the idle sink saturated
 xpass_b vdd phase sink_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 cw_ramp_a ramp_a vss 3f
@@ -76,43 +77,59 @@ cw_sink_b sink_b vss 2f
 
 .ends ramp_core_ramp
 
-.subckt ramp_core_latch ramp_a ramp_b en phase phase_b vdd vss
+.subckt ramp_core_latch ramp_a ramp_b en_b phase phase_b en vdd vss
 
-* input latch, ramp crossings
-xfirst first ramp_a first_b en vdd vss ramp_core_nand_input
-xfirst_b first_b ramp_b first vdd vdd vss ramp_core_nand_input
+* ramp thresholds
+xdetect_a ramp_a en_b set_a vdd vss ramp_core_threshold
+xdetect_b ramp_b vss set_b vdd vss ramp_core_threshold
+
+* input latch
+xfirst first set_a first_b vdd vss ramp_core_nand_input
+xfirst_b first_b set_b first vdd vss ramp_core_nand_input
 
 * output latch, drives three ramp cells
 xphase_b phase_b first_b phase en vdd vss ramp_core_nand_output
 xphase phase first phase_b vdd vdd vss ramp_core_nand_output
 
+cw_set_a set_a vss 1f
+cw_set_b set_b vss 1f
 cw_first first vss 2f
 cw_first_b first_b vss 2f
 
 .ends ramp_core_latch
 
-* the third input is en on one side and vdd on the other, so both sides load alike
-.subckt ramp_core_nand_input out in feedback third vdd vss
-xin_n out in mid_top vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 * 2 um2, weak side lifts the threshold
-xfeedback_n mid_top feedback mid_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xthird_n mid_bottom third vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=13.4 l=0.15 ad=3.886 as=3.886 pd=27.38 ps=27.38 * 2 um2, strong side lifts the threshold
-xfeedback_p out feedback vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 * regenerates once the other side falls
-xthird_p out third vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 * forcing only
+* force is en_b on one side and vss on the other, so both sides load alike
+.subckt ramp_core_threshold ramp force set vdd vss
+xsense_p sense ramp vdd vdd sky130_fd_pr__pfet_01v8 w=13.3 l=0.15 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ 2 um2, short and strong for a high, steep threshold
+xsense_n sense ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, weak side
+xset_n set sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ falling edge sets the latch
+xforce_n set force vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ forcing only
+xset_p set sense middle vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises during the reset, not timed
+xforce_p middle force vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cw_sense sense vss 1f
+.ends ramp_core_threshold
+
+* feedback sits at the top of the stack because it always switches last
+.subckt ramp_core_nand_input out in feedback vdd vss
+xfeedback_n out feedback middle vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2-stack into latch 2, about 40 fF
+xin_n middle in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ leading edge of every switch-over
+xfeedback_p out feedback vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only
 .ends ramp_core_nand_input
 
+* the third input is en on one side and vdd on the other, so both sides load alike
 .subckt ramp_core_nand_output out in feedback third vdd vss
-xin_n out in mid_top vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 * 3-stack into about 50 fF
-xfeedback_n mid_top feedback mid_bottom vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xthird_n mid_bottom third vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 * leading edge of every phase
+xfeedback_n out feedback mid_top vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ falling edge ends a phase, sets the gap
+xin_n mid_top in mid_bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xthird_n mid_bottom third vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ starts the next ramp into about 60 fF
 xfeedback_p out feedback vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xthird_p out third vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 * forcing only
+xthird_p out third vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ forcing only
 .ends ramp_core_nand_output
 
 .subckt ramp_core_buffer in out vdd vss
 xfirst_n middle in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfirst_p middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsecond_n out middle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 * taper 3 into about 30 fF
+xsecond_n out middle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper 3 into about 30 fF
 xsecond_p out middle vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends ramp_core_buffer

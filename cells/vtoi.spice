@@ -54,13 +54,13 @@ xbit3_6 sum nref band3 vss vtoi_sink
 xbit3_7 sum nref band3 vss vtoi_sink
 
 * fine converter, vctrl side sinks from the sum
-xfine_ctrl sum vctrl ctrl_source ctrl_source sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ isolated well, no body effect
-xfine_ctrl_resistor ctrl_source vss vss sky130_fd_pr__res_high_po w=1 l=61.5 $ 20.4k plus 1/gm sets 45 ua/v
+xfine_ctrl sum vctrl ctrl_source ctrl_source sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ isolated well, low vgs for the 0.5 v end
+xfine_ctrl_resistor ctrl_source vss vss sky130_fd_pr__res_high_po w=1 l=58.4 $ 19.4k plus 1/gm sets 45 ua/v
 cw_ctrl_source ctrl_source vss 2f
 
 * fine converter, vmid side through the flip mirror
-xfine_mid flip vmid mid_source mid_source sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches fine_ctrl
-xfine_mid_resistor mid_source vss vss sky130_fd_pr__res_high_po w=1 l=61.5
+xfine_mid flip vmid mid_source mid_source sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches fine_ctrl
+xfine_mid_resistor mid_source vss vss sky130_fd_pr__res_high_po w=1 l=58.4
 cw_mid_source mid_source vss 2f
 xflip_master flip flip_gate vdd vss vtoi_flip_unit
 xflip_copy sum flip_gate vdd vss vtoi_flip_unit
@@ -78,7 +78,7 @@ cw_flip_gate flip_gate vss 3f
 xmaster0 sum pgate pcasc vdd vss vtoi_source
 xmaster1 sum pgate pcasc vdd vss vtoi_source
 xmaster2 sum pgate pcasc vdd vss vtoi_source
-xmaster_follower vdd sum pgate vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmaster_follower vdd sum pgate vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, keeps the sum node below the flip copy source at low codes
 xmaster_sink0 master_sink_drain0 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nbias unit
 xmaster_sink1 master_sink_drain1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nbias unit
 xmaster_sink_switch0 pgate en master_sink_drain0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -177,7 +177,7 @@ xcascode drain casc middle middle sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=
 .ends vtoi_source
 
 .subckt vtoi_flip_unit drain gate vdd vss
-xdegeneration vdd source vss sky130_fd_pr__res_high_po w=1 l=40.6 $ 13.6k, 0.3 v at 22 ua
+xdegeneration vdd source vss sky130_fd_pr__res_high_po w=1 l=26.8 $ 9.1k, 0.2 v at 22 ua to leave the flip copy headroom
 xdevice drain gate source source sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends vtoi_flip_unit
 

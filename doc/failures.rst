@@ -97,3 +97,50 @@ Latch delay of 1.02 ns at typical (1.57 ns at slow)
    2 um2 matching rule) in the series stack and a pfet that turns on only about 1 V below vdd, so
    the latch fired about 0.5 V below its DC threshold on a 0.6 V/ns ramp. The oscillator gave
    210 MHz at 120 uA instead of 300 MHz.
+
+   The ramp inputs now drive a skewed threshold inverter each (pfet w = 13.3, l = 0.15 and nfet
+   w = 2, l = 1, both 2 um2), followed by a NOR that restores the polarity, so both NAND latches are
+   built from short devices. The latch delay from the 60 and 200 uA fit is 315 ps at typical and
+   372 ps at slow, and 300 MHz comes at 124 uA.
+
+Ramp start held back by the pass device
+   The pass nfet to vdd stays on until the other phase falls, one NAND delay after the discharge
+   switch turns on. At equal widths it took half the sink current at the start of every ramp. The
+   discharge switch is twice the pass device (w = 4 against 2), which cut the slow latch delay from
+   453 to 372 ps.
+
+Sinks in triode with a weak pass device
+   A pass device of w = 1 flattered the delay fit (251 ps at slow) while the idle sinks fell to
+   0.3 to 0.46 V. It went back to w = 2.
+
+Gap of 155 ps at slow
+   A three-stack of w = 3 in the second latch made the falling edge of p late. It is w = 8, for
+   293 ps at slow and 300 MHz at the p outputs.
+
+vtoi
+----
+
+Fine converter could not reach vctrl = 0.5 V
+   An nfet Vgs of about 0.6 V pulled the source of a degenerated pair to ground. The converter is
+   two grounded-resistor followers with their bodies tied to their sources, and a pfet mirror
+   returns the vmid side to the summing node.
+
+Fine converter curved at 0.5 V (6.1%)
+   The w = 40, l = 1 followers needed too much Vgs. At w = 80, l = 0.5 (the same gate area) the
+   deviation is 4.7% at typical.
+
+No room for the band DAC under a pfet diode master
+   A degenerated pfet diode sits near 0.4 V with its 1.1 V Vsg. The master is a diode lifted by an
+   nfet follower, with its dominant pole on the summing node.
+
+Band 0 current 39% high at slow
+   At low codes the summing node rose above the source of the flip copy, so the vmid side of the
+   fine converter was not subtracted. A wider follower and 0.2 V of degeneration in the flip units
+   bring it to 44.8 uA.
+
+divider
+-------
+
+Clock load of 24 fF
+   The first sizing had 2.5 times the speed needed. Halving the clocked and first-stage devices
+   gives 15 fF, and the divider still works at 750 MHz at slow.
