@@ -7,8 +7,8 @@ alyramp oscillator tuning, every band at three control voltages
 
 vsupply vdd 0 {vdd}
 
-* control voltage: 0.5 v, vdd/2 and vdd - 0.5 v for 55 ns each, through the filter's r3 and c3
-vcontrol control_source 0 pwl(0 0.5 55n 0.5 55.2n {vdd/2} 110n {vdd/2} 110.2n {vdd-0.5})
+* control voltage through the filter's r3 and c3, set for each point
+vcontrol control_source 0 0.5
 rcontrol control_source vctrl 20k
 xc3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 
@@ -49,11 +49,15 @@ cw_fb fb 0 15f
 
 .csparam vhalf={vdd/2}
 .csparam vsup={vdd}
-.options method=trap
+.options method=gear
 
 .control
 echo "band vctrl f_mhz" > band_points.txt
 let failures = 0
+let vpoints = vector(3)
+let vpoints[0] = 0.5
+let vpoints[1] = vhalf
+let vpoints[2] = vsup - 0.5
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b3 = floor($code/8)
   let b2 = floor($code/4) - 2*floor($code/8)
@@ -67,33 +71,25 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vband2 dc = $&v2
   alter vband1 dc = $&v1
   alter vband0 dc = $&v0
-  tran 20p 165n 0 100p
-  let segment = 0
-  foreach start 25n 80n 135n
+  let point = 0
+  while point < 3
+    let vc = vpoints[point]
+    alter vcontrol dc = $&vc
+    tran 20p 50n 0 100p
     let ta = -1
     let tb = -1
-    meas tran ta when v(phi)=$&vhalf rise=1 td=$start > /dev/null
-    meas tran tb when v(phi)=$&vhalf rise=3 td=$start > /dev/null
-    let limit = 55e-9*(segment + 1)
-    if ta < 0 or tb <= ta or tb > limit
-      echo "band $code segment $&segment: no two full periods in the window"
+    meas tran ta when v(phi)=$&vhalf rise=1 td=25n > /dev/null
+    meas tran tb when v(phi)=$&vhalf rise=3 td=25n > /dev/null
+    if ta < 0 or tb <= ta
+      echo "band $code at $&vc V: no two full periods after 25 ns"
       let failures = failures + 1
     else
       let f = 2/(tb - ta)/1e6
-      if segment = 0
-        let vc = 0.5
-      end
-      if segment = 1
-        let vc = vhalf
-      end
-      if segment = 2
-        let vc = vsup - 0.5
-      end
       echo "$code $&vc $&f" >> band_points.txt
     end
-    let segment = segment + 1
+    destroy all
+    let point = point + 1
   end
-  destroy all
 end
 if failures > 0
   quit 1

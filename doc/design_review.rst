@@ -24,8 +24,9 @@ First review
      - serious
      - Pump current of one third of the ramp current (crossover near 1.5 MHz), R3 = 20 kohm and
        C3 = 0.3 pF, giving poles near 10 and 52 MHz.
-     - lock_typical prints the settling time and overshoot of the transistor loop's response to
-       its 2 ns start; the bandwidth and phase margin rows need the model (not built).
+     - lock_typical: the transistor loop's response to its start with about 2 ns of phase error
+       (settling time and overshoot printed, figures in the datasheet). The bandwidth and phase
+       margin rows need the model, which is not built.
    * - R2
      - The vmid divider charged the 29 pF filter while cal was high (0.65 us time constant), so
        the first band decision was taken with band currents 19% low and the search ended one band
@@ -33,15 +34,16 @@ First review
      - serious
      - The loop filter has its own switched precharge divider (10 kohm total), on only while cal is
        high, and vmid drives gates alone.
-     - startup bench at the slow corner: vmid and vctrl error at 0.8 us from an empty filter and
-       from 0.25 V below vdd/2.
+     - startup bench at the slow corner (rows startup_vmid and startup_vctrl): vmid and vctrl
+       error at 0.8 us from an empty filter and from 0.25 V below vdd/2.
    * - R3
      - phi drove the divider, logic and port while its complement drove nothing, which skewed the
        sampling intervals by 0.6 to 3.7% at 300 MHz with no mismatch.
      - serious
      - Identical buffers on both oscillator latch outputs inside ramp_core, one driving phi and
        the other an equal dummy load.
-     - ramp bench with the real divider on phi (edge_spacing_corners, edge_spacing).
+     - ramp bench with the real divider on phi and the clock buffers into 1.2 pF
+       (edge_spacing_corners at every corner, edge_spacing over 20 seeds).
    * - R4
      - fb reaches 87 to 123 MHz in the first search step at the fast corner, so a wrapping 6-bit fb
        counter keeps every bit and ends at band 14.
@@ -73,8 +75,10 @@ First review
      - serious
      - The reference runs at the band-current level, and the reference, DAC units and mirror master
        each carry about 0.3 V of res_high_po degeneration.
-     - vtoi_noise bench at the slow corner: relative itune noise at 1 MHz and the phase noise it
-       implies.
+     - vtoi_noise bench at the slow corner (row vtoi_noise): relative itune noise at 1 MHz and
+       the phase noise it implies. It gives -96.3 dBc/Hz against the -102 dBc/Hz of the budget
+       line and stands open; a third of the noise is the vmid divider itself, which the review
+       did not count.
    * - R9
      - The edge-spacing budget held sigma at 0.65% against 1.5%, only 2.3 sigma, so one seed in 20
        failed with a chance of about 30%.

@@ -144,3 +144,42 @@ divider
 Clock load of 24 fF
    The first sizing had 2.5 times the speed needed. Halving the clocked and first-stage devices
    gives 15 fF, and the divider still works at 750 MHz at slow.
+
+Integration
+-----------
+
+Inline comments read as netlist tokens
+   Device lines carried trailing comments after a `*`. ngspice ignores them, but the netlist that
+   sign-off reads took the words as nodes and asked for a subcircuit named "low". Trailing comments
+   start with `$`.
+
+Results lost between transient runs
+   Vectors made with `let` after an analysis belong to that analysis's plot, which `destroy all`
+   removes, so the lock bench lost the time of its first reference edge and the detector bench its
+   slopes. Every result vector is made in the constant plot before the first analysis.
+
+Oscillator drifted 4% in its first 80 ns
+   A transient started from the operating point of the running core, whose tuning node and sinks
+   then settled for about 80 ns. The ramp bench measured that drift as 3 to 4% of edge spacing. The
+   ramp bench now waits 100 ns before its thirty sampling edges, and its band and fine-control
+   probes measure after 50 ns.
+
+No operating point at the fast corner
+   A running relaxation oscillator has no DC solution, and at the fast corner gmin and source
+   stepping both failed, so the vco and ramp benches hung. The ramp core's en no longer clamps the
+   tuning node: en low only forces the latches, which gives the core a DC state with its sinks
+   biased. The benches hold the core's en low for the first nanosecond, and it starts at once.
+   itune is still removed by the V-to-I when the shared en is low.
+
+Lowest band out of its measuring window
+   At band 0 and vctrl = 0.5 V the oscillator needs more than 35 ns for three periods after start.
+   The vco bench measures two periods after 25 ns in each 55 ns step of vctrl.
+
+Residual of 17.6 ps with a coarse time step
+   The lock bench with a 40 ps maximum step wandered by 8 ps in lock, from the charge quantization
+   of 200 ps pump pulses. With 20 ps it stays within 2 ps.
+
+Pump gain taken from the raw slope
+   The first detector-and-pump bench took the pump current from the filter slope at +2 ns and -2 ns
+   alone, so the static offset current of the pump (16 nA) entered the up and down gains with
+   opposite signs. The gain is now the change of slope against the zero-offset run.
