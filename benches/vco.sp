@@ -75,7 +75,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   while point < 3
     let vc = vpoints[point]
     alter vcontrol dc = $&vc
-    tran 20p 50n 0 100p
+    * the lowest bands run near 80 MHz at slow, so they get a longer window
+    if $code < 4
+      tran 20p 80n 0 100p
+    else
+      tran 20p 50n 0 100p
+    end
     let ta = -1
     let tb = -1
     meas tran ta when v(phi)=$&vhalf rise=1 td=25n > /dev/null

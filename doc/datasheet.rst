@@ -91,19 +91,118 @@ RESULTS_BY_CORNER
 Blocks
 ------
 
-BLOCK_TABLE
+The blocks are judged by their own benches against the rows of the project's configuration (the
+rows after reference_spur above). The figures that set the loop are these, at typical unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - bench
+   * - latch delay t_d (typical, slow, fast)
+     - 315, 371, 234 ps
+     - ramp_core
+   * - tuning current for 200 and 300 MHz (typical, slow, fast)
+     - 76 and 124, 76 and 127, 69 and 110 uA
+     - ramp_core
+   * - band current at vmid, band 0 to 15 (typical, slow, fast)
+     - 50 to 199, 45 to 159, 63 to 249 uA
+     - vtoi
+   * - fine converter gain (typical, slow, fast)
+     - 45.0, 36.4, 54.7 uA/V
+     - vtoi
+   * - oscillator gain near 300 MHz
+     - about 95 MHz/V at typical, 59 MHz/V at slow
+     - vco
+   * - pump current over iref_cp at divide by 6, 5, 4
+     - 0.998, 0.968, 0.938
+     - charge_pump
+   * - up and down DC current match over 0.5 V to vdd - 0.5 V
+     - within 0.85%
+     - charge_pump
+   * - detector reset pulse (typical, slow, fast)
+     - 221, 283, 181 ps
+     - pfd
+   * - divider clock-to-fb delay, the same at every ratio
+     - 178 ps
+     - divider
+   * - clock buffer delay and 50% to 10% fall into 1.2 pF
+     - 312 ps and 66 ps (89 ps at slow)
+     - clock_buffer
+   * - filter zero and third pole
+     - 354 kHz and 27 MHz
+     - loop_filter
+   * - itune noise at 1 MHz, band 8 (typical, slow)
+     - 72 and 91 ppb per root Hz, -98.4 and -96.3 dBc/Hz at 300 MHz
+     - vtoi_noise
+
+gate_en is sampled while a phase is high and passed on while it is low, so a change takes effect on
+the next full pulse, one or two phase cycles after gate_en moves, and a pulse is never cut.
 
 Power
 -----
 
-POWER_TABLE
+The whole IP draws 5.11 mW at typical in lock at 200 MHz with 1.2 pF on each phase (lock_typical,
+averaged over the last 20 reference cycles). The 300 MHz row needs the lock bench at divide by 6,
+which is not built. The block benches at typical give this split at 300 MHz, each block with its own
+bench's load, 7.4 mW in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - supply current
+     - condition
+   * - ramp_core
+     - 1570 uA
+     - 300 MHz, seven sinks at 124 uA
+   * - clock_buffer, two
+     - 2 x 872 uA
+     - 300 MHz into 1.2 pF, of which 648 uA charges the load
+   * - vtoi
+     - 519 uA
+     - band 8 at vmid, itune and iref_cp included
+   * - charge_pump
+     - 166 uA
+     - iref_cp of 40 uA
+   * - bias
+     - 45 uA
+     - 20 uA branches and the vmid divider
+   * - pfd
+     - 40 uA
+     - 50 MHz at zero error
+   * - divider
+     - 19 uA
+     - 300 MHz, divide by 4
+   * - loop_filter
+     - 0 (180 uA while cal is high)
+     - precharge divider switched by cal
 
 Area
 ----
 
-AREA_TABLE
+The block is not drawn yet, so no layout area is given. The kit passives as sized in the schematics
+take about 17,500 um2: the loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and
+buffer capacitors 1,800 um2, and the V-to-I's capacitor and resistors about 1,000 um2.
 
 Open items
 ----------
 
-OPEN_ITEMS
+signoff/pending lists every open item with its reason. In short:
+
+- the loop model (bandwidth, phase margin, cold start and jitter rows), the lock bench at divide by 6
+  on every corner (static phase error, power at 300 MHz, model agreement), the logic with its bench,
+  reset test and flow, the drawn ramp core and the four faults are not built;
+- the detector's reset pulse (283 ps) and complement skew (12.2 ps) miss at slow;
+- the latch delay is 371 ps at slow against 350 ps, although every corner reaches 300 MHz at 127 uA
+  or less;
+- the V-to-I misses its noise line at slow (-96.3 against -102 dBc/Hz), its output compliance at slow
+  (1.27% against 1%) and its fine linearity at fast (6.3% against 5%);
+- the up and down pump gains differ by 3.2 to 3.9% against 3%, although the DC currents match within
+  0.85%.
+
+The edge spacing meets its binding row over 20 mismatch seeds (worst 1.18%, seeds from 0.08%), but
+three seeds miss the 0.7% stretch limit. The figure is the worst deviation of either interval, so a
+mean of 0.45% over the seeds means a standard deviation near 0.56% of a half-period, above the 0.45%
+that the budget holds for it.

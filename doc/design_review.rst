@@ -24,9 +24,10 @@ First review
      - serious
      - Pump current of one third of the ramp current (crossover near 1.5 MHz), R3 = 20 kohm and
        C3 = 0.3 pF, giving poles near 10 and 52 MHz.
-     - lock_typical: the transistor loop's response to its start with about 2 ns of phase error
-       (settling time and overshoot printed, figures in the datasheet). The bandwidth and phase
-       margin rows need the model, which is not built.
+     - lock_typical: the transistor loop's response to its start with 1.77 ns of phase error
+       settles within 5% of the step in 0.38 us, with 26.5% overshoot. The start also holds the
+       oscillator's own start-up drift, so these two figures are not a clean step response. The
+       bandwidth and phase margin rows need the model, which is not built.
    * - R2
      - The vmid divider charged the 29 pF filter while cal was high (0.65 us time constant), so
        the first band decision was taken with band currents 19% low and the search ended one band
@@ -85,8 +86,10 @@ First review
      - moderate
      - sigma at most 0.45% of a half-period, with unit sinks of large area and latch inputs of at
        least 2 um2.
-     - edge_spacing row over 20 mismatch seeds; the spread over the seeds is printed beside the
-       worst in the datasheet.
+     - edge_spacing row over 20 mismatch seeds: worst 1.18% against 1.5%, seeds from 0.08% (mean
+       0.45%). The mean implies a standard deviation near 0.56% of a half-period, above the 0.45%
+       budgeted, so the margin comes from the small systematic error (0.03 to 0.19% without
+       mismatch).
 
 Second review
 -------------
@@ -117,3 +120,34 @@ Second review
      - Clear lock at every band step until the lock count passes again, apply hold gates as for
        any loss of lock, and add a sticky band-moved status bit.
      - not built (logic bench case).
+
+Found during block design
+-------------------------
+
+These plan figures were not borne out by the first-cut blocks. None changes a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - plan figure
+     - what the blocks showed
+   * - loop filter ports vctrl, cal, vdd, vss
+     - The third pole needs the pump node apart from vctrl, so the cell has vcp as well.
+   * - precharge of 0.15 us on 29 pF from a 10 kohm divider
+     - A 10 kohm divider drives 2.5 kohm, about 0.1 us with its switch.
+   * - 160 ps of edge lost from the non-overlap gap at slow
+     - The gap loses the 50% to 10% fall of one phase and the 10% to 50% rise of the other, about
+       180 ps at slow with the clock buffer.
+   * - 1.6 mW for the ramp core
+     - Seven always-on sinks at the 300 MHz current already take about 1.6 mW, and the core draws
+       2.8 mW with its latches and buffers.
+   * - ramp capacitance from the MIM alone
+     - Latch inputs of 2 um2 add 40 to 55 fF to each ramp node.
+   * - 0.1 pF of pump on C2 and 0.03 pF of V-to-I on C3
+     - The pump puts about 0.25 pF on vcp (C2 is drawn smaller to match) and the V-to-I an
+       estimated 50 to 100 fF on vctrl.
+   * - current-reference noise from the reference, DAC and master
+     - The vmid divider's own noise is a third of the itune noise at slow.
+   * - tuning node window of 0.6 to 1.1 V
+     - The ramp core's master needs 1.10 V at 230 uA at slow, the edge of the window.

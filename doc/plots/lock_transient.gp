@@ -1,5 +1,5 @@
 # usage: gnuplot -e "run='RUN_FOLDER'" lock_transient.gp
-set terminal pngcairo size 900,560 font "sans,10"
+set terminal pngcairo size 900,560 font "sans,10" noenhanced
 set output "doc/lock_transient.png"
 set multiplot layout 2,1 title "lock transient, divide by 4, typical (schematic, lock_typical bench)"
 set grid

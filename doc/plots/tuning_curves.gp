@@ -1,5 +1,5 @@
 # usage: gnuplot -e "run='RUN_FOLDER'; corner='typical'" tuning_curves.gp
-set terminal pngcairo size 760,560 font "sans,10"
+set terminal pngcairo size 760,560 font "sans,10" noenhanced
 set output "doc/tuning_curves_".corner.".png"
 set title "oscillator tuning by band, ".corner." (schematic, vco bench)"
 set grid

@@ -27,7 +27,30 @@ Every figure below comes from the schematic (transistors with junction areas and
 kit resistors and capacitors), from the named bench of `signoff sim` or `signoff run`. Nothing is drawn or
 extracted yet.
 
-RESULTS_TABLE
+The figures are from the sign-off run that CI makes (`signoff run signoff/alyramp.toml`, run CI_RUN), at
+the typical, slow and fast corners of the specification (tt 1.8 V 27 °C; ss 1.71 V 125 °C with high
+resistors and capacitors; ff 1.89 V -40 °C with low ones). Each comes from the schematic.
+
+| figure | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| lowest band, lowest frequency (MHz) | at most 200 | VCO_LOW | vco |
+| highest band, highest frequency (MHz) | at least 300 | VCO_HIGH | vco |
+| smallest band overlap (%) | at least 10 | VCO_OVERLAP | vco |
+| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.039 | 0.033 | 0.186 | ramp |
+| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.18 (seeds from 0.08) | | | ramp |
+| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 289 | 224 | 345 | ramp |
+| closed loop at divide by 4: phase-error spread, last 20 cycles (ps) | at most 50 | 1.46 | | | lock_typical |
+| static phase error at divide by 4 (ps) | at most 150 at divide by 6 | 21.0 | | | lock_typical |
+| power at 200 MHz, both phases loaded (mW) | at most 10 at 300 MHz | 5.11 | | | lock_typical |
+| reference spur (dBc) | at most -35 (stretch) | -78.6 | -82.8 | -72.1 | pfdcp |
+
+The spread of lock_typical comes from a noiseless transient, so it is no measure of random jitter. The
+loop bandwidth, phase margin, cold start and jitter rows need the loop model, and static phase error,
+power at 300 MHz and the lock at every corner need the lock bench at divide by 6. Neither is built yet,
+so those rows stand open in signoff/pending with the logic, its flow, the drawn ramp core and the
+faults. The pending list also holds the block rows missed at a corner, each with its figure. The
+datasheet (doc/datasheet.rst) gives every row at every corner.
+
 
 ## Using it
 
