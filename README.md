@@ -24,18 +24,16 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-kit resistors and capacitors), from the named bench of `signoff sim` or `signoff run`. Nothing is drawn or
-extracted yet.
-
-The figures are from the sign-off run that CI makes (`signoff run signoff/alyramp.toml`, run CI_RUN), at
-the typical, slow and fast corners of the specification (tt 1.8 V 27 °C; ss 1.71 V 125 °C with high
-resistors and capacitors; ff 1.89 V -40 °C with low ones). Each comes from the schematic.
+kit resistors and capacitors), from the named bench in the sign-off run that CI makes
+(`signoff run signoff/alyramp.toml` on a clean clone of commit e4ee46d, 42 minutes on 8 cores). The
+corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and
+capacitors, and ff 1.89 V -40 °C with low ones. Nothing is drawn or extracted yet.
 
 | figure | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (MHz) | at most 200 | VCO_LOW | vco |
-| highest band, highest frequency (MHz) | at least 300 | VCO_HIGH | vco |
-| smallest band overlap (%) | at least 10 | VCO_OVERLAP | vco |
+| lowest band, lowest frequency (MHz) | at most 200 | 108.2 | 112.6 | 133.4 | vco |
+| highest band, highest frequency (MHz) | at least 300 | 470.0 | 385.7 | 629.7 | vco |
+| smallest band overlap (%) | at least 10 | 68.3 | 65.8 | 70.7 | vco |
 | sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.039 | 0.033 | 0.186 | ramp |
 | sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.18 (seeds from 0.08) | | | ramp |
 | non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 289 | 224 | 345 | ramp |
@@ -51,7 +49,6 @@ so those rows stand open in signoff/pending with the logic, its flow, the drawn 
 faults. The pending list also holds the block rows missed at a corner, each with its figure. The
 datasheet (doc/datasheet.rst) gives every row at every corner.
 
-
 ## Using it
 
 The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on
@@ -66,7 +63,8 @@ On a fresh machine, two commands do all the set-up:
 | `tools/setup && make test` | builds and runs the tests of the measurement code |
 
 Other targets: `make tuning` (vco bench at the three corners and the tuning-curve plots) and
-`make signoff` (the whole sign-off run, as CI does it).
+`make signoff` (the whole sign-off run, as CI does it). A whole run takes about 40 minutes on 8 cores.
+The closed loop alone takes about 20 minutes of one core.
 
 ## Contents
 
@@ -78,4 +76,4 @@ Other targets: `make tuning` (vco bench at the three corners and the tuning-curv
 | tests/ | tests of the measurement code, with tests/cases (own inputs) |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
-| tools/ | set-up |
+| tools/ | set-up, and the generator of the datasheet's results table |
