@@ -151,3 +151,106 @@ These plan figures were not borne out by the first-cut blocks. None changes a li
      - The vmid divider's own noise is a third of the itune noise at slow.
    * - tuning node window of 0.6 to 1.1 V
      - The ramp core's master needs 1.10 V at 230 uA at slow, the edge of the window.
+
+Review of the first loop
+------------------------
+
+The first transistor loop (every block, locked at typical at divide by 4) was reviewed from its
+netlists, benches, measurement code and sign-off configuration, with two short bench runs and a
+whole sign-off run on a clean clone. Each finding was checked against the files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The vtoi_noise bench built vmid from a 98 kohm divider, while the bias cell's is 194 kohm.
+       vmid enters itune twice in phase, through the reference and the fine converter, so with
+       the real divider the figure moves from -96.3 to about -95 dBc/Hz at slow and the jitter
+       estimate heads for 18 ps against 15.
+     - serious
+     - FIX_F1
+     - COVER_F1
+   * - F2
+     - itune carries sixteen 64 um2 sink gates (about 5.9 pF) on a two-unit master diode, a pole
+       near 10 MHz at slow, and the V-to-I master's follower loop sits near 30 MHz. Together they
+       cost 7 to 12 degrees at the 1.45 MHz crossover, so 61 to 67 degrees becomes 50 to 59.
+     - serious
+     - FIX_F2
+     - COVER_F2
+   * - F3
+     - The lock measurement dropped reference edges with no fb edge and took the last 20 paired
+       cycles. With fb stopped after 80 of 120 cycles, at half rate or at twice the rate, it
+       reported a residual of 0 ps.
+     - serious
+     - The tail is the last 20 reference edges, each must have exactly one fb edge within half a
+       period, and the window must reach the end of the data.
+     - three measurement tests (fb stopped, half rate, double rate) that must fail
+   * - F4
+     - The divider's highest-clock rows ran at 450, 620 and 300 MHz, chosen from the supply, while
+       the oscillator reaches 470, 630 and 386 MHz. At slow a divider that drops edges between 300
+       and 386 MHz passed.
+     - serious
+     - FIX_F4
+     - divider_fast_clock_n4 and divider_fast_clock_n6 at every corner
+   * - F5
+     - No row checked the clock buffer's gate, so a buffer that ignores gate_en passed. At
+       power-up with en low the sample latch is never clocked and a first pulse could pass with
+       gate_en low.
+     - serious
+     - FIX_F5
+     - COVER_F5
+   * - F6
+     - buffer_falling_edge was held at typical only, but the edge budget is set at slow, where the
+       figure was 89 ps against 80.
+     - moderate
+     - FIX_F6
+     - buffer_falling_edge at every corner
+   * - F7
+     - The ramp bench aimed its upper run 2 MHz above 300 MHz by extrapolation and never checked
+       it, so gap and edge spacing could be judged below 300 MHz.
+     - moderate
+     - The bench prints the upper run's frequency, and a row holds it at or above 300 MHz.
+     - ramp_upper_frequency at every corner
+   * - F8
+     - pump_gain_match (3.2 to 3.9% against 3%) was mostly the bench. vctrl moves by tens of mV in
+       the open-loop window and iref_cp follows the fine current, which made about 2.5% of
+       apparent mismatch.
+     - moderate
+     - Each slope is normalised by the iref_cp of its own run.
+     - COVER_F8
+   * - F9
+     - The threshold inverter's sense pfet (2 um2) has a sigma Vt near 5 mV on a 0.8 V swing,
+       which accounts for the whole measured sigma of about 0.56% of a half-period, so a fresh draw
+       of 20 seeds exceeds 1.5% about one time in seven.
+     - serious (margin)
+     - Longer sense devices of about 6 um2, with gap and latch delay checked again.
+     - not built (the ramp core's next revision; edge_spacing over 20 seeds in CI and 100 seeds
+       outside it)
+   * - F10
+     - At ss, 1.71 V and -40 C the pump servo's and buffer's complementary input pairs, the fine
+       converter and the window comparators may lose their tail headroom inside the control
+       window. This was extrapolated, not simulated.
+     - serious until run
+     - Crossing runs of the charge_pump and vtoi benches, then wider handover between the pairs
+       where needed.
+     - not run (the crossings are a make target outside CI, not built yet)
+   * - F11
+     - The band currents scale with vdd while the ramp swing follows a threshold, so the
+       oscillator is pushed by about 90 MHz/V, and 10 mV of ripple at the reference rate gives a
+       spur near -41 dBc. No row covers it.
+     - moderate
+     - Measured and printed per corner, as the input to the later self-biased bias.
+     - not built (vco bench supply-pushing figure)
+   * - F12
+     - The whole suite passed in 42 minutes on the machine that made it and failed on a clean
+       clone, where several benches ran past their minutes limits and the run took 95 minutes.
+       lock_typical's ngspice held 2.5 GB because the deck kept every node.
+     - serious
+     - FIX_F12
+     - the clean-clone .ci/run, with its wall time in the README
