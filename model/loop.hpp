@@ -3,8 +3,6 @@
 #include <array>
 #include <string>
 
-#include <Eigen/Dense>
-
 namespace alyramp {
 
 struct Parameters {
@@ -55,7 +53,7 @@ public:
   void set_controls(const Controls&);
   Event next_event();
   double time() const { return time_s_; }
-  double vctrl() const { return state_(vctrl_index); }
+  double vctrl() const { return state_[vctrl_index]; }
   double frequency_hz() const;
   bool level(Signal) const;
   void preset(unsigned band, double vctrl_v);
@@ -70,17 +68,14 @@ public:
   const Parameters& parameters() const { return parameters_; }
   unsigned ratio() const;
   double itune_a() const;
-  double vcp() const { return state_(vcp_index); }
-  double vtune() const { return state_(tune2_index); }
+  double vcp() const { return state_[vcp_index]; }
+  double vtune() const { return state_[tune2_index]; }
 
   static constexpr int vcp_index = 0, c1_index = 1, vctrl_index = 2, tune1_index = 3, tune2_index = 4;
   static constexpr int states = 5;
-  using State = Eigen::Matrix<double, states, 1>;
+  using State = std::array<double, states>;
 
 private:
-  using Augmented = Eigen::Matrix<double, states + 1, states + 1>;
-
-  Augmented system(bool cal, double pump_current_a) const;
   void propagate(double to_s);
   State propagated(double to_s) const;
   double pump_current_a() const;
@@ -91,7 +86,7 @@ private:
   Parameters parameters_;
   Controls controls_;
   double time_s_ = 0;
-  State state_ = State::Zero();
+  State state_{};
   double current_scale_ = 1;
 
   double reference_half_s_;
