@@ -8,7 +8,7 @@ measure_sources := model/measure.cpp model/measure.hpp
 
 .PHONY: all test lock tuning signoff clean
 
-all: $(bin)/alymeas $(bin)/measure_test
+all: $(bin)/alymeas $(bin)/measure_test $(bin)/alymodel $(bin)/model_test
 
 $(bin)/alymeas: model/alymeas.cpp $(measure_sources)
 	@mkdir -p $(bin)
@@ -18,9 +18,52 @@ $(bin)/measure_test: tests/measure_test.cpp $(measure_sources)
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -Imodel -DALYRAMP_CASES='"$(CURDIR)/tests/cases"' -o $@ tests/measure_test.cpp model/measure.cpp
 
+# loop model around the Verilated logic
+VERILATOR ?= verilator
+verilator_root = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+rtl_dir ?= rtl
+rtl_sources = $(wildcard $(rtl_dir)/*.sv)
+verilated := build/verilated
+verilated_stamp := $(verilated)/.built
+verilated_libraries := $(verilated)/libValyramp_ctrl.a $(verilated)/libverilated.a
+model_objects := build/obj/loop.o build/obj/analysis.o build/obj/closed_loop.o build/obj/sequences.o
+model_library := build/lib/libalymodel.a
+model_includes = -Imodel -I$(verilated) -isystem $(verilator_root)/include -isystem $(verilator_root)/include/vltstd -isystem /usr/include/eigen3
+model_libraries = $(model_library) $(verilated_libraries) -pthread
+
+# the logic is rebuilt whenever any file under rtl/ changes
+$(verilated_stamp): $(rtl_sources) $(rtl_dir)/alyramp_ctrl.sv
+	rm -rf $(verilated)
+	@mkdir -p $(verilated)
+	$(VERILATOR) --cc --Mdir $(verilated) --prefix Valyramp_ctrl -I$(rtl_dir) $(rtl_dir)/alyramp_ctrl.sv
+	$(MAKE) -C $(verilated) -f Valyramp_ctrl.mk CXX="$(CXX)" libValyramp_ctrl
+	touch $@
+
+$(verilated_libraries): $(verilated_stamp)
+
+build/obj/%.o: model/%.cpp $(verilated_stamp)
+	@mkdir -p build/obj
+	$(CXX) $(CXXFLAGS) $(model_includes) -MMD -MP -c -o $@ $<
+
+$(model_library): $(model_objects)
+	@mkdir -p build/lib
+	rm -f $@
+	ar rcs $@ $^
+
+$(bin)/alymodel: model/alymodel.cpp $(model_library) $(verilated_stamp) model/analysis.hpp model/closed_loop.hpp model/loop.hpp model/sequences.hpp
+	@mkdir -p $(bin)
+	$(CXX) $(CXXFLAGS) $(model_includes) -o $@ model/alymodel.cpp $(model_libraries)
+
+$(bin)/model_test: tests/model_test.cpp $(bin)/alymodel $(model_library) $(verilated_stamp) model/analysis.hpp model/closed_loop.hpp model/loop.hpp model/sequences.hpp
+	@mkdir -p $(bin)
+	$(CXX) $(CXXFLAGS) $(model_includes) -DALYRAMP_CASES='"$(CURDIR)/tests/cases"' -DALYMODEL='"$(CURDIR)/$(bin)/alymodel"' -o $@ tests/model_test.cpp $(model_libraries)
+
+-include $(model_objects:.o=.d)
+
 test: all
 	$(bin)/measure_test
 	tests/cli.sh $(bin)/alymeas
+	$(bin)/model_test
 
 runs := build/signoff/alyramp.sim
 lock_run := $(runs).lock_typical/spec/lock_typical/typical

@@ -75,6 +75,9 @@ public:
   static constexpr int states = 5;
   using State = std::array<double, states>;
 
+  // the filter and tuning path after duration_s with a constant pump current
+  static State integrate(const Parameters&, const State&, bool cal, double pump_current_a, double duration_s);
+
 private:
   void propagate(double to_s);
   State propagated(double to_s) const;

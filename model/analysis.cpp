@@ -1,0 +1,148 @@
+#include "analysis.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace alyramp {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+using complex = std::complex<double>;
+
+complex pole(double omega, double pole_hz) {
+  if (std::isinf(pole_hz)) return 1;
+  return 1.0 / complex(1, omega / (2 * pi * pole_hz));
+}
+
+double pole_phase(double omega, double pole_hz) {
+  if (std::isinf(pole_hz)) return 0;
+  return -std::atan(omega / (2 * pi * pole_hz));
+}
+
+// the first frequency above low_hz at which f turns false, to a relative 1e-9
+template <typename Test>
+double falling_edge(Test test, double low_hz, double high_hz) {
+  const double ratio = 1.02;
+  double before = low_hz;
+  if (!test(before)) throw std::runtime_error("analysis: condition false at the lowest frequency");
+  double after = before * ratio;
+  while (test(after)) {
+    before = after;
+    after *= ratio;
+    if (after > high_hz) throw std::runtime_error("analysis: no crossing below the highest frequency");
+  }
+  while (after / before - 1 > 1e-9) {
+    const double middle = std::sqrt(before * after);
+    (test(middle) ? before : after) = middle;
+  }
+  return std::sqrt(before * after);
+}
+
+}  // namespace
+
+// pump current into vcp, seen at vctrl through R3 and C3
+complex LoopGain::filter(double omega) const {
+  const complex s(0, omega);
+  complex admittance = s * c2 + s * c1 / (1.0 + s * r1 * c1);
+  if (c3 > 0) admittance += s * c3 / (1.0 + s * r3 * c3);
+  return 1.0 / admittance / (1.0 + s * r3 * c3);
+}
+
+// The detector gives pump_a for a whole cycle of error, so its gain is pump_a/(2 pi) per radian
+// against 2 pi vco_hz_per_v of the oscillator. Its sampling is taken as a delay of half a reference
+// period (the zero-order hold), not the exact sampled form.
+complex LoopGain::open_loop(double omega) const {
+  const complex s(0, omega);
+  return pump_a / (2 * pi) * filter(omega) * (2 * pi * vco_hz_per_v) * pole(omega, pole1_hz) * pole(omega, pole2_hz) /
+         (s * double(ratio)) * std::exp(-s * delay_s);
+}
+
+double LoopGain::open_loop_phase_rad(double omega) const {
+  const complex s(0, omega);
+  complex admittance = s * c2 + s * c1 / (1.0 + s * r1 * c1);
+  if (c3 > 0) admittance += s * c3 / (1.0 + s * r3 * c3);
+  return -std::arg(admittance) - std::atan(omega * r3 * c3) + pole_phase(omega, pole1_hz) +
+         pole_phase(omega, pole2_hz) - pi / 2 - omega * delay_s;
+}
+
+LoopFigures analyse(const LoopGain& gain) {
+  const double low_hz = 1e3, high_hz = 1e10;
+  LoopFigures figures;
+  figures.crossover_hz = falling_edge([&](double f) { return std::abs(gain.open_loop(2 * pi * f)) >= 1; }, low_hz, high_hz);
+  figures.phase_margin_deg = 180 + gain.open_loop_phase_rad(2 * pi * figures.crossover_hz) * 180 / pi;
+
+  // the last fall of the closed loop through -3 dB, past any peaking
+  const auto closed = [&](double f) {
+    const complex l = gain.open_loop(2 * pi * f);
+    return std::abs(l / (1.0 + l));
+  };
+  double above = high_hz;
+  while (closed(above) < std::sqrt(0.5)) {
+    above /= 1.02;
+    if (above < low_hz) throw std::runtime_error("analysis: closed loop below -3 dB everywhere");
+  }
+  figures.bandwidth_hz = falling_edge([&](double f) { return closed(f) >= std::sqrt(0.5); }, above, high_hz);
+  return figures;
+}
+
+unsigned search_band(const Parameters& p, unsigned ratio) {
+  const double target = ratio * p.reference_mhz * 1e6;
+  unsigned chosen = 0;
+  for (unsigned band = 0; band < 16; ++band)
+    if (0.5 / p.half_period_s(p.tune_current_a(band, p.vmid_v)) <= target) chosen = band;
+  return chosen;
+}
+
+double lock_vctrl(const Parameters& p, unsigned ratio, unsigned band) {
+  const double target = ratio * p.reference_mhz * 1e6;
+  const double ramp_s = 0.5 / target - p.latch_delay_ps * 1e-12;
+  if (ramp_s <= 0) throw std::runtime_error("analysis: latch delay exceeds the half-period");
+  const double fine_ua = p.ramp_charge_fc * 1e-15 / ramp_s * 1e6 - p.band_current_ua[band];
+
+  // fine_gain dv + curvature dv^2 = fine, the root nearer vmid
+  const double a = p.fine_curvature_ua_per_v2, b = p.fine_gain_ua_per_v;
+  double dv;
+  if (std::abs(a) < 1e-12 * std::abs(b)) {
+    dv = fine_ua / b;
+  } else {
+    const double discriminant = b * b + 4 * a * fine_ua;
+    if (discriminant < 0) throw std::runtime_error("analysis: the target is out of the band's reach");
+    dv = 2 * fine_ua / (b + std::copysign(std::sqrt(discriminant), b));
+  }
+  return p.vmid_v + dv;
+}
+
+OperatingPoint operating_point(const Parameters& p, unsigned band, double vctrl_v) {
+  OperatingPoint point;
+  point.band = band;
+  point.vctrl_v = vctrl_v;
+  point.itune_a = p.tune_current_a(band, vctrl_v);
+  point.frequency_hz = 0.5 / p.half_period_s(point.itune_a);
+
+  // f = 1/(2 (q/I + td)), so df/dI = 2 f^2 q / I^2
+  const double q = p.ramp_charge_fc * 1e-15;
+  const double hz_per_a = 2 * point.frequency_hz * point.frequency_hz * q / (point.itune_a * point.itune_a);
+  const double a_per_v = (p.fine_gain_ua_per_v + 2 * p.fine_curvature_ua_per_v2 * (vctrl_v - p.vmid_v)) * 1e-6;
+  point.vco_hz_per_v = hz_per_a * a_per_v;
+  return point;
+}
+
+LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& point) {
+  LoopGain gain;
+  gain.pump_a = 0.5 * (p.pump_up_share(ratio) + p.pump_down_share(ratio)) * point.itune_a;
+  gain.vco_hz_per_v = point.vco_hz_per_v;
+  gain.ratio = ratio;
+  gain.r1 = p.r1_kohm * 1e3;
+  gain.c1 = p.c1_pf * 1e-12;
+  gain.c2 = p.c2_pf * 1e-12;
+  gain.r3 = p.r3_kohm * 1e3;
+  gain.c3 = p.c3_pf * 1e-12;
+  gain.pole1_hz = p.tuning_pole1_mhz * 1e6;
+  gain.pole2_hz = p.tuning_pole2_mhz * 1e6;
+  gain.delay_s = 0.5e-6 / p.reference_mhz;
+  return gain;
+}
+
+}  // namespace alyramp

@@ -1,0 +1,351 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "closed_loop.hpp"
+#include "loop.hpp"
+#include "sequences.hpp"
+
+using namespace alyramp;
+
+namespace {
+
+const std::string cases = ALYRAMP_CASES;
+const std::string hand_file = cases + "/model_hand.params";
+constexpr double pi = 3.14159265358979323846;
+
+int passed = 0, failed = 0;
+
+void check(const std::string& name, bool ok, const std::string& detail = "") {
+  if (ok) {
+    ++passed;
+    return;
+  }
+  ++failed;
+  std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+bool near(double value, double want, double tolerance) {
+  return std::abs(value - want) <= tolerance;
+}
+
+std::string show(double value, double want) {
+  std::ostringstream text;
+  text.precision(9);
+  text << "got " << value << ", want " << want;
+  return text.str();
+}
+
+void run(const std::string& name, const std::function<void()>& test) {
+  try {
+    test();
+  } catch (const std::exception& error) {
+    check(name, false, std::string("threw ") + error.what());
+  }
+}
+
+void expect_refused(const std::string& name, const std::string& path) {
+  try {
+    Parameters::read(path);
+    check(name, false, "read without error");
+  } catch (const std::runtime_error&) {
+    check(name, true);
+  }
+}
+
+// parameter file
+void parameter_file() {
+  run("hand file", [] {
+    const Parameters p = Parameters::read(hand_file);
+    check("hand ramp charge", p.ramp_charge_fc == 167.607);
+    check("hand band 0 and 15", p.band_current_ua[0] == 50 && p.band_current_ua[15] == 200);
+    check("hand pump share at 4", near(p.pump_up_share(4), 0.333 * 0.94, 1e-6));
+  });
+  expect_refused("missing file", cases + "/model_no_such_file.params");
+  expect_refused("garbled value", cases + "/model_garbled.params");
+  expect_refused("value not finite", cases + "/model_not_finite.params");
+  expect_refused("incomplete file", cases + "/model_incomplete.params");
+  expect_refused("repeated name", cases + "/model_repeated.params");
+  expect_refused("unknown name", cases + "/model_unknown.params");
+  expect_refused("line without a value", cases + "/model_no_equals.params");
+}
+
+// filter against the closed-form step response of C2 with R1 and C1
+void filter() {
+  run("filter step", [] {
+    Parameters p = Parameters::read(hand_file);
+
+    // R3 and C3 shrunk until C3 simply adds to C2
+    p.r3_kohm = 1e-3;
+    p.c3_pf = 1e-4;
+    const double current = 10e-6;
+    const double r1 = p.r1_kohm * 1e3, c1 = p.c1_pf * 1e-12, c2 = (p.c2_pf + p.c3_pf) * 1e-12;
+    const double tau = r1 * c1 * c2 / (c1 + c2);
+    for (double t : {0.3e-9, 3e-9, 30e-9, 1e-6}) {
+      Loop::State start{};
+      const Loop::State end = Loop::integrate(p, start, false, current, t);
+      const double want = current * (t / (c1 + c2) + r1 * c1 * c1 / ((c1 + c2) * (c1 + c2)) * (1 - std::exp(-t / tau)));
+      check("filter vcp at " + std::to_string(t * 1e9) + " ns", near(end[Loop::vcp_index], want, 1e-6 * want),
+            show(end[Loop::vcp_index], want));
+      const double c1_want = (current * t - c2 * end[Loop::vcp_index]) / c1;
+      check("filter C1 at " + std::to_string(t * 1e9) + " ns", near(end[Loop::c1_index], c1_want, 1e-6 * want),
+            show(end[Loop::c1_index], c1_want));
+    }
+  });
+
+  run("filter charge and hold", [] {
+    const Parameters p = Parameters::read(hand_file);
+    const double current = -20e-6, t = 170e-9;
+    Loop::State start{};
+    start.fill(0.9);
+    const Loop::State end = Loop::integrate(p, start, false, current, t);
+    const double charge = p.c1_pf * 1e-12 * (end[Loop::c1_index] - 0.9) + p.c2_pf * 1e-12 * (end[Loop::vcp_index] - 0.9) +
+                          p.c3_pf * 1e-12 * (end[Loop::vctrl_index] - 0.9);
+    check("filter charge", near(charge, current * t, 1e-9 * std::abs(current * t)), show(charge, current * t));
+    check("filter vctrl lags vcp", end[Loop::vctrl_index] > end[Loop::vcp_index]);
+
+    // the precharge pulls every node to vmid within 2 us (about 14 time constants)
+    Loop::State off{};
+    off.fill(0.2);
+    const Loop::State held = Loop::integrate(p, off, true, 0, 2e-6);
+    check("precharge to vmid", near(held[Loop::c1_index], p.vmid_v, 1e-4) && near(held[Loop::vctrl_index], p.vmid_v, 1e-4),
+          show(held[Loop::c1_index], p.vmid_v));
+  });
+
+  run("tuning poles", [] {
+    const Parameters p = Parameters::read(hand_file);
+    const double w1 = 2 * pi * p.tuning_pole1_mhz * 1e6, w2 = 2 * pi * p.tuning_pole2_mhz * 1e6;
+    Loop::State start{};
+    start[Loop::vcp_index] = start[Loop::c1_index] = start[Loop::vctrl_index] = 1;
+    for (double t : {5e-9, 20e-9, 80e-9}) {
+      const Loop::State end = Loop::integrate(p, start, false, 0, t);
+      const double want = 1 - (w2 * std::exp(-w1 * t) - w1 * std::exp(-w2 * t)) / (w2 - w1);
+      check("tuning step at " + std::to_string(t * 1e9) + " ns", near(end[Loop::tune2_index], want, 1e-9),
+            show(end[Loop::tune2_index], want));
+    }
+  });
+}
+
+// linear analysis against the continuous-time loop Icp Kv (1 + s R1 C1) / (s^2 C1 N)
+void analysis() {
+  for (double r1 : {16.6e3, 5e3}) {
+    run("second-order loop", [r1] {
+      LoopGain gain;
+      gain.pump_a = 40e-6;
+      gain.vco_hz_per_v = 90e6;
+      gain.ratio = 6;
+      gain.r1 = r1;
+      gain.c1 = 28e-12;
+      const double a = gain.pump_a * gain.vco_hz_per_v / (gain.c1 * gain.ratio), tau = r1 * gain.c1;
+      const double crossover = std::sqrt((a * a * tau * tau + std::sqrt(std::pow(a * tau, 4) + 4 * a * a)) / 2);
+      const double margin = std::atan(crossover * tau) * 180 / pi;
+      const double natural = std::sqrt(a), damping = tau * natural / 2;
+      const double spread = 1 + 2 * damping * damping;
+      const double bandwidth = natural * std::sqrt(spread + std::sqrt(spread * spread + 1));
+
+      const LoopFigures figures = analyse(gain);
+      const std::string label = " at R1 " + std::to_string(r1);
+      check("crossover" + label, near(figures.crossover_hz, crossover / (2 * pi), 1e-5 * crossover),
+            show(figures.crossover_hz, crossover / (2 * pi)));
+      check("phase margin" + label, near(figures.phase_margin_deg, margin, 0.01), show(figures.phase_margin_deg, margin));
+      check("bandwidth" + label, near(figures.bandwidth_hz, bandwidth / (2 * pi), 1e-5 * bandwidth),
+            show(figures.bandwidth_hz, bandwidth / (2 * pi)));
+
+      // a delay leaves the crossover and takes omega times the delay from the margin
+      gain.delay_s = 10e-9;
+      const LoopFigures delayed = analyse(gain);
+      const double lost = crossover * gain.delay_s * 180 / pi;
+      check("delayed crossover" + label, near(delayed.crossover_hz, crossover / (2 * pi), 1e-5 * crossover));
+      check("delayed margin" + label, near(delayed.phase_margin_deg, margin - lost, 0.01),
+            show(delayed.phase_margin_deg, margin - lost));
+    });
+  }
+
+  run("hand lock point", [] {
+    const Parameters p = Parameters::read(hand_file);
+    check("search band at 4", search_band(p, 4) == 2);
+    check("search band at 5", search_band(p, 5) == 4);
+    check("search band at 6", search_band(p, 6) == 7);
+    const double vctrl = lock_vctrl(p, 6, 7);
+    const OperatingPoint point = operating_point(p, 7, vctrl);
+    check("lock frequency", near(point.frequency_hz, 300e6, 1e3), show(point.frequency_hz, 300e6));
+    check("lock vctrl", near(vctrl, 0.9 + 4.0 / 45, 1e-3), show(vctrl, 0.9 + 4.0 / 45));
+
+    // the hand numbers: df/dI = 2 f^2 q / I^2 and fine gain 45 uA/V
+    const double gain_want = 2 * 300e6 * 300e6 * 167.607e-15 / (124e-6 * 124e-6) * 45e-6;
+    check("oscillator gain", near(point.vco_hz_per_v, gain_want, 1e-3 * gain_want), show(point.vco_hz_per_v, gain_want));
+
+    // the crossover sits near Icp R1 Kv / (2 pi N), a little lower for the poles
+    const LoopGain gain = loop_gain(p, 6, point);
+    const double rough = gain.pump_a * gain.r1 * gain.vco_hz_per_v / 6 / (2 * pi);
+    const LoopFigures figures = analyse(gain);
+    check("hand crossover", figures.crossover_hz > 0.9 * rough && figures.crossover_hz < rough, show(figures.crossover_hz, rough));
+  });
+}
+
+Controls controls_for(unsigned ratio, unsigned band) {
+  Controls controls;
+  controls.en = true;
+  controls.sel5 = ratio == 5;
+  controls.sel6 = ratio == 6;
+  controls.band = band;
+  return controls;
+}
+
+// half-period against q/I + t_d
+void oscillator() {
+  run("half-period", [] {
+    Parameters p = Parameters::read(hand_file);
+    for (auto* share : {&p.pump_up_share_n6, &p.pump_down_share_n6}) *share = 0;
+    Loop loop(p);
+    loop.stop_reference(true);
+    loop.preset(7, p.vmid_v);
+    loop.set_controls(controls_for(6, 7));
+
+    auto toggles = [&loop](int count) {
+      std::vector<double> times;
+      while (int(times.size()) < count) {
+        const Event event = loop.next_event();
+        if (event.signal == Signal::phi) times.push_back(event.time_s);
+      }
+      return times;
+    };
+    const double want = 167.607e-15 / 120e-6 + 315e-12;
+    const auto times = toggles(4);
+    check("first half-period", near(times[0], want, 1e-16), show(times[0], want));
+    check("half-period", near(times[3] - times[2], want, 1e-16), show(times[3] - times[2], want));
+    check("frequency", near(loop.frequency_hz(), 0.5 / want, 1), show(loop.frequency_hz(), 0.5 / want));
+
+    // a larger current shortens the ramp, never the latch delay
+    loop.set_current_scale(1.5);
+    const auto scaled = toggles(3);
+    const double scaled_want = 167.607e-15 / 180e-6 + 315e-12;
+    check("scaled half-period", near(scaled[2] - scaled[1], scaled_want, 1e-16), show(scaled[2] - scaled[1], scaled_want));
+  });
+}
+
+struct Pulses {
+  double first_up_s = -1, first_dn_s = -1, up_width_s = 0, dn_width_s = 0;
+  double frequency_start_hz = 0, frequency_end_hz = 0, vctrl_start_v = 0, vctrl_end_v = 0;
+};
+
+Pulses detector_run(double error_s) {
+  const Parameters p = Parameters::read(hand_file);
+  Loop loop(p);
+  const double vctrl = lock_vctrl(p, 6, 7);
+  preset_with_error(loop, controls_for(6, 7), vctrl, error_s);
+
+  Pulses pulses;
+  pulses.frequency_start_hz = loop.frequency_hz();
+  pulses.vctrl_start_v = loop.vctrl();
+  double up_since = -1, dn_since = -1;
+  while (loop.time() < 100e-9) {
+    const Event event = loop.next_event();
+    if (event.signal == Signal::up) {
+      if (event.level) {
+        if (pulses.first_up_s < 0) pulses.first_up_s = event.time_s;
+        up_since = event.time_s;
+      } else if (up_since >= 0) {
+        pulses.up_width_s += event.time_s - up_since;
+      }
+    }
+    if (event.signal == Signal::dn) {
+      if (event.level) {
+        if (pulses.first_dn_s < 0) pulses.first_dn_s = event.time_s;
+        dn_since = event.time_s;
+      } else if (dn_since >= 0) {
+        pulses.dn_width_s += event.time_s - dn_since;
+      }
+    }
+  }
+  pulses.frequency_end_hz = loop.frequency_hz();
+  pulses.vctrl_end_v = loop.vctrl();
+  return pulses;
+}
+
+// a late fb gives up pulses and speeds the loop up, an early one the reverse
+void detector() {
+  run("late fb", [] {
+    const Pulses late = detector_run(-800e-12);
+    check("late fb: up first", late.first_up_s >= 0 && late.first_up_s < late.first_dn_s);
+    check("late fb: up wider", late.up_width_s > late.dn_width_s + 500e-12);
+    check("late fb: vctrl rises", late.vctrl_end_v > late.vctrl_start_v + 1e-3);
+    check("late fb: faster", late.frequency_end_hz > late.frequency_start_hz + 0.1e6);
+  });
+  run("early fb", [] {
+    const Pulses early = detector_run(800e-12);
+    check("early fb: dn first", early.first_dn_s >= 0 && early.first_dn_s < early.first_up_s);
+    check("early fb: dn wider", early.dn_width_s > early.up_width_s + 500e-12);
+    check("early fb: vctrl falls", early.vctrl_end_v < early.vctrl_start_v - 1e-3);
+    check("early fb: slower", early.frequency_end_hz < early.frequency_start_hz - 0.1e6);
+  });
+  run("reset delay", [] {
+    const Pulses matched = detector_run(0);
+    check("matched: pulses of the reset delay", near(matched.up_width_s, matched.dn_width_s, 1e-12) && matched.up_width_s > 0,
+          show(matched.up_width_s, matched.dn_width_s));
+  });
+}
+
+// cold start with the logic
+void cold_start_with_logic() {
+  const Parameters p = Parameters::read(hand_file);
+  for (unsigned ratio : {4u, 5u, 6u}) {
+    run("cold start", [&p, ratio] {
+      const std::string label = " at divide by " + std::to_string(ratio);
+      const ColdStart result = cold_start(p, ratio, 15e-6);
+      check("cold start locks within 15 us" + label, result.locked, "lock time " + std::to_string(result.lock_time_s * 1e6) + " us");
+      // the search counts to 1/32, so a band whose vmid frequency is just above the target can be kept
+      const unsigned band = search_band(p, ratio);
+      check("cold start band" + label, result.band == band || result.band == band + 1,
+            "band " + std::to_string(result.band) + ", search band " + std::to_string(band));
+      const double vctrl = lock_vctrl(p, ratio, result.band);
+      check("cold start vctrl" + label, near(result.vctrl_v, vctrl, 0.05), show(result.vctrl_v, vctrl));
+    });
+  }
+
+  run("register reads", [&p] {
+    ClosedLoop loop(p);
+    loop.reset(100e-9);
+    check("lock count after reset", loop.read_register(3) == 32);
+    check("off after reset", !loop.en() && !loop.lock() && !loop.gate_en());
+  });
+}
+
+int command_status(const std::string& arguments) {
+  const std::string command = std::string(ALYMODEL) + " " + arguments + " >/dev/null 2>&1";
+  return std::system(command.c_str());
+}
+
+// the program's refusals
+void program() {
+  check("alymodel without a command", command_status("") != 0);
+  check("alymodel with an unknown command", command_status("simulate " + hand_file) != 0);
+  check("alymodel with a missing file", command_status("analyse " + cases + "/model_no_such_file.params") != 0);
+  check("alymodel with a garbled file", command_status("coldstart " + cases + "/model_garbled.params") != 0);
+  check("alymodel step without a trace", command_status("step " + hand_file + " --ratio 6 --band 7 --vctrl 0.99 "
+                                                        "--initial-error-ps 0 --step-at-us 1 --step-ps 100 --stop-us 2") != 0);
+  check("alymodel step at divide by 7", command_status("step " + hand_file + " --ratio 7 --band 7 --vctrl 0.99 "
+                                                       "--initial-error-ps 0 --step-at-us 1 --step-ps 100 --stop-us 2 "
+                                                       "--trace /dev/null") != 0);
+}
+
+}  // namespace
+
+int main() {
+  parameter_file();
+  filter();
+  analysis();
+  oscillator();
+  detector();
+  cold_start_with_logic();
+  program();
+  std::cout << passed << " passed, " << failed << " failed\n";
+  return failed == 0 ? 0 : 1;
+}
