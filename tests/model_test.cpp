@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -184,6 +185,9 @@ void analysis() {
 
     // the crossover sits near Icp R1 Kv / (2 pi N), a little lower for the poles
     const LoopGain gain = loop_gain(p, 6, point);
+    check("pump current", near(gain.pump_a, 0.333 * 124e-6, 1e-9), show(gain.pump_a, 0.333 * 124e-6));
+    check("detector delay of half a reference period", near(gain.delay_s, 10e-9, 1e-15), show(gain.delay_s, 10e-9));
+    check("tuning poles", gain.pole1_hz == 12e6 && gain.pole2_hz == 30e6);
     const double rough = gain.pump_a * gain.r1 * gain.vco_hz_per_v / 6 / (2 * pi);
     const LoopFigures figures = analyse(gain);
     check("hand crossover", figures.crossover_hz > 0.9 * rough && figures.crossover_hz < rough, show(figures.crossover_hz, rough));
@@ -233,6 +237,7 @@ void oscillator() {
 
 struct Pulses {
   double first_up_s = -1, first_dn_s = -1, up_width_s = 0, dn_width_s = 0;
+  int up_count = 0;
   double frequency_start_hz = 0, frequency_end_hz = 0, vctrl_start_v = 0, vctrl_end_v = 0;
 };
 
@@ -254,6 +259,7 @@ Pulses detector_run(double error_s) {
         up_since = event.time_s;
       } else if (up_since >= 0) {
         pulses.up_width_s += event.time_s - up_since;
+        ++pulses.up_count;
       }
     }
     if (event.signal == Signal::dn) {
@@ -290,6 +296,8 @@ void detector() {
     const Pulses matched = detector_run(0);
     check("matched: pulses of the reset delay", near(matched.up_width_s, matched.dn_width_s, 1e-12) && matched.up_width_s > 0,
           show(matched.up_width_s, matched.dn_width_s));
+    const double width = matched.up_width_s / std::max(matched.up_count, 1);
+    check("matched: reset delay", matched.up_count >= 4 && near(width, 220e-12, 5e-12), show(width, 220e-12));
   });
 }
 
