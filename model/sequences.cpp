@@ -10,6 +10,9 @@ ColdStart cold_start(const Parameters& p, unsigned ratio, double limit_s) {
   const double hold_s = 2e-6;
   ClosedLoop loop(p);
   loop.reset(100e-9);
+
+  // the logic releases its reset through a two-stage synchroniser on clk_ref
+  loop.run_until(loop.loop().time() + 100e-9);
   loop.write_register(0, 1u | ((ratio - 4) << 1));
   const double enabled_s = loop.loop().time();
 

@@ -321,6 +321,7 @@ void cold_start_with_logic() {
   run("register reads", [&p] {
     ClosedLoop loop(p);
     loop.reset(100e-9);
+    loop.run_until(loop.loop().time() + 100e-9);
     check("lock count after reset", loop.read_register(3) == 32);
     check("off after reset", !loop.en() && !loop.lock() && !loop.gate_en());
   });
