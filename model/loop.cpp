@@ -252,8 +252,23 @@ void Loop::propagate(double to_s) {
   time_s_ = to_s;
 }
 
+// The ramp integrates itune, which moves by up to 0.15% within a half-period during pull-in, so the
+// ramp time comes from itune and its slope at the start of the half-period.
 void Loop::start_half_period() {
-  half_period_s_ = parameters_.half_period_s(itune_a());
+  const auto& p = parameters_;
+  const double current = itune_a();
+  const double dv = vtune() - p.vmid_v;
+  const double tune_slope = 2 * pi * p.tuning_pole2_mhz * 1e6 * (state_[tune1_index] - state_[tune2_index]);
+  const double slope = current_scale_ * (p.fine_gain_ua_per_v + 2 * p.fine_curvature_ua_per_v2 * dv) * 1e-6 * tune_slope;
+
+  // I r + slope r^2 / 2 = q, kept within a factor of 2 of q / I
+  const double charge = p.ramp_charge_fc * 1e-15;
+  const double plain = charge / current;
+  const double discriminant = current * current + 2 * slope * charge;
+  double ramp = discriminant > 0 ? 2 * charge / (current + std::sqrt(discriminant)) : 2 * plain;
+  ramp = std::clamp(ramp, 0.5 * plain, 2 * plain);
+
+  half_period_s_ = ramp + p.latch_delay_ps * 1e-12;
   phi_toggle_s_ = time_s_ + half_period_s_;
 }
 
@@ -371,7 +386,7 @@ bool Loop::next_event_until(double limit_s, Event& event) {
 
     if (horizon < next) {
       if (horizon >= limit_s) return false;
-      if (time_s_ - idle_start > idle_limit_s) throw std::runtime_error("loop: no event for 1 ms");
+      if (limit_s == never && time_s_ - idle_start > idle_limit_s) throw std::runtime_error("loop: no event for 1 ms");
       continue;
     }
 
