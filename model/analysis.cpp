@@ -21,7 +21,7 @@ double pole_phase(double omega, double pole_hz) {
   return -std::atan(omega / (2 * pi * pole_hz));
 }
 
-// the first frequency above low_hz at which f turns false, to a relative 1e-9
+// the first frequency above low_hz at which the test turns false, to a relative 1e-9
 template <typename Test>
 double falling_edge(Test test, double low_hz, double high_hz) {
   const double ratio = 1.02;

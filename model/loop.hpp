@@ -22,7 +22,7 @@ struct Parameters {
   // throws std::runtime_error on a missing file, a missing, unknown or repeated name, or a bad value
   static Parameters read(const std::string& path);
 
-  // itune at vmid on a band, scaled
+  // itune at vmid on a band
   double band_current_a(unsigned band) const;
   // itune from the control voltage seen through the tuning path
   double tune_current_a(unsigned band, double vtune_v) const;

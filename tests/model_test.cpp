@@ -112,7 +112,7 @@ void filter() {
     check("filter charge", near(charge, current * t, 1e-9 * std::abs(current * t)), show(charge, current * t));
     check("filter vctrl lags vcp", end[Loop::vctrl_index] > end[Loop::vcp_index]);
 
-    // the precharge pulls every node to vmid within 2 us (about 14 time constants)
+    // the precharge pulls every node to vmid within 2 us (about 20 time constants)
     Loop::State off{};
     off.fill(0.2);
     const Loop::State held = Loop::integrate(p, off, true, 0, 2e-6);
