@@ -9,6 +9,7 @@ namespace alyramp {
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
+constexpr int aliases = 400;
 using complex = std::complex<double>;
 
 complex pole(double omega, double pole_hz) {
@@ -51,24 +52,45 @@ complex LoopGain::filter(double omega) const {
 }
 
 // The detector gives pump_a for a whole cycle of error, so its gain is pump_a/(2 pi) per radian
-// against 2 pi vco_hz_per_v of the oscillator. Its sampling is taken as a delay of half a reference
-// period (the zero-order hold), not the exact sampled form.
-complex LoopGain::open_loop(double omega) const {
+// against 2 pi vco_hz_per_v of the oscillator.
+complex LoopGain::continuous(double omega) const {
   const complex s(0, omega);
   return pump_a / (2 * pi) * filter(omega) * (2 * pi * vco_hz_per_v) * pole(omega, pole1_hz) * pole(omega, pole2_hz) /
-         (s * double(ratio)) * std::exp(-s * delay_s);
+         (s * double(ratio));
 }
 
-double LoopGain::open_loop_phase_rad(double omega) const {
+double LoopGain::continuous_phase_rad(double omega) const {
   const complex s(0, omega);
   complex admittance = s * c2 + s * c1 / (1.0 + s * r1 * c1);
   if (c3 > 0) admittance += s * c3 / (1.0 + s * r3 * c3);
   return -std::arg(admittance) - std::atan(omega * r3 * c3) + pole_phase(omega, pole1_hz) +
-         pole_phase(omega, pole2_hz) - pi / 2 - omega * delay_s;
+         pole_phase(omega, pole2_hz) - pi / 2;
+}
+
+// The detector is taken in its exact sampled form, a charge once a reference period and the fb
+// phase seen at the next edges: the sum of the continuous loop over every alias of omega, less half
+// the step that a charge makes at once (T h(0+)/2). The filter and tuning poles smooth that step
+// away, so a delay of half a period would overstate the lag (by 14 degrees at 3 MHz on the hand
+// parameters, against under 1 degree between this form and the event model).
+complex LoopGain::open_loop(double omega) const {
+  if (sampling_period_s <= 0) return continuous(omega);
+  const double sampling = 2 * pi / sampling_period_s;
+  complex sum = continuous(omega);
+  for (int k = 1; k <= aliases; ++k) sum += continuous(omega + k * sampling) + continuous(omega - k * sampling);
+
+  // h(0+) = lim s L(s), found far above every pole
+  const double far = 1e6 * sampling;
+  const complex initial = complex(0, far) * continuous(far);
+  return sum - 0.5 * sampling_period_s * initial.real();
+}
+
+double LoopGain::open_loop_phase_rad(double omega) const {
+  return continuous_phase_rad(omega) + std::arg(open_loop(omega) / continuous(omega));
 }
 
 LoopFigures analyse(const LoopGain& gain) {
-  const double low_hz = 1e3, high_hz = 1e10;
+  // a sampled loop repeats above half the reference frequency
+  const double low_hz = 1e3, high_hz = gain.sampling_period_s > 0 ? 0.5 / gain.sampling_period_s : 1e10;
   LoopFigures figures;
   figures.crossover_hz = falling_edge([&](double f) { return std::abs(gain.open_loop(2 * pi * f)) >= 1; }, low_hz, high_hz);
   figures.phase_margin_deg = 180 + gain.open_loop_phase_rad(2 * pi * figures.crossover_hz) * 180 / pi;
@@ -141,7 +163,7 @@ LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& po
   gain.c3 = p.c3_pf * 1e-12;
   gain.pole1_hz = p.tuning_pole1_mhz * 1e6;
   gain.pole2_hz = p.tuning_pole2_mhz * 1e6;
-  gain.delay_s = 0.5e-6 / p.reference_mhz;
+  gain.sampling_period_s = 1e-6 / p.reference_mhz;
   return gain;
 }
 

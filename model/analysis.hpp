@@ -15,11 +15,14 @@ struct LoopGain {
   double r1 = 0, c1 = 0, c2 = 0, r3 = 0, c3 = 0;
   double pole1_hz = std::numeric_limits<double>::infinity();
   double pole2_hz = std::numeric_limits<double>::infinity();
-  double delay_s = 0;
+  // reference period of the detector's sampling, 0 for the continuous-time loop
+  double sampling_period_s = 0;
 
   std::complex<double> filter(double omega) const;
+  std::complex<double> continuous(double omega) const;
+  // the phase of continuous, summed factor by factor so that it never wraps
+  double continuous_phase_rad(double omega) const;
   std::complex<double> open_loop(double omega) const;
-  // the phase of open_loop, summed factor by factor so that it never wraps
   double open_loop_phase_rad(double omega) const;
 };
 

@@ -1,6 +1,8 @@
 #include "sequences.hpp"
 
+#include <cmath>
 #include <stdexcept>
+#include <vector>
 
 #include "closed_loop.hpp"
 
@@ -59,6 +61,67 @@ void preset_with_error(Loop& loop, const Controls& controls, double vctrl_v, dou
   loop.shift_reference(first_s - 0.5e-6 / p.reference_mhz);
   loop.preset(controls.band, vctrl_v);
   loop.set_controls(controls);
+}
+
+std::complex<double> phase_response(const Parameters& p, const Controls& controls, double vctrl_v, double frequency_hz,
+                                    double amplitude_s) {
+  const double pi = 3.14159265358979323846;
+  const double period_s = 1e-6 / p.reference_mhz;
+  const double omega = 2 * pi * frequency_hz;
+  Loop loop(p);
+  preset_with_error(loop, controls, vctrl_v, 0);
+
+  // settle, then modulate for whole periods after a further settling time
+  const double settle_s = 2e-6;
+  const double modulation_period_s = 1 / frequency_hz;
+  const double start_s = settle_s;
+  const double measure_from_s = start_s + std::max(2e-6, modulation_period_s);
+  const double measure_to_s = measure_from_s + modulation_period_s * std::ceil(4e-6 / modulation_period_s);
+
+  double offset_s = 0, first_reference_s = -1;
+  std::vector<double> nominal_edges, offsets, fb_edges;
+  while (loop.time() < measure_to_s + period_s) {
+    const Event event = loop.next_event();
+    if (event.signal == Signal::fb && event.level) fb_edges.push_back(event.time_s);
+    if (event.signal != Signal::ref || !event.level) continue;
+
+    // the unmodulated grid of reference rising edges
+    if (first_reference_s < 0) first_reference_s = event.time_s;
+    const double nominal_s = first_reference_s + std::round((event.time_s - offset_s - first_reference_s) / period_s) * period_s;
+    if (nominal_s >= measure_from_s && nominal_s < measure_to_s) {
+      nominal_edges.push_back(nominal_s);
+      offsets.push_back(offset_s);
+    }
+
+    const double next_s = nominal_s + period_s;
+    const double wanted_s = next_s >= start_s ? amplitude_s * std::sin(omega * (next_s - start_s)) : 0;
+    loop.shift_reference(wanted_s - offset_s);
+    offset_s = wanted_s;
+  }
+
+  // each reference edge against the fb edge within half a period of it, static offset removed
+  std::vector<double> delays;
+  size_t next_fb = 0;
+  for (size_t k = 0; k < nominal_edges.size(); ++k) {
+    const double reference_s = nominal_edges[k] + offsets[k];
+    while (next_fb < fb_edges.size() && fb_edges[next_fb] < reference_s - 0.5 * period_s) ++next_fb;
+    if (next_fb == fb_edges.size() || fb_edges[next_fb] > reference_s + 0.5 * period_s)
+      throw std::runtime_error("phase_response: a reference edge without its fb edge");
+    delays.push_back(fb_edges[next_fb] - nominal_edges[k]);
+  }
+  double mean = 0;
+  for (double delay : delays) mean += delay;
+  mean /= std::max<size_t>(delays.size(), 1);
+
+  std::complex<double> input = 0, output = 0;
+  const size_t count = delays.size();
+  for (size_t k = 0; k < count; ++k) {
+    const std::complex<double> rotation = std::polar(1.0, -omega * nominal_edges[k]);
+    input += offsets[k] * rotation;
+    output += (delays[k] - mean) * rotation;
+  }
+  if (count < 100) throw std::runtime_error("phase_response: too few paired edges");
+  return output / input;
 }
 
 }  // namespace alyramp

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <complex>
+
 #include "loop.hpp"
 
 namespace alyramp {
@@ -19,5 +21,9 @@ double first_fb_rise_s(const Parameters&, const Controls&, double vctrl_v);
 
 // a loop preset at time zero whose first reference rising edge comes error_s after its first fb rising edge
 void preset_with_error(Loop&, const Controls&, double vctrl_v, double error_s);
+
+// fb phase over reference phase at one modulation frequency, measured on the event model from a
+// preset at (controls.band, vctrl_v) with a sinusoidal reference phase of amplitude_s
+std::complex<double> phase_response(const Parameters&, const Controls&, double vctrl_v, double frequency_hz, double amplitude_s);
 
 }  // namespace alyramp

@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <cstdlib>
 #include <functional>
@@ -159,13 +160,16 @@ void analysis() {
       check("bandwidth" + label, near(figures.bandwidth_hz, bandwidth / (2 * pi), 1e-5 * bandwidth),
             show(figures.bandwidth_hz, bandwidth / (2 * pi)));
 
-      // a delay leaves the crossover and takes omega times the delay from the margin
-      gain.delay_s = 10e-9;
-      const LoopFigures delayed = analyse(gain);
-      const double lost = crossover * gain.delay_s * 180 / pi;
-      check("delayed crossover" + label, near(delayed.crossover_hz, crossover / (2 * pi), 1e-5 * crossover));
-      check("delayed margin" + label, near(delayed.phase_margin_deg, margin - lost, 0.01),
-            show(delayed.phase_margin_deg, margin - lost));
+      // the sampled form against h(t) = a (t + tau) summed at the reference edges after the charge
+      gain.sampling_period_s = 20e-9;
+      for (double f : {0.3e6, 1e6, 3e6, 10e6}) {
+        const std::complex<double> z = std::polar(1.0, 2 * pi * f * gain.sampling_period_s);
+        const double t = gain.sampling_period_s;
+        const std::complex<double> want = a * t * (t / z / ((1.0 - 1.0 / z) * (1.0 - 1.0 / z)) + tau / z / (1.0 - 1.0 / z));
+        const std::complex<double> got = gain.open_loop(2 * pi * f);
+        check("sampled loop at " + std::to_string(f * 1e-6) + " MHz" + label, std::abs(got - want) <= 1e-3 * std::abs(want),
+              show(std::abs(got), std::abs(want)) + ", phase " + show(std::arg(got), std::arg(want)));
+      }
     });
   }
 
@@ -186,7 +190,7 @@ void analysis() {
     // the crossover sits near Icp R1 Kv / (2 pi N), a little lower for the poles
     const LoopGain gain = loop_gain(p, 6, point);
     check("pump current", near(gain.pump_a, 0.333 * 124e-6, 1e-9), show(gain.pump_a, 0.333 * 124e-6));
-    check("detector delay of half a reference period", near(gain.delay_s, 10e-9, 1e-15), show(gain.delay_s, 10e-9));
+    check("sampled at the reference", near(gain.sampling_period_s, 20e-9, 1e-15), show(gain.sampling_period_s, 20e-9));
     check("tuning poles", gain.pole1_hz == 12e6 && gain.pole2_hz == 30e6);
     const double rough = gain.pump_a * gain.r1 * gain.vco_hz_per_v / 6 / (2 * pi);
     const LoopFigures figures = analyse(gain);
@@ -201,6 +205,28 @@ Controls controls_for(unsigned ratio, unsigned band) {
   controls.sel6 = ratio == 6;
   controls.band = band;
   return controls;
+}
+
+// the event model's fb phase against the linearised closed loop, at and around the bandwidth
+void agreement() {
+  for (unsigned ratio : {4u, 6u}) {
+    run("phase response", [ratio] {
+      const Parameters p = Parameters::read(hand_file);
+      const unsigned band = search_band(p, ratio);
+      const double vctrl = lock_vctrl(p, ratio, band);
+      const LoopGain gain = loop_gain(p, ratio, operating_point(p, band, vctrl));
+      for (double f : {1e6, 2e6, 3e6}) {
+        const std::complex<double> measured = phase_response(p, controls_for(ratio, band), vctrl, f, 10e-12);
+        const std::complex<double> open = gain.open_loop(2 * pi * f);
+        const std::complex<double> want = open / (1.0 + open);
+        const std::string label = " at divide by " + std::to_string(ratio) + ", " + std::to_string(f * 1e-6) + " MHz";
+        check("response magnitude" + label, near(std::abs(measured), std::abs(want), 0.02 * std::abs(want)),
+              show(std::abs(measured), std::abs(want)));
+        check("response phase" + label, near(std::arg(measured / want) * 180 / pi, 0, 2),
+              show(std::arg(measured) * 180 / pi, std::arg(want) * 180 / pi));
+      }
+    });
+  }
 }
 
 // half-period against q/I + t_d
@@ -351,6 +377,7 @@ int main() {
   parameter_file();
   filter();
   analysis();
+  agreement();
   oscillator();
   detector();
   cold_start_with_logic();
