@@ -1,0 +1,493 @@
+module alyramp_ctrl (
+  input  logic       clk_ref, rst_n,
+  input  logic       fb, phi, up, dn, vlow, vhigh,
+  output logic       en, cal, sel5, sel6, gate_en, lock,
+  output logic [3:0] band,
+  input  logic [1:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_write,
+  output logic [7:0] reg_rdata);
+
+  localparam logic [8:0] START_CYCLES  = 9'd32;
+  localparam logic [8:0] SETTLE_CYCLES = 9'd8;
+  localparam logic [8:0] COUNT_CYCLES  = 9'd32;
+  localparam logic [8:0] READ_TIMEOUT  = 9'd16;
+  localparam logic [8:0] CLOSE_CYCLES  = 9'd2;
+  localparam logic [8:0] FAIL_CHECK    = 9'd256;
+  localparam logic [5:0] COUNT_KEEP    = 6'd32;
+  localparam logic [4:0] TRACK_CYCLES  = 5'd16;
+  localparam logic [5:0] MASK_CYCLES   = 6'd50;
+  localparam logic [7:0] LOCK_MIN      = 8'd16;
+  localparam logic [7:0] LOCK_MAX      = 8'd128;
+  localparam logic [7:0] LOCK_DEFAULT  = 8'd32;
+
+  typedef enum logic [3:0] {
+    OFF, CLOSE, START, SETTLE, COUNT, READ, FINAL, PULL, LOCKED, FAILED
+  } state_t;
+
+  function automatic logic [2:0] gray_increment(input logic [2:0] gray);
+    logic [2:0] binary;
+    binary[2] = gray[2];
+    binary[1] = gray[2] ^ gray[1];
+    binary[0] = gray[2] ^ gray[1] ^ gray[0];
+    binary = binary + 3'd1;
+    return binary ^ (binary >> 1);
+  endfunction
+
+  function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
+    return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+  endfunction
+
+  // reset release, one synchroniser a clock
+  logic [1:0] ref_reset_sync, fb_reset_sync, phi_reset_sync;
+  logic       rst_ref_n, rst_fb_n, rst_phi_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) ref_reset_sync <= '0;
+    else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) fb_reset_sync <= '0;
+    else        fb_reset_sync <= {fb_reset_sync[0], 1'b1};
+
+  always_ff @(posedge phi or negedge rst_n)
+    if (!rst_n) phi_reset_sync <= '0;
+    else        phi_reset_sync <= {phi_reset_sync[0], 1'b1};
+
+  assign rst_ref_n = ref_reset_sync[1];
+  assign rst_fb_n  = fb_reset_sync[1];
+  assign rst_phi_n = phi_reset_sync[1];
+
+  // fb edge counter
+  // The count saturates, because fb reaches 160 MHz in the first search step at the fast
+  // corner and a wrapped count would keep that bit. clk_ref reads it only after the window
+  // closes and the fb side has acknowledged, so the bus is static when it is sampled.
+  logic       count_run;
+  logic [1:0] run_sync;
+  logic       run_last;
+  logic [5:0] fb_count;
+
+  always_ff @(posedge fb or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      run_sync <= '0;
+      run_last <= 1'b0;
+      fb_count <= '0;
+    end else begin
+      run_sync <= {run_sync[0], count_run};
+      run_last <= run_sync[1];
+      if (run_sync[1] && !run_last)
+        fb_count <= 6'd1;
+      else if (run_sync[1] && fb_count != 6'd63)
+        fb_count <= fb_count + 6'd1;
+    end
+
+  // reference watchdog on fb
+  // The reference toggle changes on the falling edge of clk_ref, half a period away from
+  // the fb edge that samples it in lock.
+  logic       ref_toggle;
+  logic [2:0] ref_toggle_sync;
+  logic [2:0] ref_quiet;
+  logic       ref_stopped;
+  logic       stop_ack;
+  logic [1:0] stop_ack_sync;
+  logic       ref_seen;
+
+  always_ff @(negedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) ref_toggle <= 1'b0;
+    else            ref_toggle <= !ref_toggle;
+
+  assign ref_seen = ref_toggle_sync[2] != ref_toggle_sync[1];
+
+  always_ff @(posedge fb or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      ref_toggle_sync <= '0;
+      ref_quiet       <= '0;
+      ref_stopped     <= 1'b0;
+      stop_ack_sync   <= '0;
+    end else begin
+      ref_toggle_sync <= {ref_toggle_sync[1:0], ref_toggle};
+      stop_ack_sync   <= {stop_ack_sync[0], stop_ack};
+      if (ref_seen)
+        ref_quiet <= '0;
+      else if (ref_quiet != 3'd4)
+        ref_quiet <= ref_quiet + 3'd1;
+      if (!ref_seen && ref_quiet == 3'd3)
+        ref_stopped <= 1'b1;
+      else if (stop_ack_sync[1])
+        ref_stopped <= 1'b0;
+    end
+
+  // error pulse span on both edges of phi
+  logic       error_pulse;
+  logic [1:0] error_fall_sync, error_rise_sync;
+  logic       error_fall;
+  logic [3:0] span;
+  logic [1:0] samples;
+  logic [4:0] span_sum;
+  logic       span_repeat, wide_hit, very_wide_hit;
+  logic [2:0] wide_gray, very_wide_gray;
+
+  assign error_pulse = up | dn;
+
+  always_ff @(negedge phi or negedge rst_phi_n)
+    if (!rst_phi_n) error_fall_sync <= '0;
+    else            error_fall_sync <= {error_fall_sync[0], error_pulse};
+
+  assign samples  = {1'b0, error_fall} + {1'b0, error_rise_sync[1]};
+  assign span_sum = {1'b0, span} + {3'b0, samples};
+
+  // a pulse that keeps going is reported again every twelve edges
+  assign span_repeat   = span_sum >= 5'd15;
+  assign wide_hit      = samples != 2'd0 && ((span < 4'd2 && span_sum >= 5'd2) || span_repeat);
+  assign very_wide_hit = samples != 2'd0 && ((span < 4'd3 && span_sum >= 5'd3) || span_repeat);
+
+  always_ff @(posedge phi or negedge rst_phi_n)
+    if (!rst_phi_n) begin
+      error_rise_sync <= '0;
+      error_fall      <= 1'b0;
+      span            <= '0;
+      wide_gray       <= '0;
+      very_wide_gray  <= '0;
+    end else begin
+      error_rise_sync <= {error_rise_sync[0], error_pulse};
+      error_fall      <= error_fall_sync[1];
+      if (samples == 2'd0)
+        span <= '0;
+      else if (span_repeat)
+        span <= 4'd3;
+      else
+        span <= span_sum[3:0];
+      if (wide_hit)
+        wide_gray <= gray_increment(wide_gray);
+      if (very_wide_hit)
+        very_wide_gray <= gray_increment(very_wide_gray);
+    end
+
+  // clk_ref side of the crossings
+  logic [2:0] wide_sync0, wide_sync1, very_wide_sync0, very_wide_sync1;
+  logic [2:0] wide_last, very_wide_last;
+  logic       wide_pulse, very_wide_pulse;
+  logic [1:0] run_ack_sync;
+  logic [2:0] stopped_sync;
+  logic [1:0] vlow_sync, vhigh_sync;
+  logic       watchdog_event, outside_window;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      wide_sync0      <= '0;
+      wide_sync1      <= '0;
+      very_wide_sync0 <= '0;
+      very_wide_sync1 <= '0;
+      wide_last       <= '0;
+      very_wide_last  <= '0;
+      run_ack_sync    <= '0;
+      stopped_sync    <= '0;
+      vlow_sync       <= '0;
+      vhigh_sync      <= '0;
+      stop_ack        <= 1'b0;
+    end else begin
+      wide_sync0      <= wide_gray;
+      wide_sync1      <= wide_sync0;
+      very_wide_sync0 <= very_wide_gray;
+      very_wide_sync1 <= very_wide_sync0;
+      wide_last       <= wide_sync1;
+      very_wide_last  <= very_wide_sync1;
+      run_ack_sync    <= {run_ack_sync[0], run_sync[1]};
+      stopped_sync    <= {stopped_sync[1:0], ref_stopped};
+      vlow_sync       <= {vlow_sync[0], vlow};
+      vhigh_sync      <= {vhigh_sync[0], vhigh};
+      stop_ack        <= stopped_sync[1];
+    end
+
+  assign wide_pulse      = gray_to_binary(wide_sync1) != gray_to_binary(wide_last);
+  assign very_wide_pulse = gray_to_binary(very_wide_sync1) != gray_to_binary(very_wide_last);
+  assign watchdog_event  = stopped_sync[1] && !stopped_sync[2];
+  assign outside_window  = vlow_sync[1] || vhigh_sync[1];
+
+  // registers
+  logic       enable, manual, hold_gates;
+  logic [1:0] ratio;
+  logic [3:0] manual_band;
+  logic [7:0] lock_count;
+  logic       lost_lock, cal_failed, calibrated, ratio_refused, band_moved;
+  logic       sequence_request;
+
+  // sequencer
+  state_t      state;
+  logic [8:0]  timer;
+  logic [3:0]  bit_mask, kept_band;
+  logic        ack_seen;
+  logic [7:0]  good_cycles;
+  logic [4:0]  high_cycles, low_cycles;
+  logic [5:0]  mask_cycles;
+  logic [14:0] error_history;
+  logic        en_q, cal_q, sel5_q, sel6_q, gate_q, lock_q;
+  logic [3:0]  band_q;
+  logic        good_cycle, lose_lock, step_up, step_down, tracking;
+  logic [4:0]  error_total;
+
+  assign good_cycle = !wide_pulse && !outside_window;
+  assign tracking   = !manual && calibrated && mask_cycles == 6'd0;
+  assign step_up    = tracking && high_cycles == TRACK_CYCLES - 5'd1 && vhigh_sync[1] && band_q != 4'd15;
+  assign step_down  = tracking && low_cycles == TRACK_CYCLES - 5'd1 && vlow_sync[1] && band_q != 4'd0;
+
+  always_comb begin
+    error_total = '0;
+    for (int i = 0; i < 15; i++)
+      error_total = error_total + {4'd0, error_history[i]};
+  end
+
+  assign lose_lock = (mask_cycles == 6'd0 && error_total + {4'd0, very_wide_pulse} >= 5'd4) || watchdog_event;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      enable           <= 1'b0;
+      ratio            <= 2'd0;
+      manual           <= 1'b0;
+      hold_gates       <= 1'b0;
+      manual_band      <= 4'd0;
+      lock_count       <= LOCK_DEFAULT;
+      lost_lock        <= 1'b0;
+      cal_failed       <= 1'b0;
+      calibrated       <= 1'b0;
+      ratio_refused    <= 1'b0;
+      band_moved       <= 1'b0;
+      sequence_request <= 1'b0;
+      state            <= OFF;
+      timer            <= '0;
+      bit_mask         <= 4'd0;
+      kept_band        <= 4'd0;
+      ack_seen         <= 1'b0;
+      count_run        <= 1'b0;
+      good_cycles      <= '0;
+      high_cycles      <= '0;
+      low_cycles       <= '0;
+      mask_cycles      <= '0;
+      error_history    <= '0;
+      en_q             <= 1'b0;
+      cal_q            <= 1'b0;
+      sel5_q           <= 1'b0;
+      sel6_q           <= 1'b0;
+      gate_q           <= 1'b0;
+      lock_q           <= 1'b0;
+      band_q           <= 4'd0;
+      reg_rdata        <= '0;
+    end else begin
+      // register writes
+      if (reg_write) begin
+        case (reg_addr)
+          2'd0: begin
+            enable     <= reg_wdata[0];
+            manual     <= reg_wdata[3];
+            hold_gates <= reg_wdata[5];
+            if (reg_wdata[2:1] == 2'd3) begin
+              ratio_refused <= 1'b1;
+              if (reg_wdata[0] != enable || (reg_wdata[0] && reg_wdata[4]))
+                sequence_request <= 1'b1;
+            end else begin
+              ratio_refused <= 1'b0;
+              ratio         <= reg_wdata[2:1];
+              if (reg_wdata[0] != enable ||
+                  (reg_wdata[0] && (reg_wdata[4] || reg_wdata[2:1] != ratio)))
+                sequence_request <= 1'b1;
+            end
+          end
+          2'd1: manual_band <= reg_wdata[3:0];
+          2'd2: begin
+            if (reg_wdata[1]) lost_lock  <= 1'b0;
+            if (reg_wdata[5]) band_moved <= 1'b0;
+          end
+          default: begin
+            if (reg_wdata < LOCK_MIN)
+              lock_count <= LOCK_MIN;
+            else if (reg_wdata > LOCK_MAX)
+              lock_count <= LOCK_MAX;
+            else
+              lock_count <= reg_wdata;
+          end
+        endcase
+      end
+
+      // lost-lock mask and band tracking counters
+      if (mask_cycles != 6'd0)
+        mask_cycles <= mask_cycles - 6'd1;
+      if (!tracking || !vhigh_sync[1] || step_up)
+        high_cycles <= '0;
+      else if (high_cycles != TRACK_CYCLES - 5'd1)
+        high_cycles <= high_cycles + 5'd1;
+      if (!tracking || !vlow_sync[1] || step_down)
+        low_cycles <= '0;
+      else if (low_cycles != TRACK_CYCLES - 5'd1)
+        low_cycles <= low_cycles + 5'd1;
+
+      // sequencer
+      timer <= timer + 9'd1;
+      if (sequence_request && !(reg_write && reg_addr == 2'd0)) begin
+        // the gates close first, every other output holds until the close ends
+        sequence_request <= 1'b0;
+        state            <= CLOSE;
+        timer            <= '0;
+        gate_q           <= 1'b0;
+        count_run        <= 1'b0;
+      end else begin
+        case (state)
+          OFF: timer <= '0;
+
+          CLOSE:
+            if (timer == CLOSE_CYCLES - 9'd1) begin
+              timer       <= '0;
+              lock_q      <= 1'b0;
+              calibrated  <= 1'b0;
+              cal_failed  <= 1'b0;
+              mask_cycles <= '0;
+              if (enable) begin
+                state  <= START;
+                en_q   <= 1'b1;
+                cal_q  <= 1'b1;
+                sel5_q <= ratio == 2'd1;
+                sel6_q <= ratio == 2'd2;
+                band_q <= manual ? manual_band : 4'b1000;
+              end else begin
+                state  <= OFF;
+                en_q   <= 1'b0;
+                cal_q  <= 1'b0;
+                band_q <= 4'd0;
+              end
+            end
+
+          START:
+            if (timer == START_CYCLES - 9'd1) begin
+              timer <= '0;
+              if (manual) begin
+                state       <= PULL;
+                cal_q       <= 1'b0;
+                good_cycles <= '0;
+              end else begin
+                state     <= SETTLE;
+                bit_mask  <= 4'b1000;
+                kept_band <= 4'd0;
+                band_q    <= 4'b1000;
+              end
+            end
+
+          SETTLE:
+            if (timer == SETTLE_CYCLES - 9'd1) begin
+              state     <= COUNT;
+              timer     <= '0;
+              count_run <= 1'b1;
+              ack_seen  <= 1'b0;
+            end
+
+          COUNT: begin
+            if (run_ack_sync[1])
+              ack_seen <= 1'b1;
+            if (timer == COUNT_CYCLES - 9'd1) begin
+              state     <= READ;
+              timer     <= '0;
+              count_run <= 1'b0;
+            end
+          end
+
+          // a count that never started (fb stopped) reads as zero
+          READ:
+            if (!run_ack_sync[1] || timer == READ_TIMEOUT - 9'd1) begin
+              timer <= '0;
+              if (!ack_seen || fb_count <= COUNT_KEEP)
+                kept_band <= kept_band | bit_mask;
+              if (bit_mask == 4'b0001) begin
+                state  <= FINAL;
+                band_q <= (!ack_seen || fb_count <= COUNT_KEEP) ? (kept_band | bit_mask) : kept_band;
+              end else begin
+                state    <= SETTLE;
+                bit_mask <= bit_mask >> 1;
+                band_q   <= ((!ack_seen || fb_count <= COUNT_KEEP) ? (kept_band | bit_mask) : kept_band)
+                            | (bit_mask >> 1);
+              end
+            end
+
+          FINAL:
+            if (timer == SETTLE_CYCLES - 9'd1) begin
+              state       <= PULL;
+              timer       <= '0;
+              cal_q       <= 1'b0;
+              good_cycles <= '0;
+            end
+
+          PULL: begin
+            if (timer == FAIL_CHECK)
+              timer <= FAIL_CHECK;
+            good_cycles <= good_cycle ? good_cycles + 8'd1 : 8'd0;
+            if (step_up || step_down) begin
+              band_q      <= step_up ? band_q + 4'd1 : band_q - 4'd1;
+              band_moved  <= 1'b1;
+              mask_cycles <= MASK_CYCLES;
+              good_cycles <= '0;
+            end else if (good_cycle && good_cycles + 8'd1 >= lock_count) begin
+              state         <= LOCKED;
+              lock_q        <= 1'b1;
+              gate_q        <= 1'b1;
+              calibrated    <= 1'b1;
+              error_history <= '0;
+            end else if (!manual && !calibrated && timer == FAIL_CHECK - 9'd1 &&
+                         (band_q == 4'd0 || band_q == 4'd15) && outside_window) begin
+              state      <= FAILED;
+              cal_failed <= 1'b1;
+            end
+          end
+
+          LOCKED: begin
+            error_history <= mask_cycles != 6'd0 ? 15'd0 : {error_history[13:0], very_wide_pulse};
+            if (step_up || step_down) begin
+              state       <= PULL;
+              band_q      <= step_up ? band_q + 4'd1 : band_q - 4'd1;
+              band_moved  <= 1'b1;
+              mask_cycles <= MASK_CYCLES;
+              good_cycles <= '0;
+              lock_q      <= 1'b0;
+              if (hold_gates) gate_q <= 1'b0;
+            end else if (lose_lock) begin
+              state       <= PULL;
+              lost_lock   <= 1'b1;
+              good_cycles <= '0;
+              lock_q      <= 1'b0;
+              if (hold_gates) gate_q <= 1'b0;
+            end
+          end
+
+          FAILED: timer <= '0;
+
+          default: state <= OFF;
+        endcase
+      end
+
+      // register reads
+      case (reg_addr)
+        2'd0:    reg_rdata <= {2'b00, hold_gates, 1'b0, manual, ratio, enable};
+        2'd1:    reg_rdata <= {4'd0, band_q};
+        2'd2:    reg_rdata <= {state_code(state), band_moved, ratio_refused, calibrated,
+                               cal_failed, lost_lock, lock};
+        default: reg_rdata <= lock_count;
+      endcase
+    end
+
+  function automatic logic [1:0] state_code(input state_t value);
+    case (value)
+      OFF:            return 2'd0;
+      PULL, FAILED:   return 2'd2;
+      LOCKED:         return 2'd3;
+      default:        return 2'd1;
+    endcase
+  endfunction
+
+  // outputs
+  // The watchdog acts on lock and the gates directly from the fb side, because the rest of
+  // the logic stops with the reference.
+  assign en      = en_q;
+  assign cal     = cal_q;
+  assign sel5    = sel5_q;
+  assign sel6    = sel6_q;
+  assign band    = band_q;
+  assign lock    = lock_q && !ref_stopped;
+  assign gate_en = gate_q && !(hold_gates && ref_stopped);
+
+endmodule
