@@ -227,7 +227,7 @@ module alyramp_ctrl (
   logic [4:0]  error_total;
 
   assign good_cycle = !wide_pulse && !outside_window;
-  assign tracking   = !manual && calibrated && mask_cycles == 6'd0;
+  assign tracking   = !manual && calibrated && mask_cycles == 6'd0 && (state == PULL || state == LOCKED);
   assign step_up    = tracking && high_cycles == TRACK_CYCLES - 5'd1 && vhigh_sync[1] && band_q != 4'd15;
   assign step_down  = tracking && low_cycles == TRACK_CYCLES - 5'd1 && vlow_sync[1] && band_q != 4'd0;
 
@@ -311,11 +311,12 @@ module alyramp_ctrl (
       // lost-lock mask and band tracking counters
       if (mask_cycles != 6'd0)
         mask_cycles <= mask_cycles - 6'd1;
-      if (!tracking || !vhigh_sync[1] || step_up)
+      // a slewing vctrl is no reason to step, so the count also needs a settled phase
+      if (!tracking || !vhigh_sync[1] || wide_pulse || step_up)
         high_cycles <= '0;
       else if (high_cycles != TRACK_CYCLES - 5'd1)
         high_cycles <= high_cycles + 5'd1;
-      if (!tracking || !vlow_sync[1] || step_down)
+      if (!tracking || !vlow_sync[1] || wide_pulse || step_down)
         low_cycles <= '0;
       else if (low_cycles != TRACK_CYCLES - 5'd1)
         low_cycles <= low_cycles + 5'd1;
