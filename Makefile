@@ -6,7 +6,7 @@ CONFIG := signoff/alyramp.toml
 bin := build/bin
 measure_sources := model/measure.cpp model/measure.hpp
 
-.PHONY: all test lock tuning signoff clean logic-lint logic-reset logic-bench
+.PHONY: all test lock tuning signoff clean
 
 all: $(bin)/alymeas $(bin)/measure_test
 
@@ -21,20 +21,6 @@ $(bin)/measure_test: tests/measure_test.cpp $(measure_sources)
 test: all
 	$(bin)/measure_test
 	tests/cli.sh $(bin)/alymeas
-
-# logic: lint and synthesis, the Icarus reset test and the bench closed around the model
-logic-lint:
-	verilator --lint-only -Wall rtl/alyramp_ctrl.sv
-	yosys -q -p "read_slang rtl/alyramp_ctrl.sv; synth -top alyramp_ctrl"
-
-logic-reset:
-	SIGNOFF_DIR=build/logic_reset tb/logic_reset.sh
-
-logic-bench: $(bin)/logic_bench
-
-$(bin)/logic_bench: tb/logic_bench.cpp $(model_library) $(verilated_stamp) model/closed_loop.hpp model/loop.hpp
-	@mkdir -p $(bin)
-	$(CXX) $(CXXFLAGS) $(model_includes) -o $@ tb/logic_bench.cpp $(model_libraries)
 
 runs := build/signoff/alyramp.sim
 lock_run := $(runs).lock_typical/spec/lock_typical/typical
@@ -57,3 +43,19 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# logic: lint and synthesis, the Icarus reset test and the bench closed around the model
+.PHONY: logic-lint logic-reset logic-bench
+
+logic-lint:
+	verilator --lint-only -Wall rtl/alyramp_ctrl.sv
+	yosys -q -p "read_slang rtl/alyramp_ctrl.sv; synth -top alyramp_ctrl"
+
+logic-reset:
+	SIGNOFF_DIR=build/logic_reset tb/logic_reset.sh
+
+logic-bench: $(bin)/logic_bench
+
+$(bin)/logic_bench: tb/logic_bench.cpp $(model_library) $(verilated_stamp) model/closed_loop.hpp model/loop.hpp
+	@mkdir -p $(bin)
+	$(CXX) $(CXXFLAGS) $(model_includes) -o $@ tb/logic_bench.cpp $(model_libraries)
