@@ -25,22 +25,9 @@ module alyramp_ctrl (
     OFF, CLOSE, START, SETTLE, COUNT, READ, FINAL, PULL, LOCKED, FAILED
   } state_t;
 
-  function automatic logic [2:0] gray_increment(input logic [2:0] gray);
-    logic [2:0] binary;
-    binary[2] = gray[2];
-    binary[1] = gray[2] ^ gray[1];
-    binary[0] = gray[2] ^ gray[1] ^ gray[0];
-    binary = binary + 3'd1;
-    return binary ^ (binary >> 1);
-  endfunction
-
-  function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
-    return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
-  endfunction
-
   // reset release, one synchroniser a clock
-  logic [1:0] ref_reset_sync, fb_reset_sync, phi_reset_sync;
-  logic       rst_ref_n, rst_fb_n, rst_phi_n;
+  logic [1:0] ref_reset_sync, fb_reset_sync, phi_reset_sync, phi_fall_reset_sync;
+  logic       rst_ref_n, rst_fb_n, rst_phi_n, rst_phi_fall_n;
 
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) ref_reset_sync <= '0;
@@ -54,9 +41,14 @@ module alyramp_ctrl (
     if (!rst_n) phi_reset_sync <= '0;
     else        phi_reset_sync <= {phi_reset_sync[0], 1'b1};
 
+  always_ff @(negedge phi or negedge rst_n)
+    if (!rst_n) phi_fall_reset_sync <= '0;
+    else        phi_fall_reset_sync <= {phi_fall_reset_sync[0], 1'b1};
+
   assign rst_ref_n = ref_reset_sync[1];
   assign rst_fb_n  = fb_reset_sync[1];
   assign rst_phi_n = phi_reset_sync[1];
+  assign rst_phi_fall_n = phi_fall_reset_sync[1];
 
   // fb edge counter
   // The count saturates, because fb reaches 160 MHz in the first search step at the fast
@@ -117,55 +109,49 @@ module alyramp_ctrl (
         ref_stopped <= 1'b0;
     end
 
-  // error pulse span on both edges of phi
+  // error pulse samples on both edges of phi
+  // Each edge keeps its own samples, so that no path crosses between the edges at 620 MHz.
+  // A pulse spans three or more edges exactly when two samples in a row on one edge are high,
+  // and two edges when one sample on each edge is high. Each first and second sample of a
+  // pulse advances a Johnson counter, which clk_ref reads through two flops.
   logic       error_pulse;
-  logic [1:0] error_fall_sync, error_rise_sync;
-  logic       error_fall;
-  logic [3:0] span;
-  logic [1:0] samples;
-  logic [4:0] span_sum;
-  logic       span_repeat, wide_hit, very_wide_hit;
-  logic [2:0] wide_gray, very_wide_gray;
+  logic [3:0] rise_samples, fall_samples;
+  logic [1:0] rise_once, rise_twice, fall_once, fall_twice;
 
   assign error_pulse = up | dn;
 
-  always_ff @(negedge phi or negedge rst_phi_n)
-    if (!rst_phi_n) error_fall_sync <= '0;
-    else            error_fall_sync <= {error_fall_sync[0], error_pulse};
-
-  assign samples  = {1'b0, error_fall} + {1'b0, error_rise_sync[1]};
-  assign span_sum = {1'b0, span} + {3'b0, samples};
-
-  // a pulse that keeps going is reported again every twelve edges
-  assign span_repeat   = span_sum >= 5'd15;
-  assign wide_hit      = samples != 2'd0 && ((span < 4'd2 && span_sum >= 5'd2) || span_repeat);
-  assign very_wide_hit = samples != 2'd0 && ((span < 4'd3 && span_sum >= 5'd3) || span_repeat);
-
   always_ff @(posedge phi or negedge rst_phi_n)
     if (!rst_phi_n) begin
-      error_rise_sync <= '0;
-      error_fall      <= 1'b0;
-      span            <= '0;
-      wide_gray       <= '0;
-      very_wide_gray  <= '0;
+      rise_samples <= '0;
+      rise_once    <= '0;
+      rise_twice   <= '0;
     end else begin
-      error_rise_sync <= {error_rise_sync[0], error_pulse};
-      error_fall      <= error_fall_sync[1];
-      if (samples == 2'd0)
-        span <= '0;
-      else if (span_repeat)
-        span <= 4'd3;
-      else
-        span <= span_sum[3:0];
-      if (wide_hit)
-        wide_gray <= gray_increment(wide_gray);
-      if (very_wide_hit)
-        very_wide_gray <= gray_increment(very_wide_gray);
+      rise_samples <= {rise_samples[2:0], error_pulse};
+      if (rise_samples[1] && !rise_samples[2])
+        rise_once <= {rise_once[0], !rise_once[1]};
+      if (rise_samples[1] && rise_samples[2] && !rise_samples[3])
+        rise_twice <= {rise_twice[0], !rise_twice[1]};
+    end
+
+  always_ff @(negedge phi or negedge rst_phi_fall_n)
+    if (!rst_phi_fall_n) begin
+      fall_samples <= '0;
+      fall_once    <= '0;
+      fall_twice   <= '0;
+    end else begin
+      fall_samples <= {fall_samples[2:0], error_pulse};
+      if (fall_samples[1] && !fall_samples[2])
+        fall_once <= {fall_once[0], !fall_once[1]};
+      if (fall_samples[1] && fall_samples[2] && !fall_samples[3])
+        fall_twice <= {fall_twice[0], !fall_twice[1]};
     end
 
   // clk_ref side of the crossings
-  logic [2:0] wide_sync0, wide_sync1, very_wide_sync0, very_wide_sync1;
-  logic [2:0] wide_last, very_wide_last;
+  logic [1:0] rise_once_sync0, rise_once_sync1, rise_once_last;
+  logic [1:0] rise_twice_sync0, rise_twice_sync1, rise_twice_last;
+  logic [1:0] fall_once_sync0, fall_once_sync1, fall_once_last;
+  logic [1:0] fall_twice_sync0, fall_twice_sync1, fall_twice_last;
+  logic       rise_seen, fall_seen, rise_seen_last, fall_seen_last;
   logic       wide_pulse, very_wide_pulse;
   logic [1:0] run_ack_sync;
   logic [2:0] stopped_sync;
@@ -174,24 +160,40 @@ module alyramp_ctrl (
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      wide_sync0      <= '0;
-      wide_sync1      <= '0;
-      very_wide_sync0 <= '0;
-      very_wide_sync1 <= '0;
-      wide_last       <= '0;
-      very_wide_last  <= '0;
+      rise_once_sync0  <= '0;
+      rise_once_sync1  <= '0;
+      rise_once_last   <= '0;
+      rise_twice_sync0 <= '0;
+      rise_twice_sync1 <= '0;
+      rise_twice_last  <= '0;
+      fall_once_sync0  <= '0;
+      fall_once_sync1  <= '0;
+      fall_once_last   <= '0;
+      fall_twice_sync0 <= '0;
+      fall_twice_sync1 <= '0;
+      fall_twice_last  <= '0;
+      rise_seen_last   <= 1'b0;
+      fall_seen_last   <= 1'b0;
       run_ack_sync    <= '0;
       stopped_sync    <= '0;
       vlow_sync       <= '0;
       vhigh_sync      <= '0;
       stop_ack        <= 1'b0;
     end else begin
-      wide_sync0      <= wide_gray;
-      wide_sync1      <= wide_sync0;
-      very_wide_sync0 <= very_wide_gray;
-      very_wide_sync1 <= very_wide_sync0;
-      wide_last       <= wide_sync1;
-      very_wide_last  <= very_wide_sync1;
+      rise_once_sync0  <= rise_once;
+      rise_once_sync1  <= rise_once_sync0;
+      rise_once_last   <= rise_once_sync1;
+      rise_twice_sync0 <= rise_twice;
+      rise_twice_sync1 <= rise_twice_sync0;
+      rise_twice_last  <= rise_twice_sync1;
+      fall_once_sync0  <= fall_once;
+      fall_once_sync1  <= fall_once_sync0;
+      fall_once_last   <= fall_once_sync1;
+      fall_twice_sync0 <= fall_twice;
+      fall_twice_sync1 <= fall_twice_sync0;
+      fall_twice_last  <= fall_twice_sync1;
+      rise_seen_last   <= rise_seen;
+      fall_seen_last   <= fall_seen;
       run_ack_sync    <= {run_ack_sync[0], run_sync[1]};
       stopped_sync    <= {stopped_sync[1:0], ref_stopped};
       vlow_sync       <= {vlow_sync[0], vlow};
@@ -199,8 +201,13 @@ module alyramp_ctrl (
       stop_ack        <= stopped_sync[1];
     end
 
-  assign wide_pulse      = gray_to_binary(wide_sync1) != gray_to_binary(wide_last);
-  assign very_wide_pulse = gray_to_binary(very_wide_sync1) != gray_to_binary(very_wide_last);
+  // The two edges of one pulse can reach clk_ref a cycle apart, so a pulse on one edge pairs
+  // with one on the other edge in this cycle or the last.
+  assign rise_seen       = rise_once_sync1 != rise_once_last;
+  assign fall_seen       = fall_once_sync1 != fall_once_last;
+  assign very_wide_pulse = rise_twice_sync1 != rise_twice_last || fall_twice_sync1 != fall_twice_last;
+  assign wide_pulse      = very_wide_pulse || (rise_seen && (fall_seen || fall_seen_last)) ||
+                           (fall_seen && rise_seen_last);
   assign watchdog_event  = stopped_sync[1] && !stopped_sync[2];
   assign outside_window  = vlow_sync[1] || vhigh_sync[1];
 

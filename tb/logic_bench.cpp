@@ -79,6 +79,17 @@ public:
   }
 
   void sample(const Event& event, const ClosedLoop& closed) {
+    bool error = closed.loop().level(alyramp::Signal::up) || closed.loop().level(alyramp::Signal::dn);
+    if (error && !error_) {
+      pulse_start_ = event.time_s;
+      pulse_span_ = 0;
+    } else if (error && event.signal == alyramp::Signal::phi) {
+      ++pulse_span_;
+    } else if (!error && error_) {
+      pulses.push_back({pulse_start_, pulse_span_});
+    }
+    error_ = error;
+
     auto now = snapshot(closed);
     for (size_t i = 0; i < now.size(); ++i)
       if (now[i] != previous_[i]) changes.push_back({event.time_s, names()[i], now[i]});
@@ -108,9 +119,35 @@ public:
     return total;
   }
 
+  // lock rises after a pulse that spans more than one phi edge within the lock count before
+  // them; the last four cycles are left out for the synchronisers
+  int unsettled_lock_rises(double period_s, unsigned lock_count) const {
+    int total = 0;
+    for (const auto& change : changes) {
+      if (change.name != "lock" || change.value != 1) continue;
+      double from = change.time_s - (lock_count - 1) * period_s, to = change.time_s - 5 * period_s;
+      for (const auto& pulse : pulses)
+        if (pulse.start_s >= from && pulse.start_s <= to && pulse.span > 1) {
+          ++total;
+          break;
+        }
+    }
+    return total;
+  }
+
+  struct Pulse {
+    double start_s;
+    int span;
+  };
+
   std::vector<Transition> changes;
+  std::vector<Pulse> pulses;
 
 private:
+  bool error_ = false;
+  double pulse_start_ = 0;
+  int pulse_span_ = 0;
+
   static const std::vector<std::string>& names() {
     static const std::vector<std::string> list{"lock", "gate_en", "cal", "en", "band", "sel5", "sel6"};
     return list;
@@ -271,6 +308,9 @@ private:
     double gate_rise = trace.first("gate_en", 1, from);
     c.check(gate_rise >= 0 && std::fabs(gate_rise - lock_rise) < 0.5 * reference_period(p), "gate_en rises with lock");
 
+    c.check(lock_time > 0 && trace.unsettled_lock_rises(reference_period(p), 32) == 0,
+            "error pulses span at most one phi edge over the lock count before lock");
+
     auto bands = search_bands(trace, from);
     c.check(!bands.empty() && bands.front() == 8, "search starts at band 8");
     c.check(band_acceptable(p, closed->band(), ratio, 1.0), "band is the highest at or below the target");
@@ -419,6 +459,7 @@ private:
     c.check(lock_rises == lock_falls && closed->lock(), "lock comes back after every step");
     c.check(trace.count_value("gate_en", 0, begin) == lock_falls, "hold gates closes the gates with every loss of lock");
     c.check(gate_without_lock == 0, "gate_en never high without lock");
+    c.check(trace.unsettled_lock_rises(reference_period(p), 32) == 0, "every relock follows the lock count of narrow pulses");
 
     double shortest = 1e9, last = begin;
     for (const auto& change : trace.changes) {
@@ -462,6 +503,7 @@ private:
     c.check(value & status_lost_lock, "lost lock set once the reference returns");
     double relock = run_to_lock(*closed, back, back + 20 * us);
     c.check(relock > 0, "lock returns within 20 us of the reference");
+    c.check(trace.unsettled_lock_rises(reference_period(p), 32) == 0, "relock follows the lock count of narrow pulses");
     if (relock > 0) c.note(format("lock back after %.2f us", relock / us));
     run_for(*closed, 2 * us);
     if (hold) {
