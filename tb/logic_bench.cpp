@@ -210,6 +210,7 @@ public:
     add("reference_stop", [this](Case& c) { reference_stop(c, false); });
     add("reference_stop_hold", [this](Case& c) { reference_stop(c, true); });
     add("ratio_change_locked", [this](Case& c) { ratio_change_locked(c); });
+    add("restart_and_disable", [this](Case& c) { restart_and_disable(c); });
     add("ratio_3_refused", [this](Case& c) { ratio_refused(c); });
     add("frequency_step_loss", [this](Case& c) { frequency_step_loss(c); });
     add("reset_mid_search", [this](Case& c) { reset_mid_search(c); });
@@ -292,6 +293,15 @@ private:
     if (lock_time < 0) throw std::runtime_error("no lock to start from");
     run_for(*closed, 3 * us);
     return closed;
+  }
+
+  // time from the gates closing to the next change of any other output, or a negative value
+  static double gates_lead(const Trace& trace, double after) {
+    double gate_fall = trace.first("gate_en", 0, after);
+    if (gate_fall < 0) return -1;
+    for (const auto& change : trace.changes)
+      if (change.time_s >= after && change.name != "gate_en") return change.time_s - gate_fall;
+    return 1;
   }
 
   void cold_start(Case& c, unsigned ratio) {
@@ -524,19 +534,36 @@ private:
     closed->write_register(control, control_word(1, true));
     run_for(*closed, 15 * us);
 
-    double gate_fall = trace.first("gate_en", 0, write - reference_period(p));
-    double other = 1e9;
-    for (const auto& change : trace.changes)
-      if (change.time_s >= write - reference_period(p) && change.name != "gate_en") {
-        other = change.time_s;
-        break;
-      }
-    c.check(gate_fall >= 0, "gates close");
-    c.check(gate_fall >= 0 && other > gate_fall + 0.5 * reference_period(p), "gates close before any other output changes");
-    c.note(format("gates closed, then the next output changed %.0f ns later", (other - gate_fall) / ns));
+    double lead = gates_lead(trace, write - reference_period(p));
+    c.check(lead > 0.5 * reference_period(p), "gates close before any other output changes");
+    c.note(format("gates closed, then the next output changed %.0f ns later", lead / ns));
     c.check(closed->lock() && closed->gate_en(), "lock and gates back at divide by 5 within 15 us");
     c.check(closed->loop().controls().sel5 && !closed->loop().controls().sel6, "sel5 set");
     c.check(band_acceptable(p, closed->band(), 1, 1.0), "band right for divide by 5");
+  }
+
+  void restart_and_disable(Case& c) {
+    const Parameters& p = typical_;
+    Trace trace;
+    auto closed = locked(p, trace, 1, false, c);
+    double write = closed->loop().time() - reference_period(p);
+    closed->write_register(control, control_word(1, true, false, false, true));
+    run_for(*closed, 1 * us);
+    double lead = gates_lead(trace, write);
+    c.check(lead > 0.5 * reference_period(p), "restart: gates close before any other output changes");
+    c.check(trace.first("cal", 1, write) > 0, "restart: the sequence runs again");
+    c.check(closed->read_register(control) == control_word(1, true), "restart reads back 0");
+    double from = closed->loop().time();
+    c.check(run_to_lock(*closed, from, write + 15 * us) > 0, "restart: lock back within 15 us");
+
+    run_for(*closed, 2 * us);
+    write = closed->loop().time() - reference_period(p);
+    closed->write_register(control, control_word(1, false));
+    run_for(*closed, 2 * us);
+    lead = gates_lead(trace, write);
+    c.check(lead > 0.5 * reference_period(p), "disable: gates close before any other output changes");
+    c.check(!closed->en() && !closed->cal() && !closed->lock() && !closed->gate_en(), "disable: en, cal, lock and gates low");
+    c.check(status_state(closed->read_register(status)) == 0, "disable: state reads off");
   }
 
   void ratio_refused(Case& c) {
