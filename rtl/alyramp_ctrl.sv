@@ -51,9 +51,10 @@ module alyramp_ctrl (
   assign rst_phi_fall_n = phi_fall_reset_sync[1];
 
   // fb edge counter
-  // The count saturates, because fb reaches 160 MHz in the first search step at the fast
-  // corner and a wrapped count would keep that bit. clk_ref reads it only after the window
-  // closes and the fb side has acknowledged, so the bus is static when it is sampled.
+  // The count saturates, because fb reaches up to 160 MHz in the first search step at the
+  // fast corner, where a wrapped count could read 32 or less and keep that bit. clk_ref reads
+  // it only after the window closes and the fb side has acknowledged, so the bus is static
+  // when it is sampled.
   logic       count_run;
   logic [1:0] run_sync;
   logic       run_last;
@@ -110,47 +111,53 @@ module alyramp_ctrl (
     end
 
   // error pulse samples on both edges of phi
-  // Each edge keeps its own samples, so that no path crosses between the edges at 620 MHz.
-  // A pulse spans three or more edges exactly when two samples in a row on one edge are high,
-  // and two edges when one sample on each edge is high. Each first and second sample of a
-  // pulse advances a Johnson counter, which clk_ref reads through two flops.
+  // Each edge keeps its own samples and every path in this domain is one gate deep, because
+  // phi is timed at 620 MHz. A pulse spans three or more edges exactly when two samples in a
+  // row on one edge are high, and two edges when one sample on each edge is high. The first
+  // and the second high sample of a pulse each flip a toggle that clk_ref reads through two
+  // flops.
   logic       error_pulse;
   logic [3:0] rise_samples, fall_samples;
-  logic [1:0] rise_once, rise_twice, fall_once, fall_twice;
+  logic       rise_first, rise_second, fall_first, fall_second;
+  logic       rise_once, rise_twice, fall_once, fall_twice;
 
   assign error_pulse = up | dn;
 
   always_ff @(posedge phi or negedge rst_phi_n)
     if (!rst_phi_n) begin
       rise_samples <= '0;
-      rise_once    <= '0;
-      rise_twice   <= '0;
+      rise_first   <= 1'b0;
+      rise_second  <= 1'b0;
+      rise_once    <= 1'b0;
+      rise_twice   <= 1'b0;
     end else begin
       rise_samples <= {rise_samples[2:0], error_pulse};
-      if (rise_samples[1] && !rise_samples[2])
-        rise_once <= {rise_once[0], !rise_once[1]};
-      if (rise_samples[1] && rise_samples[2] && !rise_samples[3])
-        rise_twice <= {rise_twice[0], !rise_twice[1]};
+      rise_first   <= rise_samples[1] && !rise_samples[2];
+      rise_second  <= rise_samples[1] && rise_samples[2] && !rise_samples[3];
+      rise_once    <= rise_once ^ rise_first;
+      rise_twice   <= rise_twice ^ rise_second;
     end
 
   always_ff @(negedge phi or negedge rst_phi_fall_n)
     if (!rst_phi_fall_n) begin
       fall_samples <= '0;
-      fall_once    <= '0;
-      fall_twice   <= '0;
+      fall_first   <= 1'b0;
+      fall_second  <= 1'b0;
+      fall_once    <= 1'b0;
+      fall_twice   <= 1'b0;
     end else begin
       fall_samples <= {fall_samples[2:0], error_pulse};
-      if (fall_samples[1] && !fall_samples[2])
-        fall_once <= {fall_once[0], !fall_once[1]};
-      if (fall_samples[1] && fall_samples[2] && !fall_samples[3])
-        fall_twice <= {fall_twice[0], !fall_twice[1]};
+      fall_first   <= fall_samples[1] && !fall_samples[2];
+      fall_second  <= fall_samples[1] && fall_samples[2] && !fall_samples[3];
+      fall_once    <= fall_once ^ fall_first;
+      fall_twice   <= fall_twice ^ fall_second;
     end
 
   // clk_ref side of the crossings
-  logic [1:0] rise_once_sync0, rise_once_sync1, rise_once_last;
-  logic [1:0] rise_twice_sync0, rise_twice_sync1, rise_twice_last;
-  logic [1:0] fall_once_sync0, fall_once_sync1, fall_once_last;
-  logic [1:0] fall_twice_sync0, fall_twice_sync1, fall_twice_last;
+  logic       rise_once_sync0, rise_once_sync1, rise_once_last;
+  logic       rise_twice_sync0, rise_twice_sync1, rise_twice_last;
+  logic       fall_once_sync0, fall_once_sync1, fall_once_last;
+  logic       fall_twice_sync0, fall_twice_sync1, fall_twice_last;
   logic       rise_seen, fall_seen, rise_seen_last, fall_seen_last;
   logic       wide_pulse, very_wide_pulse;
   logic [1:0] run_ack_sync;
@@ -160,25 +167,25 @@ module alyramp_ctrl (
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      rise_once_sync0  <= '0;
-      rise_once_sync1  <= '0;
-      rise_once_last   <= '0;
-      rise_twice_sync0 <= '0;
-      rise_twice_sync1 <= '0;
-      rise_twice_last  <= '0;
-      fall_once_sync0  <= '0;
-      fall_once_sync1  <= '0;
-      fall_once_last   <= '0;
-      fall_twice_sync0 <= '0;
-      fall_twice_sync1 <= '0;
-      fall_twice_last  <= '0;
+      rise_once_sync0  <= 1'b0;
+      rise_once_sync1  <= 1'b0;
+      rise_once_last   <= 1'b0;
+      rise_twice_sync0 <= 1'b0;
+      rise_twice_sync1 <= 1'b0;
+      rise_twice_last  <= 1'b0;
+      fall_once_sync0  <= 1'b0;
+      fall_once_sync1  <= 1'b0;
+      fall_once_last   <= 1'b0;
+      fall_twice_sync0 <= 1'b0;
+      fall_twice_sync1 <= 1'b0;
+      fall_twice_last  <= 1'b0;
       rise_seen_last   <= 1'b0;
       fall_seen_last   <= 1'b0;
-      run_ack_sync    <= '0;
-      stopped_sync    <= '0;
-      vlow_sync       <= '0;
-      vhigh_sync      <= '0;
-      stop_ack        <= 1'b0;
+      run_ack_sync     <= '0;
+      stopped_sync     <= '0;
+      vlow_sync        <= '0;
+      vhigh_sync       <= '0;
+      stop_ack         <= 1'b0;
     end else begin
       rise_once_sync0  <= rise_once;
       rise_once_sync1  <= rise_once_sync0;
@@ -194,11 +201,11 @@ module alyramp_ctrl (
       fall_twice_last  <= fall_twice_sync1;
       rise_seen_last   <= rise_seen;
       fall_seen_last   <= fall_seen;
-      run_ack_sync    <= {run_ack_sync[0], run_sync[1]};
-      stopped_sync    <= {stopped_sync[1:0], ref_stopped};
-      vlow_sync       <= {vlow_sync[0], vlow};
-      vhigh_sync      <= {vhigh_sync[0], vhigh};
-      stop_ack        <= stopped_sync[1];
+      run_ack_sync     <= {run_ack_sync[0], run_sync[1]};
+      stopped_sync     <= {stopped_sync[1:0], ref_stopped};
+      vlow_sync        <= {vlow_sync[0], vlow};
+      vhigh_sync       <= {vhigh_sync[0], vhigh};
+      stop_ack         <= stopped_sync[1];
     end
 
   // The two edges of one pulse can reach clk_ref a cycle apart, so a pulse on one edge pairs
