@@ -120,7 +120,7 @@ public:
   }
 
   // lock rises after a pulse that spans more than one phi edge within the lock count before
-  // them; the last four cycles are left out for the synchronisers
+  // them; the last five cycles are left out for the synchronisers
   int unsettled_lock_rises(double period_s, unsigned lock_count) const {
     int total = 0;
     for (const auto& change : changes) {
