@@ -86,3 +86,19 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# logic: lint and synthesis, the Icarus reset test and the bench closed around the model
+.PHONY: logic-lint logic-reset logic-bench
+
+logic-lint:
+	verilator --lint-only -Wall rtl/alyramp_ctrl.sv
+	yosys -q -p "read_slang rtl/alyramp_ctrl.sv; synth -top alyramp_ctrl"
+
+logic-reset:
+	SIGNOFF_DIR=build/logic_reset tb/logic_reset.sh
+
+logic-bench: $(bin)/logic_bench
+
+$(bin)/logic_bench: tb/logic_bench.cpp $(model_library) $(verilated_stamp) model/closed_loop.hpp model/loop.hpp
+	@mkdir -p $(bin)
+	$(CXX) $(CXXFLAGS) $(model_includes) -o $@ tb/logic_bench.cpp $(model_libraries)
