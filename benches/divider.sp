@@ -36,6 +36,8 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends drive_inv
 
+.csparam clock_high={clock_high}
+.save v(vdd) v(clk) v(fb) i(vdd)
 .options noinit
 .control
 * Results leave each transient plot as strings and are kept in the store plot,
@@ -55,16 +57,9 @@ let vh = supply/2
 set level = "$&vh"
 
 * clock periods
-* The corner is read from the header's supply, so the same deck runs 450 MHz at
-* typical, 620 MHz at fast (1.89 V) and 300 MHz at slow (1.71 V) as its high rate.
+* clock_high is the corner's highest oscillator rate, which benches/divider.sh sets by corner name.
 let tclk_nom = 1/300e6
-let tclk_hi = 1/450e6
-if supply > 1.85
-  let tclk_hi = 1/620e6
-end
-if supply < 1.75
-  let tclk_hi = 1/300e6
-end
+let tclk_hi = 1/clock_high
 * band search rate, for the dynamic nodes
 let tclk_lo = 1/100e6
 
