@@ -6,7 +6,7 @@ CONFIG := signoff/alyramp.toml
 bin := build/bin
 measure_sources := model/measure.cpp model/measure.hpp
 
-.PHONY: all test lock tuning signoff clean
+.PHONY: all test clock_buffer_test lock tuning signoff clean
 
 all: $(bin)/alymeas $(bin)/measure_test
 
@@ -21,6 +21,11 @@ $(bin)/measure_test: tests/measure_test.cpp $(measure_sources)
 test: all
 	$(bin)/measure_test
 	tests/cli.sh $(bin)/alymeas
+
+# gate rule check of the clock_buffer benches, and the seeded toggles in its deck
+clock_buffer_test:
+	python3 benches/clock_buffer_gate_test.py
+	python3 benches/clock_buffer_toggles.py --check
 
 runs := build/signoff/alyramp.sim
 lock_run := $(runs).lock_typical/spec/lock_typical/typical

@@ -10,16 +10,19 @@ vphase phase_source 0 pulse({vdd} 0 0.5n 80p 80p 1.2533n 3.3333n)
 xphase_n in phase_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphase_p in phase_source vdd_drive vdd_drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate enable, seeded toggles
-* The source is inverted by the driver, so gate_en starts high. Edge times come from a fixed
-* list (seed 20261): four toggles each on the rising and the falling edges of in (within 60 ps),
-* five inside the high pulse and five in the low time, over cycles 6 to 45.
+* gate enable, seeded toggles from benches/clock_buffer_toggles.py
 venable enable_source 0 pwl(
-+ 0 0 20.4311n 0 20.5311n {vdd} 28.4975n {vdd} 28.5975n 0 31.0063n 0 31.1063n {vdd} 36.7142n {vdd} 
-+ 36.8142n 0 43.7892n 0 43.8892n {vdd} 55.1690n {vdd} 55.2690n 0 67.7341n 0 67.8341n {vdd} 75.6854n 
-+ {vdd} 75.7854n 0 77.1560n 0 77.2560n {vdd} 85.6680n {vdd} 85.7680n 0 91.0212n 0 91.1212n {vdd} 
-+ 95.1484n {vdd} 95.2484n 0 116.1888n 0 116.2888n {vdd} 123.8163n {vdd} 123.9163n 0 135.3968n 0 
-+ 135.4968n {vdd} 141.2751n {vdd} 141.3751n 0 145.2108n 0 145.3108n {vdd} 147.1429n {vdd} 147.2429n 0)
++ 0 0 25.2327n 0 25.3327n {vdd} 31.1670n {vdd} 31.2670n 0 41.8488n 0
++ 41.9488n {vdd} 48.4990n {vdd} 48.5990n 0 53.8627n 0 53.9627n {vdd} 63.8288n {vdd}
++ 63.9288n 0 73.8469n 0 73.9469n {vdd} 82.7452n {vdd} 82.8452n 0 90.5323n 0
++ 90.6323n {vdd} 98.5197n {vdd} 98.6197n 0 108.4730n 0 108.5730n {vdd} 117.9696n {vdd}
++ 118.0696n 0 124.9933n 0 125.0933n {vdd} 131.0767n {vdd} 131.1767n 0 138.5685n 0
++ 138.6685n {vdd} 146.5325n {vdd} 146.6325n 0 156.3726n 0 156.4726n {vdd} 163.8366n {vdd}
++ 163.9366n 0 171.8552n 0 171.9552n {vdd} 178.5534n {vdd} 178.6534n 0 184.5305n 0
++ 184.6305n {vdd} 193.9078n {vdd} 194.0078n 0 205.8738n 0 205.9738n {vdd} 211.4694n {vdd}
++ 211.5694n 0 221.2713n 0 221.3713n {vdd} 228.8836n {vdd} 228.9836n 0 236.6975n 0
++ 236.7975n {vdd} 244.1667n {vdd} 244.2667n 0 256.6345n 0 256.7345n {vdd} 262.7146n {vdd}
++ 262.8146n 0 267.2178n 0 267.3178n {vdd} 277.2423n {vdd} 277.3423n 0)
 xenable_n gate_en enable_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenable_p gate_en enable_source vdd_drive vdd_drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -28,8 +31,15 @@ xbuffer in gate_en out vdd 0 clock_buffer
 * customer sampling load
 cload out 0 1.2p
 
+.save v(vdd) v(in) v(gate_en) v(out) i(vdd)
+
 .control
-tran 2p 154n 0 10p
+tran 2p 290n 0 10p
+
+* waveforms for the gate rule check
+set wr_singlescale
+set wr_vecnames
+wrdata gate_toggles.dat v(in) v(gate_en) v(out)
 
 let period = 1/300e6
 let vh = v(vdd)[0]/2
@@ -83,13 +93,13 @@ let idd_ua = -idd*1e6
 echo "idd_ua = $&idd_ua"
 
 * pulse check, every cycle after the first
-* The gate state is set by the op point until the first falling edge of in, so cycle 0 is skipped.
+* The idle clear holds the gate closed for cycle 0, so it is skipped here and judged by the rule check.
 let runts = 0
 let passed = 0
 let blocked = 0
 let worst = 0
 let k = 1
-while k < 46
+while k < 86
   let ws = first + k*period
   let we = ws + period
   let in_rise = -1

@@ -23,6 +23,20 @@ xsample_keep_clock_p sample_bar in_delayed sample_keep_up vdd sky130_fd_pr__pfet
 xsample_keep_clock_n sample_bar in_bar_delayed sample_keep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsample_keep_data_n sample_keep_down sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* idle clear
+* With the oscillator stopped the sample latch is never clocked and would power up at random, so
+* a first pulse could pass with gate_en low. active follows in up at once and decays through the
+* long nfets, so once in has been low for 30 to 100 ns the sample latch is forced to disabled.
+xactive_p active in_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges within the first pulse
+xactive_n1 active vdd active_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak discharge sets the idle time, gates on vdd keep 80 fF off the clock
+xactive_n2 active_mid vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ longest channel the models bin
+xactive_cap active vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF
+xidle_n idle active vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so a short recharge ends the clear
+xidle_p idle active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidle_bar_n idle_bar idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidle_bar_p idle_bar idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclear_p sample_bar idle_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the sample keeper
+
 * hold latch, open while in is low
 * The pull-up closes on in and opens on in_delayed, and the pull-down follows in_bar, so
 * disable_latched never moves while the gate input in_bar is low.
@@ -44,15 +58,18 @@ xgate_in_p gated in_bar gate_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 a
 xgate_in_n gated in_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sampling edge path
 xgate_disable_n gated disable_latched vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* predriver, about a quarter of the output stage
+* predriver, about a third of the output stage
 xpredrive_n1 predrive gated vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpredrive_n2 predrive gated vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpredrive_n3 predrive gated vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpredrive_n4 predrive gated vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpredrive_p1 predrive gated vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpredrive_p2 predrive gated vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpredrive_p3 predrive gated vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpredrive_p4 predrive gated vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpredrive_p5 predrive gated vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* output stage, 40 um n for the 80 ps fall into 1.2 pF, 2.5x p for the rise
+* output stage, 50 um n for the 80 ps fall into 1.2 pF at the slow corner, 2x p for the rise
 xdrive_n1 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdrive_n2 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdrive_n3 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -61,6 +78,8 @@ xdrive_n5 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.4
 xdrive_n6 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdrive_n7 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdrive_n8 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrive_n9 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrive_n10 out predrive vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdrive_p1 out predrive vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdrive_p2 out predrive vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdrive_p3 out predrive vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -91,6 +110,9 @@ cw_sample sample vss 1f
 cw_enable_latched enable_latched vss 1f
 cw_disable_latched disable_latched vss 2f
 cw_gated gated vss 2f
+cw_active active vss 1f
+cw_idle idle vss 1f
+cw_idle_bar idle_bar vss 1f
 cw_predrive predrive vss 5f
 
 .ends clock_buffer
