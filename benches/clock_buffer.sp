@@ -110,8 +110,12 @@ while k < 86
     echo "input pulse $&k not found"
     quit 1
   end
-  let peak = 0
+  let peak = -1e30
   meas tran peak max v(out) from=$&ws to=$&we > /dev/null
+  if peak < -1e29
+    echo "output peak of cycle $&k not measured"
+    quit 1
+  end
   if peak < v10
     let blocked = blocked + 1
   else
@@ -132,11 +136,15 @@ while k < 86
       if deviation > 0.1*width_in
         let bad = 1
       end
-      let early = 0
-      let late = 0
+      let early = -1e30
+      let late = -1e30
       let tail = out_fall + 0.3e-9
       meas tran early max v(out) from=$&ws to=$&in_rise > /dev/null
       meas tran late max v(out) from=$&tail to=$&we > /dev/null
+      if (early < -1e29) | (late < -1e29)
+        echo "output of cycle $&k not measured outside its pulse"
+        quit 1
+      end
       if (early > v10) | (late > v10)
         let bad = 1
       end

@@ -28,7 +28,7 @@ xsample_keep_data_n sample_keep_down sample vss vss sky130_fd_pr__nfet_01v8 w=0.
 * a first pulse could pass with gate_en low. active follows in up at once and decays through the
 * long nfets, so once in has been low for 30 to 100 ns the sample latch is forced to disabled.
 xactive_p active in_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges within the first pulse
-xactive_n1 active vdd active_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak discharge sets the idle time, gates on vdd keep 80 fF off the clock
+xactive_n1 active vdd active_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak discharge sets the idle time, gates on vdd keep about 160 fF off in_bar
 xactive_n2 active_mid vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ longest channel the models bin
 xactive_cap active vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF
 xidle_n idle active vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so a short recharge ends the clear
