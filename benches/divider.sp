@@ -201,7 +201,7 @@ while index < 3
       let tperiod = tclk_lo
     end
     alterparam tclk = $&tperiod
-    let tstop = (6*ratio + 2)*tperiod
+    let tstop = (6*ratio + 8)*tperiod
     let tmax = tperiod/50
     let tsettle = 2*ratio*tperiod
     set stop_time = "$&tstop"
