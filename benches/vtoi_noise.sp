@@ -1,66 +1,77 @@
-vtoi current noise of itune at code 8, vctrl = vmid
+vtoi current noise of itune at code 8 and start-up settling, with the bias cell and the real loads
+.include cells/bias.spice
 .include cells/vtoi.spice
+.include cells/ramp_core.spice
+.include cells/charge_pump.spice
 
-.subckt bench_inverter in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends bench_inverter
-
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* vmid divider, as in bias
-xmid_upper vdd vmid vss sky130_fd_pr__res_high_po w=1 l=305.8
-xmid_lower vmid vss vss sky130_fd_pr__res_high_po w=1 l=305.8
-
-* bench stimulus: 20 ua into a diode-connected nbias unit, 100k shunt
-ibias vdd nbias 20u
-rbias nbias vss 100k
-xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vsupply vdd 0 {vdd}
 
 * control voltage through the loop filter resistance
-vctrl_source ctrl_drive 0 dc 0.9 ac 1
-rctrl ctrl_drive vctrl 20k
+vcontrol control_source 0 dc {vdd/2} ac 1
+rcontrol control_source vctrl 20k
 
-* band bits and enable, inverted at the sources
-vband3 band3_drive 0 0
-vband2 band2_drive 0 {vdd}
-vband1 band1_drive 0 {vdd}
-vband0 band0_drive 0 {vdd}
-venable enable_drive 0 0
-xband3 band3_drive band3 vdd vss bench_inverter
-xband2 band2_drive band2 vdd vss bench_inverter
-xband1 band1_drive band1 vdd vss bench_inverter
-xband0 band0_drive band0 vdd vss bench_inverter
-xenable enable_drive en vdd vss bench_inverter
+* code 8 and enable through 1k; enable rises at 100 ns in the settling run
+vband_high band_high 0 {vdd}
+vband_low band_low 0 0
+rband3 band_high band3 1k
+rband2 band_low band2 1k
+rband1 band_low band1 1k
+rband0 band_low band0 1k
+ven en_source 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
+ren en_source en 1k
 
-xdut vctrl vmid band3 band2 band1 band0 en itune iref_cp vlow vhigh nbias vdd vss vtoi
+xbias vdd 0 en nbias pbias vmid bias
+xvtoi vctrl vmid band3 band2 band1 band0 en itune iref_cp vlow vhigh nbias vdd 0 vtoi
+cw_itune itune 0 15f
+cw_iref iref_cp 0 15f
+cw_vmid vmid 0 10f
+cw_nbias nbias 0 10f
 
-* ramp core and pump masters
-vtune_meter itune tune_load 0
-xtune_load tune_load tune_load vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vpump_meter iref_cp pump_load 0
-xpump_load pump_load pump_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-clow vlow vss 10f
-chigh vhigh vss 10f
+* ramp core with its en low keeps its sinks biased
+vtune_meter itune core_itune 0
+rcore_enable band_low core_enable 1k
+xcore core_itune core_enable phi p1 p2 vdd 0 ramp_core
+
+* charge pump, switches off, output held at mid-supply
+xpump band_low band_high band_low band_high iref_cp band_low band_low band_low pump_out nbias vdd 0 charge_pump
+rpump_out pump_hold pump_out 10k
+vpump_hold pump_hold 0 {vdd/2}
 
 * noiseless sense of the load current, 1 v per a
 hsense tune_sense 0 vtune_meter 1
 
+* trap rings point to point on the gate-line current through the meter, so the settling run uses gear
+.options method=gear
+.csparam settle_start=101n
+
 .control
 op
-let vmid_v = v(vdd)/2
-alter vctrl_source dc=$&vmid_v
-op
 let tune_dc = i(vtune_meter)
+if tune_dc < 10e-6
+  echo "tuning current not found"
+  quit 1
+end
 
 * default solver, klu breaks .noise
-noise v(tune_sense) vctrl_source dec 10 100k 10meg
+noise v(tune_sense) vcontrol dec 10 100k 10meg
 setplot previous
-let x = onoise_spectrum[10]/op2.tune_dc
+let x = onoise_spectrum[10]/op1.tune_dc
 let itune_noise_ppb = x*1e9
 let l_1mhz_dbc = 10*log10((0.79*300e6*x)^2/(2*1e12))
 echo "itune_noise_ppb = $&itune_noise_ppb"
 echo "l_1mhz_dbc = $&l_1mhz_dbc"
+
+* settling after en rises, 0.5% of the operating point
+save i(vtune_meter)
+tran 1n 1.2u 0 1n
+let error = abs(i(vtune_meter)/op1.tune_dc - 1)
+let outside = error gt 0.005
+let last_outside = vecmax(outside*time)
+if vecmax(time) < 1.19u or outside[length(outside) - 1] > 0
+  echo "tuning current did not settle"
+  quit 1
+end
+let settle_us = (last_outside - settle_start)*1e6
+echo "settle_us = $&settle_us"
 .endc
 .end

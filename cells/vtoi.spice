@@ -29,33 +29,55 @@ xreference8 refnode nref en vss vtoi_sink
 xreference9 refnode nref en vss vtoi_sink
 cw_refnode refnode vss 3f
 
+* quiet copy of nref for the dac
+* The dac gates see nref through 6 us of rc, which leaves the reference, its amplifier and vmid
+* out of the band current at 1 MHz. nref does not move with the band code, so only enable needs the bypass.
+xdac_filter nref nref_dac vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 meg, thermal noise under 1.5 pa at the output
+xdac_filter_cap nref_dac vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf
+xdac_bypass_n nref bypass nref_dac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_bypass_p nref bypass_b nref_dac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnref_dac_off nref_dac enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_nref_dac nref_dac vss 5f
+
+* filter bypass for 0.4 us after en rises
+xsettle_resistor en settle_delay vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600k into 1 pf, ends near 0.4 us
+xsettle_cap settle_delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsettle_reset settle_delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsettle_inverter settle_delay settle_early vdd vss vtoi_inverter
+xsettle_gate en settle_early bypass_b vdd vss vtoi_nand
+xsettle_driver bypass_b bypass vdd vss vtoi_inverter
+cw_settle_delay settle_delay vss 2f
+cw_bypass bypass vss 3f
+cw_bypass_b bypass_b vss 3f
+
 * band dac, base current
-xbase0 sum nref en vss vtoi_sink
-xbase1 sum nref en vss vtoi_sink
-xbase2 sum nref en vss vtoi_sink
-xbase3 sum nref en vss vtoi_sink
-xbase4 sum nref en vss vtoi_sink
+xbase0 sum nref_dac en vss vtoi_sink
+xbase1 sum nref_dac en vss vtoi_sink
+xbase2 sum nref_dac en vss vtoi_sink
+xbase3 sum nref_dac en vss vtoi_sink
+xbase4 sum nref_dac en vss vtoi_sink
 
 * band dac, binary bits
-xbit0 sum nref band0 vss vtoi_sink
-xbit1_0 sum nref band1 vss vtoi_sink
-xbit1_1 sum nref band1 vss vtoi_sink
-xbit2_0 sum nref band2 vss vtoi_sink
-xbit2_1 sum nref band2 vss vtoi_sink
-xbit2_2 sum nref band2 vss vtoi_sink
-xbit2_3 sum nref band2 vss vtoi_sink
-xbit3_0 sum nref band3 vss vtoi_sink
-xbit3_1 sum nref band3 vss vtoi_sink
-xbit3_2 sum nref band3 vss vtoi_sink
-xbit3_3 sum nref band3 vss vtoi_sink
-xbit3_4 sum nref band3 vss vtoi_sink
-xbit3_5 sum nref band3 vss vtoi_sink
-xbit3_6 sum nref band3 vss vtoi_sink
-xbit3_7 sum nref band3 vss vtoi_sink
+xbit0 sum nref_dac band0 vss vtoi_sink
+xbit1_0 sum nref_dac band1 vss vtoi_sink
+xbit1_1 sum nref_dac band1 vss vtoi_sink
+xbit2_0 sum nref_dac band2 vss vtoi_sink
+xbit2_1 sum nref_dac band2 vss vtoi_sink
+xbit2_2 sum nref_dac band2 vss vtoi_sink
+xbit2_3 sum nref_dac band2 vss vtoi_sink
+xbit3_0 sum nref_dac band3 vss vtoi_sink
+xbit3_1 sum nref_dac band3 vss vtoi_sink
+xbit3_2 sum nref_dac band3 vss vtoi_sink
+xbit3_3 sum nref_dac band3 vss vtoi_sink
+xbit3_4 sum nref_dac band3 vss vtoi_sink
+xbit3_5 sum nref_dac band3 vss vtoi_sink
+xbit3_6 sum nref_dac band3 vss vtoi_sink
+xbit3_7 sum nref_dac band3 vss vtoi_sink
 
 * fine converter, vctrl side sinks from the sum
 xfine_ctrl sum vctrl ctrl_source ctrl_source sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ isolated well, low vgs for the 0.5 v end
 xfine_ctrl_resistor ctrl_source vss vss sky130_fd_pr__res_high_po w=1 l=58.4 $ 19.4k plus 1/gm sets 45 ua/v
+xfine_lead ctrl_source vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.1 pf, zero near 8 mhz against the sink gate line pole of the ramp core
 cw_ctrl_source ctrl_source vss 2f
 
 * fine converter, vmid side through the flip mirror
