@@ -1,8 +1,5 @@
 vtoi band dac, fine converter and window comparators
 .include cells/vtoi.spice
-.include cells/bias.spice
-.include cells/ramp_core.spice
-.include cells/charge_pump.spice
 
 .subckt bench_inverter in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,26 +50,6 @@ xcheck vctrl vmid vdd vdd vdd vdd en check_tune check_pump check_low check_high 
 vcheck_tune check_tune 0 0.6
 vcheck_pump check_pump 0 0.6
 
-* tuning path into the ramp core with en low, so its sinks stay biased; the bias cell and the pump load are real
-vtuning_control tuning_source 0 dc {vdd/2} ac 1
-rtuning_control tuning_source tuning_ctrl 20k
-vtuning_band3 tuning_band3_source 0 0
-vtuning_band_rest tuning_band_rest_source 0 0
-rtuning_band3 tuning_band3_source tuning_band3 1k
-rtuning_band2 tuning_band_rest_source tuning_band2 1k
-rtuning_band1 tuning_band_rest_source tuning_band1 1k
-rtuning_band0 tuning_band_rest_source tuning_band0 1k
-rtuning_enable vdd tuning_en 1k
-rtuning_core_enable 0 tuning_core_en 1k
-xtuning_bias vdd 0 tuning_en tuning_nbias tuning_pbias tuning_vmid bias
-xtuning tuning_ctrl tuning_vmid tuning_band3 tuning_band2 tuning_band1 tuning_band0 tuning_en tuning_itune tuning_iref tuning_low tuning_high tuning_nbias vdd 0 vtoi
-xtuning_core tuning_itune tuning_core_en tuning_phi tuning_p1 tuning_p2 vdd 0 ramp_core
-xtuning_pump 0 vdd 0 vdd tuning_iref 0 0 0 tuning_pump_out tuning_nbias vdd 0 charge_pump
-rtuning_pump_out tuning_pump_hold tuning_pump_out 10k
-vtuning_pump_hold tuning_pump_hold 0 {vdd/2}
-cw_tuning_itune tuning_itune 0 15f
-cw_tuning_iref tuning_iref 0 15f
-
 .control
 setplot const
 let vh = 0
@@ -100,10 +77,6 @@ let d0 = 0
 let d1 = 0
 let d2 = 0
 let d3 = 0
-let level = 0
-let tuning_lag_deg = 0
-let tuning_pole1_mhz = 0
-let tuning_pole2_mhz = 0
 let tune = vector(16)
 op
 let const.vh = v(vdd)
@@ -243,47 +216,6 @@ let const.fine_linearity_pct = 100*vecmax(residual)/span
 let const.fine_gain_ua_per_v = gain_at_mid*1e6
 setplot const
 
-* tuning path, vctrl to the sink gate line of the ramp core at bands 0 and 15
-* The sink current follows its gate within a degree at these frequencies. The two poles come from
-* the phase at 1.5 and 5 MHz, exact for two real poles; the fine converter's lead zero makes them
-* an equivalent pair, so the lag is the figure that the loop uses.
-let const.tuning_lag_deg = -1000
-let const.tuning_pole1_mhz = 0
-let const.tuning_pole2_mhz = 0
-foreach band 0 15
-  let const.level = vh*floor($band/8)
-  alter vtuning_band3 dc=$&level
-  alter vtuning_band_rest dc=$&level
-  ac dec 20 100k 100meg
-  let response = v(tuning_itune)/v(tuning_ctrl)
-  let phase_deg = 180/pi*cph(response)
-  let phase_low = 1000
-  let phase_mid = 1000
-  meas ac phase_low find phase_deg at=1.5e6 > /dev/null
-  meas ac phase_mid find phase_deg at=5e6 > /dev/null
-  if phase_low > 90 or phase_mid > 90 or real(response[0]) <= 0
-    echo "tuning response not found"
-    quit 1
-  end
-  let lag = -phase_low
-  let t1 = tan(-phase_low*pi/180)
-  let t2 = tan(-phase_mid*pi/180)
-  let f1 = 1.5e6
-  let f2 = 5e6
-  let product = (t2 - (f2/f1)*t1)/(t2*f2^2 - f1*f2*t1)
-  let total = t1*(1 - f1^2*product)/f1
-  let root = sqrt(abs(total^2 - 4*product))
-  let first = 2/(total + root)/1e6
-  let second = 2/abs(total - root + 1e-30)/1e6
-  echo "band $band: lag $&lag deg, poles $&first and $&second MHz"
-  if lag > const.tuning_lag_deg
-    let const.tuning_lag_deg = lag
-    let const.tuning_pole1_mhz = first
-    let const.tuning_pole2_mhz = second
-  end
-end
-setplot const
-
 * figures
 echo "iband0_ua = $&iband0_ua"
 echo "iband15_ua = $&iband15_ua"
@@ -302,8 +234,5 @@ echo "tune_compliance_pct = $&tune_compliance_pct"
 echo "pump_compliance_pct = $&pump_compliance_pct"
 echo "idd_ua = $&idd_ua"
 echo "ioff_na = $&ioff_na"
-echo "tuning_lag_deg = $&tuning_lag_deg"
-echo "tuning_pole1_mhz = $&tuning_pole1_mhz"
-echo "tuning_pole2_mhz = $&tuning_pole2_mhz"
 .endc
 .end

@@ -10,13 +10,15 @@ vsupply vdd 0 {vdd}
 vcontrol control_source 0 dc {vdd/2} ac 1
 rcontrol control_source vctrl 20k
 
-* code 8 and enable through 1k; enable rises at 100 ns in the settling run
+* code 8 and enable through 1k; enable rises at 100 ns and the code steps to 7 at 1.3 us in the settling run
 vband_high band_high 0 {vdd}
 vband_low band_low 0 0
-rband3 band_high band3 1k
-rband2 band_low band2 1k
-rband1 band_low band1 1k
-rband0 band_low band0 1k
+vband3 band3_source 0 dc {vdd} pwl(0 {vdd} 1.3u {vdd} 1.301u 0)
+vband_rest band_rest_source 0 dc 0 pwl(0 0 1.3u 0 1.301u {vdd})
+rband3 band3_source band3 1k
+rband2 band_rest_source band2 1k
+rband1 band_rest_source band1 1k
+rband0 band_rest_source band0 1k
 ven en_source 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 ren en_source en 1k
 
@@ -43,6 +45,8 @@ hsense tune_sense 0 vtune_meter 1
 * trap rings point to point on the gate-line current through the meter, so the settling run uses gear
 .options method=gear
 .csparam settle_start=101n
+.csparam step_start=1.3u
+.csparam vsup={vdd}
 
 .control
 op
@@ -61,17 +65,29 @@ let l_1mhz_dbc = 10*log10((0.79*300e6*x)^2/(2*1e12))
 echo "itune_noise_ppb = $&itune_noise_ppb"
 echo "l_1mhz_dbc = $&l_1mhz_dbc"
 
-* settling after en rises, 0.5% of the operating point
+* operating point at code 7
+alter vband3 dc=0
+alter vband_rest dc=$&vsup
+op
+let step_dc = i(vtune_meter)
+alter vband3 dc=$&vsup
+alter vband_rest dc=0
+
+* settling after en rises and after the code step, each to 0.5% of its operating point
 save i(vtune_meter)
-tran 1n 1.2u 0 1n
-let error = abs(i(vtune_meter)/op1.tune_dc - 1)
-let outside = error gt 0.005
-let last_outside = vecmax(outside*time)
-if vecmax(time) < 1.19u or outside[length(outside) - 1] > 0
+tran 1n 1.6u 0 1n
+let before_step = time lt step_start
+let target = before_step*op1.tune_dc + (1 - before_step)*op2.step_dc
+let outside = abs(i(vtune_meter)/target - 1) gt 0.005
+let start_outside = before_step*outside
+let step_outside = (1 - before_step)*outside
+if vecmax(time) < 1.59u or outside[length(outside) - 1] > 0 or start_outside[length(time)*0.7] > 0
   echo "tuning current did not settle"
   quit 1
 end
-let settle_us = (last_outside - settle_start)*1e6
+let settle_us = (vecmax(start_outside*time) - settle_start)*1e6
+let band_settle_us = (vecmax(step_outside*time) - step_start)*1e6
 echo "settle_us = $&settle_us"
+echo "band_settle_us = $&band_settle_us"
 .endc
 .end

@@ -29,58 +29,59 @@ xreference8 refnode nref en vss vtoi_sink
 xreference9 refnode nref en vss vtoi_sink
 cw_refnode refnode vss 3f
 
-* quiet copy of nref for the dac
-* The dac gates see nref through 6 us of rc, which leaves the reference, its amplifier and vmid
-* out of the band current at 1 MHz. nref does not move with the band code, so only enable needs the bypass.
-xdac_filter nref nref_dac vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 meg, thermal noise under 1.5 pa at the output
-xdac_filter_cap nref_dac vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf
-xdac_bypass_n nref bypass nref_dac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_bypass_p nref bypass_b nref_dac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnref_dac_off nref_dac enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_nref_dac nref_dac vss 5f
-
-* filter bypass for 0.4 us after en rises
+* filter bypass while en is low and for 0.4 us after it rises
 xsettle_resistor en settle_delay vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600k into 1 pf, ends near 0.4 us
 xsettle_cap settle_delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsettle_reset settle_delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsettle_inverter settle_delay settle_early vdd vss vtoi_inverter
-xsettle_gate en settle_early bypass_b vdd vss vtoi_nand
-xsettle_driver bypass_b bypass vdd vss vtoi_inverter
+xsettle_done settle_early settle_done vdd vss vtoi_inverter
+xsettle_gate en settle_done run_b vdd vss vtoi_nand
+xsettle_run run_b run vdd vss vtoi_inverter
 cw_settle_delay settle_delay vss 2f
+
+* filter bypass for about 0.15 us after any band bit changes
+xchange0 band0 change0 vdd vss vtoi_change
+xchange1 band1 change1 vdd vss vtoi_change
+xchange2 band2 change2 vdd vss vtoi_change
+xchange3 band3 change3 vdd vss vtoi_change
+xchange_low change0 change1 quiet_low vdd vss vtoi_nor
+xchange_high change2 change3 quiet_high vdd vss vtoi_nor
+xbypass_gate run quiet_low quiet_high bypass vdd vss vtoi_nand3
+xbypass_inverter bypass bypass_b vdd vss vtoi_inverter
 cw_bypass bypass vss 3f
 cw_bypass_b bypass_b vss 3f
 
 * band dac, base current
-xbase0 sum nref_dac en vss vtoi_sink
-xbase1 sum nref_dac en vss vtoi_sink
-xbase2 sum nref_dac en vss vtoi_sink
-xbase3 sum nref_dac en vss vtoi_sink
-xbase4 sum nref_dac en vss vtoi_sink
+xbase0 sum nref en vss vtoi_sink
+xbase1 sum nref en vss vtoi_sink
+xbase2 sum nref en vss vtoi_sink
+xbase3 sum nref en vss vtoi_sink
+xbase4 sum nref en vss vtoi_sink
 
 * band dac, binary bits
-xbit0 sum nref_dac band0 vss vtoi_sink
-xbit1_0 sum nref_dac band1 vss vtoi_sink
-xbit1_1 sum nref_dac band1 vss vtoi_sink
-xbit2_0 sum nref_dac band2 vss vtoi_sink
-xbit2_1 sum nref_dac band2 vss vtoi_sink
-xbit2_2 sum nref_dac band2 vss vtoi_sink
-xbit2_3 sum nref_dac band2 vss vtoi_sink
-xbit3_0 sum nref_dac band3 vss vtoi_sink
-xbit3_1 sum nref_dac band3 vss vtoi_sink
-xbit3_2 sum nref_dac band3 vss vtoi_sink
-xbit3_3 sum nref_dac band3 vss vtoi_sink
-xbit3_4 sum nref_dac band3 vss vtoi_sink
-xbit3_5 sum nref_dac band3 vss vtoi_sink
-xbit3_6 sum nref_dac band3 vss vtoi_sink
-xbit3_7 sum nref_dac band3 vss vtoi_sink
+xbit0 sum nref band0 vss vtoi_sink
+xbit1_0 sum nref band1 vss vtoi_sink
+xbit1_1 sum nref band1 vss vtoi_sink
+xbit2_0 sum nref band2 vss vtoi_sink
+xbit2_1 sum nref band2 vss vtoi_sink
+xbit2_2 sum nref band2 vss vtoi_sink
+xbit2_3 sum nref band2 vss vtoi_sink
+xbit3_0 sum nref band3 vss vtoi_sink
+xbit3_1 sum nref band3 vss vtoi_sink
+xbit3_2 sum nref band3 vss vtoi_sink
+xbit3_3 sum nref band3 vss vtoi_sink
+xbit3_4 sum nref band3 vss vtoi_sink
+xbit3_5 sum nref band3 vss vtoi_sink
+xbit3_6 sum nref band3 vss vtoi_sink
+xbit3_7 sum nref band3 vss vtoi_sink
 
-* fine converter, vctrl side sinks from the sum
-xfine_ctrl sum vctrl ctrl_source ctrl_source sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ isolated well, low vgs for the 0.5 v end
+* fine converter, vctrl side sinks from its own mirror
+xfine_ctrl fine_sum vctrl ctrl_source ctrl_source sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ isolated well, low vgs for the 0.5 v end
 xfine_ctrl_resistor ctrl_source vss vss sky130_fd_pr__res_high_po w=1 l=58.4 $ 19.4k plus 1/gm sets 45 ua/v
-xfine_lead ctrl_source vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.1 pf, zero near 8 mhz against the sink gate line pole of the ramp core
+xfine_lead ctrl_source vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pf, a zero near 9 mhz against the sink gate line pole of the ramp core
 cw_ctrl_source ctrl_source vss 2f
 
-* fine converter, vmid side through the flip mirror
+* fine converter, vmid side through the flip mirror into the band sum
 xfine_mid flip vmid mid_source mid_source sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches fine_ctrl
 xfine_mid_resistor mid_source vss vss sky130_fd_pr__res_high_po w=1 l=58.4
 cw_mid_source mid_source vss 2f
@@ -117,11 +118,45 @@ xcascode_lower pcasc cascode_bottom vss sky130_fd_pr__res_high_po w=1 l=254 $ 83
 xcascode_switch cascode_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_pcasc pcasc vss 5f
 
-* outputs
-xtune0 itune pgate pcasc vdd vss vtoi_source
-xtune1 itune pgate pcasc vdd vss vtoi_source
-xtune2 itune pgate pcasc vdd vss vtoi_source
-xpump iref_cp pgate pcasc vdd vss vtoi_source
+* quiet gate line for the band outputs
+* 20 us of rc removes the reference, the dac, vmid and the mirror master from itune at 1 MHz. The bypass
+* follows every change of en or band, so the band search still sees a settled current.
+xband_filter pgate pgate_quiet vss sky130_fd_pr__res_high_po w=0.35 l=4000 $ 4 meg, under 1 pa at the output
+xband_filter_cap vdd pgate_quiet sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf to vdd, so the supply does not reach vsg
+* Leakage into the 4 meg node moves the band current, so nothing but this switch, with no voltage across
+* it, touches pgate_quiet. With en low the switch passes pgate's off level to the outputs.
+xband_bypass_n pgate bypass pgate_quiet vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xband_bypass_p pgate bypass_b pgate_quiet vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_pgate_quiet pgate_quiet vss 5f
+
+* band outputs
+xtune0 itune pgate_quiet pcasc vdd vss vtoi_source
+xtune1 itune pgate_quiet pcasc vdd vss vtoi_source
+xtune2 itune pgate_quiet pcasc vdd vss vtoi_source
+xpump iref_cp pgate_quiet pcasc vdd vss vtoi_source
+
+* fine mirror, level-shifted diode as in the band master
+xfine_master0 fine_sum fine_gate fine_casc vdd vss vtoi_fine_source
+xfine_master1 fine_sum fine_gate fine_casc vdd vss vtoi_fine_source
+xfine_master2 fine_sum fine_gate fine_casc vdd vss vtoi_fine_source
+xfine_follower vdd fine_sum fine_gate vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, low vgs leaves the fine master its vsd
+xfine_sink fine_sink_drain nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nbias unit
+xfine_sink_switch fine_gate en fine_sink_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfine_compensation fine_sum vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 70 ff, keeps the follower loop from peaking at fast
+xfine_gate_off fine_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine_sum_off fine_sum enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine_cascode_upper fine_gate fine_casc vss sky130_fd_pr__res_high_po w=1 l=204
+xfine_cascode_lower fine_casc fine_cascode_bottom vss sky130_fd_pr__res_high_po w=1 l=254
+xfine_cascode_switch fine_cascode_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_fine_sum fine_sum vss 3f
+cw_fine_gate fine_gate vss 3f
+cw_fine_casc fine_casc vss 2f
+
+* fine outputs, three to itune and one to the pump
+xfine_tune0 itune fine_gate fine_casc vdd vss vtoi_fine_source
+xfine_tune1 itune fine_gate fine_casc vdd vss vtoi_fine_source
+xfine_tune2 itune fine_gate fine_casc vdd vss vtoi_fine_source
+xfine_pump iref_cp fine_gate fine_casc vdd vss vtoi_fine_source
 
 * window comparator thresholds, 11 : 14 : 11 units of vdd
 xtap0 vdd tap1 vss sky130_fd_pr__res_high_po w=1 l=20
@@ -198,6 +233,12 @@ xdevice middle gate source source sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=
 xcascode drain casc middle middle sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own well, no body effect
 .ends vtoi_source
 
+.subckt vtoi_fine_source drain gate casc vdd vss
+xdegeneration vdd source vss sky130_fd_pr__res_high_po w=1 l=59.3 $ 19.5k, 0.15 v at the mid-scale fine current
+xdevice middle gate source source sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, its vsg sets fine_sum above the fine converter's drain swing
+xcascode drain casc middle middle sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate keeps the fine_casc pole above 20 mhz
+.ends vtoi_fine_source
+
 .subckt vtoi_flip_unit drain gate vdd vss
 xdegeneration vdd source vss sky130_fd_pr__res_high_po w=1 l=26.8 $ 9.1k, 0.2 v at 22 ua to leave the flip copy headroom
 xdevice drain gate source source sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -225,6 +266,32 @@ cw_asserted asserted vss 2f
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vtoi_inverter
+
+.subckt vtoi_change in changed vdd vss
+xdelay_resistor in delayed vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300k into 0.5 pf, about 0.15 us
+xdelay_cap delayed vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xfirst in delayed both vdd vss vtoi_nand
+xleft in both left vdd vss vtoi_nand
+xright delayed both right vdd vss vtoi_nand
+xjoin left right changed vdd vss vtoi_nand
+cw_delayed delayed vss 2f
+.ends vtoi_change
+
+.subckt vtoi_nor a b out vdd vss
+xpa middle a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb out b middle vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends vtoi_nor
+
+.subckt vtoi_nand3 a b c out vdd vss
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna out a upper vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb upper b lower vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnc lower c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends vtoi_nand3
 
 .subckt vtoi_nand a b out vdd vss
 xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
