@@ -125,11 +125,11 @@ xband_filter pgate pgate_quiet vss sky130_fd_pr__res_high_po w=0.35 l=4000 $ 4 m
 xband_filter_cap vdd pgate_quiet sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf to vdd, so the supply does not reach vsg
 * Leakage into the 4 meg node moves the band current, so nothing but this switch, with no voltage across
 * it, touches pgate_quiet. With en low the switch passes pgate's off level to the outputs.
-xband_bypass_n pgate bypass pgate_quiet vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xband_bypass_p pgate bypass_b pgate_quiet vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xband_bypass_n pgate bypass pgate_quiet vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2k, settles the 5 pf in 10 ns
+xband_bypass_p pgate bypass_b pgate_quiet vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the off level near vdd
 cw_pgate_quiet pgate_quiet vss 5f
 
-* band outputs
+* band outputs, three to itune and one to the pump
 xtune0 itune pgate_quiet pcasc vdd vss vtoi_source
 xtune1 itune pgate_quiet pcasc vdd vss vtoi_source
 xtune2 itune pgate_quiet pcasc vdd vss vtoi_source
@@ -145,7 +145,7 @@ xfine_sink_switch fine_gate en fine_sink_drain vss sky130_fd_pr__nfet_01v8 w=2 l
 xfine_compensation fine_sum vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 70 ff, keeps the follower loop from peaking at fast
 xfine_gate_off fine_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfine_sum_off fine_sum enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfine_cascode_upper fine_gate fine_casc vss sky130_fd_pr__res_high_po w=1 l=204
+xfine_cascode_upper fine_gate fine_casc vss sky130_fd_pr__res_high_po w=1 l=204 $ same ratio as the band cascode divider
 xfine_cascode_lower fine_casc fine_cascode_bottom vss sky130_fd_pr__res_high_po w=1 l=254
 xfine_cascode_switch fine_cascode_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_fine_sum fine_sum vss 3f
