@@ -38,6 +38,7 @@ xsettle_done settle_early settle_done vdd vss vtoi_inverter
 xsettle_gate en settle_done run_b vdd vss vtoi_nand
 xsettle_run run_b run vdd vss vtoi_inverter
 cw_settle_delay settle_delay vss 2f
+cw_run run vss 2f
 
 * filter bypass for about 0.15 us after any band bit changes
 xchange0 band0 change0 vdd vss vtoi_change
@@ -48,6 +49,8 @@ xchange_low change0 change1 quiet_low vdd vss vtoi_nor
 xchange_high change2 change3 quiet_high vdd vss vtoi_nor
 xbypass_gate run quiet_low quiet_high bypass vdd vss vtoi_nand3
 xbypass_inverter bypass bypass_b vdd vss vtoi_inverter
+cw_change_low quiet_low vss 2f
+cw_change_high quiet_high vss 2f
 cw_bypass bypass vss 3f
 cw_bypass_b bypass_b vss 3f
 
