@@ -4,19 +4,19 @@ SIGNOFF ?= signoff
 CONFIG := signoff/alyramp.toml
 
 bin := build/bin
-measure_sources := model/measure.cpp model/measure.hpp
+measure_sources := measure/measure.cpp measure/measure.hpp
 
 .PHONY: all test lock tuning signoff clean
 
 all: $(bin)/alymeas $(bin)/measure_test
 
-$(bin)/alymeas: model/alymeas.cpp $(measure_sources)
+$(bin)/alymeas: measure/alymeas.cpp $(measure_sources)
 	@mkdir -p $(bin)
-	$(CXX) $(CXXFLAGS) -o $@ model/alymeas.cpp model/measure.cpp
+	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp
 
 $(bin)/measure_test: tests/measure_test.cpp $(measure_sources)
 	@mkdir -p $(bin)
-	$(CXX) $(CXXFLAGS) -Imodel -DALYRAMP_CASES='"$(CURDIR)/tests/cases"' -o $@ tests/measure_test.cpp model/measure.cpp
+	$(CXX) $(CXXFLAGS) -Imeasure -DALYRAMP_CASES='"$(CURDIR)/tests/cases"' -o $@ tests/measure_test.cpp measure/measure.cpp
 
 test: all
 	$(bin)/measure_test
