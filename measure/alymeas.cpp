@@ -50,7 +50,7 @@ int lock(const std::vector<std::string>& args)
     const auto& t = table.time();
     const auto ref = crossings(t, table.column(positional[2]), vdd / 2, Edge::rising, 0.1 * vdd);
     const auto fb = crossings(t, table.column(positional[3]), vdd / 2, Edge::rising, 0.1 * vdd);
-    const LockFigures lock = lock_figures(ref, fb, 20, 0.05);
+    const LockFigures lock = lock_figures(ref, fb, 20, 0.05, t.back());
 
     figure("", "residual_ps", lock.residual_ps);
     figure("", "static_phase_error_ps", lock.static_phase_error_ps);
@@ -113,9 +113,11 @@ int spur(const std::vector<std::string>& args)
 {
     if (args.size() != 5) return usage();
     const Table table = read_table(args[0]);
+    const double periods = number(args[4], "periods");
+    if (periods != static_cast<int>(periods)) throw MeasureError("periods '" + args[4] + "' is no whole number");
     figure("", "spur_dbc",
-           spur_dbc(table.time(), table.column(args[1]), number(args[2], "fref"),
-                    number(args[3], "kvco"), static_cast<int>(number(args[4], "periods"))));
+           spur_dbc(table.time(), table.column(args[1]), number(args[2], "fref"), number(args[3], "kvco"),
+                    static_cast<int>(periods)));
     return 0;
 }
 

@@ -137,26 +137,38 @@ double mean_over(const std::vector<double>& time, const std::vector<double>& val
 }
 
 LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
-                         int last_cycles, double settle_share)
+                         int last_cycles, double settle_share, double data_end)
 {
     if (ref_edges.size() < 3 || fb_edges.size() < 3) throw MeasureError("too few detector edges");
     const double period = median_spacing(ref_edges);
+    const int references = static_cast<int>(ref_edges.size());
+    if (references < last_cycles + 2)
+        throw MeasureError("only " + std::to_string(references) + " reference edges, " +
+                           std::to_string(last_cycles + 2) + " needed");
+    if (data_end - ref_edges.back() > period)
+        throw MeasureError("the last reference edge lies more than a period before the end of the data");
 
     LockFigures figures;
-    for (double ref : ref_edges) {
-        auto nearest = std::min_element(fb_edges.begin(), fb_edges.end(), [ref](double a, double b) {
+    const int first_tail = references - last_cycles;
+    for (int k = 0; k < references; ++k) {
+        const double ref = ref_edges[k];
+        const auto from = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref - period / 2);
+        const auto to = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref + period / 2);
+        const auto count = to - from;
+        if (k >= first_tail && count != 1)
+            throw MeasureError(std::to_string(count) + " fb edges within half a period of reference edge " +
+                               std::to_string(k + 1) + " of " + std::to_string(references));
+        if (count == 0) continue;
+
+        // before the tail, the nearest of several fb edges stands for the cycle
+        auto nearest = std::min_element(from, to, [ref](double a, double b) {
             return std::fabs(a - ref) < std::fabs(b - ref);
         });
-        const double error = *nearest - ref;
-        if (std::fabs(error) > period / 2) continue;
         figures.ref_edges.push_back(ref);
-        figures.error_ps.push_back(error * 1e12);
+        figures.error_ps.push_back((*nearest - ref) * 1e12);
     }
 
     const int count = static_cast<int>(figures.error_ps.size());
-    if (count < last_cycles + 2)
-        throw MeasureError("only " + std::to_string(count) + " paired cycles, " +
-                           std::to_string(last_cycles + 2) + " needed");
     figures.cycles = count;
 
     const auto tail = figures.error_ps.end() - last_cycles;
@@ -280,9 +292,10 @@ TuningFigures tuning_figures(const std::vector<BandPoint>& points)
 {
     std::map<int, std::vector<BandPoint>> bands;
     for (const auto& p : points) bands[p.band].push_back(p);
-    if (bands.size() < 2) throw MeasureError("fewer than two bands");
-    const int first = bands.begin()->first, last = bands.rbegin()->first;
-    if (last - first + 1 != static_cast<int>(bands.size())) throw MeasureError("a band is missing");
+    for (int code = 0; code < band_count; ++code)
+        if (!bands.count(code)) throw MeasureError("band " + std::to_string(code) + " is missing");
+    if (bands.size() != static_cast<size_t>(band_count)) throw MeasureError("a band code above " + std::to_string(band_count - 1));
+    const int first = 0, last = band_count - 1;
 
     struct Span {
         double low, high, gain;
@@ -326,6 +339,9 @@ TuningFigures tuning_figures(const std::vector<BandPoint>& points)
 double spur_dbc(const std::vector<double>& time, const std::vector<double>& vctrl, double fref,
                 double kvco_hz_per_v, int periods)
 {
+    if (periods < 1) throw MeasureError("a spur window needs at least one reference period");
+    if (!(fref > 0)) throw MeasureError("the reference frequency must be positive");
+    if (time.size() != vctrl.size() || time.size() < 2) throw MeasureError("spur data too short");
     const double stop = time.back();
     const double start = stop - periods / fref;
     if (start < time.front()) throw MeasureError("spur window lies outside the data");

@@ -47,9 +47,11 @@ struct LockFigures {
     std::vector<double> error_ps;
 };
 
-// phase error at the detector inputs: fb edge minus nearest ref edge, positive when fb lags
+// phase error at the detector inputs: fb edge minus nearest ref edge, positive when fb lags; each of
+// the last reference edges needs exactly one fb edge within half a period, and the last reference
+// edge must lie within a period of data_end
 LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
-                         int last_cycles, double settle_share);
+                         int last_cycles, double settle_share, double data_end);
 
 double supply_power_mw(const std::vector<double>& time, const std::vector<double>& supply_current,
                        double vdd, double start, double stop);
@@ -79,6 +81,9 @@ struct TuningFigures {
     int worst_band = -1;
     double gain_mhz_per_v = 0;
 };
+
+// every code of the four-bit band DAC must be there
+constexpr int band_count = 16;
 
 std::vector<BandPoint> read_band_points(const std::string& path);
 TuningFigures tuning_figures(const std::vector<BandPoint>& points);

@@ -5,28 +5,63 @@ cases=tests/cases
 passed=0
 failed=0
 
+# want is a line of the output, or "exit N" for a failure with exactly that status; a missing
+# binary (127) or a crash (above 128) never counts as the expected failure
 expect() {
   local what=$1 want=$2
   shift 2
   local output status
   output=$("$@" 2>&1)
   status=$?
-  if [ "$want" = fail ] && [ $status -ne 0 ]; then passed=$((passed + 1)); return; fi
-  if [ "$want" != fail ] && [ $status -eq 0 ] && grep -qx -- "$want" <<<"$output"; then passed=$((passed + 1)); return; fi
+  case "$want" in
+    "exit "*)
+      if [ $status -eq "${want#exit }" ]; then passed=$((passed + 1)); return; fi ;;
+    *)
+      if [ $status -eq 0 ] && grep -qx -- "$want" <<<"$output"; then passed=$((passed + 1)); return; fi ;;
+  esac
   failed=$((failed + 1))
   echo "FAIL $what (exit $status)"
   echo "$output" | sed 's/^/     /'
 }
 
+if [ ! -x "$meas" ]; then
+  echo "cli: $meas is no executable"
+  exit 1
+fi
+
+# tuning
 expect "overlap of the band table" "overlap_pct = 66.6667" "$meas" tuning $cases/band_points.txt
 expect "lowest band frequency" "f_low_mhz = 150" "$meas" tuning $cases/band_points.txt
-expect "a garbled band table" fail "$meas" tuning $cases/band_points_garbled.txt
-expect "a missing band table" fail "$meas" tuning $cases/no_such_file.txt
-expect "a lock run too short to judge" fail "$meas" lock $cases/lock_short.dat 1.8 'v(ref)' 'v(fb)'
-expect "a lock file with a long row" fail "$meas" lock $cases/lock_garbled.dat 1.8 'v(ref)' 'v(fb)'
-expect "an absent column" fail "$meas" lock $cases/lock_short.dat 1.8 'v(ref)' 'v(nothing)'
-expect "a vdd that is no number" fail "$meas" phases 1.8x 'v(ref)' 'v(fb)' 0 $cases/lock_short.dat
-expect "no command" fail "$meas"
+expect "highest band frequency" "f_high_mhz = 510" "$meas" tuning $cases/band_points.txt
+expect "a garbled band table" "exit 1" "$meas" tuning $cases/band_points_garbled.txt
+expect "a band table without band 15" "exit 1" "$meas" tuning $cases/band_points_short.txt
+expect "a missing band table" "exit 1" "$meas" tuning $cases/no_such_file.txt
+
+# lock
+expect "residual of a locked run" "residual_ps = 0" "$meas" lock $cases/lock_locked.dat 1.8 'v(ref)' 'v(fb)'
+expect "offset of a locked run" "phase_offset_ps = 30" "$meas" lock $cases/lock_locked.dat 1.8 'v(ref)' 'v(fb)'
+expect "fb and ref swapped" "phase_offset_ps = -30" "$meas" lock $cases/lock_locked.dat 1.8 'v(fb)' 'v(ref)'
+expect "fb stopped after 80 of 120 cycles" "exit 1" "$meas" lock $cases/lock_fb_stopped.dat 1.8 'v(ref)' 'v(fb)'
+expect "a lock run too short to judge" "exit 1" "$meas" lock $cases/lock_short.dat 1.8 'v(ref)' 'v(fb)'
+expect "a lock file with a long row" "exit 1" "$meas" lock $cases/lock_garbled.dat 1.8 'v(ref)' 'v(fb)'
+expect "an absent column" "exit 1" "$meas" lock $cases/lock_short.dat 1.8 'v(ref)' 'v(nothing)'
+
+# phases: the worst of two files, given in both orders
+phases=("$meas" phases 1.8 'v(phi1)' 'v(phi2)' 0.1e-9)
+expect "skewed file's spacing" "phases_skewed_edge_spacing_pct = 0.600409" "${phases[@]}" $cases/phases_skewed.dat
+expect "narrow file's gap" "phases_narrow_gap_ps = 518.66" "${phases[@]}" $cases/phases_narrow.dat
+expect "worst spacing, skewed first" "edge_spacing_pct = 0.600409" "${phases[@]}" $cases/phases_skewed.dat $cases/phases_narrow.dat
+expect "worst spacing, skewed last" "edge_spacing_pct = 0.600409" "${phases[@]}" $cases/phases_narrow.dat $cases/phases_skewed.dat
+expect "worst gap, narrow first" "gap_ps = 518.66" "${phases[@]}" $cases/phases_narrow.dat $cases/phases_skewed.dat
+expect "worst gap, narrow last" "gap_ps = 518.66" "${phases[@]}" $cases/phases_skewed.dat $cases/phases_narrow.dat
+expect "a vdd that is no number" "exit 1" "$meas" phases 1.8x 'v(ref)' 'v(fb)' 0 $cases/lock_short.dat
+
+# spur
+expect "a spur window of zero periods" "exit 1" "$meas" spur $cases/lock_locked.dat 'v(ref)' 50e6 80e6 0
+expect "a spur window of part of a period" "exit 1" "$meas" spur $cases/lock_locked.dat 'v(ref)' 50e6 80e6 2.5
+
+expect "no command" "exit 2" "$meas"
+expect "an unknown command" "exit 2" "$meas" nocommand
 
 echo "cli: $passed passed, $failed failed"
 [ $failed -eq 0 ]

@@ -96,12 +96,12 @@ void test_lock_residual_and_offset()
         const double wobble = (k % 2 ? 4e-12 : -4e-12);
         fb.push_back(k * period + 30e-12 + wobble);
     }
-    auto lagging = lock_figures(ref, fb, 20, 0.05);
+    auto lagging = lock_figures(ref, fb, 20, 0.05, ref.back() + 10e-9);
     near(lagging.residual_ps, 8.0, 0.01, "residual is the spread of the last 20 errors");
     near(lagging.phase_offset_ps, 30.0, 0.01, "fb lagging gives a positive offset");
     near(lagging.static_phase_error_ps, 30.0, 0.01, "static error of a lagging fb");
 
-    auto leading = lock_figures(fb, ref, 20, 0.05);
+    auto leading = lock_figures(fb, ref, 20, 0.05, fb.back() + 10e-9);
     near(leading.phase_offset_ps, -30.0, 0.01, "fb leading gives a negative offset");
     near(leading.static_phase_error_ps, 30.0, 0.01, "static error is the offset's size");
 }
@@ -114,7 +114,7 @@ void test_lock_step_response()
         ref.push_back(k * period);
         fb.push_back(k * period + 2000e-12 * std::pow(0.5, k));
     }
-    auto decay = lock_figures(ref, fb, 20, 0.05);
+    auto decay = lock_figures(ref, fb, 20, 0.05, ref.back() + 10e-9);
     near(decay.initial_error_ps, 2000, 0.01, "initial error of the step");
     near(decay.settling_ns, 100, 0.01, "settled to 5% of 2 ns after five cycles");
     near(decay.overshoot_pct, 0, 0.01, "a monotonic decay has no overshoot");
@@ -122,13 +122,13 @@ void test_lock_step_response()
     std::vector<double> ring = {2000, -500, 100, 0};
     fb.clear();
     for (int k = 0; k < 60; ++k) fb.push_back(k * period + (k < 4 ? ring[k] : 0) * 1e-12);
-    auto overshoot = lock_figures(ref, fb, 20, 0.05);
+    auto overshoot = lock_figures(ref, fb, 20, 0.05, ref.back() + 10e-9);
     near(overshoot.overshoot_pct, 25, 0.01, "overshoot is the excursion past the final error");
     near(overshoot.settling_ns, 60, 0.01, "settling counts the ringing");
 
     fb.clear();
     for (int k = 0; k < 60; ++k) fb.push_back(k * period - (k < 4 ? ring[k] : 0) * 1e-12);
-    auto negative = lock_figures(ref, fb, 20, 0.05);
+    auto negative = lock_figures(ref, fb, 20, 0.05, ref.back() + 10e-9);
     near(negative.overshoot_pct, 25, 0.01, "overshoot of a negative step");
     near(negative.initial_error_ps, -2000, 0.01, "a leading start is a negative error");
 }
@@ -140,8 +140,38 @@ void test_lock_too_short()
         ref.push_back(k * 20e-9);
         fb.push_back(k * 20e-9);
     }
-    throws([&] { lock_figures(ref, fb, 20, 0.05); }, "fewer cycles than the window");
-    throws([&] { lock_figures({}, fb, 20, 0.05); }, "no reference edges");
+    throws([&] { lock_figures(ref, fb, 20, 0.05, ref.back() + 10e-9); }, "fewer cycles than the window");
+    throws([&] { lock_figures({}, fb, 20, 0.05, fb.back()); }, "no reference edges");
+}
+
+std::vector<double> edges(int count, double period, double offset)
+{
+    std::vector<double> result;
+    for (int k = 0; k < count; ++k) result.push_back(k * period + offset);
+    return result;
+}
+
+void test_lock_tail()
+{
+    const double period = 20e-9;
+    const auto ref = edges(120, period, 0);
+    const double end = ref.back() + period / 2;
+    near(lock_figures(ref, edges(120, period, 30e-12), 20, 0.05, end).phase_offset_ps, 30, 0.01,
+         "a locked fb over the whole run");
+
+    throws([&] { lock_figures(ref, edges(80, period, 30e-12), 20, 0.05, end); },
+           "fb stopped after 80 of 120 cycles");
+    throws([&] { lock_figures(ref, edges(60, 2 * period, 30e-12), 20, 0.05, end); }, "fb at half rate");
+    throws([&] { lock_figures(ref, edges(240, period / 2, 30e-12), 20, 0.05, end); }, "fb at twice the rate");
+    throws([&] { lock_figures(edges(80, period, 0), edges(120, period, 30e-12), 20, 0.05, end); },
+           "a reference that stops before the end of the data");
+
+    // a start-up without fb edges is outside the tail and allowed
+    auto late_start = edges(120, period, 30e-12);
+    late_start.erase(late_start.begin(), late_start.begin() + 10);
+    const auto started = lock_figures(ref, late_start, 20, 0.05, end);
+    check(started.cycles == 110, "cycles count only reference edges with an fb edge");
+    near(started.residual_ps, 0, 0.01, "no residual once fb runs");
 }
 
 void test_power()
@@ -260,6 +290,14 @@ void test_tuning()
     auto gap = bands(-1, 0, false);
     gap.erase(std::remove_if(gap.begin(), gap.end(), [](const BandPoint& p) { return p.band == 4; }), gap.end());
     throws([&] { tuning_figures(gap); }, "a missing band");
+    auto no_top = bands(-1, 0, false);
+    no_top.erase(std::remove_if(no_top.begin(), no_top.end(), [](const BandPoint& p) { return p.band == 15; }),
+                 no_top.end());
+    throws([&] { tuning_figures(no_top); }, "a table without band 15");
+    auto no_bottom = bands(-1, 0, false);
+    no_bottom.erase(std::remove_if(no_bottom.begin(), no_bottom.end(), [](const BandPoint& p) { return p.band == 0; }),
+                    no_bottom.end());
+    throws([&] { tuning_figures(no_bottom); }, "a table without band 0");
 }
 
 void test_spur()
@@ -276,6 +314,8 @@ void test_spur()
          "spur of a 1 mV ripple on a drifting control");
     near(spur_dbc(t, v, 50e6, 160e6, 10), 20 * std::log10(160e6 * 1e-3 / 50e6 / 2), 0.05, "twice the gain, 6 dB more");
     throws([&] { spur_dbc(t, v, 50e6, 80e6, 100); }, "a spur window longer than the data");
+    throws([&] { spur_dbc(t, v, 50e6, 80e6, 0); }, "a spur window of zero periods");
+    throws([&] { spur_dbc(t, v, 50e6, 80e6, -2); }, "a spur window of negative periods");
 }
 
 void test_tables()
@@ -291,7 +331,7 @@ void test_tables()
     throws([] { parse_table("time v(a)\n0 nan\n1e-9 2\n", "text"); }, "a nan");
     throws([&] { table.column("v(c)"); }, "an absent column");
     throws([] { read_band_points(ALYRAMP_CASES "/band_points_garbled.txt"); }, "a band table with a fractional code");
-    check(read_band_points(ALYRAMP_CASES "/band_points.txt").size() == 6, "a band table from tests/cases");
+    check(read_band_points(ALYRAMP_CASES "/band_points.txt").size() == 32, "a band table from tests/cases");
 }
 
 }  // namespace
@@ -303,6 +343,7 @@ int main()
         {"lock residual and offset", test_lock_residual_and_offset},
         {"lock step response", test_lock_step_response},
         {"lock too short", test_lock_too_short},
+        {"lock tail", test_lock_tail},
         {"power", test_power},
         {"phases", test_phases},
         {"tuning", test_tuning},
