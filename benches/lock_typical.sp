@@ -67,13 +67,21 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .options method=trap
 
 .control
+save v(ref_in) v(fb) i(vsupply) v(vctrl) v(phi1) v(phi2)
+
 * results live in the constant plot, which destroy keeps
 let ref_first = 0
 let fb_first_ns = 0
+let stop = 0
 
 * find the first fb edge with the reference still idle
 tran 10p 60n
+let fb_first = -1
 meas tran fb_first when v(fb)=$&vhalf rise=1 > /dev/null
+if fb_first < 0
+  echo "no fb edge in the first 60 ns"
+  quit 1
+end
 if fb_first > 2.5e-9
   let ref_first = fb_first - 2e-9
 else
@@ -83,8 +91,12 @@ let fb_first_ns = fb_first*1e9
 echo "fb_first_ns = $&fb_first_ns"
 destroy all
 
+* The loop settles within about 0.6 us of the 2 ns step, so 60 reference cycles leave the last 20
+* settled. The run ends 10 ns after the last reference edge, which leaves room for an fb edge
+* that lags by up to half a period.
 alter @vref[pulse] = [ 0 $&vsup $&ref_first 100p 100p 9.9n 20n ]
-tran 10p 2.4u 0 20p
+let stop = ref_first + 59*20e-9 + 10e-9
+tran 10p $&stop 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref_in) v(fb) i(vsupply) v(vctrl)

@@ -39,7 +39,9 @@ xcore itune core_enable phi p1 p2 vdd 0 ramp_core
 xdivider phi sel5 sel6 fb vdd 0 divider
 xdrive1 p1 gate_en phi1 vdd 0 clock_buffer
 xdrive2 p2 gate_en phi2 vdd 0 clock_buffer
-xpump_master iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pump input stands in for the charge pump's diode master; its current sense sets the operating points
+vpump_sense iref_cp pump_master 0
+xpump_master pump_master pump_master 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sampling-switch loads, wiring and the logic's clock input
 cload1 phi1 0 1.2p
@@ -52,122 +54,209 @@ cw_fb fb 0 15f
 .options method=trap
 
 .control
+save v(phi) v(phi1) v(phi2) i(vpump_sense)
+* results live in the constant plot, which destroy keeps
 let failures = 0
-* The upper run aims 2 MHz high, so that the gap is never judged below 300 MHz.
-foreach target 200 302
-  * band search at vdd/2 as the calibration does it, highest band at or below the target
-  let code = 0
-  alter vcontrol dc = $&vhalf
-  foreach bit 8 4 2 1
-    let trial = code + $bit
-    let b3 = floor(trial/8)
-    let b2 = floor(trial/4) - 2*floor(trial/8)
-    let b1 = floor(trial/2) - 2*floor(trial/4)
-    let b0 = trial - 2*floor(trial/2)
-    let v3 = b3*vsup
-    let v2 = b2*vsup
-    let v1 = b1*vsup
-    let v0 = b0*vsup
-    alter vband3 dc = $&v3
-    alter vband2 dc = $&v2
-    alter vband1 dc = $&v1
-    alter vband0 dc = $&v0
-    tran 20p 80n 0 50p
-    let ta = -1
-    let tb = -1
-    meas tran ta when v(phi)=$&vhalf rise=1 td=50n > /dev/null
-    meas tran tb when v(phi)=$&vhalf rise=4 td=50n > /dev/null
-    if ta < 0 or tb <= ta
-      let failures = failures + 1
-      echo "band $&trial gave no oscillation"
-    else
-      let f = 3/(tb - ta)/1e6
-      if f <= $target
-        let code = trial
-      end
-    end
-    destroy all
-  end
+let code = 0
+let trial = 0
+let target = 0
+let iwant = 0
+let vset = 0
+let n = 0
+let stop = 0
+let ta = -1
+let tb = -1
+let ilast = 0
+let flast = 0
+let half0 = 0
+let half1 = 0
+let kfit = 0
+let tfit = 0
+let v3 = 0
+let v2 = 0
+let v1 = 0
+let v0 = 0
 
-  * fine control: two points on the chosen band, then the straight line to the target
-  let b3 = floor(code/8)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  let v3 = b3*vsup
-  let v2 = b2*vsup
-  let v1 = b1*vsup
-  let v0 = b0*vsup
+* The half-period is T/2 = k/i + td, with i the pump share of the tuning current at the operating
+* point, where the core is still off. k and td start from the typical corner, are fitted to two
+* short probes, and refitted after each pair of full runs, so that a run lands within 1% of 200 MHz
+* and from 300 to 306 MHz. The last pair is kept in any case.
+let kramp = 5.5e-14
+let tdelay = 0.33n
+let vlimit = vsup - 0.5
+
+* band currents at vdd/2
+let iband = vector(16)
+alter vcontrol dc = $&vhalf
+let code = 0
+while code < 16
+  let v3 = floor(code/8)*vsup
+  let v2 = (floor(code/4) - 2*floor(code/8))*vsup
+  let v1 = (floor(code/2) - 2*floor(code/4))*vsup
+  let v0 = (code - 2*floor(code/2))*vsup
   alter vband3 dc = $&v3
   alter vband2 dc = $&v2
   alter vband1 dc = $&v1
   alter vband0 dc = $&v0
-  let fpoint = vector(2)
-  let vpoint = vector(2)
-  let vpoint[0] = vhalf - 0.2
-  let vpoint[1] = vhalf + 0.2
+  op
+  let iband[code] = abs(i(vpump_sense))
+  destroy all
+  let code = code + 1
+end
+
+let targets = vector(2)
+let targets[0] = 200
+let targets[1] = 303
+let fout = 0*vector(2)
+let iset = 0*vector(2)
+let bands = 0*vector(2)
+let vsets = 0*vector(2)
+let done = 0*vector(2)
+let pass = 0
+while pass <= 2
   let index = 0
   while index < 2
-    let vc = vpoint[index]
-    alter vcontrol dc = $&vc
-    tran 20p 80n 0 50p
-    let ta = -1
-    let tb = -1
-    meas tran ta when v(phi)=$&vhalf rise=1 td=50n > /dev/null
-    meas tran tb when v(phi)=$&vhalf rise=4 td=50n > /dev/null
-    if ta < 0 or tb <= ta
-      let failures = failures + 1
-    else
-      let fpoint[index] = 3/(tb - ta)/1e6
+    if done[index] = 0
+      let target = targets[index]
+      let iwant = kramp/(0.5/(target*1e6) - tdelay)
+
+      * highest band at or below the target at vdd/2, as the calibration picks it
+      let code = 0
+      let trial = 1
+      while trial < 16
+        if iband[trial] <= iwant
+          let code = trial
+        end
+        let trial = trial + 1
+      end
+      let v3 = floor(code/8)*vsup
+      let v2 = (floor(code/4) - 2*floor(code/8))*vsup
+      let v1 = (floor(code/2) - 2*floor(code/4))*vsup
+      let v0 = (code - 2*floor(code/2))*vsup
+      alter vband3 dc = $&v3
+      alter vband2 dc = $&v2
+      alter vband1 dc = $&v1
+      alter vband0 dc = $&v0
+
+      * control voltage for the wanted current on that band
+      dc vcontrol 0.5 $&vlimit 0.02
+      let sweep = abs(i(vpump_sense))
+      let vset = vlimit
+      if iwant <= sweep[0]
+        let vset = 0.5
+      end
+      let n = 1
+      while n < length(sweep)
+        if sweep[n-1] < iwant and sweep[n] >= iwant
+          let vset = 0.5 + 0.02*(n - 1) + 0.02*(iwant - sweep[n-1])/(sweep[n] - sweep[n-1])
+        end
+        let n = n + 1
+      end
+      destroy all
+      alter vcontrol dc = $&vset
+
+      if pass = 0
+        * probe with the phases gated, two periods from 40 ns, nearly settled
+        tran 20p 60n 0 50p
+        let ta = -1
+        let tb = -1
+        meas tran ta when v(phi)=$&vhalf rise=1 td=40n > /dev/null
+        meas tran tb when v(phi)=$&vhalf rise=3 td=40n > /dev/null
+        if ta < 0 or tb <= ta
+          echo "no two periods after 40 ns at band $&code and $&vset V"
+          let failures = failures + 1
+        else
+          let fout[index] = 2/(tb - ta)/1e6
+          let pump_current = abs(i(vpump_sense))
+          let iset[index] = pump_current[0]
+          let ilast = iset[index]
+          let flast = fout[index]
+          echo "probe: band $&code at $&vset V, $&ilast A, $&flast MHz"
+        end
+        destroy all
+      else
+        * thirty sampling edges after 100 ns, in which the tuning current settles from the operating point
+        alter vgate dc = $&vsup
+        let stop = 100e-9 + 16e-6/target
+        tran 5p $&stop 0 20p
+        let ta = -1
+        let tb = -1
+        meas tran ta when v(phi)=$&vhalf rise=2 td=100n > /dev/null
+        meas tran tb when v(phi)=$&vhalf rise=12 td=100n > /dev/null
+        if ta < 0 or tb <= ta
+          echo "no ten periods after 100 ns at band $&code and $&vset V"
+          let failures = failures + 1
+        else
+          let fout[index] = 10/(tb - ta)/1e6
+          let pump_current = abs(i(vpump_sense))
+          let iset[index] = pump_current[0]
+          let bands[index] = code
+          let vsets[index] = vset
+          let ilast = iset[index]
+          let flast = fout[index]
+          echo "pass $&pass: band $&code at $&vset V, $&ilast A, $&flast MHz"
+          if index = 0 and abs(fout[0] - 200) <= 2
+            let done[0] = 1
+          end
+          if index = 1 and fout[1] >= 300 and fout[1] <= 306
+            let done[1] = 1
+          end
+        end
+        set wr_singlescale
+        set wr_vecnames
+        if index = 0
+          wrdata f200.dat v(phi1) v(phi2)
+        else
+          wrdata f300.dat v(phi1) v(phi2)
+        end
+        destroy all
+        alter vgate dc = 0
+      end
     end
-    destroy all
     let index = index + 1
   end
-  let slope = (fpoint[1] - fpoint[0])/(vpoint[1] - vpoint[0])
-  let vset = vpoint[0] + ($target - fpoint[0])/slope
-  if vset < 0.5
-    let vset = 0.5
+  if failures > 0 or (done[0] = 1 and done[1] = 1)
+    break
   end
-  if vset > vsup - 0.5
-    let vset = vsup - 0.5
-  end
-  alter vcontrol dc = $&vset
 
-  * thirty sampling edges after 100 ns, in which the tuning current settles from the operating point
-  alter vgate dc = $&vsup
-  let stop = 100e-9 + 16e-6/$target
-  tran 5p $&stop 0 20p
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(phi)=$&vhalf rise=2 td=100n > /dev/null
-  meas tran tb when v(phi)=$&vhalf rise=12 td=100n > /dev/null
-  if ta < 0 or tb <= ta
-    let failures = failures + 1
+  * refit k and td from the two latest runs, or k alone where the two currents lie too close
+  let half0 = 0.5/(fout[0]*1e6)
+  let half1 = 0.5/(fout[1]*1e6)
+  let kfit = 0
+  let tfit = 0
+  if abs(iset[1] - iset[0]) > 0.05*iset[0]
+    let kfit = (half0 - half1)/(1/iset[0] - 1/iset[1])
+    let tfit = half0 - kfit/iset[0]
+  end
+  if kfit > 0 and tfit >= 0 and tfit < 1e-9
+    let kramp = kfit
+    let tdelay = tfit
   else
-    let fout = 10/(tb - ta)/1e6
-    if $target = 200
-      echo "f200_mhz = $&fout"
-      echo "f200_band = $&code"
-      echo "f200_vctrl_v = $&vset"
+    if done[1] = 0
+      let kramp = iset[1]*(half1 - tdelay)
     else
-      echo "f300_mhz = $&fout"
-      echo "f300_band = $&code"
-      echo "f300_vctrl_v = $&vset"
+      let kramp = iset[0]*(half0 - tdelay)
     end
   end
-  set wr_singlescale
-  set wr_vecnames
-  if $target = 200
-    wrdata f200.dat v(phi1) v(phi2) v(p1) v(p2) v(phi)
-  else
-    wrdata f300.dat v(phi1) v(phi2) v(p1) v(p2) v(phi)
-  end
-  destroy all
-  alter vgate dc = 0
+  echo "refit: k = $&kramp, td = $&tdelay"
+  let pass = pass + 1
 end
+
 if failures > 0
   quit 1
 end
+let f200 = fout[0]
+let f300 = fout[1]
+let band200 = bands[0]
+let band300 = bands[1]
+let vctrl200 = vsets[0]
+let vctrl300 = vsets[1]
+echo "f200_mhz = $&f200"
+echo "f200_band = $&band200"
+echo "f200_vctrl_v = $&vctrl200"
+echo "f300_mhz = $&f300"
+echo "f300_band = $&band300"
+echo "f300_vctrl_v = $&vctrl300"
 quit 0
 .endc
 .end

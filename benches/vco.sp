@@ -49,55 +49,145 @@ cw_fb fb 0 15f
 
 .csparam vhalf={vdd/2}
 .csparam vsup={vdd}
-.options method=gear
+.options method=trap
 
 .control
-echo "band vctrl f_mhz" > band_points.txt
+save v(phi) v(itune)
+
+* results live in the constant plot, which destroy keeps
 let failures = 0
+let code = 0
+let point = 0
+let index = 0
+let ta = -1
+let tb = -1
+let stop = 0
+let v3 = 0
+let v2 = 0
+let v1 = 0
+let v0 = 0
+let vstep = vhalf - 0.5
+let vsweep = vsup - 0.5 + 0.1*vstep
+let vc = 0
+let f = 0
+let k = 0
+let ck = 0
+let low = 0
+let high = 0
+let share = 0
+let root = 0
+let measured = 0
+let gate_point = 0
+let period = 22n
 let vpoints = vector(3)
 let vpoints[0] = 0.5
 let vpoints[1] = vhalf
 let vpoints[2] = vsup - 0.5
+let vtune = 0*vector(48)
+let ftune = 0*vector(48)
+
+* The oscillator sees only itune, so its frequency is a function of the itune gate voltage. Each
+* band's three points get their operating point, six of them a transient, and the others are
+* interpolated between those six (square root of the frequency against the gate voltage).
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let b3 = floor($code/8)
-  let b2 = floor($code/4) - 2*floor($code/8)
-  let b1 = floor($code/2) - 2*floor($code/4)
-  let b0 = $code - 2*floor($code/2)
-  let v3 = b3*vsup
-  let v2 = b2*vsup
-  let v1 = b1*vsup
-  let v0 = b0*vsup
+  let v3 = floor($code/8)*vsup
+  let v2 = (floor($code/4) - 2*floor($code/8))*vsup
+  let v1 = (floor($code/2) - 2*floor($code/4))*vsup
+  let v0 = ($code - 2*floor($code/2))*vsup
   alter vband3 dc = $&v3
   alter vband2 dc = $&v2
   alter vband1 dc = $&v1
   alter vband0 dc = $&v0
-  let point = 0
-  while point < 3
-    let vc = vpoints[point]
-    alter vcontrol dc = $&vc
-    * the lowest bands run near 80 MHz at slow, so they get a longer window
-    if $code < 4
-      tran 20p 80n 0 100p
-    else
-      tran 20p 50n 0 100p
-    end
-    let ta = -1
-    let tb = -1
-    meas tran ta when v(phi)=$&vhalf rise=1 td=25n > /dev/null
-    meas tran tb when v(phi)=$&vhalf rise=3 td=25n > /dev/null
-    if ta < 0 or tb <= ta
-      echo "band $code at $&vc V: no two full periods after 25 ns"
-      let failures = failures + 1
-    else
-      let f = 2/(tb - ta)/1e6
-      echo "$code $&vc $&f" >> band_points.txt
-    end
-    destroy all
-    let point = point + 1
+  dc vcontrol 0.5 $&vsweep $&vstep
+  let gate = v(itune)
+  if length(gate) <> 3
+    echo "band $code: no operating point at every control voltage"
+    let failures = failures + 1
+  else
+    let vtune[3*$code] = gate[0]
+    let vtune[3*$code + 1] = gate[1]
+    let vtune[3*$code + 2] = gate[2]
   end
+  destroy all
+end
+
+* Each transient stops two and a half periods of the one before past the 25 ns settling delay,
+* because the frequency rises from one to the next. The first gets 80 ns.
+let calibration = vector(6)
+let calibration[0] = 0
+let calibration[1] = 3*2 + 1
+let calibration[2] = 3*5 + 1
+let calibration[3] = 3*8 + 1
+let calibration[4] = 3*11 + 1
+let calibration[5] = 3*15 + 2
+let k = 0
+while k < 6
+  let index = calibration[k]
+  let code = floor(index/3)
+  let point = index - 3*code
+  let v3 = floor(code/8)*vsup
+  let v2 = (floor(code/4) - 2*floor(code/8))*vsup
+  let v1 = (floor(code/2) - 2*floor(code/4))*vsup
+  let v0 = (code - 2*floor(code/2))*vsup
+  alter vband3 dc = $&v3
+  alter vband2 dc = $&v2
+  alter vband1 dc = $&v1
+  alter vband0 dc = $&v0
+  let vc = vpoints[point]
+  alter vcontrol dc = $&vc
+  let stop = 25n + 2.5*period + 0.5n
+  tran 20p $&stop 0 100p
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(phi)=$&vhalf rise=1 td=25n > /dev/null
+  meas tran tb when v(phi)=$&vhalf rise=2 td=25n > /dev/null
+  if ta < 0 or tb <= ta
+    echo "band $&code at $&vc V: no full period between 25 ns and $&stop s"
+    let failures = failures + 1
+  else
+    let period = tb - ta
+    let ftune[index] = 1/period/1e6
+  end
+  destroy all
+  let k = k + 1
 end
 if failures > 0
   quit 1
+end
+
+* interpolation between neighbouring transients in gate voltage
+echo "band vctrl f_mhz itune_gate_v transient" > band_points.txt
+let index = 0
+while index < 48
+  let code = floor(index/3)
+  let point = index - 3*code
+  let k = 1
+  let ck = calibration[1]
+  while k < 5
+    if vtune[index] <= vtune[ck]
+      break
+    end
+    let k = k + 1
+    let ck = calibration[k]
+  end
+  let low = calibration[k-1]
+  let high = calibration[k]
+  if vtune[high] <= vtune[low]
+    echo "itune gate voltages of the transients do not rise with the current"
+    quit 1
+  end
+  let share = (vtune[index] - vtune[low])/(vtune[high] - vtune[low])
+  let root = sqrt(ftune[low]) + share*(sqrt(ftune[high]) - sqrt(ftune[low]))
+  let measured = 1
+  if ftune[index] = 0
+    let ftune[index] = root*root
+    let measured = 0
+  end
+  let vc = vpoints[point]
+  let f = ftune[index]
+  let gate_point = vtune[index]
+  echo "$&code $&vc $&f $&gate_point $&measured" >> band_points.txt
+  let index = index + 1
 end
 quit 0
 .endc
