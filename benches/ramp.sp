@@ -85,23 +85,26 @@ let kramp = 5.5e-14
 let tdelay = 0.33n
 let vlimit = vsup - 0.5
 
-* band currents at vdd/2
-let iband = vector(16)
+* band currents at vdd/2, four codes a sweep of the two lower bits, because each separate operating
+* point needs gmin stepping at the fast corner
+let iband = 0*vector(16)
 alter vcontrol dc = $&vhalf
-let code = 0
-while code < 16
-  let v3 = floor(code/8)*vsup
-  let v2 = (floor(code/4) - 2*floor(code/8))*vsup
-  let v1 = (floor(code/2) - 2*floor(code/4))*vsup
-  let v0 = (code - 2*floor(code/2))*vsup
+foreach upper 0 1 2 3
+  let v3 = floor($upper/2)*vsup
+  let v2 = ($upper - 2*floor($upper/2))*vsup
   alter vband3 dc = $&v3
   alter vband2 dc = $&v2
-  alter vband1 dc = $&v1
-  alter vband0 dc = $&v0
-  op
-  let iband[code] = abs(i(vpump_sense))
+  dc vband1 0 $&vsup $&vsup vband0 0 $&vsup $&vsup
+  let pump_current = abs(i(vpump_sense))
+  if length(pump_current) <> 4
+    echo "band sweep $upper did not give four points"
+    quit 1
+  end
+  let iband[4*$upper] = pump_current[0]
+  let iband[4*$upper + 2] = pump_current[1]
+  let iband[4*$upper + 1] = pump_current[2]
+  let iband[4*$upper + 3] = pump_current[3]
   destroy all
-  let code = code + 1
 end
 
 let targets = vector(2)
@@ -139,7 +142,7 @@ while pass <= 2
       alter vband0 dc = $&v0
 
       * control voltage for the wanted current on that band
-      dc vcontrol 0.5 $&vlimit 0.02
+      dc vcontrol 0.5 $&vlimit 0.1
       let sweep = abs(i(vpump_sense))
       let vset = vlimit
       if iwant <= sweep[0]
@@ -148,7 +151,7 @@ while pass <= 2
       let n = 1
       while n < length(sweep)
         if sweep[n-1] < iwant and sweep[n] >= iwant
-          let vset = 0.5 + 0.02*(n - 1) + 0.02*(iwant - sweep[n-1])/(sweep[n] - sweep[n-1])
+          let vset = 0.5 + 0.1*(n - 1) + 0.1*(iwant - sweep[n-1])/(sweep[n] - sweep[n-1])
         end
         let n = n + 1
       end
@@ -156,14 +159,14 @@ while pass <= 2
       alter vcontrol dc = $&vset
 
       if pass = 0
-        * probe with the phases gated, two periods from 40 ns, nearly settled
-        tran 20p 60n 0 50p
+        * probe with the phases gated, two periods from 55 ns, settled within about 0.2%
+        tran 20p 72n 0 50p
         let ta = -1
         let tb = -1
-        meas tran ta when v(phi)=$&vhalf rise=1 td=40n > /dev/null
-        meas tran tb when v(phi)=$&vhalf rise=3 td=40n > /dev/null
+        meas tran ta when v(phi)=$&vhalf rise=1 td=55n > /dev/null
+        meas tran tb when v(phi)=$&vhalf rise=3 td=55n > /dev/null
         if ta < 0 or tb <= ta
-          echo "no two periods after 40 ns at band $&code and $&vset V"
+          echo "no two periods after 55 ns at band $&code and $&vset V"
           let failures = failures + 1
         else
           let fout[index] = 2/(tb - ta)/1e6

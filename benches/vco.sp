@@ -78,7 +78,7 @@ let share = 0
 let root = 0
 let measured = 0
 let gate_point = 0
-let period = 22n
+let period = 12n
 let vpoints = vector(3)
 let vpoints[0] = 0.5
 let vpoints[1] = vhalf
@@ -87,8 +87,8 @@ let vtune = 0*vector(48)
 let ftune = 0*vector(48)
 
 * The oscillator sees only itune, so its frequency is a function of the itune gate voltage. Each
-* band's three points get their operating point, six of them a transient, and the others are
-* interpolated between those six (square root of the frequency against the gate voltage).
+* band's three points get their operating point, five of them a transient, and the others are
+* interpolated between those five (square root of the frequency against the gate voltage).
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let v3 = floor($code/8)*vsup
   let v2 = (floor($code/4) - 2*floor($code/8))*vsup
@@ -112,16 +112,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * Each transient stops two and a half periods of the one before past the 25 ns settling delay,
-* because the frequency rises from one to the next. The first gets 80 ns.
-let calibration = vector(6)
+* because the frequency rises from one to the next. The first assumes 12 ns and is run again with
+* 80 ns if that was too short.
+let calibration = vector(5)
 let calibration[0] = 0
 let calibration[1] = 3*2 + 1
-let calibration[2] = 3*5 + 1
-let calibration[3] = 3*8 + 1
-let calibration[4] = 3*11 + 1
-let calibration[5] = 3*15 + 2
+let calibration[2] = 3*6 + 1
+let calibration[3] = 3*10 + 1
+let calibration[4] = 3*15 + 2
 let k = 0
-while k < 6
+while k < 5
   let index = calibration[k]
   let code = floor(index/3)
   let point = index - 3*code
@@ -142,6 +142,11 @@ while k < 6
   meas tran ta when v(phi)=$&vhalf rise=1 td=25n > /dev/null
   meas tran tb when v(phi)=$&vhalf rise=2 td=25n > /dev/null
   if ta < 0 or tb <= ta
+    if k = 0 and stop < 80n
+      let period = 22n
+      destroy all
+      continue
+    end
     echo "band $&code at $&vc V: no full period between 25 ns and $&stop s"
     let failures = failures + 1
   else
@@ -163,7 +168,7 @@ while index < 48
   let point = index - 3*code
   let k = 1
   let ck = calibration[1]
-  while k < 5
+  while k < 4
     if vtune[index] <= vtune[ck]
       break
     end
