@@ -91,9 +91,9 @@ let fb_first_ns = fb_first*1e9
 echo "fb_first_ns = $&fb_first_ns"
 destroy all
 
-* The loop settles within about 0.6 us of the 2 ns step, so 60 reference cycles leave the last 20
-* settled. The run ends 10 ns after the last reference edge, which leaves room for an fb edge
-* that lags by up to half a period.
+* The run stops after 60 reference cycles, near 1.2 us, and the last 20 still hold the slow tail of
+* the filter zero after the 2 ns step. It ends 10 ns past the last reference edge, which leaves room
+* for an fb edge that lags by up to half a period.
 alter @vref[pulse] = [ 0 $&vsup $&ref_first 100p 100p 9.9n 20n ]
 let stop = ref_first + 59*20e-9 + 10e-9
 tran 10p $&stop 0 20p

@@ -55,6 +55,7 @@ cw_fb fb 0 15f
 
 .control
 save v(phi) v(phi1) v(phi2) i(vpump_sense)
+
 * results live in the constant plot, which destroy keeps
 let failures = 0
 let code = 0
@@ -144,6 +145,10 @@ while pass <= 2
       * control voltage for the wanted current on that band
       dc vcontrol 0.5 $&vlimit 0.1
       let sweep = abs(i(vpump_sense))
+      if length(sweep) < 2
+        echo "control sweep at band $&code gave no points"
+        quit 1
+      end
       let vset = vlimit
       if iwant <= sweep[0]
         let vset = 0.5
