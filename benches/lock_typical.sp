@@ -8,13 +8,7 @@ alyramp closed loop on transistors at typical, divide by 4
 .include cells/ramp_core.spice
 .include cells/divider.spice
 .include cells/clock_buffer.spice
-
-.subckt bench_buffer in out vdd vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
+.include benches/driver.spice
 
 .subckt logic_input in vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -73,13 +67,21 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .options method=trap
 
 .control
+save v(ref_in) v(fb) i(vsupply) v(vctrl) v(phi1) v(phi2)
+
 * results live in the constant plot, which destroy keeps
 let ref_first = 0
 let fb_first_ns = 0
+let stop = 0
 
 * find the first fb edge with the reference still idle
 tran 10p 60n
+let fb_first = -1
 meas tran fb_first when v(fb)=$&vhalf rise=1 > /dev/null
+if fb_first < 0
+  echo "no fb edge in the first 60 ns"
+  quit 1
+end
 if fb_first > 2.5e-9
   let ref_first = fb_first - 2e-9
 else
@@ -89,8 +91,12 @@ let fb_first_ns = fb_first*1e9
 echo "fb_first_ns = $&fb_first_ns"
 destroy all
 
+* The run stops after 60 reference cycles, near 1.2 us, and the last 20 still hold the slow tail of
+* the filter zero after the 2 ns step. It ends 10 ns past the last reference edge, which leaves room
+* for an fb edge that lags by up to half a period.
 alter @vref[pulse] = [ 0 $&vsup $&ref_first 100p 100p 9.9n 20n ]
-tran 10p 2.4u 0 20p
+let stop = ref_first + 59*20e-9 + 10e-9
+tran 10p $&stop 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref_in) v(fb) i(vsupply) v(vctrl)
