@@ -174,15 +174,21 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        the real divider the figure moves from -96.3 to about -95 dBc/Hz at slow and the jitter
        estimate heads for 18 ps against 15.
      - serious
-     - FIX_F1
-     - COVER_F1
+     - The noise bench instantiates the bias cell with its own vmid divider. The band sinks take
+       their gate from a quiet line filtered by 4 Mohm and 5 pF, bypassed while en is low and for
+       a short time after en rises or a band bit changes, and the fine current reaches itune
+       through its own mirror.
+     - vtoi_noise at every corner (-104.9 dBc/Hz at slow), vtoi_settling and vtoi_band_settling
    * - F2
      - itune carries sixteen 64 um2 sink gates (about 5.9 pF) on a two-unit master diode, a pole
        near 10 MHz at slow, and the V-to-I master's follower loop sits near 30 MHz. Together they
        cost 7 to 12 degrees at the 1.45 MHz crossover, so 61 to 67 degrees becomes 50 to 59.
      - serious
-     - FIX_F2
-     - COVER_F2
+     - The vtoi_tuning bench measures the response from vctrl to the sink current (ac, the
+       core's en low) and fits the gate-line pole, the V-to-I zero and its pole. The model takes
+       these from its fit at each corner. A 0.9 pF lead capacitor brings the lag at 1.5 MHz
+       down to at most 1.2 degrees.
+     - vtoi_tuning_lag at every corner, and the model rows for bandwidth and margin
    * - F3
      - The lock measurement dropped reference edges with no fb edge and took the last 20 paired
        cycles. With fb stopped after 80 of 120 cycles, at half rate or at twice the rate, it
@@ -196,20 +202,24 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        the oscillator reaches 470, 630 and 386 MHz. At slow a divider that drops edges between 300
        and 386 MHz passed.
      - serious
-     - FIX_F4
+     - The divider bench is a command bench that sets its fastest clock from the corner name
+       (480, 400 and 640 MHz at typical, slow and fast), and its windows are long enough that a
+       wrong ratio is measured as such.
      - divider_fast_clock_n4 and divider_fast_clock_n6 at every corner
    * - F5
      - No row checked the clock buffer's gate, so a buffer that ignores gate_en passed. At
        power-up with en low the sample latch is never clocked and a first pulse could pass with
        gate_en low.
      - serious
-     - FIX_F5
-     - COVER_F5
+     - A row compares each cycle's passed or blocked pulse with the latch rule, and a small
+       timer clears the sample latch while en is low, so the output is defined at power-up.
+     - buffer_gate and buffer_gate_power_up at every corner
    * - F6
      - buffer_falling_edge was held at typical only, but the edge budget is set at slow, where the
        figure was 89 ps against 80.
      - moderate
-     - FIX_F6
+     - The output stage was strengthened (falling edge 54, 73 and 40 ps at typical, slow and
+       fast), and the row runs at every corner.
      - buffer_falling_edge at every corner
    * - F7
      - The ramp bench aimed its upper run 2 MHz above 300 MHz by extrapolation and never checked

@@ -89,6 +89,15 @@ Pulses 65 ps narrow
    The series pull-up of the gate and a weak output pfet slowed the rising edge. Wider gate devices
    and output pfets (100 um) bring the width error to 5 ps.
 
+Falling edge of 89 ps at slow
+   The output nfets were sized for typical only. A stronger output stage gives 54, 73 and 40 ps at
+   typical, slow and fast against 80.
+
+Sample latch at random after power-up
+   With en low the sample latch is never clocked, so its state after the supply ramp was whatever
+   the simulator settled on, and a first pulse could pass with gate_en low. A timer on a 50 fF MIM
+   capacitor clears the latch while en is low.
+
 ramp_core
 ---------
 
@@ -138,6 +147,19 @@ Band 0 current 39% high at slow
    fine converter was not subtracted. A wider follower and 0.2 V of degeneration in the flip units
    bring it to 44.8 uA.
 
+vmid noise at -95 dBc/Hz with the real bias
+   The noise bench had a 98 kohm stand-in for the bias cell's 194 kohm vmid divider. vmid enters
+   itune twice in phase, through the reference branch and the fine converter. With the bias cell
+   itself in the bench, the band sinks now take their gate from a line filtered by 4 Mohm and
+   5 pF, bypassed while en is low and briefly after en or a band bit changes, and the fine current
+   reaches itune through its own mirror. The figure is -104.9 dBc/Hz at slow.
+
+Fine converter 6.15% off a straight line at fast
+   At -40 C the fine converter's nfet runs out of gate drive near vctrl = 0.5 V. Three attempts
+   did not meet 5%: its own output mirror (6.12%), a channel of l = 0.25 (7.37%), and twice the
+   width (5.005%, still over the limit, with twice the gate load on the converter). The row stays
+   open with 6.15%.
+
 divider
 -------
 
@@ -183,3 +205,18 @@ Pump gain taken from the raw slope
    The first detector-and-pump bench took the pump current from the filter slope at +2 ns and -2 ns
    alone, so the static offset current of the pump (16 nA) entered the up and down gains with
    opposite signs. The gain is now the change of slope against the zero-offset run.
+
+Lock reported with fb stopped
+   The lock measurement dropped reference edges with no fb edge and took the last 20 paired
+   cycles, so fb stopped, at half rate or at twice the rate still read as lock. It now takes the
+   last 20 reference edges, needs exactly one fb edge within half a period of each, and needs the
+   window to reach the end of the data.
+
+Divider clock chosen from the supply
+   The divider's fastest clock followed the bench supply, which at slow ran it below the
+   oscillator's top. It is chosen from the corner name.
+
+Closed loop past its time limit on a clean clone
+   lock_typical kept every node, grew past 2.5 GB and ran past 40 minutes. It saves only the
+   vectors it reads and ends after 60 reference cycles (about 1.2 us). Its residual is then 39 ps
+   against 1.5 ps at 2.4 us, because the filter zero's slow tail has not died out by the end.
