@@ -17,7 +17,7 @@ ref_in ─► pfd ─► charge_pump ─vcp─► loop_filter ─vctrl─► vto
            │         └────────── iref_cp = itune/3 ───────┘  │ vlow, vhigh  ▼
            └──────────────────── fb ─────────────────────────┼──────── divider ÷ 4, 5, 6
                                                              ▼
-                         alyramp_ctrl (logic, not built yet): sequencer, band search, lock, gates, registers
+                         alyramp_ctrl (logic): sequencer, band search, lock, gates, registers  
 bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 ```
 
@@ -71,9 +71,12 @@ The closed loop alone takes about 20 minutes of one core.
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a block, and alyramp.spice, the top level |
-| benches/ | ngspice decks of the blocks and of the whole IP |
-| model/ | the measurement code (C++17): edges, phase error, edge spacing, gap, tuning and spur |
-| tests/ | tests of the measurement code, with tests/cases (own inputs) |
+| rtl/ | alyramp_ctrl, the control logic (SystemVerilog) |
+| tb/ | the logic's reset test (Icarus) and its bench closed around the loop model (Verilator) |
+| benches/ | ngspice decks and scripts of the blocks and of the whole IP |
+| model/ | the event-driven loop model around the Verilated logic (C++17) |
+| measure/ | the measurement code (C++17): edges, phase error, edge spacing, gap, tuning and spur |
+| tests/ | tests of the measurement code and the model, tests/cases (own inputs) and tests/faults (deliberate test bugs) |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
 | tools/ | set-up, and the generator of the datasheet's results table |
