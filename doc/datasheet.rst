@@ -83,6 +83,420 @@ Ports
      - test
      - control voltage
 
+Logic
+-----
+
+The control logic (rtl/alyramp_ctrl.sv) runs on the reference clock. It starts the analog blocks, finds
+the band by counting fb cycles against the reference with vctrl held at vmid, declares lock and loss of
+lock, follows drift with single band steps once locked, opens the phase gates and holds the register
+block. fb and both edges of phi are handled in their own clock domains, and every crossing into the
+clk_ref domain goes through two flops. rst_n is asserted asynchronously and released in each domain by
+two flops on that domain's clock. While rst_n is low every output is low and every register holds its
+reset value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk_ref
+     - in
+     - 50 MHz reference, rising edge, clock of the sequencer and the registers
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - fb
+     - in
+     - divided clock, counted in the band search and clock of the reference watchdog
+   * - phi
+     - in
+     - oscillator clock, both edges sample the error pulse
+   * - up, dn
+     - in
+     - detector outputs, either one high forms the error pulse
+   * - vlow, vhigh
+     - in
+     - window comparators on vctrl
+   * - en
+     - out
+     - enable of bias, V-to-I and oscillator
+   * - cal
+     - out
+     - calibration, pump off and filter held at vdd/2
+   * - band[3:0]
+     - out
+     - band code in use
+   * - sel5, sel6
+     - out
+     - divide by 5 or 6, divide by 4 when both are low
+   * - gate_en
+     - out
+     - phase enable
+   * - lock
+     - out
+     - lock flag
+   * - reg_addr[1:0], reg_wdata[7:0], reg_write
+     - in
+     - register address, write data and write strobe
+   * - reg_rdata[7:0]
+     - out
+     - register read data
+
+Registers
+~~~~~~~~~
+
+A write is taken on the rising edge of clk_ref while reg_write is high. reg_rdata is registered and
+shows the register that reg_addr selected at the previous rising edge, so a read has one cycle of
+latency and needs no strobe. Bits not listed read 0 and ignore writes. A flag that is set by the logic in
+the same cycle as a write clears it stays set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - bits
+     - name
+     - access
+     - reset
+     - function
+   * - 0
+     - 0
+     - enable
+     - read, write
+     - 0
+     - 1 runs the sequence, 0 turns the IP off
+   * - 0
+     - 2:1
+     - ratio
+     - read, write
+     - 0
+     - 0, 1 and 2 divide by 4, 5 and 6. A write of 3 is refused and keeps the previous ratio.
+   * - 0
+     - 3
+     - manual
+     - read, write
+     - 0
+     - use the manual band and skip the search
+   * - 0
+     - 4
+     - restart
+     - write, reads 0
+     - 0
+     - 1 written with enable runs the sequence again
+   * - 0
+     - 5
+     - hold_gates
+     - read, write
+     - 0
+     - close the gates whenever lock is lost
+   * - 1
+     - 3:0
+     - manual_band
+     - write
+     - 0
+     - band used in manual mode
+   * - 1
+     - 3:0
+     - band
+     - read
+     - 0
+     - band in use, trial bands included
+   * - 2
+     - 0
+     - lock
+     - read
+     - 0
+     - the lock output
+   * - 2
+     - 1
+     - lost_lock
+     - read, write 1 to clear
+     - 0
+     - sticky, set when lock is lost in the locked state
+   * - 2
+     - 2
+     - cal_failed
+     - read
+     - 0
+     - calibration failed
+   * - 2
+     - 3
+     - calibrated
+     - read
+     - 0
+     - set at the first lock of a sequence, manual or not
+   * - 2
+     - 4
+     - ratio_refused
+     - read
+     - 0
+     - the last control write carried ratio 3
+   * - 2
+     - 5
+     - band_moved
+     - read, write 1 to clear
+     - 0
+     - sticky, set by every tracking step
+   * - 2
+     - 7:6
+     - state
+     - read
+     - 0
+     - 0 off, 1 start or search, 2 pull-in or failed, 3 locked
+   * - 3
+     - 7:0
+     - lock_count
+     - read, write
+     - 32
+     - consecutive good cycles needed for lock. A write below 16 is stored as 16 and a write above
+       128 as 128.
+
+A write to address 0 starts a new sequence when it changes enable, or when it carries enable with restart
+or with a legal ratio other than the one in use. Any other control write only stores its fields.
+hold_gates acts at once. manual and manual_band should be changed together with a restart, because the
+sequence reads them as it runs. Setting manual suspends band tracking at once, and clearing it in lock
+lets tracking start from the band in use. A write of ratio 3 sets ratio_refused and leaves the ratio and
+every output unchanged, while enable, manual, hold_gates and restart of the same write are still taken.
+The next control write with a legal ratio clears ratio_refused. A ratio written while enable is low is
+stored and used by the next sequence.
+
+Sequence
+~~~~~~~~
+
+Every cycle count below is in clk_ref cycles, except the fb count of the band search. The sequence
+starts one cycle after the write that requests it and is postponed while control writes follow on
+consecutive cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - state code
+     - length
+     - en, cal
+     - band
+     - gate_en, lock
+   * - OFF
+     - 0
+     - until enabled
+     - low, low
+     - 0
+     - low, low
+   * - CLOSE
+     - 1
+     - 2 cycles
+     - held
+     - held
+     - low, held
+   * - START
+     - 1
+     - 32 cycles
+     - high, high
+     - 8 (manual_band in manual mode)
+     - low, low
+   * - SETTLE
+     - 1
+     - 8 cycles
+     - high, high
+     - trial band
+     - low, low
+   * - COUNT
+     - 1
+     - 32 cycles
+     - high, high
+     - trial band
+     - low, low
+   * - READ
+     - 1
+     - 1 to 16 cycles
+     - high, high
+     - trial band
+     - low, low
+   * - FINAL
+     - 1
+     - 8 cycles
+     - high, high
+     - search result
+     - low, low
+   * - PULL
+     - 2
+     - until lock
+     - high, low
+     - search result, tracking steps once calibrated
+     - low, low (gate_en stays high after a loss of lock or a band step without hold_gates)
+   * - LOCKED
+     - 3
+     - until lost
+     - high, low
+     - tracking steps
+     - high, high
+   * - FAILED
+     - 2
+     - until a new sequence
+     - high, low
+     - 0 or 15
+     - low, low
+
+CLOSE pulls gate_en low on its first cycle and holds every other output for 2 cycles, lock included. At
+its end lock, calibrated and cal_failed are cleared. With enable set the sequence goes on to START, sets
+en and cal, and sets sel5 for ratio 1 or sel6 for ratio 2. With enable clear it goes to OFF, where en,
+cal and band return to 0. sel5 and sel6 keep their last values while the IP is off.
+
+START waits 32 cycles for the bias and the oscillator. In manual mode the sequencer then drops cal and
+goes to PULL with the manual band. Otherwise the search tests one band bit per step from bit 3 down to
+bit 0. Each step sets the trial band (the bits kept so far and the bit under test), waits 8 cycles in
+SETTLE and opens a count window of 32 cycles in COUNT. The fb domain counts fb rising edges while the
+window, passed through two fb flops, is open, and the count saturates at 63. READ waits until the fb
+side has acknowledged the end of the window, which takes two fb edges and two reference cycles, or for
+16 cycles at most, so the count is static when it is read. The bit is kept when the count is 32 or less.
+A window that the fb side never acknowledged reads as a count of zero, so its bit is kept. After bit 0
+the result is held with cal high for 8 cycles in FINAL, and then cal falls and PULL begins. The search
+thus ends on the highest band whose fb count at vmid is at most 32, which is the highest band at or
+below the target frequency within the count's resolution of 1/32.
+
+With READ taking 4 cycles, cal falls 219 cycles (4.38 us) after the enabling write, and lock can follow
+32 cycles later with the default lock count, 5.02 us after the write.
+
+Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~
+
+The error pulse (up or dn) is sampled on both edges of phi, each edge with its own samples. A pulse
+that one rising and one falling edge both catch spans two or more phi edges and is called wide. A pulse
+that two rising edges or two falling edges in a row catch spans three or more phi edges and is called
+very wide. Each result reaches clk_ref through two flops and counts in the reference cycle in which it
+arrives.
+
+In PULL a reference cycle is good when it brings no wide pulse and vctrl is inside the window (vlow and
+vhigh both low after two flops). A cycle that is not good restarts the count. At the lock_count-th
+consecutive good cycle the sequencer enters LOCKED, lock and gate_en rise on the same edge, and
+calibrated is set.
+
+In LOCKED the sequencer keeps one bit for each of the last 16 reference cycles, set when the cycle
+brought a very wide pulse. Lock is lost when 4 or more of these 16 bits are set, or when the reference
+watchdog fires. vctrl outside the window does not clear lock by itself, because band tracking acts on
+it. On a loss of lock the sequencer returns to PULL and sets lost_lock, and lock falls. gate_en stays
+high unless hold_gates is set, in which case it falls with lock. Lock returns through the same count of
+good cycles without a new search, and gate_en rises with it.
+
+Band tracking
+~~~~~~~~~~~~~
+
+Band tracking runs in PULL and LOCKED once calibrated is set, never in manual mode. When vhigh stays
+high for 16 consecutive reference cycles the band steps up by one, and when vlow does, it steps down by
+one, which moves vctrl back towards the centre. A wide pulse within the first 15 of those cycles
+restarts the count. No step is taken beyond band 0 or band 15.
+
+Every step sets band_moved, restarts the lock count and starts a mask of 50 reference cycles (1 us).
+While the mask runs no further step is taken and the loss-of-lock history is held at zero. A step taken
+in LOCKED also returns the sequencer to PULL and clears lock, and with hold_gates it closes the gates.
+It does not set lost_lock. Lock comes back after lock_count good cycles and a closed gate with it, so
+with hold_gates every step leaves a gap in the phases of at least the lock count.
+
+Calibration failed
+~~~~~~~~~~~~~~~~~~
+
+A band search alone cannot tell a reachable end band from a target out of reach, so the result is
+checked once, 256 reference cycles after cal falls. If at that cycle the sequencer is in PULL in
+automatic mode, has not locked in this sequence, the band is 0 or 15 and vctrl is outside the window,
+it enters FAILED and sets cal_failed. In FAILED en stays high and cal low, the end band is held, and
+lock and gate_en stay low even if the loop settles later. Only a new sequence (restart, ratio change or
+disable) leaves FAILED, and its CLOSE clears cal_failed. Manual mode is never checked.
+
+Reference watchdog
+~~~~~~~~~~~~~~~~~~
+
+The sequencer stops with clk_ref, so the watchdog runs on fb. A flag toggles on every falling edge of
+clk_ref, half a period away from the fb edge that samples it in lock, and reaches the fb domain through
+two flops. The watchdog marks the reference stopped at the fourth consecutive fb rising edge that sees
+no change of the flag. The mark pulls lock low at once and, with hold_gates set, gate_en as well.
+Without hold_gates the gates stay open. When the reference returns, the mark reaches the sequencer after
+two reference cycles. If the sequencer was in LOCKED, it returns to PULL, sets lost_lock and clears its
+lock register, and with hold_gates its gate register too. The mark is then acknowledged back to the fb
+domain and cleared, and lock returns after lock_count good cycles. The band is kept.
+
+Known limits
+~~~~~~~~~~~~
+
+- Register writes on the first two rising edges of clk_ref after rst_n rises are lost, because the
+  clk_ref domain leaves reset through two flops.
+- lock stays high for the 2 cycles of CLOSE after gate_en has fallen.
+- The calibration check is made in a single cycle. If vctrl happens to be inside the window in that
+  cycle, cal_failed is not set and the sequencer waits in PULL until it locks or a new sequence starts.
+- A reference stop outside LOCKED is not flagged. During a count window the fb count then saturates,
+  so the bit under test is dropped and the search can end below the target. Start a new sequence after
+  an interruption of the reference during calibration.
+- After a watchdog event lost_lock is set only once the reference has returned.
+- The 1 us lost-lock mask after a band step is not covered by the logic bench.
+
+Logic bench
+~~~~~~~~~~~
+
+tb/logic_bench.cpp closes the Verilated logic around the C++ loop model and checks the logic's outputs
+and registers in each case. The run behind this table was
+``build/bin/logic_bench tests/cases/model_hand.params``, with parameters typed in from the schematic
+bench figures at typical and not fitted. The bench takes that one file for its fast cases too, and
+fast_first_step scales the band currents to put band 8 at 640 and 440 MHz. All 17 cases passed
+(failures = 0) in 0.7 s of CPU time. The Icarus reset test (tb/logic_reset.sh) was also run and found
+no unknown output (unknown_outputs = 0). Both runs were made outside CI and are not in the results
+table above. The OpenROAD flow of the logic was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it checks
+     - result
+   * - cold_start_n4, _n5, _n6
+     - lock within 15 us of enable, gate_en with lock, search from band 8 to the highest band at or
+       below the target, lock count of narrow pulses, outputs and status held for 5 us, sel5 and sel6
+     - lock after 5.41, 5.61 and 5.26 us on bands 2, 5 and 7
+   * - fast_first_step
+     - band 8 at 640 and 440 MHz, the saturated count drops bit 3 and the search ends right
+     - bands 8, 4, 2, 1, 0 in both runs
+   * - end_bands_reachable
+     - targets inside the fine reach of band 0 and band 15 lock without cal_failed
+     - pass
+   * - unreachable_target
+     - targets far above and below reach set cal_failed, never lock or open the gates
+     - pass
+   * - just_past_reach
+     - a target 1% past the reach of band 15 never toggles lock or gate_en
+     - cal_failed set, vctrl 1.310 V
+   * - drift_in_lock
+     - a drift worth three bands and back with hold_gates, steps with the drift only, lock and gates
+       back after every step, no gate interval under 16 cycles, band_moved set and cleared, lost_lock
+       clear
+     - band 5 to 7 and back to 6, shortest gate interval 1.24 us
+   * - reference_stop, reference_stop_hold
+     - lock low within 300 ns of a reference stop, gates closed only with hold_gates, lost_lock set after
+       the return, relock within 20 us, band kept
+     - lock low after 135 ns, back 3.52 us after the return
+   * - ratio_change_locked
+     - divide by 4 to 5 in lock, gates close before any other output changes, relock with sel5 and the
+       right band within 15 us
+     - next output 40 ns after the gates
+   * - restart_and_disable
+     - restart and disable close the gates first, restart reads 0 and relocks, disable ends in OFF
+     - pass
+   * - ratio_3_refused
+     - ratio 3 in lock sets ratio_refused, keeps ratio 0 and every output, a legal write clears it
+     - pass
+   * - frequency_step_loss
+     - a 10% current step sets lost_lock and clears lock with the gates left open, relock within 30 us,
+       lost_lock sticky until written 1
+     - lock back after 5.02 us
+   * - reset_mid_search
+     - reset during the search gives reset outputs and registers, and a second cold start locks
+     - pass
+   * - manual_band
+     - cal high for the 32 cycles of START only, the manual band set once and read back
+     - pass
+   * - registers
+     - reset values, lock_count clamping and read back, restart reading 0, band reading the band in use,
+       nothing starting while disabled, lock no sooner than 128 cycles after cal with a count of 128
+     - pass
+
 Results
 -------
 
