@@ -480,7 +480,7 @@ module alyramp_ctrl (
         2'd0:    reg_rdata <= {2'b00, hold_gates, 1'b0, manual, ratio, enable};
         2'd1:    reg_rdata <= {4'd0, band_q};
         2'd2:    reg_rdata <= {state_code(state), band_moved, ratio_refused, calibrated,
-                               cal_failed, lost_lock, lock};
+                               cal_failed, lost_lock, lock_q && !stopped_sync[1]};
         default: reg_rdata <= lock_count;
       endcase
     end
