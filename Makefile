@@ -5,18 +5,23 @@ CONFIG := signoff/alyramp.toml
 
 bin := build/bin
 measure_sources := measure/measure.cpp measure/measure.hpp
+gate_sources := measure/gate.cpp measure/gate.hpp
 
-.PHONY: all test clock_buffer_test lock tuning signoff clean
+.PHONY: all test clock_buffer_test clock_buffer_toggles lock tuning signoff clean
 
-all: $(bin)/alymeas $(bin)/measure_test $(bin)/alymodel $(bin)/model_test
+all: $(bin)/alymeas $(bin)/measure_test $(bin)/gate_test $(bin)/alymodel $(bin)/model_test
 
-$(bin)/alymeas: measure/alymeas.cpp $(measure_sources)
+$(bin)/alymeas: measure/alymeas.cpp $(measure_sources) $(gate_sources)
 	@mkdir -p $(bin)
-	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp
+	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp measure/gate.cpp
 
 $(bin)/measure_test: tests/measure_test.cpp $(measure_sources)
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -Imeasure -DALYRAMP_CASES='"$(CURDIR)/tests/cases"' -o $@ tests/measure_test.cpp measure/measure.cpp
+
+$(bin)/gate_test: tests/gate_test.cpp $(measure_sources) $(gate_sources) $(bin)/alymeas
+	@mkdir -p $(bin)
+	$(CXX) $(CXXFLAGS) -Imeasure -DALYMEAS='"$(CURDIR)/$(bin)/alymeas"' -o $@ tests/gate_test.cpp measure/gate.cpp measure/measure.cpp
 
 # loop model around the Verilated logic
 VERILATOR ?= verilator
@@ -60,15 +65,18 @@ $(bin)/model_test: tests/model_test.cpp $(bin)/alymodel $(model_library) $(veril
 
 -include $(model_objects:.o=.d)
 
-test: all
+test: all clock_buffer_test
 	$(bin)/measure_test
 	tests/cli.sh $(bin)/alymeas
 	$(bin)/model_test
 
 # gate rule check of the clock_buffer benches, and the seeded toggles in its deck
-clock_buffer_test:
-	python3 benches/clock_buffer_gate_test.py
-	python3 benches/clock_buffer_toggles.py --check
+clock_buffer_test: $(bin)/gate_test $(bin)/alymeas
+	$(bin)/gate_test
+	$(bin)/alymeas toggles --check benches/clock_buffer.sp
+
+clock_buffer_toggles: $(bin)/alymeas
+	$(bin)/alymeas toggles --write benches/clock_buffer.sp
 
 runs := build/signoff/alyramp.sim
 lock_run := $(runs).lock_typical/spec/lock_typical/typical

@@ -10,7 +10,7 @@ vphase phase_source 0 pulse({vdd} 0 0.5n 80p 80p 1.2533n 3.3333n)
 xphase_n in phase_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphase_p in phase_source vdd_drive vdd_drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate enable, seeded toggles from benches/clock_buffer_toggles.py
+* gate enable, seeded toggles from alymeas toggles (make clock_buffer_toggles)
 venable enable_source 0 pwl(
 + 0 0 25.2327n 0 25.3327n {vdd} 31.1670n {vdd} 31.2670n 0 41.8488n 0
 + 41.9488n {vdd} 48.4990n {vdd} 48.5990n 0 53.8627n 0 53.9627n {vdd} 63.8288n {vdd}

@@ -1,3 +1,4 @@
+#include "gate.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
@@ -5,6 +6,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -31,7 +33,9 @@ int usage()
                  "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--trace OUT]\n"
                  "       alymeas phases VDD PHASE1 PHASE2 START FILE...\n"
                  "       alymeas tuning FILE\n"
-                 "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n");
+                 "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
+                 "       alymeas gate VDD IN GATE_EN OUT FILE...\n"
+                 "       alymeas toggles [--check DECK | --write DECK]\n");
     return 2;
 }
 
@@ -121,6 +125,54 @@ int spur(const std::vector<std::string>& args)
     return 0;
 }
 
+int gate(const std::vector<std::string>& args)
+{
+    if (args.size() < 5) return usage();
+    const double vdd = number(args[0], "vdd");
+    int mismatches = 0, judged = 0;
+    for (size_t i = 4; i < args.size(); ++i) {
+        const GateFigures file = gate_figures(read_gate_waves(args[i], args[1], args[2], args[3]), vdd);
+        for (const auto& note : file.notes) std::fprintf(stderr, "%s\n", note.c_str());
+        mismatches += file.mismatches;
+        judged += file.expected_passes + file.expected_blocks;
+    }
+    std::printf("gate_mismatches = %d\n", mismatches);
+    std::printf("gate_judged = %d\n", judged);
+    return 0;
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw MeasureError(path + ": cannot be read");
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+int toggles(const std::vector<std::string>& args)
+{
+    if (args.empty()) {
+        std::fputs(gate_toggle_source().c_str(), stdout);
+        return 0;
+    }
+    if (args.size() != 2) return usage();
+
+    const std::string deck = read_text(args[1]);
+    if (args[0] == "--check") {
+        if (deck.find(gate_toggle_source()) != std::string::npos) return 0;
+        std::fprintf(stderr, "alymeas: %s does not hold the seeded venable source\n", args[1].c_str());
+        return 1;
+    }
+    if (args[0] != "--write") return usage();
+
+    const std::string updated = with_gate_toggles(deck);
+    std::ofstream out(args[1]);
+    out << updated;
+    if (!out) throw MeasureError(args[1] + ": cannot be written");
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -133,6 +185,8 @@ int main(int argc, char** argv)
         if (command == "phases") return phases(args);
         if (command == "tuning") return tuning(args);
         if (command == "spur") return spur(args);
+        if (command == "gate") return gate(args);
+        if (command == "toggles") return toggles(args);
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "alymeas: %s\n", error.what());

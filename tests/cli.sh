@@ -60,6 +60,16 @@ expect "a vdd that is no number" "exit 1" "$meas" phases 1.8x 'v(ref)' 'v(fb)' 0
 expect "a spur window of zero periods" "exit 1" "$meas" spur $cases/lock_locked.dat 'v(ref)' 50e6 80e6 0
 expect "a spur window of part of a period" "exit 1" "$meas" spur $cases/lock_locked.dat 'v(ref)' 50e6 80e6 2.5
 
+# gate and its toggles
+gate=("$meas" gate 1.8 'v(in)' 'v(gate_en)' 'v(out)')
+expect "a missing gate file" "exit 1" "${gate[@]}" $cases/no_such_file.dat
+expect "a gate file without its columns" "exit 1" "${gate[@]}" $cases/lock_locked.dat
+expect "a garbled gate file" "exit 1" "${gate[@]}" $cases/lock_garbled.dat
+expect "a gate check without files" "exit 2" "${gate[@]}"
+expect "a deck without the seeded toggles" "exit 1" "$meas" toggles --check benches/clock_buffer_power_up.sp
+expect "a missing deck" "exit 1" "$meas" toggles --check benches/no_such_deck.sp
+expect "the toggles' first line" "venable enable_source 0 pwl(" "$meas" toggles
+
 expect "no command" "exit 2" "$meas"
 expect "an unknown command" "exit 2" "$meas" nocommand
 
