@@ -98,6 +98,17 @@ Sample latch at random after power-up
    the simulator settled on, and a first pulse could pass with gate_en low. A timer on a 50 fF MIM
    capacitor clears the latch while en is low.
 
+Gate check tests blind to three faults
+   The first tests of the gate rule could not tell a 10% width tolerance from 20% or 5%, a swapped
+   -100/+300 ps aperture, or a last pulse cut off by the end of the data. Mutated copies of the
+   check showed it. The tests now have a 15% wide and a 7% narrow pulse, gate edges 200 ps either
+   side of the fall, and a file that ends 200 ps after the last fall.
+
+Gate toggles changed by the port to C++
+   std::mt19937 seeds differently from the generator that wrote the deck's toggle pattern, so a
+   plain port would have changed the pattern. The C++ generator follows CPython's seeding, 53-bit
+   fractions, bounded draws and shuffle order, and a test holds it to values typed in from Python.
+
 ramp_core
 ---------
 
