@@ -78,7 +78,8 @@ let share = 0
 let root = 0
 let measured = 0
 let gate_point = 0
-let period = 12n
+let period = 10n
+let settle = 80n
 let vpoints = vector(3)
 let vpoints[0] = 0.5
 let vpoints[1] = vhalf
@@ -111,9 +112,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 end
 
-* Each transient stops two and a half periods of the one before past the 25 ns settling delay,
-* because the frequency rises from one to the next. The first assumes 12 ns and is run again with
-* 80 ns if that was too short.
+* The core's start kicks the itune gate, which takes about 20 ns to recover at band 0 (slow), so
+* each reading waits 80 ns. It spans four periods, one divider cycle at divide by 4, because the
+* divider loads the edges of its cycle unequally and single periods differ by up to 0.2%.
+* Each transient stops five and a half periods of the one before past the settling delay,
+* because the frequency rises from one to the next. The first assumes 10 ns and is run again with
+* 22 ns if that was too short.
 let calibration = vector(5)
 let calibration[0] = 0
 let calibration[1] = 3*2 + 1
@@ -135,22 +139,22 @@ while k < 5
   alter vband0 dc = $&v0
   let vc = vpoints[point]
   alter vcontrol dc = $&vc
-  let stop = 25n + 2.5*period + 0.5n
-  tran 20p $&stop 0 100p
+  let stop = settle + 5.5*period + 0.5n
+  tran 20p $&stop 0 20p
   let ta = -1
   let tb = -1
-  meas tran ta when v(phi)=$&vhalf rise=1 td=25n > /dev/null
-  meas tran tb when v(phi)=$&vhalf rise=2 td=25n > /dev/null
+  meas tran ta when v(phi)=$&vhalf rise=1 td=$&settle > /dev/null
+  meas tran tb when v(phi)=$&vhalf rise=5 td=$&settle > /dev/null
   if ta < 0 or tb <= ta
-    if k = 0 and stop < 80n
+    if k = 0 and period < 22n
       let period = 22n
       destroy all
       continue
     end
-    echo "band $&code at $&vc V: no full period between 25 ns and $&stop s"
+    echo "band $&code at $&vc V: no four periods between $&settle and $&stop s"
     let failures = failures + 1
   else
-    let period = tb - ta
+    let period = (tb - ta)/4
     let ftune[index] = 1/period/1e6
   end
   destroy all
