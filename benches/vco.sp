@@ -112,9 +112,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 end
 
-* The core's start kicks the itune gate, which takes about 20 ns to recover at band 0 (slow), so
-* each reading waits 80 ns. It spans four periods, one divider cycle at divide by 4, because the
-* divider loads the edges of its cycle unequally and single periods differ by up to 0.2%.
+* Every reading starts 80 ns in, because starting the core kicks the itune gate, which recovers
+* with a time constant of about 16 ns at band 0. By then band 0 is within 0.2% of its final
+* frequency at every corner. A reading spans four periods, one divider cycle at divide by 4,
+* because single periods differ by up to 0.2% with the divider's state. The 20 ps maximum step
+* gives 79 steps a cycle at the top of band 15 (630 MHz at fast).
 * Each transient stops five and a half periods of the one before past the settling delay,
 * because the frequency rises from one to the next. The first assumes 10 ns and is run again with
 * 22 ns if that was too short.
