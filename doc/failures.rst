@@ -206,7 +206,15 @@ No operating point at the fast corner
 
 Lowest band out of its measuring window
    At band 0 and vctrl = 0.5 V the oscillator needs more than 35 ns for three periods after start.
-   The vco bench measures two periods after 25 ns in each 55 ns step of vctrl.
+   The vco bench measured two periods after 25 ns in each 55 ns step of vctrl.
+
+Oscillator frequency read before it settled
+   Starting the core kicks the itune gate up by about 47 mV, which recovers with a time constant
+   near 16 ns at band 0, so the reading 25 ns after start put band 0 5 to 7% high (110.4 against
+   103.1 MHz at typical). A later reading at 45 ns with a 30 ps step was still 2.1% high at slow.
+   The vco bench now reads four periods (one divider cycle, since single periods vary by 0.2% with
+   the divider's state) from 80 ns on, with a 20 ps maximum step, because 100 ps read the settled
+   band 0 0.22% high.
 
 Residual of 17.6 ps with a coarse time step
    The lock bench with a 40 ps maximum step wandered by 8 ps in lock, from the charge quantization
