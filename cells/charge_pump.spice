@@ -11,7 +11,7 @@ xtrim4_nor_n1 trim4 sel5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xtrim4_nor_n2 trim4 sel6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * master, low-voltage cascode
-xmaster_cascode iref ncas master_drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as sink cascode
+xmaster_cascode iref ncas master_drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the sink cascode, so master_drain sits within 1 mV of sink_drain
 xmaster1 master_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units, equal to the sink
 xmaster2 master_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmaster3 master_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,7 +41,7 @@ xsink5 sink_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xsink6 sink_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink7 sink_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink8 sink_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_cascode down_steer ncas sink_drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsink_cascode down_steer ncas sink_drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 32, vdsat 0.1 V at 43 uA; l = 0.5 for a gm/gds near 90
 xdown_switch pump dn down_steer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 5 fF of gate
 xdown_dummy_switch dummy dnb down_steer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -54,7 +54,7 @@ xsource5 source_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=
 xsource6 source_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsource7 source_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsource8 source_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsource_cascode up_steer pcas source_drain vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xsource_cascode up_steer pcas source_drain vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four times the sink cascode for the pfet mobility, vdsat 0.11 V
 xup_switch pump upb up_steer vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 10 fF of gate
 xup_dummy_switch dummy up up_steer vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -67,10 +67,10 @@ xdummy_gate_p dummy calb pump vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=
 * replica, quarter scale
 xreplica_source1 replica_source_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 units
 xreplica_source2 replica_source_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xreplica_source_cascode replica_up pcas replica_source_drain vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xreplica_source_cascode replica_up pcas replica_source_drain vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ quarter of the source cascode, same current density
 xreplica_up_switch replica vss replica_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreplica_down_switch replica vdd replica_down vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreplica_sink_cascode replica_down ncas replica_sink_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_sink_cascode replica_down ncas replica_sink_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the sink cascode, same current density
 xreplica_sink1 replica_sink_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units
 xreplica_sink2 replica_sink_drain iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreplica_load replica replica_tap vss sky130_fd_pr__res_high_po w=1 l=600 $ lowers the replica node pole
@@ -83,7 +83,7 @@ xload_dummy_gate_p dummy calb replica_tap vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * pgate feed and servo
 xfixed_feed1 fixed_drain iref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 0.8 of a quarter, servo adds the rest
 xfixed_feed2 fixed_drain iref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xfixed_cascode pgate ncas fixed_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfixed_cascode pgate ncas fixed_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the sink cascode for 9 uA on the same ncas, vdsat 0.08 V
 xcontrol pgate control vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, keeps the servo output mid-rail
 xpgate_diode1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 units
 xpgate_diode2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
