@@ -1,0 +1,12 @@
+#!/bin/sh
+set -eu
+
+# oscillator gain of the band nearest 300 MHz, as the vco bench measures it at each corner
+case "${SIGNOFF_CORNER:-}" in
+  typical) kvco=83e6 ;;
+  slow) kvco=62e6 ;;
+  fast) kvco=117e6 ;;
+  *) echo "pfdcp: no oscillator gain for corner '${SIGNOFF_CORNER:-}'" >&2; exit 1 ;;
+esac
+
+build/bin/alymeas spur "$SIGNOFF_DIR/ripple.dat" 'v(vctrl)' 50e6 "$kvco" 6
