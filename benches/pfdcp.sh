@@ -3,7 +3,7 @@ set -eu
 
 # oscillator gain of the band nearest 300 MHz, as the vco bench measures it at each corner
 case "${SIGNOFF_CORNER:-}" in
-  typical) kvco=83e6 ;;
+  typical) kvco=84e6 ;;
   slow) kvco=62e6 ;;
   fast) kvco=117e6 ;;
   *) echo "pfdcp: no oscillator gain for corner '${SIGNOFF_CORNER:-}'" >&2; exit 1 ;;

@@ -232,8 +232,10 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        the open-loop window and iref_cp follows the fine current, which made about 2.5% of
        apparent mismatch.
      - moderate
-     - Each slope is normalised by the iref_cp of its own run.
-     - COVER_F8
+     - The pump's iref_cp comes from a second V-to-I held at vdd/2, so the up and down runs see
+       the same reference. Normalising each slope by its own run's iref_cp over-corrected (3.6,
+       2.6 and 5.6%), because the up current follows a change of iref_cp only in part.
+     - pump_gain_match at every corner (1.9, 1.9 and 2.3% at typical, slow and fast)
    * - F9
      - The threshold inverter's sense pfet (2 um2) has a sigma Vt near 5 mV on a 0.8 V swing,
        which accounts for the whole measured sigma of about 0.56% of a half-period, so a fresh draw

@@ -48,6 +48,15 @@ Complement skew of 14 ps
    A weak pfet in the inverter of the complement path made upb late. It is resized to 0.8/2.4 um
    for 8.5 ps.
 
+Reset pulse of 283 ps and complement skew of 12.2 ps at slow
+   The reset chain and its release were slow, and at slow the pass path of each output lagged its
+   inverting path. A stronger delay chain alone gave 272 ps, narrower latch pfets in the output
+   NAND3 lengthened the pulse to 290 ps, and a faster pass gate and up driver gave 235 ps with
+   13 ps of skew. The devices were then sized from the measured effect of each of the eight output
+   devices on pulse and skew, with a wider reset pfet in the output NAND3. The pulse is 187, 238
+   and 156 ps at typical, slow and fast, the skew at most 2 ps, and the dead-zone gain 1.007 to
+   1.028.
+
 charge_pump
 -----------
 
@@ -219,6 +228,18 @@ Oscillator frequency read before it settled
 Residual of 17.6 ps with a coarse time step
    The lock bench with a 40 ps maximum step wandered by 8 ps in lock, from the charge quantization
    of 200 ps pump pulses. With 20 ps it stays within 2 ps.
+
+Detector and pump bench at 17 to 21 minutes a corner
+   Three runs of 415 ns kept every node. The bench now runs 145 ns an offset, takes its slopes
+   from cycles 5 to 7, and saves two vectors, for 156 to 201 s a corner.
+
+Pump gain match of 3.6% from a per-run normalisation
+   Dividing each slope by its own run's iref_cp over-corrected (3.6, 2.6 and 5.6% at typical,
+   slow and fast), because the up current follows a change of iref_cp only in part while the sink
+   follows it at once. Running the three offsets in one run carried the servo state from block to
+   block, and alternating the offset cycle by cycle swung iref_cp by 2.5%. The pump's reference now
+   comes from a second V-to-I held at vdd/2 through 1 kohm, while the loop's own V-to-I stays on
+   vctrl as the filter's load. The match is 1.9 to 2.3%.
 
 Pump gain taken from the raw slope
    The first detector-and-pump bench took the pump current from the filter slope at +2 ns and -2 ns
