@@ -17,6 +17,11 @@ complex pole(double omega, double pole_hz) {
   return 1.0 / complex(1, omega / (2 * pi * pole_hz));
 }
 
+complex zero(double omega, double zero_hz) {
+  if (std::isinf(zero_hz)) return 1;
+  return complex(1, omega / (2 * pi * zero_hz));
+}
+
 double pole_phase(double omega, double pole_hz) {
   if (std::isinf(pole_hz)) return 0;
   return -std::atan(omega / (2 * pi * pole_hz));
@@ -55,7 +60,8 @@ complex LoopGain::filter(double omega) const {
 // against 2 pi vco_hz_per_v of the oscillator.
 complex LoopGain::continuous(double omega) const {
   const complex s(0, omega);
-  return pump_a / (2 * pi) * filter(omega) * (2 * pi * vco_hz_per_v) * pole(omega, pole1_hz) * pole(omega, pole2_hz) /
+  return pump_a / (2 * pi) * filter(omega) * (2 * pi * vco_hz_per_v) * pole(omega, pole1_hz) * zero(omega, zero_hz) *
+         pole(omega, pole2_hz) /
          (s * double(ratio));
 }
 
@@ -63,8 +69,8 @@ double LoopGain::continuous_phase_rad(double omega) const {
   const complex s(0, omega);
   complex admittance = s * c2 + s * c1 / (1.0 + s * r1 * c1);
   if (c3 > 0) admittance += s * c3 / (1.0 + s * r3 * c3);
-  return -std::arg(admittance) - std::atan(omega * r3 * c3) + pole_phase(omega, pole1_hz) +
-         pole_phase(omega, pole2_hz) - pi / 2;
+  return -std::arg(admittance) - std::atan(omega * r3 * c3) + pole_phase(omega, pole1_hz) -
+         pole_phase(omega, zero_hz) + pole_phase(omega, pole2_hz) - pi / 2;
 }
 
 // The detector is taken in its exact sampled form, a charge once a reference period and the fb
@@ -162,6 +168,7 @@ LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& po
   gain.r3 = p.r3_kohm * 1e3;
   gain.c3 = p.c3_pf * 1e-12;
   gain.pole1_hz = p.tuning_pole1_mhz * 1e6;
+  gain.zero_hz = p.tuning_zero_mhz * 1e6;
   gain.pole2_hz = p.tuning_pole2_mhz * 1e6;
   gain.sampling_period_s = 1e-6 / p.reference_mhz;
   return gain;

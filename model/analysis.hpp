@@ -14,6 +14,7 @@ struct LoopGain {
   unsigned ratio = 4;
   double r1 = 0, c1 = 0, c2 = 0, r3 = 0, c3 = 0;
   double pole1_hz = std::numeric_limits<double>::infinity();
+  double zero_hz = std::numeric_limits<double>::infinity();
   double pole2_hz = std::numeric_limits<double>::infinity();
   // reference period of the detector's sampling, 0 for the continuous-time loop
   double sampling_period_s = 0;

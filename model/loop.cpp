@@ -48,6 +48,7 @@ Parameters Parameters::read(const std::string& path) {
       {"fine_gain_ua_per_v", &p.fine_gain_ua_per_v},
       {"fine_curvature_ua_per_v2", &p.fine_curvature_ua_per_v2},
       {"tuning_pole1_mhz", &p.tuning_pole1_mhz},
+      {"tuning_zero_mhz", &p.tuning_zero_mhz},
       {"tuning_pole2_mhz", &p.tuning_pole2_mhz},
       {"pump_up_share_n4", &p.pump_up_share_n4},
       {"pump_up_share_n5", &p.pump_up_share_n5},
@@ -104,7 +105,8 @@ Parameters Parameters::read(const std::string& path) {
   // values the equations divide by
   const std::map<std::string, double> positive = {
       {"vdd_v", p.vdd_v}, {"reference_mhz", p.reference_mhz}, {"ramp_charge_fc", p.ramp_charge_fc},
-      {"tuning_pole1_mhz", p.tuning_pole1_mhz}, {"tuning_pole2_mhz", p.tuning_pole2_mhz},
+      {"tuning_pole1_mhz", p.tuning_pole1_mhz}, {"tuning_zero_mhz", p.tuning_zero_mhz},
+      {"tuning_pole2_mhz", p.tuning_pole2_mhz},
       {"r1_kohm", p.r1_kohm}, {"c1_pf", p.c1_pf}, {"c2_pf", p.c2_pf}, {"r3_kohm", p.r3_kohm},
       {"c3_pf", p.c3_pf}, {"precharge_kohm", p.precharge_kohm}};
   for (const auto& [name, value] : positive)
@@ -210,6 +212,13 @@ Loop::State Loop::propagated(double to_s) const {
   return integrate(parameters_, state_, controls_.cal, pump_current_a(), to_s - time_s_);
 }
 
+// (1 + s/wz)/(1 + s/w2) = w2/wz + (1 - w2/wz)/(1 + s/w2), so the zero is a weighted sum of the
+// first pole's output and the second pole's
+double Loop::tune_voltage(const Parameters& p, const State& state) {
+  const double weight = p.tuning_pole2_mhz / p.tuning_zero_mhz;
+  return weight * state[tune1_index] + (1 - weight) * state[tune2_index];
+}
+
 Loop::State Loop::integrate(const Parameters& p, const State& state, bool cal, double pump_current_a, double h) {
   if (h <= 0) return state;
 
@@ -258,7 +267,9 @@ void Loop::start_half_period() {
   const auto& p = parameters_;
   const double current = itune_a();
   const double dv = vtune() - p.vmid_v;
-  const double tune_slope = 2 * pi * p.tuning_pole2_mhz * 1e6 * (state_[tune1_index] - state_[tune2_index]);
+  const double w1 = 2 * pi * p.tuning_pole1_mhz * 1e6, w2 = 2 * pi * p.tuning_pole2_mhz * 1e6;
+  const double weight = p.tuning_pole2_mhz / p.tuning_zero_mhz;
+  const double tune_slope = weight * w1 * (vctrl() - state_[tune1_index]) + (1 - weight) * w2 * (state_[tune1_index] - state_[tune2_index]);
   const double slope = current_scale_ * (p.fine_gain_ua_per_v + 2 * p.fine_curvature_ua_per_v2 * dv) * 1e-6 * tune_slope;
 
   // I r + slope r^2 / 2 = q, kept within a factor of 2 of q / I

@@ -10,7 +10,7 @@ struct Parameters {
   double ramp_charge_fc = 0, latch_delay_ps = 0;
   std::array<double, 16> band_current_ua{};
   double fine_gain_ua_per_v = 0, fine_curvature_ua_per_v2 = 0;
-  double tuning_pole1_mhz = 0, tuning_pole2_mhz = 0;
+  double tuning_pole1_mhz = 0, tuning_zero_mhz = 0, tuning_pole2_mhz = 0;
   double pump_up_share_n4 = 0, pump_up_share_n5 = 0, pump_up_share_n6 = 0;
   double pump_down_share_n4 = 0, pump_down_share_n5 = 0, pump_down_share_n6 = 0;
   double reset_delay_ps = 0, detector_delay_ps = 0, divider_delay_ps = 0;
@@ -69,11 +69,14 @@ public:
   unsigned ratio() const;
   double itune_a() const;
   double vcp() const { return state_[vcp_index]; }
-  double vtune() const { return state_[tune2_index]; }
+  double vtune() const { return tune_voltage(parameters_, state_); }
 
   static constexpr int vcp_index = 0, c1_index = 1, vctrl_index = 2, tune1_index = 3, tune2_index = 4;
   static constexpr int states = 5;
   using State = std::array<double, states>;
+
+  // the control voltage as the V-to-I sees it, after the tuning path's pole, zero and pole
+  static double tune_voltage(const Parameters&, const State&);
 
   // the filter and tuning path after duration_s with a constant pump current
   static State integrate(const Parameters&, const State&, bool cal, double pump_current_a, double duration_s);

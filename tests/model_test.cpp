@@ -133,6 +133,25 @@ void filter() {
             show(end[Loop::tune2_index], want));
     }
   });
+
+  // step response of (1 + s/wz)/((1 + s/w1)(1 + s/w2)), with the zero between the poles
+  run("tuning zero", [] {
+    Parameters p = Parameters::read(hand_file);
+    p.tuning_pole1_mhz = 5;
+    p.tuning_zero_mhz = 8;
+    p.tuning_pole2_mhz = 20;
+    const double w1 = 2 * pi * 5e6, wz = 2 * pi * 8e6, w2 = 2 * pi * 20e6;
+    const double a = -(1 - w1 / wz) / (1 - w1 / w2), b = -(1 - w2 / wz) / (1 - w2 / w1);
+    Loop::State start{};
+    start[Loop::vcp_index] = start[Loop::c1_index] = start[Loop::vctrl_index] = 1;
+    check("tuning zero at the start", near(Loop::tune_voltage(p, start), 0, 1e-12));
+    for (double t : {4e-9, 15e-9, 60e-9}) {
+      const Loop::State end = Loop::integrate(p, start, false, 0, t);
+      const double want = 1 + a * std::exp(-w1 * t) + b * std::exp(-w2 * t);
+      check("tuning zero step at " + std::to_string(t * 1e9) + " ns", near(Loop::tune_voltage(p, end), want, 1e-9),
+            show(Loop::tune_voltage(p, end), want));
+    }
+  });
 }
 
 // linear analysis against the continuous-time loop Icp Kv (1 + s R1 C1) / (s^2 C1 N)
@@ -173,6 +192,31 @@ void analysis() {
     });
   }
 
+  run("tuning zero in the loop gain", [] {
+    LoopGain gain;
+    gain.pump_a = 40e-6;
+    gain.vco_hz_per_v = 90e6;
+    gain.ratio = 5;
+    gain.r1 = 16e3;
+    gain.c1 = 28e-12;
+    gain.c2 = 0.5e-12;
+    gain.r3 = 20e3;
+    gain.c3 = 0.3e-12;
+    gain.pole1_hz = 11e6;
+    gain.pole2_hz = 30e6;
+    LoopGain zeroed = gain;
+    zeroed.zero_hz = 9e6;
+    for (double f : {1e6, 3e6, 20e6}) {
+      const double omega = 2 * pi * f;
+      const std::complex<double> ratio = zeroed.continuous(omega) / gain.continuous(omega);
+      const std::complex<double> want(1, f / 9e6);
+      check("zero factor at " + std::to_string(f * 1e-6) + " MHz", std::abs(ratio - want) <= 1e-9 * std::abs(want),
+            show(std::arg(ratio), std::arg(want)));
+      const double lead = zeroed.continuous_phase_rad(omega) - gain.continuous_phase_rad(omega);
+      check("zero lead at " + std::to_string(f * 1e-6) + " MHz", near(lead, std::atan(f / 9e6), 1e-9), show(lead, std::atan(f / 9e6)));
+    }
+  });
+
   run("hand lock point", [] {
     const Parameters p = Parameters::read(hand_file);
     check("search band at 4", search_band(p, 4) == 2);
@@ -191,7 +235,7 @@ void analysis() {
     const LoopGain gain = loop_gain(p, 6, point);
     check("pump current", near(gain.pump_a, 0.333 * 124e-6, 1e-9), show(gain.pump_a, 0.333 * 124e-6));
     check("sampled at the reference", near(gain.sampling_period_s, 20e-9, 1e-15), show(gain.sampling_period_s, 20e-9));
-    check("tuning poles", gain.pole1_hz == 12e6 && gain.pole2_hz == 30e6);
+    check("tuning poles and zero", gain.pole1_hz == 12e6 && gain.zero_hz == 9.25e6 && gain.pole2_hz == 30e6);
     const double rough = gain.pump_a * gain.r1 * gain.vco_hz_per_v / 6 / (2 * pi);
     const LoopFigures figures = analyse(gain);
     check("hand crossover", figures.crossover_hz > 0.9 * rough && figures.crossover_hz < rough, show(figures.crossover_hz, rough));
