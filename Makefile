@@ -8,11 +8,11 @@ measure_sources := measure/measure.cpp measure/measure.hpp
 
 .PHONY: all test clock_buffer_test lock tuning signoff clean
 
-all: $(bin)/alymeas $(bin)/measure_test $(bin)/alymodel $(bin)/model_test
+all: $(bin)/alymeas $(bin)/measure_test $(bin)/alymodel $(bin)/model_test $(bin)/fit_test
 
-$(bin)/alymeas: measure/alymeas.cpp $(measure_sources)
+$(bin)/alymeas: measure/alymeas.cpp measure/fit.cpp $(measure_sources)
 	@mkdir -p $(bin)
-	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp
+	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp measure/fit.cpp
 
 $(bin)/measure_test: tests/measure_test.cpp $(measure_sources)
 	@mkdir -p $(bin)
@@ -60,10 +60,16 @@ $(bin)/model_test: tests/model_test.cpp $(bin)/alymodel $(model_library) $(veril
 
 -include $(model_objects:.o=.d)
 
+# fit of the model parameters, run through alymeas on synthetic block results
+$(bin)/fit_test: tests/fit_test.cpp
+	@mkdir -p $(bin)
+	$(CXX) $(CXXFLAGS) -DALYMEAS='"$(CURDIR)/$(bin)/alymeas"' -DALYMODEL='"$(CURDIR)/$(bin)/alymodel"' -o $@ tests/fit_test.cpp
+
 test: all
 	$(bin)/measure_test
 	tests/cli.sh $(bin)/alymeas
 	$(bin)/model_test
+	$(bin)/fit_test
 
 # gate rule check of the clock_buffer benches, and the seeded toggles in its deck
 clock_buffer_test:

@@ -10,6 +10,10 @@
 
 using namespace alyramp;
 
+namespace alyramp {
+int fit_command(const std::vector<std::string>& args);
+}
+
 namespace {
 
 void figure(const std::string& prefix, const std::string& name, double value)
@@ -31,7 +35,8 @@ int usage()
                  "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--trace OUT]\n"
                  "       alymeas phases VDD PHASE1 PHASE2 START FILE...\n"
                  "       alymeas tuning FILE\n"
-                 "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n");
+                 "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
+                 "       alymeas fit DIR PARAMS\n");
     return 2;
 }
 
@@ -133,6 +138,7 @@ int main(int argc, char** argv)
         if (command == "phases") return phases(args);
         if (command == "tuning") return tuning(args);
         if (command == "spur") return spur(args);
+        if (command == "fit") return fit_command(args);
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "alymeas: %s\n", error.what());
