@@ -22,17 +22,21 @@ rband0 band0_source band0 1k
 ren vdd en 1k
 vsel5 sel5_source 0 0
 vsel6 sel6_source 0 0
-vup up_source 0 0
-vupb upb_source 0 {vdd}
-vdn dn_source 0 0
-vdnb dnb_source 0 {vdd}
 rsel5 sel5_source sel5 1k
 rsel6 sel6_source sel6 1k
-rup up_source up 1k
-rupb upb_source upb 1k
-rdn dn_source dn 1k
-rdnb dnb_source dnb 1k
 rcal 0 cal 1k
+
+* pump switches, each pair from one source through kit inverters
+.subckt bench_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_inverter
+vup up_source 0 0
+vdn dn_source 0 0
+xup_first up_source upb vdd 0 bench_inverter
+xup_second upb up vdd 0 bench_inverter
+xdn_first dn_source dnb vdd 0 bench_inverter
+xdn_second dnb dn vdd 0 bench_inverter
 
 xbias vdd 0 en nbias pbias vmid bias
 xvtoi vctrl vmid band3 band2 band1 band0 en itune iref_cp vlow vhigh nbias vdd 0 vtoi
@@ -51,6 +55,8 @@ vpump_meter iref_cp pump_iref 0
 xpump up upb dn dnb pump_iref sel5 sel6 cal pump_out nbias vdd 0 charge_pump
 vpump_hold pump_out 0 {vdd/2}
 
+.csparam vsup={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -58,32 +64,33 @@ set measured = measured_dc.txt
 echo "source fit_dc" > $measured
 
 * values that outlive a plot are kept as strings
-op
-let supply = v(vdd)
-let middle = v(vdd)/2
+let supply = vsup
+let middle = vsup/2
 set vh = "$&supply"
 set vmid = "$&middle"
 echo "vdd_v $vh" >> $measured
 echo "vmid_v $vmid" >> $measured
 
-* band currents at vmid, iref_cp at each
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = $vh*($code - 2*floor($code/2))
-  let bit1 = $vh*(floor($code/2) - 2*floor($code/4))
-  let bit2 = $vh*(floor($code/4) - 2*floor($code/8))
-  let bit3 = $vh*floor($code/8)
-  alter vband0 dc=$&bit0
-  alter vband1 dc=$&bit1
-  alter vband2 dc=$&bit2
-  alter vband3 dc=$&bit3
-  op
-  let tune = i(vtune_meter)
-  let pump = i(vpump_meter)
-  echo "band_current_$code $&tune" >> $measured
-  echo "band_iref_$code $&pump" >> $measured
+* band currents at vmid, and iref_cp, four codes a sweep
+* Each op of this deck needs gmin stepping, so the codes and switch states are swept, not solved one by one.
+foreach high 0 1
+  foreach middle 0 1
+    let level3 = $vh*$high
+    let level2 = $vh*$middle
+    alter vband3 dc=$&level3
+    alter vband2 dc=$&level2
+    dc vband0 0 $vh $vh vband1 0 $vh $vh
+    foreach k 0 1 2 3
+      let code = 8*$high + 4*$middle + $k
+      let tune = i(vtune_meter)[$k]
+      let pump = i(vpump_meter)[$k]
+      echo "band_current_$&code $&tune" >> $measured
+      echo "band_iref_$&code $&pump" >> $measured
+    end
+  end
 end
 
-* pump currents at band 8, each ratio, up then down
+* pump currents at band 8, each ratio: off, up, down and both on in one sweep
 alter vband0 dc=0
 alter vband1 dc=0
 alter vband2 dc=0
@@ -99,49 +106,25 @@ foreach ratio 4 5 6
   end
   alter vsel5 dc=$on5
   alter vsel6 dc=$on6
-  alter vup dc=0
-  alter vupb dc=$vh
-  alter vdn dc=0
-  alter vdnb dc=$vh
-  op
-  let off = i(vpump_hold)
-  set off = "$&off"
-  alter vup dc=$vh
-  alter vupb dc=0
-  op
-  let up_current = i(vpump_hold) - $off
-  let up_iref = i(vpump_meter)
-  let up_tune = i(vtune_meter)
+  dc vup 0 $vh $vh vdn 0 $vh $vh
+  let held = i(vpump_hold)
+  let up_current = held[1] - held[0]
+  let down_current = held[0] - held[2]
+  let up_iref = i(vpump_meter)[1]
+  let up_tune = i(vtune_meter)[1]
+  let down_iref = i(vpump_meter)[2]
+  let down_tune = i(vtune_meter)[2]
   echo "pump_up_n$ratio $&up_current" >> $measured
   echo "pump_up_iref_n$ratio $&up_iref" >> $measured
   echo "pump_up_tune_n$ratio $&up_tune" >> $measured
-  alter vup dc=0
-  alter vupb dc=$vh
-  alter vdn dc=$vh
-  alter vdnb dc=0
-  op
-  let down_current = $off - i(vpump_hold)
-  let down_iref = i(vpump_meter)
-  let down_tune = i(vtune_meter)
   echo "pump_down_n$ratio $&down_current" >> $measured
   echo "pump_down_iref_n$ratio $&down_iref" >> $measured
   echo "pump_down_tune_n$ratio $&down_tune" >> $measured
 end
+alter vup dc=0
 alter vdn dc=0
-alter vdnb dc=$vh
 alter vsel5 dc=0
 alter vsel6 dc=0
-
-* fine converter and comparators at band 8, rising then falling
-let lowest = 0.3
-let highest = $vh - 0.3
-set lowest = "$&lowest"
-set highest = "$&highest"
-dc vcontrol $lowest $highest 5m
-wrdata sweep_rising.dat v(vctrl) i(vtune_meter) v(vlow) v(vhigh)
-dc vcontrol $highest $lowest -5m
-wrdata sweep_falling.dat v(vctrl) i(vtune_meter) v(vlow) v(vhigh)
-alter vcontrol dc=$vmid
 
 * tuning path at bands 0 and 15
 foreach band 0 15
@@ -155,5 +138,21 @@ foreach band 0 15
   let line = v(core_itune)/i(vtune_meter)
   wrdata tuning_band{$band}.dat converter line
 end
+
+* fine converter and comparators at band 8, a slow triangle of vctrl
+alter vband0 dc=0
+alter vband1 dc=0
+alter vband2 dc=0
+alter vband3 dc=$vh
+* A dc sweep here needs gmin stepping at every point, so the triangle is a transient of 120 us, slow
+* enough that the tuning path lags by well under a millivolt.
+let lowest = 0.3
+let highest = $vh - 0.3
+set lowest = "$&lowest"
+set highest = "$&highest"
+alter vcontrol pwl = [ 0 $lowest 60u $highest 120u $lowest ]
+save v(vctrl) vtune_meter#branch v(vlow) v(vhigh)
+tran 0.1u 120u 0 0.1u
+wrdata sweep.dat v(vctrl) i(vtune_meter) v(vlow) v(vhigh)
 .endc
 .end

@@ -52,13 +52,14 @@ rstart_vcp start_vcp start_control_source 10k
 cw_start_itune start_itune 0 15f
 cw_start_iref start_iref 0 15f
 
+.csparam vsup={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
 set measured = measured_filter.txt
 echo "source fit_filter" > $measured
-op
-let supply = v(vdd)
+let supply = vsup
 set vh = "$&supply"
 
 * filter admittance at vcp and transfer to vctrl
@@ -67,19 +68,15 @@ let admittance = 1/v(filter_vcp)
 let transfer = v(filter_vctrl)/v(filter_vcp)
 wrdata filter.dat admittance transfer
 
-* precharge conductance at vcp with cal high
+* precharge conductance at vcp with cal high, from a 1 uA step
 alter vfilter_cal dc=$vh
-op
-let held = v(filter_vcp)
-set held = "$&held"
-alter iprobe dc=1u
-op
-let shift = v(filter_vcp) - $held
+dc iprobe 0 1u 1u
+let shift = v(filter_vcp)[1] - v(filter_vcp)[0]
 echo "precharge_shift_per_ua $&shift" >> $measured
-alter iprobe dc=0
+alter vfilter_cal dc=0
 
 * V-to-I start-up with the ramp core's en low
-save i(vstart_meter) v(start_en)
+save vstart_meter#branch v(start_en)
 tran 2n 1.5u 0 2n
 wrdata startup.dat i(vstart_meter) v(start_en)
 .endc

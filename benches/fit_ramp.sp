@@ -2,9 +2,7 @@ fit of the ramp core half-period against the tuning current
 .include cells/bias.spice
 .include cells/vtoi.spice
 .include cells/ramp_core.spice
-.include cells/charge_pump.spice
 .include cells/divider.spice
-.include cells/clock_buffer.spice
 
 vsupply vdd 0 {vdd}
 
@@ -39,33 +37,33 @@ vcore_enable core_enable_source 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 xcore_enable core_enable_source core_enable vdd 0 bench_buffer
 xcore core_itune core_enable phi p1 p2 vdd 0 ramp_core
 
-* phi into the divider, p1 and p2 into the clock buffers with their gates closed
+* phi into the divider, p1 and p2 into the clock buffers' first inverter
 xdivider phi off sel6 fb vdd 0 divider
 cw_phi phi 0 20f
 cw_fb fb 0 10f
 cw_p1 p1 0 10f
 cw_p2 p2 0 10f
-xdrive1 p1 off phi1 vdd 0 clock_buffer
-xdrive2 p2 off phi2 vdd 0 clock_buffer
-xload1 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xload2 phi2 0 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xp1_n p1_load p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_p p1_load p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_n p2_load p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_p p2_load p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pump as the iref_cp load, switches off, output held at mid-supply
-xpump off on off on iref_cp off sel6 off pump_out nbias vdd 0 charge_pump
-rpump_out pump_out pump_hold 10k
-vpump_hold pump_hold 0 {vdd/2}
+* pump master as the iref_cp load
+xpump_load iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.csparam vsup={vdd}
 
 .control
 set measured = measured_ramp.txt
 echo "source fit_ramp" > $measured
-save v(vdd) v(phi) i(vtune_meter)
-
-* values that outlive a plot are kept as strings
-op
-let supply = v(vdd)
+save v(vdd) v(phi) vtune_meter#branch
+let supply = vsup
 set vh = "$&supply"
 
-* six periods after the start at bands 0, 5, 10 and 15
+* four periods after the start at bands 0, 5, 10 and 15
+* The run and its step follow a cycle guessed long from the nominal band current (50 uA + 10 uA a
+* code), 15% less current and a 0.4 ns latch delay, so every corner gets its edges. The count starts
+* 70 ns after en, because the sink gate line (a pole near 11 MHz) settles to the running core's load.
 foreach band 0 5 10 15
   let bit0 = $vh*($band - 2*floor($band/2))
   let bit1 = $vh*(floor($band/2) - 2*floor($band/4))
@@ -75,30 +73,29 @@ foreach band 0 5 10 15
   alter vband1 dc=$&bit1
   alter vband2 dc=$&bit2
   alter vband3 dc=$&bit3
-  op
-  let guess = i(vtune_meter)
-  let cycle = 1/(1e8 + 1e12*guess)
+  let guess = 50e-6 + 10e-6*$band
+  let cycle = 2*(170e-15/(0.85*guess) + 0.4e-9)
   let step = cycle/100
-  let start = 30n + 3*cycle
-  let stop = start + 8*cycle
+  let start = 70n + 2*cycle
+  let stop = start + 5.5*cycle
   set start = "$&start"
   tran $&step $&stop 0 $&step
   let half = v(vdd)[0]/2
-  let first = -1
-  let last = -1
+  let first_edge = -1
+  let final_edge = -1
   let tune_mean = 0
-  meas tran first when v(phi)=half rise=1 td=$start > /dev/null
-  meas tran last when v(phi)=half rise=7 td=$start > /dev/null
-  if first < 0 or last < 0 or last <= first
+  meas tran first_edge when v(phi)=half rise=1 td=$start
+  meas tran final_edge when v(phi)=half rise=5 td=$start
+  if first_edge < 0 or final_edge < 0 or final_edge <= first_edge
     echo "band $band: phi edges not found"
     quit 1
   end
-  meas tran tune_mean avg i(vtune_meter) from=first to=last > /dev/null
+  meas tran tune_mean avg i(vtune_meter) from=$&first_edge to=$&final_edge
   if tune_mean <= 0
     echo "band $band: no tuning current"
     quit 1
   end
-  let half_period = (last - first)/12
+  let half_period = (final_edge - first_edge)/8
   echo "ramp_current_$band $&tune_mean" >> $measured
   echo "ramp_half_period_$band $&half_period" >> $measured
 end

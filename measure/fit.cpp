@@ -313,10 +313,11 @@ Filter fit_filter(const Response& response)
     const double tau3 = sum / weight;
     require(positive(tau3), "filter: r3 c3 is not positive");
 
+    // the loop's own range, below the distributed resistors' parasitic poles
     std::vector<size_t> used;
     for (size_t i = 0; i < response.frequency.size(); ++i)
-        if (response.frequency[i] <= 50e6) used.push_back(i);
-    require(used.size() >= 10, "filter: fewer than ten points up to 50 MHz");
+        if (response.frequency[i] <= 20e6) used.push_back(i);
+    require(used.size() >= 10, "filter: fewer than ten points up to 20 MHz");
 
     const auto solve = [&](double tau1, std::vector<double>& capacitors) {
         std::vector<std::vector<double>> rows;
@@ -437,19 +438,24 @@ int fit_command(const std::vector<std::string>& args)
         if (band > 0) require(band_ua[band] > band_ua[band - 1], "band " + std::to_string(band) + ": the current does not rise");
     }
 
-    // comparators and the fine converter inside their window
-    const Columns rising = read_columns(dir + "sweep_rising.dat", 5);
-    const Columns falling = read_columns(dir + "sweep_falling.dat", 5);
-    require(rising.names[1] == "v(vctrl)" && rising.names[2] == "i(vtune_meter)" && rising.names[3] == "v(vlow)" &&
-                rising.names[4] == "v(vhigh)",
-            "sweep_rising.dat: unexpected columns");
-    require(falling.names == rising.names, "sweep_falling.dat: unexpected columns");
-    const double vlow = trip(falling.values[1], falling.values[3], vdd / 2, true, "vlow on the falling sweep");
-    const double vhigh = trip(rising.values[1], rising.values[4], vdd / 2, true, "vhigh on the rising sweep");
-    const double vlow_release = trip(rising.values[1], rising.values[3], vdd / 2, false, "vlow on the rising sweep");
-    const double vhigh_release = trip(falling.values[1], falling.values[4], vdd / 2, false, "vhigh on the falling sweep");
+    // comparators and the fine converter inside their window, from a triangle of vctrl
+    const Columns sweep = read_columns(dir + "sweep.dat", 5);
+    require(sweep.names[1] == "v(vctrl)" && sweep.names[2] == "i(vtune_meter)" && sweep.names[3] == "v(vlow)" &&
+                sweep.names[4] == "v(vhigh)",
+            "sweep.dat: unexpected columns");
+    const auto& control = sweep.values[1];
+    const size_t top = std::max_element(control.begin(), control.end()) - control.begin();
+    require(top > 10 && top + 10 < control.size(), "sweep.dat: vctrl does not rise and fall");
+    const auto half = [&](size_t column, bool rising) {
+        return rising ? std::vector<double>(sweep.values[column].begin(), sweep.values[column].begin() + top + 1)
+                      : std::vector<double>(sweep.values[column].begin() + top, sweep.values[column].end());
+    };
+    const double vlow = trip(half(1, false), half(3, false), vdd / 2, true, "vlow on the falling ramp");
+    const double vhigh = trip(half(1, true), half(4, true), vdd / 2, true, "vhigh on the rising ramp");
+    const double vlow_release = trip(half(1, true), half(3, true), vdd / 2, false, "vlow on the rising ramp");
+    const double vhigh_release = trip(half(1, false), half(4, false), vdd / 2, false, "vhigh on the falling ramp");
     require(vlow < vmid && vmid < vhigh, "the comparator thresholds do not straddle vmid");
-    const Fine fine = fit_fine(rising.values[1], rising.values[2], vmid, vlow, vhigh);
+    const Fine fine = fit_fine(half(1, true), half(2, true), vmid, vlow, vhigh);
 
     // tuning path, the band with more lag at 1.5 MHz
     Tuning tuning;

@@ -41,8 +41,8 @@ int analyse_command(const Parameters& p) {
     const OperatingPoint point = operating_point(p, band, vctrl);
     const LoopGain gain = loop_gain(p, ratio, point);
     const LoopFigures figures = analyse(gain);
-    const LoopFigures low = analyse(loop_gain(p, ratio, operating_point(p, band, p.vlow_v)));
-    const LoopFigures high = analyse(loop_gain(p, ratio, operating_point(p, band, p.vhigh_v)));
+    const LoopFigures low = analyse(loop_gain(p, ratio, drifted_lock_point(p, ratio, band, p.vlow_v)));
+    const LoopFigures high = analyse(loop_gain(p, ratio, drifted_lock_point(p, ratio, band, p.vhigh_v)));
 
     print("bandwidth_" + n + "_mhz", figures.bandwidth_hz * 1e-6);
     print("phase_margin_" + n + "_deg", figures.phase_margin_deg);

@@ -157,6 +157,22 @@ OperatingPoint operating_point(const Parameters& p, unsigned band, double vctrl_
   return point;
 }
 
+OperatingPoint drifted_lock_point(const Parameters& p, unsigned ratio, unsigned band, double vctrl_v) {
+  const double target = ratio * p.reference_mhz * 1e6;
+  const double ramp_s = 0.5 / target - p.latch_delay_ps * 1e-12;
+  if (ramp_s <= 0) throw std::runtime_error("analysis: latch delay exceeds the half-period");
+  OperatingPoint point;
+  point.band = band;
+  point.vctrl_v = vctrl_v;
+  point.itune_a = p.ramp_charge_fc * 1e-15 / ramp_s;
+  point.frequency_hz = target;
+  const double q = p.ramp_charge_fc * 1e-15;
+  const double hz_per_a = 2 * target * target * q / (point.itune_a * point.itune_a);
+  const double a_per_v = (p.fine_gain_ua_per_v + 2 * p.fine_curvature_ua_per_v2 * (vctrl_v - p.vmid_v)) * 1e-6;
+  point.vco_hz_per_v = hz_per_a * a_per_v;
+  return point;
+}
+
 LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& point) {
   LoopGain gain;
   gain.pump_a = 0.5 * (p.pump_up_share(ratio) + p.pump_down_share(ratio)) * point.itune_a;

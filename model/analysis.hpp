@@ -48,6 +48,9 @@ unsigned search_band(const Parameters&, unsigned ratio);
 // vctrl on a band for the target frequency, from the half-period equation
 double lock_vctrl(const Parameters&, unsigned ratio, unsigned band);
 OperatingPoint operating_point(const Parameters&, unsigned band, double vctrl_v);
+// in lock at the target frequency with vctrl moved to vctrl_v, as after a drift of the band current:
+// itune stays at the lock current and only the fine gain follows vctrl
+OperatingPoint drifted_lock_point(const Parameters&, unsigned ratio, unsigned band, double vctrl_v);
 LoopGain loop_gain(const Parameters&, unsigned ratio, const OperatingPoint&);
 
 }  // namespace alyramp

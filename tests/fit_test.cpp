@@ -119,18 +119,17 @@ void write_blocks(const std::string& dir, const Blocks& b)
                   31e-9, 31e-9 + (b.divider_ps + 10) * 1e-12, 41e-9, 41e-9 + (b.divider_ps - 10) * 1e-12);
     timing << line;
 
-    // sweeps of band 8, each comparator switching on its own side of the hysteresis
-    for (int direction : {1, -1}) {
-        std::ofstream sweep(dir + (direction > 0 ? "/sweep_rising.dat" : "/sweep_falling.dat"));
-        sweep << " v-sweep v(vctrl) i(vtune_meter) v(vlow) v(vhigh)\n";
-        for (int k = 0; k <= 240; ++k) {
-            const double v = direction > 0 ? 0.3 + 0.005 * k : 1.5 - 0.005 * k;
-            const double low_trip = direction > 0 ? b.vlow + b.hysteresis : b.vlow;
-            const double high_trip = direction > 0 ? b.vhigh : b.vhigh - b.hysteresis;
-            std::snprintf(line, sizeof line, "%.12e %.12e %.12e %.12e %.12e\n", v, v, b.tune(v),
-                          comparator(v, low_trip, true), comparator(v, high_trip, false));
-            sweep << line;
-        }
+    // a triangle of vctrl at band 8, each comparator switching on its own side of the hysteresis
+    std::ofstream sweep(dir + "/sweep.dat");
+    sweep << " time v(vctrl) i(vtune_meter) v(vlow) v(vhigh)\n";
+    for (int k = 0; k <= 480; ++k) {
+        const bool rising = k <= 240;
+        const double v = rising ? 0.3 + 0.005 * k : 1.5 - 0.005 * (k - 240);
+        const double low_trip = rising ? b.vlow + b.hysteresis : b.vlow;
+        const double high_trip = rising ? b.vhigh : b.vhigh - b.hysteresis;
+        std::snprintf(line, sizeof line, "%.12e %.12e %.12e %.12e %.12e\n", k * 0.25e-6, v, b.tune(v),
+                      comparator(v, low_trip, true), comparator(v, high_trip, false));
+        sweep << line;
     }
 
     for (int index : {0, 1}) {
@@ -288,23 +287,23 @@ void refused(const std::string& root)
         {"repeated name", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3", "band_current_4"); }},
         {"missing name", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "ramp_current_10", "ramp_level_10"); }},
         {"no source line", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "source fit_ramp", ""); }},
-        {"short sweep row", [](const std::string& dir) { spoil(dir + "/sweep_rising.dat", "\n3.0", "\n3.0 1\n3.0"); }},
+        {"short sweep row", [](const std::string& dir) { spoil(dir + "/sweep.dat", "\n2.5", "\n2.5 1\n2.5"); }},
         {"pump with its sign swapped", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "pump_down_n5 ", "pump_down_n5 -"); }},
         {"falling band current", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_9 1.400000000000e-04", "band_current_9 1e-6"); }},
         {"detector pulse ending before it starts", [](const std::string& dir) { spoil(dir + "/measured_timing.txt", "up_fall ", "up_fall -"); }},
         {"comparator that never trips", [](const std::string& dir) {
-             std::ifstream in(dir + "/sweep_rising.dat");
+             std::ifstream in(dir + "/sweep.dat");
              std::ostringstream out;
              std::string line;
              std::getline(in, line);
              out << line << "\n";
              while (std::getline(in, line)) {
                  std::istringstream words(line);
-                 double v, c, i, low, high;
-                 words >> v >> c >> i >> low >> high;
-                 out << v << " " << c << " " << i << " " << low << " 0\n";
+                 double t, v, i, low, high;
+                 words >> t >> v >> i >> low >> high;
+                 out << t << " " << v << " " << i << " " << low << " 0\n";
              }
-             std::ofstream(dir + "/sweep_rising.dat") << out.str();
+             std::ofstream(dir + "/sweep.dat") << out.str();
          }},
         {"unwritable output", [](const std::string&) {}},
     };

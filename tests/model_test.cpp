@@ -231,6 +231,16 @@ void analysis() {
     const double gain_want = 2 * 300e6 * 300e6 * 167.607e-15 / (124e-6 * 124e-6) * 45e-6;
     check("oscillator gain", near(point.vco_hz_per_v, gain_want, 1e-3 * gain_want), show(point.vco_hz_per_v, gain_want));
 
+    // a lock point that drifted to the low threshold keeps the lock current, and only the fine gain moves
+    Parameters bent = p;
+    bent.fine_curvature_ua_per_v2 = 10;
+    const OperatingPoint drifted = drifted_lock_point(bent, 6, 7, bent.vlow_v);
+    const OperatingPoint locked = operating_point(bent, 7, lock_vctrl(bent, 6, 7));
+    check("drifted lock current", near(drifted.itune_a, locked.itune_a, 1e-12), show(drifted.itune_a, locked.itune_a));
+    check("drifted lock frequency", near(drifted.frequency_hz, 300e6, 1e-3), show(drifted.frequency_hz, 300e6));
+    const double drift_gain = locked.vco_hz_per_v * (45 + 2 * 10 * (0.55 - 0.9)) / (45 + 2 * 10 * (locked.vctrl_v - 0.9));
+    check("drifted oscillator gain", near(drifted.vco_hz_per_v, drift_gain, 1e-6 * drift_gain), show(drifted.vco_hz_per_v, drift_gain));
+
     // the crossover sits near Icp R1 Kv / (2 pi N), a little lower for the poles
     const LoopGain gain = loop_gain(p, 6, point);
     check("pump current", near(gain.pump_a, 0.333 * 124e-6, 1e-9), show(gain.pump_a, 0.333 * 124e-6));
