@@ -52,6 +52,18 @@ rstart_vcp start_vcp start_control_source 10k
 cw_start_itune start_itune 0 15f
 cw_start_iref start_iref 0 15f
 
+* precharge from an empty filter, cal rising at 20 ns through a kit inverter, with the pump's
+* output capacitance at vcp and the V-to-I input devices at vctrl
+vprecharge_drive precharge_drive 0 pulse({vdd} 0 20n 100p 100p 10u 20u)
+xprecharge_drive_n precharge_cal precharge_drive 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xprecharge_drive_p precharge_cal precharge_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprecharge precharge_vcp precharge_vctrl precharge_cal vdd 0 loop_filter
+xprecharge_pump precharge_vcp 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xprecharge_input 0 precharge_vctrl 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+cw_precharge_vcp precharge_vcp 0 20f
+cw_precharge_vctrl precharge_vctrl 0 10f
+.ic v(xprecharge.plate)=0 v(precharge_vcp)=0 v(precharge_vctrl)=0
+
 .csparam vsup={vdd}
 
 .control
@@ -68,16 +80,10 @@ let admittance = 1/v(filter_vcp)
 let transfer = v(filter_vctrl)/v(filter_vcp)
 wrdata filter.dat admittance transfer
 
-* precharge conductance at vcp with cal high, from a 1 uA step
-alter vfilter_cal dc=$vh
-dc iprobe 0 1u 1u
-let shift = v(filter_vcp)[1] - v(filter_vcp)[0]
-echo "precharge_shift_per_ua $&shift" >> $measured
-alter vfilter_cal dc=0
-
-* V-to-I start-up with the ramp core's en low
-save vstart_meter#branch v(start_en)
+* V-to-I start-up with the ramp core's en low, and the precharge
+save vstart_meter#branch v(start_en) v(xprecharge.plate) v(precharge_cal)
 tran 2n 1.5u 0 2n
 wrdata startup.dat i(vstart_meter) v(start_en)
+wrdata precharge.dat v(xprecharge.plate) v(precharge_cal)
 .endc
 .end

@@ -370,16 +370,57 @@ Filter fit_filter(const Response& response)
     return filter;
 }
 
-// the one precharge resistance that gives the model's hold on vcp, the C1 plate and vctrl the
-// conductance measured at vcp
-double fit_precharge(double conductance, double r1, double r3)
+// time for the C1 plate to rise from an empty filter to 1 - 1/e of vmid, with every node held to
+// vmid through rp as the model holds them. The plate is matched, not vctrl, because the model's hold
+// on vctrl alone settles that node within nanoseconds.
+double precharge_delay(const Filter& f, double rp, double vmid)
 {
-    require(positive(conductance), "precharge: the conductance is not positive");
-    const auto model = [&](double r) { return 1 / r + 1 / (r1 + r) + 1 / (r3 + r); };
-    double low = 1, high = 1e12;
-    for (int k = 0; k < 200; ++k) {
+    const double level = vmid * (1 - std::exp(-1.0));
+    const double fastest = std::min({f.r1, f.r3, rp}) * std::min({f.c1, f.c2, f.c3});
+    const double dt = 0.05 * fastest;
+    std::array<double, 3> v{};  // vcp, c1, vctrl
+    const auto slope = [&](const std::array<double, 3>& x) {
+        const double into_c1 = (x[0] - x[1]) / f.r1, into_c3 = (x[0] - x[2]) / f.r3;
+        return std::array<double, 3>{((vmid - x[0]) / rp - into_c1 - into_c3) / f.c2, (into_c1 + (vmid - x[1]) / rp) / f.c1,
+                                     (into_c3 + (vmid - x[2]) / rp) / f.c3};
+    };
+    double t = 0;
+    while (v[1] < level) {
+        const auto k1 = slope(v);
+        std::array<double, 3> x;
+        for (int i = 0; i < 3; ++i) x[i] = v[i] + 0.5 * dt * k1[i];
+        const auto k2 = slope(x);
+        for (int i = 0; i < 3; ++i) x[i] = v[i] + 0.5 * dt * k2[i];
+        const auto k3 = slope(x);
+        for (int i = 0; i < 3; ++i) x[i] = v[i] + dt * k3[i];
+        const auto k4 = slope(x);
+        const double before = v[1];
+        for (int i = 0; i < 3; ++i) v[i] += dt / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+        if (v[1] >= level) return t + dt * (level - before) / (v[1] - before);
+        t += dt;
+        if (t > 1e-3) throw MeasureError("precharge: the model does not reach the level in 1 ms");
+    }
+    return t;
+}
+
+// the precharge resistance that gives the model the measured rise of vctrl after cal
+double fit_precharge(const std::vector<double>& time, const std::vector<double>& plate, const std::vector<double>& cal,
+                     double vdd, double vmid, const Filter& filter)
+{
+    const auto rising = crossings(time, cal, vdd / 2, Edge::rising, 0.1 * vdd);
+    require(rising.size() == 1, "precharge: " + std::to_string(rising.size()) + " cal edges, not one");
+    const double level = vmid * (1 - std::exp(-1.0));
+    const auto reached = crossings(time, plate, level, Edge::rising, 0.01 * vdd);
+    require(!reached.empty() && reached[0] > rising[0], "precharge: the plate never rises to 63% of vmid after cal");
+    require(plate.back() > 0.98 * vmid && plate.back() < 1.02 * vmid, "precharge: the plate does not end at vmid");
+    const double delay = reached[0] - rising[0];
+
+    double low = 10, high = 1e6;
+    require(precharge_delay(filter, low, vmid) < delay && precharge_delay(filter, high, vmid) > delay,
+            "precharge: the rise is outside 10 ohm to 1 Mohm");
+    for (int k = 0; k < 50; ++k) {
         const double middle = std::sqrt(low * high);
-        (model(middle) > conductance ? low : high) = middle;
+        (precharge_delay(filter, middle, vmid) < delay ? low : high) = middle;
     }
     return std::sqrt(low * high);
 }
@@ -469,7 +510,9 @@ int fit_command(const std::vector<std::string>& args)
 
     // filter and precharge
     const Filter filter = fit_filter(read_response(dir + "filter.dat"));
-    const double precharge_ohm = fit_precharge(1e-6 / measured("precharge_shift_per_ua"), filter.r1, filter.r3);
+    const Columns precharge = read_columns(dir + "precharge.dat", 3);
+    const double precharge_ohm =
+        fit_precharge(precharge.values[0], precharge.values[1], precharge.values[2], vdd, vmid, filter);
 
     // pump per ratio against iref_cp, then iref_cp against itune
     std::map<std::string, double> shares;

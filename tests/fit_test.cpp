@@ -90,10 +90,25 @@ void write_blocks(const std::string& dir, const Blocks& b)
            << "\npump_down_tune_n" << ratio << " " << b.itune << "\n";
     }
 
-    std::ofstream filter(dir + "/measured_filter.txt");
-    const double conductance = 1 / b.precharge + 1 / (b.r1 + b.precharge) + 1 / (b.r3 + b.precharge);
-    std::snprintf(line, sizeof line, "source fit_filter\nprecharge_shift_per_ua %.12e\n", 1e-6 / conductance);
-    filter << line;
+    std::ofstream(dir + "/measured_filter.txt") << "source fit_filter\n";
+
+    // precharge of the model's three nodes from empty, by forward Euler in 1 ps steps, cal rising at 20 ns
+    std::ofstream precharge(dir + "/precharge.dat");
+    precharge << " time v(xprecharge.plate) v(precharge_cal)\n";
+    double vcp = 0, plate = 0, vctrl = 0;
+    const double vmid = b.vdd / 2;
+    for (int k = 0; k <= 1500; ++k) {
+        const double t = k * 1e-9;
+        std::snprintf(line, sizeof line, "%.12e %.12e %.12e\n", t, plate, t < 19.5e-9 ? 0.0 : t > 20.5e-9 ? 1.8 : 0.9);
+        precharge << line;
+        for (int step = 0; step < 1000; ++step) {
+            if (t + step * 1e-12 < 20e-9) break;
+            const double into_c1 = (vcp - plate) / b.r1, into_c3 = (vcp - vctrl) / b.r3;
+            vcp += 1e-12 * ((vmid - vcp) / b.precharge - into_c1 - into_c3) / b.c2;
+            plate += 1e-12 * (into_c1 + (vmid - plate) / b.precharge) / b.c1;
+            vctrl += 1e-12 * (into_c3 + (vmid - vctrl) / b.precharge) / b.c3;
+        }
+    }
 
     std::ofstream ramp(dir + "/measured_ramp.txt");
     ramp << "source fit_ramp\n";
@@ -244,7 +259,7 @@ void known_answers(const std::string& root)
     expect(p, "c2_pf", b.c2 * 1e12, 1e-5);
     expect(p, "r3_kohm", b.r3 * 1e-3, 1e-4);
     expect(p, "c3_pf", b.c3 * 1e12, 1e-5);
-    expect(p, "precharge_kohm", b.precharge * 1e-3, 1e-6);
+    expect(p, "precharge_kohm", b.precharge * 1e-3, 0.01 * b.precharge * 1e-3);
 
     expect(p, "pump_up_share_n4", b.pump_up[0] / b.itune, 1e-9);
     expect(p, "pump_up_share_n6", b.pump_up[2] / b.itune, 1e-9);
@@ -282,6 +297,7 @@ void refused(const std::string& root)
     const Blocks b;
     const std::map<std::string, std::function<void(const std::string&)>> cases = {
         {"missing filter table", [](const std::string& dir) { std::filesystem::remove(dir + "/filter.dat"); }},
+        {"missing precharge table", [](const std::string& dir) { std::filesystem::remove(dir + "/precharge.dat"); }},
         {"missing measured file", [](const std::string& dir) { std::filesystem::remove(dir + "/measured_timing.txt"); }},
         {"garbled band current", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3 ", "band_current_3 x"); }},
         {"repeated name", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3", "band_current_4"); }},
