@@ -26,6 +26,15 @@ done
 cd "$dir"
 rm -f measured_*.txt
 for name in dc filter ramp timing; do
+  # the ramp deck sizes its runs from the band currents that fit_dc measured
+  if [ "$name" = ramp ]; then
+    for band in 0 8 15; do
+      value=$(awk -v name="band_current_$band" '$1 == name { print $2 }' measured_dc.txt)
+      [ -n "$value" ] || { echo "fit: no band_current_$band in $dir/measured_dc.txt" >&2; exit 1; }
+      echo ".param current_$band=$value"
+    done > ramp_currents.spice
+    sed -i "1a .include ramp_currents.spice" fit_ramp.sp
+  fi
   status=0
   ngspice -b "fit_$name.sp" > "fit_$name.log" 2>&1 || status=$?
   if [ "$status" -ne 0 ] || grep -qi '^error\|simulation interrupted\|no convergence' "fit_$name.log"; then

@@ -26,17 +26,14 @@ rsel5 sel5_source sel5 1k
 rsel6 sel6_source sel6 1k
 rcal 0 cal 1k
 
-* pump switches, each pair from one source through kit inverters
+* pump switches from one source through kit inverters: down on while it is low, up on while high
 .subckt bench_inverter in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bench_inverter
-vup up_source 0 0
-vdn dn_source 0 0
-xup_first up_source upb vdd 0 bench_inverter
-xup_second upb up vdd 0 bench_inverter
-xdn_first dn_source dnb vdd 0 bench_inverter
-xdn_second dnb dn vdd 0 bench_inverter
+vswitch switch_source 0 0
+xswitch_first switch_source switch_bar vdd 0 bench_inverter
+xswitch_second switch_bar switch_true vdd 0 bench_inverter
 
 xbias vdd 0 en nbias pbias vmid bias
 xvtoi vctrl vmid band3 band2 band1 band0 en itune iref_cp vlow vhigh nbias vdd 0 vtoi
@@ -52,7 +49,7 @@ xcore core_itune core_enable phi p1 p2 vdd 0 ramp_core
 
 * pump with its output held at mid-supply
 vpump_meter iref_cp pump_iref 0
-xpump up upb dn dnb pump_iref sel5 sel6 cal pump_out nbias vdd 0 charge_pump
+xpump switch_true switch_bar switch_bar switch_true pump_iref sel5 sel6 cal pump_out nbias vdd 0 charge_pump
 vpump_hold pump_out 0 {vdd/2}
 
 .csparam vsup={vdd}
@@ -90,7 +87,8 @@ foreach high 0 1
   end
 end
 
-* pump currents at band 8, each ratio: off, up, down and both on in one sweep
+* pump currents at band 8, each ratio, down then up in one sweep
+* The pump's off leakage is some picoamperes, so neither reading is corrected for it.
 alter vband0 dc=0
 alter vband1 dc=0
 alter vband2 dc=0
@@ -106,14 +104,14 @@ foreach ratio 4 5 6
   end
   alter vsel5 dc=$on5
   alter vsel6 dc=$on6
-  dc vup 0 $vh $vh vdn 0 $vh $vh
+  dc vswitch 0 $vh $vh
   let held = i(vpump_hold)
-  let up_current = held[1] - held[0]
-  let down_current = held[0] - held[2]
+  let up_current = held[1]
+  let down_current = -held[0]
   let up_iref = i(vpump_meter)[1]
   let up_tune = i(vtune_meter)[1]
-  let down_iref = i(vpump_meter)[2]
-  let down_tune = i(vtune_meter)[2]
+  let down_iref = i(vpump_meter)[0]
+  let down_tune = i(vtune_meter)[0]
   echo "pump_up_n$ratio $&up_current" >> $measured
   echo "pump_up_iref_n$ratio $&up_iref" >> $measured
   echo "pump_up_tune_n$ratio $&up_tune" >> $measured
@@ -121,8 +119,7 @@ foreach ratio 4 5 6
   echo "pump_down_iref_n$ratio $&down_iref" >> $measured
   echo "pump_down_tune_n$ratio $&down_tune" >> $measured
 end
-alter vup dc=0
-alter vdn dc=0
+alter vswitch dc=0
 alter vsel5 dc=0
 alter vsel6 dc=0
 

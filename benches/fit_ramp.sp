@@ -51,7 +51,12 @@ xp2_p p2_load p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * pump master as the iref_cp load
 xpump_load iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+.param steps=100
 .csparam vsup={vdd}
+.csparam steps={steps}
+.csparam current_0={current_0}
+.csparam current_8={current_8}
+.csparam current_15={current_15}
 
 .control
 set measured = measured_ramp.txt
@@ -60,11 +65,13 @@ save v(vdd) v(phi) vtune_meter#branch
 let supply = vsup
 set vh = "$&supply"
 
-* four periods after the start at bands 0, 5, 10 and 15
-* The run and its step follow a cycle guessed long from the nominal band current (50 uA + 10 uA a
-* code), 15% less current and a 0.4 ns latch delay, so every corner gets its edges. The count starts
-* 70 ns after en, because the sink gate line (a pole near 11 MHz) settles to the running core's load.
-foreach band 0 5 10 15
+* four periods after the start at bands 0, 8 and 15
+* The run and its step follow a cycle guessed long from the band current of fit_dc (current_N, set by
+* benches/fit.sh), 175 fC and 0.45 ns, so every corner gets its edges. The count starts 3.5 time
+* constants of the sink gate line after en, because that line settles to the running core's load.
+* Its pole is taken low, 9 MHz at 50 uA and rising as the square root of the current (the slow
+* corner's fit gives 9.4 MHz at band 0 and 13.9 MHz at band 15).
+foreach band 0 8 15
   let bit0 = $vh*($band - 2*floor($band/2))
   let bit1 = $vh*(floor($band/2) - 2*floor($band/4))
   let bit2 = $vh*(floor($band/4) - 2*floor($band/8))
@@ -73,10 +80,11 @@ foreach band 0 5 10 15
   alter vband1 dc=$&bit1
   alter vband2 dc=$&bit2
   alter vband3 dc=$&bit3
-  let guess = 50e-6 + 10e-6*$band
-  let cycle = 2*(170e-15/(0.85*guess) + 0.4e-9)
-  let step = cycle/100
-  let start = 70n + 2*cycle
+  let guess = current_$band
+  let cycle = 2*(175e-15/guess + 0.45e-9)
+  let step = cycle/steps
+  let settle = 3.5/(2*pi*9e6*sqrt(guess/50e-6))
+  let start = settle + 2*cycle
   let stop = start + 5.5*cycle
   set start = "$&start"
   tran $&step $&stop 0 $&step

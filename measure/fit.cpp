@@ -21,7 +21,7 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 using complex = std::complex<double>;
 
-const std::array<int, 4> ramp_bands = {0, 5, 10, 15};
+const std::array<int, 3> ramp_bands = {0, 8, 15};
 const std::array<int, 2> tuning_bands = {0, 15};
 
 // the reference and the control window are the specification's, not a bench result

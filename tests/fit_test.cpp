@@ -112,7 +112,7 @@ void write_blocks(const std::string& dir, const Blocks& b)
 
     std::ofstream ramp(dir + "/measured_ramp.txt");
     ramp << "source fit_ramp\n";
-    for (int band : {0, 5, 10, 15}) {
+    for (int band : {0, 8, 15}) {
         const double current = b.band_current(band);
         std::snprintf(line, sizeof line, "ramp_current_%d %.12e\nramp_half_period_%d %.12e\n", band, current, band,
                       b.charge_fc * 1e-15 / current + b.latch_delay_ps * 1e-12);
@@ -301,7 +301,7 @@ void refused(const std::string& root)
         {"missing measured file", [](const std::string& dir) { std::filesystem::remove(dir + "/measured_timing.txt"); }},
         {"garbled band current", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3 ", "band_current_3 x"); }},
         {"repeated name", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3", "band_current_4"); }},
-        {"missing name", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "ramp_current_10", "ramp_level_10"); }},
+        {"missing name", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "ramp_current_8", "ramp_level_8"); }},
         {"no source line", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "source fit_ramp", ""); }},
         {"short sweep row", [](const std::string& dir) { spoil(dir + "/sweep.dat", "\n2.5", "\n2.5 1\n2.5"); }},
         {"pump with its sign swapped", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "pump_down_n5 ", "pump_down_n5 -"); }},
