@@ -64,6 +64,10 @@ cw_precharge_vcp precharge_vcp 0 20f
 cw_precharge_vctrl precharge_vctrl 0 10f
 .ic v(xprecharge.plate)=0 v(precharge_vcp)=0 v(precharge_vctrl)=0
 
+* Gear integration is used because trap rings from step to step in the meter current of the start-up
+* copy, by about 2% with the 2 ns step.
+.option method=gear
+
 .csparam vsup={vdd}
 
 .control

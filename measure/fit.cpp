@@ -425,9 +425,8 @@ double fit_precharge(const std::vector<double>& time, const std::vector<double>&
     return std::sqrt(low * high);
 }
 
-// from the enable edge until itune stays within 5% of its value at the end. The V-to-I leaves a tail
-// of about 0.3% a microsecond (its 20 us gate filter) and a 2% step near 0.9 us (the end of its
-// bypass), so a tighter band would time those and not the start.
+// from the enable edge until itune stays within 2% of its value at the end. The V-to-I leaves a tail
+// of about 0.3% a microsecond (its 20 us gate filter), so a tighter band would time the tail.
 double fit_startup(const std::vector<double>& time, const std::vector<double>& current, const std::vector<double>& enable,
                    double vdd)
 {
@@ -437,7 +436,7 @@ double fit_startup(const std::vector<double>& time, const std::vector<double>& c
     require(positive(final_value), "start-up: no final current");
     size_t last = 0;
     for (size_t i = 0; i < current.size(); ++i)
-        if (std::abs(current[i] - final_value) > 0.05 * final_value) last = i;
+        if (std::abs(current[i] - final_value) > 0.02 * final_value) last = i;
     require(last + 1 < current.size(), "start-up: itune never settles");
     require(time[last] > rising[0], "start-up: itune settled before the enable edge");
     require(time[last] < 0.9 * time.back(), "start-up: itune settles only in the last tenth of the run");

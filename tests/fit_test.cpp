@@ -268,7 +268,7 @@ void known_answers(const std::string& root)
     expect(p, "reset_delay_ps", b.reset_ps, 1e-3);
     expect(p, "detector_delay_ps", b.detector_ps, 1e-3);
     expect(p, "divider_delay_ps", b.divider_ps, 1e-3);
-    expect(p, "startup_ns", 100 * std::log(20.0), 1.0);
+    expect(p, "startup_ns", 100 * std::log(50.0), 1.0);
     expect(p, "vdd_v", 1.8, 1e-12);
     expect(p, "reference_mhz", 50, 1e-12);
 
