@@ -141,8 +141,9 @@ alter vband0 dc=0
 alter vband1 dc=0
 alter vband2 dc=0
 alter vband3 dc=$vh
-* A dc sweep here needs gmin stepping at every point, so the triangle is a transient of 120 us, slow
-* enough that the tuning path lags by well under a millivolt.
+* Under the sign-off's ngspice settings a dc sweep of this deck takes gmin stepping at every point
+* (7 minutes at typical), so the triangle is a transient of 120 us, slow enough that the tuning path
+* lags by well under a millivolt.
 let lowest = 0.3
 let highest = $vh - 0.3
 set lowest = "$&lowest"
