@@ -12,6 +12,10 @@
 
 using namespace alyramp;
 
+namespace alyramp {
+int fit_command(const std::vector<std::string>& args);
+}
+
 namespace {
 
 void figure(const std::string& prefix, const std::string& name, double value)
@@ -35,7 +39,8 @@ int usage()
                  "       alymeas tuning FILE\n"
                  "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
                  "       alymeas gate VDD IN GATE_EN OUT FILE...\n"
-                 "       alymeas toggles [--check DECK | --write DECK]\n");
+                 "       alymeas toggles [--check DECK | --write DECK]\n"
+                 "       alymeas fit DIR PARAMS\n");
     return 2;
 }
 
@@ -187,6 +192,7 @@ int main(int argc, char** argv)
         if (command == "spur") return spur(args);
         if (command == "gate") return gate(args);
         if (command == "toggles") return toggles(args);
+        if (command == "fit") return fit_command(args);
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "alymeas: %s\n", error.what());

@@ -17,6 +17,11 @@ complex pole(double omega, double pole_hz) {
   return 1.0 / complex(1, omega / (2 * pi * pole_hz));
 }
 
+complex zero(double omega, double zero_hz) {
+  if (std::isinf(zero_hz)) return 1;
+  return complex(1, omega / (2 * pi * zero_hz));
+}
+
 double pole_phase(double omega, double pole_hz) {
   if (std::isinf(pole_hz)) return 0;
   return -std::atan(omega / (2 * pi * pole_hz));
@@ -55,7 +60,8 @@ complex LoopGain::filter(double omega) const {
 // against 2 pi vco_hz_per_v of the oscillator.
 complex LoopGain::continuous(double omega) const {
   const complex s(0, omega);
-  return pump_a / (2 * pi) * filter(omega) * (2 * pi * vco_hz_per_v) * pole(omega, pole1_hz) * pole(omega, pole2_hz) /
+  return pump_a / (2 * pi) * filter(omega) * (2 * pi * vco_hz_per_v) * pole(omega, pole1_hz) * zero(omega, zero_hz) *
+         pole(omega, pole2_hz) /
          (s * double(ratio));
 }
 
@@ -63,8 +69,8 @@ double LoopGain::continuous_phase_rad(double omega) const {
   const complex s(0, omega);
   complex admittance = s * c2 + s * c1 / (1.0 + s * r1 * c1);
   if (c3 > 0) admittance += s * c3 / (1.0 + s * r3 * c3);
-  return -std::arg(admittance) - std::atan(omega * r3 * c3) + pole_phase(omega, pole1_hz) +
-         pole_phase(omega, pole2_hz) - pi / 2;
+  return -std::arg(admittance) - std::atan(omega * r3 * c3) + pole_phase(omega, pole1_hz) -
+         pole_phase(omega, zero_hz) + pole_phase(omega, pole2_hz) - pi / 2;
 }
 
 // The detector is taken in its exact sampled form, a charge once a reference period and the fb
@@ -151,6 +157,22 @@ OperatingPoint operating_point(const Parameters& p, unsigned band, double vctrl_
   return point;
 }
 
+OperatingPoint drifted_lock_point(const Parameters& p, unsigned ratio, unsigned band, double vctrl_v) {
+  const double target = ratio * p.reference_mhz * 1e6;
+  const double ramp_s = 0.5 / target - p.latch_delay_ps * 1e-12;
+  if (ramp_s <= 0) throw std::runtime_error("analysis: latch delay exceeds the half-period");
+  OperatingPoint point;
+  point.band = band;
+  point.vctrl_v = vctrl_v;
+  point.itune_a = p.ramp_charge_fc * 1e-15 / ramp_s;
+  point.frequency_hz = target;
+  const double q = p.ramp_charge_fc * 1e-15;
+  const double hz_per_a = 2 * target * target * q / (point.itune_a * point.itune_a);
+  const double a_per_v = (p.fine_gain_ua_per_v + 2 * p.fine_curvature_ua_per_v2 * (vctrl_v - p.vmid_v)) * 1e-6;
+  point.vco_hz_per_v = hz_per_a * a_per_v;
+  return point;
+}
+
 LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& point) {
   LoopGain gain;
   gain.pump_a = 0.5 * (p.pump_up_share(ratio) + p.pump_down_share(ratio)) * point.itune_a;
@@ -162,6 +184,7 @@ LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& po
   gain.r3 = p.r3_kohm * 1e3;
   gain.c3 = p.c3_pf * 1e-12;
   gain.pole1_hz = p.tuning_pole1_mhz * 1e6;
+  gain.zero_hz = p.tuning_zero_mhz * 1e6;
   gain.pole2_hz = p.tuning_pole2_mhz * 1e6;
   gain.sampling_period_s = 1e-6 / p.reference_mhz;
   return gain;

@@ -14,6 +14,7 @@ struct LoopGain {
   unsigned ratio = 4;
   double r1 = 0, c1 = 0, c2 = 0, r3 = 0, c3 = 0;
   double pole1_hz = std::numeric_limits<double>::infinity();
+  double zero_hz = std::numeric_limits<double>::infinity();
   double pole2_hz = std::numeric_limits<double>::infinity();
   // reference period of the detector's sampling, 0 for the continuous-time loop
   double sampling_period_s = 0;
@@ -47,6 +48,9 @@ unsigned search_band(const Parameters&, unsigned ratio);
 // vctrl on a band for the target frequency, from the half-period equation
 double lock_vctrl(const Parameters&, unsigned ratio, unsigned band);
 OperatingPoint operating_point(const Parameters&, unsigned band, double vctrl_v);
+// in lock at the target frequency with vctrl moved to vctrl_v, as after a drift of the band current:
+// itune stays at the lock current and only the fine gain follows vctrl
+OperatingPoint drifted_lock_point(const Parameters&, unsigned ratio, unsigned band, double vctrl_v);
 LoopGain loop_gain(const Parameters&, unsigned ratio, const OperatingPoint&);
 
 }  // namespace alyramp
