@@ -187,6 +187,38 @@ Clock load of 24 fF
    The first sizing had 2.5 times the speed needed. Halving the clocked and first-stage devices
    gives 15 fF, and the divider still works at 750 MHz at slow.
 
+model
+-----
+
+dc sweeps of 7.5 minutes under the sign-off settings
+   A dc sweep of vctrl through the V-to-I needed gmin stepping at every point with the simulator
+   settings that sign-off applies, and took 7.5 minutes at typical against 10 s without them. The
+   fit drives vctrl with a 120 us triangle in a transient instead, about 8 s.
+
+Half-periods 1.3% short
+   Half-periods counted 15 ns after enable were 1.3% short, because the sink gate line (a pole of
+   9 to 27 MHz) had not settled. Counting starts 3.5 time constants after enable, estimated per
+   band from the measured band current.
+
+Ramp fit deck of 286 s at fast
+   At -40 C the ramp deck needed about nine Newton iterations a time point. Its runs are sized from
+   the measured band currents and the gate line's settling, and three bands are fitted instead of
+   four, which brings the whole model bench to 269 s at fast.
+
+Precharge resistance from the dc conductance
+   Matching the dc conductance at vcp gave 11.7 kohm against about 3 kohm of real dynamics, and
+   matching vctrl's rise failed because the model's hold settles vctrl in about 1 ns. The fit
+   matches the rise of the C1 plate after cal, 2.2 to 3.3 kohm.
+
+Start-up meter current ringing under trap
+   The meter current of the V-to-I start-up run rang by 1.3% from step to step under trap, which
+   made itune look unsettled. That run uses gear.
+
+Bandwidth of 1.49 MHz at the low threshold
+   The first threshold rows took the search band's current with vctrl at the threshold, which is
+   off the target frequency and never a locked state. The rows now take the lock point after a
+   drift, with the lock current kept and the fine gain taken at the threshold.
+
 Integration
 -----------
 
