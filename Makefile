@@ -15,11 +15,11 @@ $(bin)/alymeas: measure/alymeas.cpp measure/fit.cpp $(measure_sources) $(gate_so
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp measure/gate.cpp measure/fit.cpp
 
-$(bin)/measure_test: tests/measure_test.cpp $(measure_sources)
+$(bin)/measure_test: tests/measure_test.cpp tests/check.hpp $(measure_sources)
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -Imeasure -DALYRAMP_CASES='"$(CURDIR)/tests/cases"' -o $@ tests/measure_test.cpp measure/measure.cpp
 
-$(bin)/gate_test: tests/gate_test.cpp $(measure_sources) $(gate_sources) $(bin)/alymeas
+$(bin)/gate_test: tests/gate_test.cpp tests/check.hpp $(measure_sources) $(gate_sources) $(bin)/alymeas
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -Imeasure -DALYMEAS='"$(CURDIR)/$(bin)/alymeas"' -o $@ tests/gate_test.cpp measure/gate.cpp measure/measure.cpp
 

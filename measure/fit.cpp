@@ -57,9 +57,7 @@ public:
         bool headed = false;
         while (std::getline(lines, line)) {
             ++number;
-            std::istringstream words(line);
-            std::vector<std::string> tokens;
-            for (std::string word; words >> word;) tokens.push_back(word);
+            const std::vector<std::string> tokens = words_of(line);
             if (tokens.empty()) continue;
             const std::string where = path + " line " + std::to_string(number);
             if (tokens.size() != 2) throw MeasureError(where + ": not a name and a value");
@@ -99,9 +97,7 @@ Columns read_columns(const std::string& path, size_t width)
     int number = 0;
     while (std::getline(lines, line)) {
         ++number;
-        std::istringstream words(line);
-        std::vector<std::string> tokens;
-        for (std::string word; words >> word;) tokens.push_back(word);
+        const std::vector<std::string> tokens = words_of(line);
         if (tokens.empty()) continue;
         const std::string where = path + " line " + std::to_string(number);
         if (tokens.size() != width)

@@ -41,6 +41,14 @@ const std::vector<double>& Table::column(const std::string& name) const
     throw MeasureError("no column " + name);
 }
 
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream words(line);
+    std::vector<std::string> tokens;
+    for (std::string word; words >> word;) tokens.push_back(word);
+    return tokens;
+}
+
 Table parse_table(const std::string& text, const std::string& origin)
 {
     Table table;
@@ -49,9 +57,7 @@ Table parse_table(const std::string& text, const std::string& origin)
     int number = 0;
     while (std::getline(lines, line)) {
         ++number;
-        std::istringstream words(line);
-        std::vector<std::string> tokens;
-        for (std::string word; words >> word;) tokens.push_back(word);
+        const std::vector<std::string> tokens = words_of(line);
         if (tokens.empty()) continue;
 
         if (table.names.empty()) {

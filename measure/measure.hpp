@@ -20,6 +20,9 @@ struct Table {
     const std::vector<double>& time() const { return columns.at(0); }
 };
 
+// whitespace-separated fields of one line
+std::vector<std::string> words_of(const std::string& line);
+
 Table read_table(const std::string& path);
 Table parse_table(const std::string& text, const std::string& origin);
 

@@ -1,4 +1,5 @@
 #include "gate.hpp"
+#include "check.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -19,18 +20,8 @@ using namespace alyramp;
 
 namespace {
 
-int passed = 0, failed = 0;
+using checks::check;
 std::string folder;
-
-void check(bool condition, const std::string& what)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
 
 void equal(long value, long expected, const std::string& what)
 {
@@ -40,13 +31,7 @@ void equal(long value, long expected, const std::string& what)
 
 void throws(const std::function<void()>& body, const std::string& what)
 {
-    bool thrown = false;
-    try {
-        body();
-    } catch (const MeasureError&) {
-        thrown = true;
-    }
-    check(thrown, what + " fails");
+    checks::throws<MeasureError>(body, what);
 }
 
 // synthetic gate waveforms: a 300 MHz pulse train on in, gate_en toggles, and out decided per pulse
@@ -405,15 +390,5 @@ int main()
         {"python random", test_python_random},
         {"toggles", test_toggles},
     };
-    for (const auto& [name, body] : tests) {
-        try {
-            body();
-        } catch (const std::exception& error) {
-            check(false, std::string(name) + " threw: " + error.what());
-        }
-    }
-
-    std::filesystem::remove_all(folder);
-    std::printf("gate: %d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return checks::run("gate", tests, [] { std::filesystem::remove_all(folder); });
 }

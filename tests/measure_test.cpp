@@ -1,4 +1,5 @@
 #include "measure.hpp"
+#include "check.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -12,17 +13,7 @@ using namespace alyramp;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool condition, const std::string& what)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
+using checks::check;
 
 void near(double value, double expected, double tolerance, const std::string& what)
 {
@@ -33,13 +24,7 @@ void near(double value, double expected, double tolerance, const std::string& wh
 
 void throws(const std::function<void()>& body, const std::string& what)
 {
-    bool thrown = false;
-    try {
-        body();
-    } catch (const MeasureError&) {
-        thrown = true;
-    }
-    check(thrown, what + " fails");
+    checks::throws<MeasureError>(body, what);
 }
 
 // a trapezoidal pulse train sampled every step
@@ -350,13 +335,5 @@ int main()
         {"spur", test_spur},
         {"tables", test_tables},
     };
-    for (const auto& [name, body] : tests) {
-        try {
-            body();
-        } catch (const std::exception& error) {
-            check(false, std::string(name) + " threw: " + error.what());
-        }
-    }
-    std::printf("measure: %d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return checks::run("measure", tests);
 }
