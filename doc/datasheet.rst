@@ -7,8 +7,9 @@ apart, at 200 to 300 MHz into 1.2 pF each, from 1.8 V ±5% over -40 to 125 C.
 
 Every figure here comes from the schematic: kit transistors with junction areas and estimated wire
 loads, kit resistors and capacitors, simulated in ngspice by the bench named beside it. Nothing is drawn
-or extracted yet. The model, the logic and the layout are not built, so the rows that need them are
-open and listed in signoff/pending.
+or extracted yet. The loop model's figures come from the model fitted at each corner to short block
+simulations (the model bench). The layout is not drawn, so the rows that need it are open and listed
+in signoff/pending.
 
 Operation
 ---------
@@ -1046,7 +1047,7 @@ rows after reference_spur above). The figures that set the loop are these, at ty
      - 45.0, 36.4, 54.7 uA/V
      - vtoi
    * - oscillator gain of the band nearest 300 MHz (typical, slow, fast)
-     - 83, 62, 117 MHz/V
+     - 84, 62, 117 MHz/V
      - vco
    * - pump current over iref_cp at divide by 6, 5, 4
      - 0.998, 0.968, 0.938
@@ -1055,7 +1056,7 @@ rows after reference_spur above). The figures that set the loop are these, at ty
      - within 0.85%
      - charge_pump
    * - detector reset pulse (typical, slow, fast)
-     - 221, 283, 181 ps
+     - 187, 238, 156 ps
      - pfd
    * - divider clock-to-fb delay, the same at every ratio
      - 178 ps
@@ -1132,9 +1133,9 @@ comparison is 1.77 ns and then swings to 2.55 ns before it settles. The spread o
 reference cycles comes from a noiseless transient and is no random jitter.
 
 The reference spur is the narrow-band FM sideband of the 50 MHz ripple on vctrl in the detector and
-pump bench at zero offset. It takes a fixed oscillator gain of 95 MHz/V, the design value, because
-benches share no results. The vco bench measures 83, 62 and 117 MHz/V near 300 MHz at typical, slow
-and fast, so the fast figure is about 1.8 dB optimistic and the slow one 3.7 dB pessimistic.
+pump bench at zero offset. The bench has no oscillator, so its post step takes each corner's
+oscillator gain near 300 MHz from the vco bench (84, 62 and 117 MHz/V at typical, slow and fast),
+typed into benches/pfdcp.sh. That table must follow the vco bench when the oscillator changes.
 
 The plots are drawn by the gnuplot scripts in doc/plots from the same CI run as the table:
 doc/lock_transient.png (phase error at the detector and vctrl of lock_typical) and
