@@ -5,18 +5,23 @@ CONFIG := signoff/alyramp.toml
 
 bin := build/bin
 measure_sources := measure/measure.cpp measure/measure.hpp
+compare_sources := measure/compare.cpp measure/compare.hpp
 
 .PHONY: all test clock_buffer_test lock tuning signoff clean
 
-all: $(bin)/alymeas $(bin)/measure_test $(bin)/alymodel $(bin)/model_test
+all: $(bin)/alymeas $(bin)/measure_test $(bin)/compare_test $(bin)/alymodel $(bin)/model_test
 
-$(bin)/alymeas: measure/alymeas.cpp $(measure_sources)
+$(bin)/alymeas: measure/alymeas.cpp $(measure_sources) $(compare_sources)
 	@mkdir -p $(bin)
-	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp
+	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp measure/compare.cpp
 
 $(bin)/measure_test: tests/measure_test.cpp $(measure_sources)
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -Imeasure -DALYRAMP_CASES='"$(CURDIR)/tests/cases"' -o $@ tests/measure_test.cpp measure/measure.cpp
+
+$(bin)/compare_test: tests/compare_test.cpp $(measure_sources) $(compare_sources)
+	@mkdir -p $(bin)
+	$(CXX) $(CXXFLAGS) -Imeasure -o $@ tests/compare_test.cpp measure/compare.cpp measure/measure.cpp
 
 # loop model around the Verilated logic
 VERILATOR ?= verilator
@@ -62,6 +67,7 @@ $(bin)/model_test: tests/model_test.cpp $(bin)/alymodel $(model_library) $(veril
 
 test: all
 	$(bin)/measure_test
+	$(bin)/compare_test
 	tests/cli.sh $(bin)/alymeas
 	$(bin)/model_test
 

@@ -1,3 +1,4 @@
+#include "compare.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
@@ -31,7 +32,8 @@ int usage()
                  "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--trace OUT]\n"
                  "       alymeas phases VDD PHASE1 PHASE2 START FILE...\n"
                  "       alymeas tuning FILE\n"
-                 "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n");
+                 "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
+                 "       alymeas compare TRANSISTOR_TRACE TRANSISTOR_STEP_S MODEL_TRACE MODEL_STEP_S STEP_PS\n");
     return 2;
 }
 
@@ -121,6 +123,21 @@ int spur(const std::vector<std::string>& args)
     return 0;
 }
 
+int compare(const std::vector<std::string>& args)
+{
+    if (args.size() != 5) return usage();
+    const PhaseTrace transistor = read_transistor_trace(args[0]);
+    const PhaseTrace model = read_model_trace(args[2]);
+    const StepComparison result = compare_step(transistor, number(args[1], "transistor step time"), model,
+                                               number(args[3], "model step time"), number(args[4], "step"));
+    figure("", "model_error_pct", result.worst_pct);
+    figure("", "compared_cycles", result.cycles);
+    figure("", "worst_cycle", result.worst_cycle + 1);
+    figure("", "transistor_jump_ps", result.transistor_jump_ps);
+    figure("", "model_jump_ps", result.model_jump_ps);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -133,6 +150,7 @@ int main(int argc, char** argv)
         if (command == "phases") return phases(args);
         if (command == "tuning") return tuning(args);
         if (command == "spur") return spur(args);
+        if (command == "compare") return compare(args);
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "alymeas: %s\n", error.what());

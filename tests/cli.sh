@@ -60,6 +60,18 @@ expect "a vdd that is no number" "exit 1" "$meas" phases 1.8x 'v(ref)' 'v(fb)' 0
 expect "a spur window of zero periods" "exit 1" "$meas" spur $cases/lock_locked.dat 'v(ref)' 50e6 80e6 0
 expect "a spur window of part of a period" "exit 1" "$meas" spur $cases/lock_locked.dat 'v(ref)' 50e6 80e6 2.5
 
+# compare: a 50 ps bump on the model's answer to a 1 ns step
+transistor=$cases/compare_transistor.txt
+model=$cases/compare_model.txt
+expect "model against transistors" "model_error_pct = 5" "$meas" compare $transistor 195e-9 $model 198e-9 1000
+expect "the bump's edge" "worst_cycle = 4" "$meas" compare $transistor 195e-9 $model 198e-9 1000
+expect "traces swapped" "exit 1" "$meas" compare $model 198e-9 $transistor 195e-9 1000
+expect "a step twice too large" "exit 1" "$meas" compare $transistor 195e-9 $model 198e-9 2000
+expect "a garbled model trace" "exit 1" "$meas" compare $transistor 195e-9 $cases/compare_model_garbled.txt 198e-9 1000
+expect "a missing model trace" "exit 1" "$meas" compare $transistor 195e-9 $cases/no_such_file.txt 198e-9 1000
+expect "a step time that is no number" "exit 1" "$meas" compare $transistor 195ns $model 198e-9 1000
+expect "a short compare command" "exit 2" "$meas" compare $transistor 195e-9 $model 198e-9
+
 expect "no command" "exit 2" "$meas"
 expect "an unknown command" "exit 2" "$meas" nocommand
 
