@@ -20,7 +20,7 @@ need() {
 }
 
 # block fit at this corner
-sh benches/fit.sh "$work/fit" || fail "the block fit failed"
+sh benches/fit.sh "$work/fit" > "$work/fit.log" 2>&1 || fail "the block fit failed, see $work/fit.log"
 params="$work/fit/model.params"
 [ -s "$params" ] || fail "the block fit wrote no $params"
 

@@ -28,7 +28,7 @@ vbench vbench 0 {vdd}
 
 * reference, 50 mhz with 100 ps edges through a two-stage driver
 * Two pulse trains in series make the phase step: the first stops after step_edge edges and the
-* second takes over, shifted by phase_step. Both are moved in .control once the first fb edge is known.
+* second takes over, shifted by phase_step. Both are moved once the first fb edge is known.
 vref_early ref_source ref_late pulse(0 {vdd} 1u 100p 100p 9.9n 20n 1)
 vref_late ref_late 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
 rref ref_source ref_drive 50
@@ -73,6 +73,7 @@ xlogic_vhigh vhigh vbench 0 logic_input
 
 .csparam vsup={vdd}
 .csparam vhalf={vdd/2}
+.csparam vlow={vdd/4}
 .csparam initial_error={initial_error}
 .csparam phase_step={phase_step}
 .csparam step_edge={step_edge}
@@ -82,20 +83,23 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .control
 save v(ref_in) v(fb) i(vsupply) v(vctrl) v(phi1) v(phi2)
 
-* results live in the constant plot, which destroy keeps
-let ref_first = 0
-let ref_stepped = 0
-let step_at = 0
-let stop = 0
-
-* first fb edge with the reference still idle
-tran 10p 60n
+* The reference stays low until the first fb edge is known. The run pauses there and resumes with the
+* reference moved, so the operating point, an oscillator's and slow to find, is solved once.
+let limit = 60e-9 + initial_error + reference_edges*20e-9
+stop when v(fb) < $&vlow
+tran 10p $&limit 0 20p
+delete all
+stop when v(fb) > $&vhalf
+stop when time > 60e-9
+resume
 let fb_first = -1
 meas tran fb_first when v(fb)=$&vhalf rise=1 > /dev/null
 if fb_first < 0
   echo "no fb edge in the first 60 ns"
   quit 1
 end
+
+* step plan
 let ref_first = fb_first + initial_error
 let ref_stepped = ref_first + step_edge*20e-9 + phase_step
 let step_at = ref_first + (step_edge - 0.5)*20e-9
@@ -105,13 +109,14 @@ echo "step_at_s = $&step_at"
 echo "stop_s = $&stop"
 echo "initial_error_s = $&initial_error"
 echo "phase_step_s = $&phase_step"
-destroy all
 
 * The run ends 10 ns past the last reference edge, which leaves room for an fb edge that lags by
 * up to half a period.
 alter @vref_early[pulse] = [ 0 $&vsup $&ref_first 100p 100p 9.9n 20n $&step_edge ]
 alter @vref_late[pulse] = [ 0 $&vsup $&ref_stepped 100p 100p 9.9n 20n ]
-tran 10p $&stop 0 20p
+delete all
+stop when time > $&stop
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref_in) v(fb) i(vsupply) v(vctrl)
