@@ -11,6 +11,10 @@
 
 using namespace alyramp;
 
+namespace alyramp {
+int fit_command(const std::vector<std::string>& args);
+}
+
 namespace {
 
 void figure(const std::string& prefix, const std::string& name, double value)
@@ -33,7 +37,8 @@ int usage()
                  "       alymeas phases VDD PHASE1 PHASE2 START FILE...\n"
                  "       alymeas tuning FILE\n"
                  "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
-                 "       alymeas compare TRANSISTOR_TRACE TRANSISTOR_STEP_S MODEL_TRACE MODEL_STEP_S STEP_PS\n");
+                 "       alymeas compare TRANSISTOR_TRACE TRANSISTOR_STEP_S MODEL_TRACE MODEL_STEP_S STEP_PS\n"
+                 "       alymeas fit DIR PARAMS\n");
     return 2;
 }
 
@@ -151,6 +156,7 @@ int main(int argc, char** argv)
         if (command == "tuning") return tuning(args);
         if (command == "spur") return spur(args);
         if (command == "compare") return compare(args);
+        if (command == "fit") return fit_command(args);
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "alymeas: %s\n", error.what());
