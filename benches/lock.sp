@@ -21,7 +21,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 .param initial_error = 1n
 .param phase_step = 1n
 .param step_edge = 25
-.param reference_edges = 60
+.param reference_edges = 90
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -71,6 +71,13 @@ xlogic_vhigh vhigh vbench 0 logic_input
 + v(xdut.xfilter.r3_1)={vctrl_preset} v(xdut.xfilter.r3_2)={vctrl_preset} v(xdut.xfilter.r3_3)={vctrl_preset}
 + v(xdut.xfilter.r3_4)={vctrl_preset}
 
+* The oscillator holds phase low, its b ramp just starting, and the divider sits in count state 000 with
+* its dynamic latches closed. A running relaxation oscillator and a transparent divider ring have no
+* operating point, and the transient op that ngspice falls back to took over 10 minutes here.
+.ic v(xdut.xcore.phase)=0 v(xdut.xcore.phase_b)={vdd} v(xdut.xcore.vco_a)={vdd} v(xdut.xcore.vco_b)={vdd}
++ v(xdut.xcore.xvco_latch.first)={vdd} v(xdut.xcore.xvco_latch.first_b)=0
++ v(xdut.xdivider.a)=0 v(xdut.xdivider.b)=0 v(xdut.xdivider.c_bar)={vdd} v(xdut.xdivider.retimed)=0
+
 .csparam vsup={vdd}
 .csparam vhalf={vdd/2}
 .csparam vlow={vdd/4}
@@ -84,7 +91,7 @@ xlogic_vhigh vhigh vbench 0 logic_input
 save v(ref_in) v(fb) i(vsupply) v(vctrl) v(phi1) v(phi2)
 
 * The reference stays low until the first fb edge is known. The run pauses there and resumes with the
-* reference moved, so the operating point, an oscillator's and slow to find, is solved once.
+* reference moved, so it needs one operating point.
 let limit = 60e-9 + initial_error + reference_edges*20e-9
 stop when v(fb) < $&vlow
 tran 10p $&limit 0 20p
