@@ -313,10 +313,11 @@ Filter fit_filter(const Response& response)
     const double tau3 = sum / weight;
     require(positive(tau3), "filter: r3 c3 is not positive");
 
+    // the loop's own range, below the distributed resistors' parasitic poles
     std::vector<size_t> used;
     for (size_t i = 0; i < response.frequency.size(); ++i)
-        if (response.frequency[i] <= 50e6) used.push_back(i);
-    require(used.size() >= 10, "filter: fewer than ten points up to 50 MHz");
+        if (response.frequency[i] <= 20e6) used.push_back(i);
+    require(used.size() >= 10, "filter: fewer than ten points up to 20 MHz");
 
     const auto solve = [&](double tau1, std::vector<double>& capacitors) {
         std::vector<std::vector<double>> rows;
@@ -369,21 +370,64 @@ Filter fit_filter(const Response& response)
     return filter;
 }
 
-// the one precharge resistance that gives the model's hold on vcp, the C1 plate and vctrl the
-// conductance measured at vcp
-double fit_precharge(double conductance, double r1, double r3)
+// time for the C1 plate to rise from an empty filter to 1 - 1/e of vmid, with every node held to
+// vmid through rp as the model holds them. The plate is matched, not vctrl, because the model's hold
+// on vctrl alone settles that node within nanoseconds.
+double precharge_delay(const Filter& f, double rp, double vmid)
 {
-    require(positive(conductance), "precharge: the conductance is not positive");
-    const auto model = [&](double r) { return 1 / r + 1 / (r1 + r) + 1 / (r3 + r); };
-    double low = 1, high = 1e12;
-    for (int k = 0; k < 200; ++k) {
+    const double level = vmid * (1 - std::exp(-1.0));
+    const double fastest = std::min({f.r1, f.r3, rp}) * std::min({f.c1, f.c2, f.c3});
+    const double dt = 0.05 * fastest;
+    std::array<double, 3> v{};  // vcp, c1, vctrl
+    const auto slope = [&](const std::array<double, 3>& x) {
+        const double into_c1 = (x[0] - x[1]) / f.r1, into_c3 = (x[0] - x[2]) / f.r3;
+        return std::array<double, 3>{((vmid - x[0]) / rp - into_c1 - into_c3) / f.c2, (into_c1 + (vmid - x[1]) / rp) / f.c1,
+                                     (into_c3 + (vmid - x[2]) / rp) / f.c3};
+    };
+    double t = 0;
+    while (v[1] < level) {
+        const auto k1 = slope(v);
+        std::array<double, 3> x;
+        for (int i = 0; i < 3; ++i) x[i] = v[i] + 0.5 * dt * k1[i];
+        const auto k2 = slope(x);
+        for (int i = 0; i < 3; ++i) x[i] = v[i] + 0.5 * dt * k2[i];
+        const auto k3 = slope(x);
+        for (int i = 0; i < 3; ++i) x[i] = v[i] + dt * k3[i];
+        const auto k4 = slope(x);
+        const double before = v[1];
+        for (int i = 0; i < 3; ++i) v[i] += dt / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+        if (v[1] >= level) return t + dt * (level - before) / (v[1] - before);
+        t += dt;
+        if (t > 1e-3) throw MeasureError("precharge: the model does not reach the level in 1 ms");
+    }
+    return t;
+}
+
+// the precharge resistance that gives the model the measured rise of vctrl after cal
+double fit_precharge(const std::vector<double>& time, const std::vector<double>& plate, const std::vector<double>& cal,
+                     double vdd, double vmid, const Filter& filter)
+{
+    const auto rising = crossings(time, cal, vdd / 2, Edge::rising, 0.1 * vdd);
+    require(rising.size() == 1, "precharge: " + std::to_string(rising.size()) + " cal edges, not one");
+    const double level = vmid * (1 - std::exp(-1.0));
+    const auto reached = crossings(time, plate, level, Edge::rising, 0.01 * vdd);
+    require(!reached.empty() && reached[0] > rising[0], "precharge: the plate never rises to 63% of vmid after cal");
+    require(plate.back() > 0.98 * vmid && plate.back() < 1.02 * vmid, "precharge: the plate does not end at vmid");
+    const double delay = reached[0] - rising[0];
+
+    double low = 10, high = 1e6;
+    require(precharge_delay(filter, low, vmid) < delay && precharge_delay(filter, high, vmid) > delay,
+            "precharge: the rise is outside 10 ohm to 1 Mohm");
+    for (int k = 0; k < 50; ++k) {
         const double middle = std::sqrt(low * high);
-        (model(middle) > conductance ? low : high) = middle;
+        (precharge_delay(filter, middle, vmid) < delay ? low : high) = middle;
     }
     return std::sqrt(low * high);
 }
 
-// from the enable edge until itune stays within 1% of its final value
+// from the enable edge until itune stays within 5% of its value at the end. The V-to-I leaves a tail
+// of about 0.3% a microsecond (its 20 us gate filter) and a 2% step near 0.9 us (the end of its
+// bypass), so a tighter band would time those and not the start.
 double fit_startup(const std::vector<double>& time, const std::vector<double>& current, const std::vector<double>& enable,
                    double vdd)
 {
@@ -393,7 +437,7 @@ double fit_startup(const std::vector<double>& time, const std::vector<double>& c
     require(positive(final_value), "start-up: no final current");
     size_t last = 0;
     for (size_t i = 0; i < current.size(); ++i)
-        if (std::abs(current[i] - final_value) > 0.01 * final_value) last = i;
+        if (std::abs(current[i] - final_value) > 0.05 * final_value) last = i;
     require(last + 1 < current.size(), "start-up: itune never settles");
     require(time[last] > rising[0], "start-up: itune settled before the enable edge");
     require(time[last] < 0.9 * time.back(), "start-up: itune settles only in the last tenth of the run");
@@ -437,19 +481,24 @@ int fit_command(const std::vector<std::string>& args)
         if (band > 0) require(band_ua[band] > band_ua[band - 1], "band " + std::to_string(band) + ": the current does not rise");
     }
 
-    // comparators and the fine converter inside their window
-    const Columns rising = read_columns(dir + "sweep_rising.dat", 5);
-    const Columns falling = read_columns(dir + "sweep_falling.dat", 5);
-    require(rising.names[1] == "v(vctrl)" && rising.names[2] == "i(vtune_meter)" && rising.names[3] == "v(vlow)" &&
-                rising.names[4] == "v(vhigh)",
-            "sweep_rising.dat: unexpected columns");
-    require(falling.names == rising.names, "sweep_falling.dat: unexpected columns");
-    const double vlow = trip(falling.values[1], falling.values[3], vdd / 2, true, "vlow on the falling sweep");
-    const double vhigh = trip(rising.values[1], rising.values[4], vdd / 2, true, "vhigh on the rising sweep");
-    const double vlow_release = trip(rising.values[1], rising.values[3], vdd / 2, false, "vlow on the rising sweep");
-    const double vhigh_release = trip(falling.values[1], falling.values[4], vdd / 2, false, "vhigh on the falling sweep");
+    // comparators and the fine converter inside their window, from a triangle of vctrl
+    const Columns sweep = read_columns(dir + "sweep.dat", 5);
+    require(sweep.names[1] == "v(vctrl)" && sweep.names[2] == "i(vtune_meter)" && sweep.names[3] == "v(vlow)" &&
+                sweep.names[4] == "v(vhigh)",
+            "sweep.dat: unexpected columns");
+    const auto& control = sweep.values[1];
+    const size_t top = std::max_element(control.begin(), control.end()) - control.begin();
+    require(top > 10 && top + 10 < control.size(), "sweep.dat: vctrl does not rise and fall");
+    const auto half = [&](size_t column, bool rising) {
+        return rising ? std::vector<double>(sweep.values[column].begin(), sweep.values[column].begin() + top + 1)
+                      : std::vector<double>(sweep.values[column].begin() + top, sweep.values[column].end());
+    };
+    const double vlow = trip(half(1, false), half(3, false), vdd / 2, true, "vlow on the falling ramp");
+    const double vhigh = trip(half(1, true), half(4, true), vdd / 2, true, "vhigh on the rising ramp");
+    const double vlow_release = trip(half(1, true), half(3, true), vdd / 2, false, "vlow on the rising ramp");
+    const double vhigh_release = trip(half(1, false), half(4, false), vdd / 2, false, "vhigh on the falling ramp");
     require(vlow < vmid && vmid < vhigh, "the comparator thresholds do not straddle vmid");
-    const Fine fine = fit_fine(rising.values[1], rising.values[2], vmid, vlow, vhigh);
+    const Fine fine = fit_fine(half(1, true), half(2, true), vmid, vlow, vhigh);
 
     // tuning path, the band with more lag at 1.5 MHz
     Tuning tuning;
@@ -463,7 +512,9 @@ int fit_command(const std::vector<std::string>& args)
 
     // filter and precharge
     const Filter filter = fit_filter(read_response(dir + "filter.dat"));
-    const double precharge_ohm = fit_precharge(1e-6 / measured("precharge_shift_per_ua"), filter.r1, filter.r3);
+    const Columns precharge = read_columns(dir + "precharge.dat", 3);
+    const double precharge_ohm =
+        fit_precharge(precharge.values[0], precharge.values[1], precharge.values[2], vdd, vmid, filter);
 
     // pump per ratio against iref_cp, then iref_cp against itune
     std::map<std::string, double> shares;

@@ -90,10 +90,25 @@ void write_blocks(const std::string& dir, const Blocks& b)
            << "\npump_down_tune_n" << ratio << " " << b.itune << "\n";
     }
 
-    std::ofstream filter(dir + "/measured_filter.txt");
-    const double conductance = 1 / b.precharge + 1 / (b.r1 + b.precharge) + 1 / (b.r3 + b.precharge);
-    std::snprintf(line, sizeof line, "source fit_filter\nprecharge_shift_per_ua %.12e\n", 1e-6 / conductance);
-    filter << line;
+    std::ofstream(dir + "/measured_filter.txt") << "source fit_filter\n";
+
+    // precharge of the model's three nodes from empty, by forward Euler in 1 ps steps, cal rising at 20 ns
+    std::ofstream precharge(dir + "/precharge.dat");
+    precharge << " time v(xprecharge.plate) v(precharge_cal)\n";
+    double vcp = 0, plate = 0, vctrl = 0;
+    const double vmid = b.vdd / 2;
+    for (int k = 0; k <= 1500; ++k) {
+        const double t = k * 1e-9;
+        std::snprintf(line, sizeof line, "%.12e %.12e %.12e\n", t, plate, t < 19.5e-9 ? 0.0 : t > 20.5e-9 ? 1.8 : 0.9);
+        precharge << line;
+        for (int step = 0; step < 1000; ++step) {
+            if (t + step * 1e-12 < 20e-9) break;
+            const double into_c1 = (vcp - plate) / b.r1, into_c3 = (vcp - vctrl) / b.r3;
+            vcp += 1e-12 * ((vmid - vcp) / b.precharge - into_c1 - into_c3) / b.c2;
+            plate += 1e-12 * (into_c1 + (vmid - plate) / b.precharge) / b.c1;
+            vctrl += 1e-12 * (into_c3 + (vmid - vctrl) / b.precharge) / b.c3;
+        }
+    }
 
     std::ofstream ramp(dir + "/measured_ramp.txt");
     ramp << "source fit_ramp\n";
@@ -119,18 +134,17 @@ void write_blocks(const std::string& dir, const Blocks& b)
                   31e-9, 31e-9 + (b.divider_ps + 10) * 1e-12, 41e-9, 41e-9 + (b.divider_ps - 10) * 1e-12);
     timing << line;
 
-    // sweeps of band 8, each comparator switching on its own side of the hysteresis
-    for (int direction : {1, -1}) {
-        std::ofstream sweep(dir + (direction > 0 ? "/sweep_rising.dat" : "/sweep_falling.dat"));
-        sweep << " v-sweep v(vctrl) i(vtune_meter) v(vlow) v(vhigh)\n";
-        for (int k = 0; k <= 240; ++k) {
-            const double v = direction > 0 ? 0.3 + 0.005 * k : 1.5 - 0.005 * k;
-            const double low_trip = direction > 0 ? b.vlow + b.hysteresis : b.vlow;
-            const double high_trip = direction > 0 ? b.vhigh : b.vhigh - b.hysteresis;
-            std::snprintf(line, sizeof line, "%.12e %.12e %.12e %.12e %.12e\n", v, v, b.tune(v),
-                          comparator(v, low_trip, true), comparator(v, high_trip, false));
-            sweep << line;
-        }
+    // a triangle of vctrl at band 8, each comparator switching on its own side of the hysteresis
+    std::ofstream sweep(dir + "/sweep.dat");
+    sweep << " time v(vctrl) i(vtune_meter) v(vlow) v(vhigh)\n";
+    for (int k = 0; k <= 480; ++k) {
+        const bool rising = k <= 240;
+        const double v = rising ? 0.3 + 0.005 * k : 1.5 - 0.005 * (k - 240);
+        const double low_trip = rising ? b.vlow + b.hysteresis : b.vlow;
+        const double high_trip = rising ? b.vhigh : b.vhigh - b.hysteresis;
+        std::snprintf(line, sizeof line, "%.12e %.12e %.12e %.12e %.12e\n", k * 0.25e-6, v, b.tune(v),
+                      comparator(v, low_trip, true), comparator(v, high_trip, false));
+        sweep << line;
     }
 
     for (int index : {0, 1}) {
@@ -245,7 +259,7 @@ void known_answers(const std::string& root)
     expect(p, "c2_pf", b.c2 * 1e12, 1e-5);
     expect(p, "r3_kohm", b.r3 * 1e-3, 1e-4);
     expect(p, "c3_pf", b.c3 * 1e12, 1e-5);
-    expect(p, "precharge_kohm", b.precharge * 1e-3, 1e-6);
+    expect(p, "precharge_kohm", b.precharge * 1e-3, 0.01 * b.precharge * 1e-3);
 
     expect(p, "pump_up_share_n4", b.pump_up[0] / b.itune, 1e-9);
     expect(p, "pump_up_share_n6", b.pump_up[2] / b.itune, 1e-9);
@@ -254,7 +268,7 @@ void known_answers(const std::string& root)
     expect(p, "reset_delay_ps", b.reset_ps, 1e-3);
     expect(p, "detector_delay_ps", b.detector_ps, 1e-3);
     expect(p, "divider_delay_ps", b.divider_ps, 1e-3);
-    expect(p, "startup_ns", 10 + 100 * std::log(100.0) - 10, 1.0);
+    expect(p, "startup_ns", 100 * std::log(20.0), 1.0);
     expect(p, "vdd_v", 1.8, 1e-12);
     expect(p, "reference_mhz", 50, 1e-12);
 
@@ -283,28 +297,29 @@ void refused(const std::string& root)
     const Blocks b;
     const std::map<std::string, std::function<void(const std::string&)>> cases = {
         {"missing filter table", [](const std::string& dir) { std::filesystem::remove(dir + "/filter.dat"); }},
+        {"missing precharge table", [](const std::string& dir) { std::filesystem::remove(dir + "/precharge.dat"); }},
         {"missing measured file", [](const std::string& dir) { std::filesystem::remove(dir + "/measured_timing.txt"); }},
         {"garbled band current", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3 ", "band_current_3 x"); }},
         {"repeated name", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3", "band_current_4"); }},
         {"missing name", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "ramp_current_10", "ramp_level_10"); }},
         {"no source line", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "source fit_ramp", ""); }},
-        {"short sweep row", [](const std::string& dir) { spoil(dir + "/sweep_rising.dat", "\n3.0", "\n3.0 1\n3.0"); }},
+        {"short sweep row", [](const std::string& dir) { spoil(dir + "/sweep.dat", "\n2.5", "\n2.5 1\n2.5"); }},
         {"pump with its sign swapped", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "pump_down_n5 ", "pump_down_n5 -"); }},
         {"falling band current", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_9 1.400000000000e-04", "band_current_9 1e-6"); }},
         {"detector pulse ending before it starts", [](const std::string& dir) { spoil(dir + "/measured_timing.txt", "up_fall ", "up_fall -"); }},
         {"comparator that never trips", [](const std::string& dir) {
-             std::ifstream in(dir + "/sweep_rising.dat");
+             std::ifstream in(dir + "/sweep.dat");
              std::ostringstream out;
              std::string line;
              std::getline(in, line);
              out << line << "\n";
              while (std::getline(in, line)) {
                  std::istringstream words(line);
-                 double v, c, i, low, high;
-                 words >> v >> c >> i >> low >> high;
-                 out << v << " " << c << " " << i << " " << low << " 0\n";
+                 double t, v, i, low, high;
+                 words >> t >> v >> i >> low >> high;
+                 out << t << " " << v << " " << i << " " << low << " 0\n";
              }
-             std::ofstream(dir + "/sweep_rising.dat") << out.str();
+             std::ofstream(dir + "/sweep.dat") << out.str();
          }},
         {"unwritable output", [](const std::string&) {}},
     };
