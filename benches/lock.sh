@@ -81,7 +81,7 @@ model_step_us=$(awk -v t="$model_step_s" 'BEGIN { printf "%.12g", t * 1e6 }')
   > compare_figures.txt || fail "alymeas compare failed"
 
 # figures
-half_ps=$(value half_period_ps phase_figures.txt)
+half_ps=$(value phases_half_period_ps phase_figures.txt)
 need "$half_ps" "half period" phase_figures.txt
 for name in residual_ps static_phase_error_ps phase_offset_ps power_mw; do
   figure=$(value $name lock_figures.txt)

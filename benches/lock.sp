@@ -20,8 +20,9 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * step plan, in reference edges
 .param initial_error = 1n
 .param phase_step = 1n
+.param preroll_edges = 4
 .param step_edge = 25
-.param reference_edges = 90
+.param reference_edges = 100
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -80,9 +81,10 @@ xlogic_vhigh vhigh vbench 0 logic_input
 
 .csparam vsup={vdd}
 .csparam vhalf={vdd/2}
-.csparam vlow={vdd/4}
+.csparam fb_low={vdd/4}
 .csparam initial_error={initial_error}
 .csparam phase_step={phase_step}
+.csparam preroll_edges={preroll_edges}
 .csparam step_edge={step_edge}
 .csparam reference_edges={reference_edges}
 .options method=trap
@@ -90,20 +92,38 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .control
 save v(ref_in) v(fb) i(vsupply) v(vctrl) v(phi1) v(phi2)
 
-* The reference stays low until the first fb edge is known. The run pauses there and resumes with the
-* reference moved, so it needs one operating point.
-let limit = 60e-9 + initial_error + reference_edges*20e-9
-stop when v(fb) < $&vlow
-tran 10p $&limit 0 20p
-delete all
-stop when v(fb) > $&vhalf
-stop when time > 60e-9
-resume
+* The reference stays low until the first fb edge. For the first preroll_edges fb edges the run pauses
+* at each one and a single reference pulse is placed 10 ps later, so the detector sees only short,
+* equal errors while the oscillator leaves its preset state, which makes its first fb period about 1 ns
+* short. The reference train then starts initial_error after the next fb edge. Each pause resumes the
+* same transient, so the run needs one operating point.
+let limit = 60e-9 + (preroll_edges + reference_edges)*20e-9
+let guard = 60e-9
+let k = 0
 let fb_first = -1
-meas tran fb_first when v(fb)=$&vhalf rise=1 > /dev/null
-if fb_first < 0
-  echo "no fb edge in the first 60 ns"
-  quit 1
+let now = 0
+let next = 0
+stop when v(fb) lt $&fb_low
+tran 10p $&limit 0 20p
+while k <= preroll_edges
+  delete all
+  stop when v(fb) gt $&vhalf
+  resume
+  let now = time[length(time) - 1]
+  if now > guard
+    echo "no fb edge within 60 ns of the one before"
+    quit 1
+  end
+  let fb_first = now
+  let next = now + 10e-12
+  if k < preroll_edges
+    alter @vref_early[pulse] = [ 0 $&vsup $&next 100p 100p 9.9n 20n 1 ]
+    delete all
+    stop when v(fb) lt $&fb_low
+    resume
+    let guard = now + 60e-9
+  end
+  let k = k + 1
 end
 
 * step plan
@@ -122,7 +142,7 @@ echo "phase_step_s = $&phase_step"
 alter @vref_early[pulse] = [ 0 $&vsup $&ref_first 100p 100p 9.9n 20n $&step_edge ]
 alter @vref_late[pulse] = [ 0 $&vsup $&ref_stepped 100p 100p 9.9n 20n ]
 delete all
-stop when time > $&stop
+stop when time gt $&stop
 resume
 set wr_singlescale
 set wr_vecnames
