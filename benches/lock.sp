@@ -29,7 +29,7 @@ vbench vbench 0 {vdd}
 
 * reference, 50 mhz with 100 ps edges through a two-stage driver
 * Two pulse trains in series make the phase step: the first stops after step_edge edges and the
-* second takes over, shifted by phase_step. Both are moved once the first fb edge is known.
+* second takes over, shifted by phase_step. Both are set in .control once the first edges are known.
 vref_early ref_source ref_late pulse(0 {vdd} 1u 100p 100p 9.9n 20n 1)
 vref_late ref_late 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
 rref ref_source ref_drive 50
@@ -90,7 +90,7 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .options method=trap
 
 .control
-save v(ref_in) v(fb) i(vsupply) v(vctrl) v(phi1) v(phi2)
+save v(ref_in) v(fb) i(vsupply) v(phi1) v(phi2)
 
 * The reference stays low until the first fb edge. For the first preroll_edges fb edges the run pauses
 * at each one and a single reference pulse is placed 10 ps later, so the detector sees only short,
@@ -146,7 +146,7 @@ stop when time gt $&stop
 resume
 set wr_singlescale
 set wr_vecnames
-wrdata lock.dat v(ref_in) v(fb) i(vsupply) v(vctrl)
+wrdata lock.dat v(ref_in) v(fb) i(vsupply)
 wrdata phases.dat v(phi1) v(phi2)
 quit 0
 .endc
