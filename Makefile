@@ -6,14 +6,15 @@ CONFIG := signoff/alyramp.toml
 bin := build/bin
 measure_sources := measure/measure.cpp measure/measure.hpp
 gate_sources := measure/gate.cpp measure/gate.hpp
+compare_sources := measure/compare.cpp measure/compare.hpp
 
 .PHONY: all test clock_buffer_test clock_buffer_toggles lock tuning signoff clean
 
-all: $(bin)/alymeas $(bin)/measure_test $(bin)/gate_test $(bin)/alymodel $(bin)/model_test $(bin)/fit_test
+all: $(bin)/alymeas $(bin)/measure_test $(bin)/gate_test $(bin)/compare_test $(bin)/alymodel $(bin)/model_test $(bin)/fit_test
 
-$(bin)/alymeas: measure/alymeas.cpp measure/fit.cpp $(measure_sources) $(gate_sources)
+$(bin)/alymeas: measure/alymeas.cpp measure/fit.cpp $(measure_sources) $(gate_sources) $(compare_sources)
 	@mkdir -p $(bin)
-	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp measure/gate.cpp measure/fit.cpp
+	$(CXX) $(CXXFLAGS) -o $@ measure/alymeas.cpp measure/measure.cpp measure/gate.cpp measure/fit.cpp measure/compare.cpp
 
 $(bin)/measure_test: tests/measure_test.cpp tests/check.hpp $(measure_sources)
 	@mkdir -p $(bin)
@@ -22,6 +23,10 @@ $(bin)/measure_test: tests/measure_test.cpp tests/check.hpp $(measure_sources)
 $(bin)/gate_test: tests/gate_test.cpp tests/check.hpp $(measure_sources) $(gate_sources) $(bin)/alymeas
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -Imeasure -DALYMEAS='"$(CURDIR)/$(bin)/alymeas"' -o $@ tests/gate_test.cpp measure/gate.cpp measure/measure.cpp
+
+$(bin)/compare_test: tests/compare_test.cpp $(measure_sources) $(compare_sources)
+	@mkdir -p $(bin)
+	$(CXX) $(CXXFLAGS) -Imeasure -o $@ tests/compare_test.cpp measure/compare.cpp measure/measure.cpp
 
 # loop model around the Verilated logic
 VERILATOR ?= verilator
@@ -72,6 +77,7 @@ $(bin)/fit_test: tests/fit_test.cpp
 
 test: all clock_buffer_test
 	$(bin)/measure_test
+	$(bin)/compare_test
 	tests/cli.sh $(bin)/alymeas
 	$(bin)/model_test
 	$(bin)/fit_test

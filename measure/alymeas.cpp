@@ -1,4 +1,5 @@
 #include "gate.hpp"
+#include "compare.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
@@ -40,6 +41,7 @@ int usage()
                  "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
                  "       alymeas gate VDD IN GATE_EN OUT FILE...\n"
                  "       alymeas toggles [--check DECK | --write DECK]\n"
+                 "       alymeas compare TRANSISTOR_TRACE TRANSISTOR_STEP_S MODEL_TRACE MODEL_STEP_S STEP_PS\n"
                  "       alymeas fit DIR PARAMS\n");
     return 2;
 }
@@ -178,6 +180,21 @@ int toggles(const std::vector<std::string>& args)
     return 0;
 }
 
+int compare(const std::vector<std::string>& args)
+{
+    if (args.size() != 5) return usage();
+    const PhaseTrace transistor = read_transistor_trace(args[0]);
+    const PhaseTrace model = read_model_trace(args[2]);
+    const StepComparison result = compare_step(transistor, number(args[1], "transistor step time"), model,
+                                               number(args[3], "model step time"), number(args[4], "step"));
+    figure("", "model_error_pct", result.worst_pct);
+    figure("", "compared_cycles", result.cycles);
+    figure("", "worst_cycle", result.worst_cycle + 1);
+    figure("", "transistor_jump_ps", result.transistor_jump_ps);
+    figure("", "model_jump_ps", result.model_jump_ps);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -192,6 +209,7 @@ int main(int argc, char** argv)
         if (command == "spur") return spur(args);
         if (command == "gate") return gate(args);
         if (command == "toggles") return toggles(args);
+        if (command == "compare") return compare(args);
         if (command == "fit") return fit_command(args);
         return usage();
     } catch (const std::exception& error) {
