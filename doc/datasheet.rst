@@ -1077,10 +1077,10 @@ the next full pulse, one or two phase cycles after gate_en moves, and a pulse is
 Power
 -----
 
-The whole IP draws 5.11 mW at typical in lock at 200 MHz with 1.2 pF on each phase (lock_typical,
-averaged over the last 20 reference cycles). The 300 MHz row needs the lock bench at divide by 6,
-which is not built. The block benches at typical give this split at 300 MHz, each block with its own
-bench's load, 7.4 mW in all.
+The whole IP draws 7.59 mW at typical in lock at 300 MHz with 1.2 pF on each phase (lock bench,
+averaged over the last 20 reference cycles), 7.11 mW at slow and 8.02 mW at fast, and 5.11 mW at
+200 MHz (lock_typical). The block benches at typical give this split at 300 MHz, each block with its
+own bench's load, 7.4 mW in all.
 
 .. list-table::
    :header-rows: 1
@@ -1132,6 +1132,53 @@ reference idle. The oscillator's own start-up drift adds to that step, so the er
 comparison is 1.77 ns and then swings to 2.55 ns before it settles. The spread over the last 20
 reference cycles comes from a noiseless transient and is no random jitter.
 
+The lock bench runs the same transistor loop at divide by 6 at every corner. Its script first fits
+the model to the blocks at that corner (as the model bench does), takes the band and vctrl that the
+model's cold start leaves at divide by 6, and presets them together with the oscillator latch and
+the divider state, which gives the transient an operating point in about 10 s. For its first four
+fb edges the reference follows fb by 10 ps, because the first fb period after the preset is about
+1 ns short. The reference train then starts 1 ns after the fifth fb edge, and the reference phase
+steps by 1 ns at edge 25 of 100 (about 2.1 us in all, 20 ps maximum step). The model runs the same
+start and step, and model_error is the largest difference of the two responses after the step, as a
+share of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (lock bench, schematic)
+     - typical
+     - slow
+     - fast
+   * - phase-error spread, last 20 cycles (ps)
+     - 30.0
+     - 41.6
+     - 9.2
+   * - static phase error (ps)
+     - 10.0
+     - 22.6
+     - 25.3
+   * - phi1 rate (MHz)
+     - 300.023
+     - 300.032
+     - 299.999
+   * - power (mW)
+     - 7.59
+     - 7.11
+     - 8.02
+   * - model against transistors after the step (%)
+     - 18.7
+     - 10.6
+     - 21.4
+   * - CPU time of one run, fit included (s)
+     - 1307
+     - 1259
+     - 2843
+
+These figures are from the lock bench's own runs at each corner, made while the bench was built with
+the design of the commit that merged it. The fast run takes 47 minutes, over the 30 minutes beyond
+which the specification lets a behavioural settling run and ten transistor cycles serve in its
+place. That two-run alternative is not built, so the fast corner runs whole with a 96-minute limit.
+
 The reference spur is the narrow-band FM sideband of the 50 MHz ripple on vctrl in the detector and
 pump bench at zero offset. The bench has no oscillator, so its post step takes each corner's
 oscillator gain near 300 MHz from the vco bench (84, 62 and 117 MHz/V at typical, slow and fast),
@@ -1146,16 +1193,15 @@ Open items
 
 signoff/pending lists every open item with its reason. In short:
 
-- the loop model (bandwidth, phase margin, cold start and jitter rows), the lock bench at divide by 6
-  on every corner (static phase error, power at 300 MHz, model agreement), the logic with its bench,
-  reset test and flow, the drawn ramp core and the four faults are not built;
-- the detector's reset pulse (283 ps) and complement skew (12.2 ps) miss at slow;
-- the latch delay is 371 ps at slow against 350 ps, although every corner reaches 300 MHz at 127 uA
-  or less;
-- the V-to-I misses its noise line at slow (-96.3 against -102 dBc/Hz), its output compliance at slow
-  (1.27% against 1%) and its fine linearity at fast (6.3% against 5%);
-- the up and down pump gains differ by 3.2 to 3.9% against 3%, although the DC currents match within
-  0.85%.
+- the jitter estimate (impulse sensitivity and device noise), the OpenROAD flow of the logic, the
+  drawn ramp core and its layout fault are not built;
+- the model and the transistors differ by 21.4% of the step at fast against 20 (18.7% at typical,
+  10.6% at slow), after three recorded attempts;
+- the latch delay is 372 ps at slow against 350 ps in the ramp_core bench (408 ps in the model's
+  fit, which drives the core from the V-to-I), although every corner reaches 300 MHz;
+- the V-to-I's fine linearity is 6.2% at fast against 5%, after three recorded attempts;
+- the lock bench's fast corner takes 47 minutes of CPU, over the 25-minute budget of a whole-loop
+  run, and the two-run alternative of the specification is not built.
 
 The edge spacing meets its binding row over 20 mismatch seeds (worst 1.18%, seeds from 0.08%), but
 three seeds miss the 0.7% stretch limit. The figure is the worst deviation of either interval, so a
