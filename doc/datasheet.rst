@@ -1078,8 +1078,8 @@ Power
 -----
 
 The whole IP draws 7.59 mW at typical in lock at 300 MHz with 1.2 pF on each phase (lock bench,
-averaged over the last 20 reference cycles), 7.11 mW at slow and 8.02 mW at fast, and 5.11 mW at
-200 MHz (lock_typical). The block benches at typical give this split at 300 MHz, each block with its
+averaged over the last 20 reference cycles), 7.08 mW at slow and 8.03 mW at fast, and 5.24 mW at
+200 MHz (lock_typical), all in the CI run of commit d515ab9. The block benches at typical give this split at 300 MHz, each block with its
 own bench's load, 7.4 mW in all.
 
 .. list-table::
@@ -1150,34 +1150,34 @@ share of the step.
      - slow
      - fast
    * - phase-error spread, last 20 cycles (ps)
-     - 30.0
-     - 41.6
-     - 9.2
+     - 22.9
+     - 47.8
+     - 16.5
    * - static phase error (ps)
-     - 10.0
-     - 22.6
-     - 25.3
+     - 10.5
+     - 21.3
+     - 6.3
    * - phi1 rate (MHz)
-     - 300.023
-     - 300.032
-     - 299.999
+     - 300.016
+     - 300.035
+     - 300.010
    * - power (mW)
      - 7.59
-     - 7.11
-     - 8.02
+     - 7.08
+     - 8.03
    * - model against transistors after the step (%)
+     - 33.1
+     - 33.7
+     - 28.1
+   * - wall time of one run, fit included (minutes)
+     - 21.3
      - 18.7
-     - 10.6
-     - 21.4
-   * - CPU time of one run, fit included (s)
-     - 1307
-     - 1259
-     - 2843
+     - 40.6
 
-These figures are from the lock bench's own runs at each corner, made while the bench was built with
-the design of the commit that merged it. The fast run takes 47 minutes, over the 30 minutes beyond
-which the specification lets a behavioural settling run and ten transistor cycles serve in its
-place. That two-run alternative is not built, so the fast corner runs whole with a 96-minute limit.
+These figures are from the CI run of commit d515ab9 on a clean clone. The fast run takes 41 minutes,
+over the 30 minutes beyond which the specification lets a behavioural settling run and ten transistor
+cycles serve in its place. That two-run alternative is not built, so the fast corner runs whole with a
+96-minute limit.
 
 The reference spur is the narrow-band FM sideband of the 50 MHz ripple on vctrl in the detector and
 pump bench at zero offset. The bench has no oscillator, so its post step takes each corner's
@@ -1195,13 +1195,13 @@ signoff/pending lists every open item with its reason. In short:
 
 - the jitter estimate (impulse sensitivity and device noise), the OpenROAD flow of the logic, the
   drawn ramp core and its layout fault are not built;
-- the model and the transistors differ by 21.4% of the step at fast against 20 (18.7% at typical,
-  10.6% at slow), after three recorded attempts;
+- the model and the transistors differ by 33.1, 33.7 and 28.1% of the step at typical, slow and
+  fast against 20, after three recorded attempts;
 - the latch delay is 372 ps at slow against 350 ps in the ramp_core bench (408 ps in the model's
   fit, which drives the core from the V-to-I), although every corner reaches 300 MHz;
 - the V-to-I's fine linearity is 6.2% at fast against 5%, after three recorded attempts;
-- the lock bench's fast corner takes 47 minutes of CPU, over the 25-minute budget of a whole-loop
-  run, and the two-run alternative of the specification is not built.
+- the lock bench's fast corner takes 41 minutes, over the 25-minute budget of a whole-loop run, and
+  the two-run alternative of the specification is not built.
 
 The edge spacing meets its binding row over 20 mismatch seeds (worst 1.18%, seeds from 0.08%), but
 three seeds miss the 0.7% stretch limit. The figure is the worst deviation of either interval, so a

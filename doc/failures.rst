@@ -251,16 +251,19 @@ Residual of 81.8 ps at slow
    At 90 reference cycles the filter zero's tail had not decayed at slow. The run is 100 cycles
    (about 2.1 us), for 41.6 ps.
 
-Model agreement of 21.4% at fast
+Model agreement of 28 to 34%
    The transistor loop answers the 1 ns start error with an overshoot 2.5 to 3 times the fitted
    model's (about 500 against 170 ps), and that tail, still about 300 ps at the step, sets the
    difference. Right after the step the two agree within about 30 ps for four to eight cycles. The
    three attempts above (90 cycles, the model started from the transistors' state, the pre-roll)
-   did not close it, and the row stays open with 21.4%.
+   brought it to 18.7, 10.6 and 21.4% on the lock bench's own branch. With the faster detector
+   and the last fit changes merged, the CI run of commit d515ab9 gives 33.1, 33.7 and 28.1% at
+   typical, slow and fast, and the row stays open. The cause of the larger overshoot in the
+   transistor loop is not found yet.
 
-Lock bench of 47 minutes at fast
+Lock bench of 41 to 47 minutes at fast
    At -40 C the whole loop needs about twice the CPU of typical (2843 s with the fit, against
-   1307 s at typical and 1259 s at slow), over the 25-minute budget of a whole-loop run and over
+   1307 s at typical and 1259 s at slow, and 41 minutes in the CI run), over the 25-minute budget of a whole-loop run and over
    the 30 minutes beyond which the specification's two-run alternative applies. That alternative
    is not built, so the fast run stands with a limit of 96 minutes.
 

@@ -24,47 +24,55 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-kit resistors and capacitors), from the named bench in the sign-off run that CI makes
-(`signoff run signoff/alyramp.toml` on a clean clone of commit e4ee46d, 42 minutes on 8 cores). The
+kit resistors and capacitors) or from the loop model fitted to it, from the named bench in the CI run
+of commit d515ab9 on a clean clone (`.ci/run`, which runs `signoff run signoff/alyramp.toml`). The
 corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and
 capacitors, and ff 1.89 V -40 °C with low ones. Nothing is drawn or extracted yet.
 
 | figure | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (MHz) | at most 200 | 108.2 | 112.6 | 133.4 | vco |
-| highest band, highest frequency (MHz) | at least 300 | 470.0 | 385.7 | 629.7 | vco |
-| smallest band overlap (%) | at least 10 | 68.3 | 65.8 | 70.7 | vco |
-| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.039 | 0.033 | 0.186 | ramp |
-| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.18 (seeds from 0.08) | | | ramp |
-| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 289 | 224 | 345 | ramp |
-| closed loop at divide by 4: phase-error spread, last 20 cycles (ps) | at most 50 | 1.46 | | | lock_typical |
-| static phase error at divide by 4 (ps) | at most 150 at divide by 6 | 21.0 | | | lock_typical |
-| power at 200 MHz, both phases loaded (mW) | at most 10 at 300 MHz | 5.11 | | | lock_typical |
-| reference spur (dBc) | at most -35 (stretch) | -78.6 | -82.8 | -72.1 | pfdcp |
+| lowest band, lowest frequency (MHz) | at most 200 | 103.1 | 111.1 | 129.9 | vco |
+| highest band, highest frequency (MHz) | at least 300 | 467.3 | 380.4 | 629.1 | vco |
+| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.055 | 0.024 | 0.159 | ramp |
+| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.43 | | | ramp |
+| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 301 | 239 | 352 | ramp |
+| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.25, 2.29, 2.17 | 2.05, 2.06, 2.10 | 2.41, 2.34, 2.48 | model |
+| phase margin, worst ratio (deg) | at least 55 | 64.3 | 64.8 | 63.2 | model |
+| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.60 | 5.52 | 5.58 | model |
+| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 22.9 | 47.8 | 16.5 | lock |
+| static phase error at divide by 6 (ps) | at most 150 | 10.5 | 21.3 | 6.3 | lock |
+| power at 300 MHz, both phases loaded (mW) | at most 10 | 7.59 | | | lock |
+| model against transistors after a 1 ns reference step (%) | at most 20 | 33.1 | 33.7 | 28.1 | lock |
+| reference spur (dBc) | at most -35 (stretch) | -81.9 | -84.5 | -75.3 | pfdcp |
 
-The spread of lock_typical comes from a noiseless transient, so it is no measure of random jitter. The
-loop bandwidth, phase margin, cold start and jitter rows need the loop model, and static phase error,
-power at 300 MHz and the lock at every corner need the lock bench at divide by 6. Neither is built yet,
-so those rows stand open in signoff/pending with the logic, its flow, the drawn ramp core and the
-faults. The pending list also holds the block rows missed at a corner, each with its figure. The
-datasheet (doc/datasheet.rst) gives every row at every corner.
+The spread of the lock bench comes from a noiseless transient, so it is no measure of random jitter.
+The model's agreement with the transistors misses its limit at every corner and stands open in
+signoff/pending with its attempts. So do the jitter estimate, the OpenROAD flow of the logic, the
+drawn ramp core with its layout fault, and two block rows missed at one corner, each with its figure.
+The datasheet (doc/datasheet.rst) gives every row at every corner.
 
 ## Using it
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on
-the machine. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+The project needs ngspice, Verilator, Icarus Verilog, Yosys, g++ with Eigen, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine (tools/setup installs or checks
+each of them). Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending.
 
 On a fresh machine, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `tools/setup && make lock` | the main job: builds the measurement code and runs the closed loop on transistors at typical (lock_typical), printing its figures and writing doc/lock_transient.png |
-| `tools/setup && make test` | builds and runs the tests of the measurement code |
+| `tools/setup && make lock` | the main job: builds the measurement code and the model and runs the closed loop on transistors at typical (lock_typical), printing its figures and writing doc/lock_transient.png |
+| `tools/setup && make test` | builds and runs the tests of the measurement code, the fit and the model |
 
-Other targets: `make tuning` (vco bench at the three corners and the tuning-curve plots) and
-`make signoff` (the whole sign-off run, as CI does it). A whole run takes about 40 minutes on 8 cores.
-The closed loop alone takes about 20 minutes of one core.
+Other targets: `make tuning` (vco bench at the three corners and the tuning-curve plots),
+`make model-params` (the model bench at typical and fast, writing the logic bench's fitted parameter
+files), `make logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles`
+(regenerates the seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole
+sign-off run, as CI does it). The CI run of commit d515ab9 on a clean clone took 59.5 minutes on 8 cores, over the 50 that the project aims at, because the lock bench at fast runs 41 minutes and started 13 minutes into the run. The lock bench takes 19 to 21 minutes at
+typical and slow and 41 minutes at fast in that run, the fit of the blocks included.
+tools/results_table, which writes the datasheet's results table from a run, needs python3 (3.11 or
+later).
 
 ## Contents
 
