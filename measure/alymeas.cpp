@@ -148,15 +148,6 @@ int gate(const std::vector<std::string>& args)
     return 0;
 }
 
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file) throw MeasureError(path + ": cannot be read");
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 int toggles(const std::vector<std::string>& args)
 {
     if (args.empty()) {

@@ -15,15 +15,6 @@ namespace {
 constexpr double jump_tolerance = 0.25;
 constexpr int least_cycles = 10;
 
-std::string slurp(const std::string& path)
-{
-    std::ifstream in(path);
-    if (!in) throw MeasureError(path + ": cannot be read");
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 std::vector<std::pair<double, double>> pairs(const std::string& text, const std::string& origin, bool header,
                                              const std::string& expected_header)
 {
@@ -98,12 +89,12 @@ PhaseTrace parse_model_trace(const std::string& text, const std::string& origin)
 
 PhaseTrace read_transistor_trace(const std::string& path)
 {
-    return parse_transistor_trace(slurp(path), path);
+    return parse_transistor_trace(read_text(path), path);
 }
 
 PhaseTrace read_model_trace(const std::string& path)
 {
-    return parse_model_trace(slurp(path), path);
+    return parse_model_trace(read_text(path), path);
 }
 
 StepComparison compare_step(const PhaseTrace& transistor, double transistor_step_s, const PhaseTrace& model,

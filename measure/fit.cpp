@@ -37,15 +37,6 @@ double to_number(const std::string& token, const std::string& where)
     return value;
 }
 
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file) throw MeasureError(path + ": cannot be read");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 // "name value" lines after a "source DECK" line, from every measured_*.txt of a run
 class Measured {
 public:

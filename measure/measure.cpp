@@ -92,13 +92,18 @@ Table parse_table(const std::string& text, const std::string& origin)
     return table;
 }
 
-Table read_table(const std::string& path)
+std::string read_text(const std::string& path)
 {
     std::ifstream file(path);
     if (!file) throw MeasureError(path + ": cannot be read");
     std::stringstream text;
     text << file.rdbuf();
-    return parse_table(text.str(), path);
+    return text.str();
+}
+
+Table read_table(const std::string& path)
+{
+    return parse_table(read_text(path), path);
 }
 
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,

@@ -20,6 +20,9 @@ struct Table {
     const std::vector<double>& time() const { return columns.at(0); }
 };
 
+// the whole file, or a MeasureError naming it
+std::string read_text(const std::string& path);
+
 // whitespace-separated fields of one line
 std::vector<std::string> words_of(const std::string& line);
 
