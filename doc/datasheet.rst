@@ -1352,9 +1352,11 @@ pump bench at zero offset. The bench has no oscillator, so its post step takes e
 oscillator gain near 300 MHz from the vco bench (84, 62 and 117 MHz/V at typical, slow and fast),
 typed into benches/pfdcp.sh. That table must follow the vco bench when the oscillator changes.
 
-The plots are drawn by the gnuplot scripts in doc/plots from the same CI run as the table:
-doc/lock_transient.png (phase error at the detector and vctrl of lock_typical) and
-doc/tuning_curves_typical.png, _slow.png and _fast.png (the vco bench).
+The plots are drawn by the gnuplot scripts in doc/plots. doc/lock_transient.png (phase error at the
+detector and vctrl of lock_typical) comes from the CI run of commit e4ee46d, before the present
+detector, so its figures differ from the table's. doc/tuning_curves_typical.png, _slow.png and
+_fast.png come from signoff sim runs of the vco bench at each corner with its present reading, whose
+figures match the CI run of commit d515ab9.
 
 Open items
 ----------
