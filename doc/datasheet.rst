@@ -1296,9 +1296,10 @@ behavioural oscillator and divider (not kept), and then on transistors alone. lo
 analog block as transistors at divide by 4: band 2 and 1.03 V are preset, the reference is fed
 through a 50 ohm source and a two-stage driver with 100 ps edges, each phase drives 1.2 pF, and the
 first reference edge is placed 2 ns ahead of the first fb edge found in a short run with the
-reference idle. The oscillator's own start-up drift adds to that step, so the error at the first
-comparison is 1.77 ns and then swings to 2.55 ns before it settles. The spread over the last 20
-reference cycles comes from a noiseless transient and is no random jitter.
+reference idle. The oscillator's own start-up drift adds to that step, so in the CI run of commit
+d515ab9 the error at the first comparison is 1.72 ns and then swings to 1.87 ns before it settles.
+The spread over the last 20 reference cycles comes from a noiseless transient and is no random
+jitter.
 
 The lock bench runs the same transistor loop at divide by 6 at every corner. Its script first fits
 the model to the blocks at that corner (as the model bench does), takes the band and vctrl that the
@@ -1353,8 +1354,7 @@ oscillator gain near 300 MHz from the vco bench (84, 62 and 117 MHz/V at typical
 typed into benches/pfdcp.sh. That table must follow the vco bench when the oscillator changes.
 
 The plots are drawn by the gnuplot scripts in doc/plots. doc/lock_transient.png (phase error at the
-detector and vctrl of lock_typical) comes from the CI run of commit e4ee46d, before the present
-detector, so its figures differ from the table's. doc/tuning_curves_typical.png, _slow.png and
+detector and vctrl of lock_typical) comes from the CI run of commit d515ab9, as the table does. doc/tuning_curves_typical.png, _slow.png and
 _fast.png come from signoff sim runs of the vco bench at each corner with its present reading, whose
 figures match the CI run of commit d515ab9.
 
