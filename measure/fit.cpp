@@ -74,33 +74,13 @@ private:
     std::map<std::string, double> values_;
 };
 
-// a wrdata table whose first column may run either way (a falling dc sweep)
-struct Columns {
-    std::vector<std::string> names;
-    std::vector<std::vector<double>> values;
-};
-
-Columns read_columns(const std::string& path, size_t width)
+// a wrdata table of exactly width columns, whose first column may run either way
+Table read_columns(const std::string& path, size_t width)
 {
-    Columns table;
-    std::istringstream lines(read_text(path));
-    std::string line;
-    int number = 0;
-    while (std::getline(lines, line)) {
-        ++number;
-        const std::vector<std::string> tokens = words_of(line);
-        if (tokens.empty()) continue;
-        const std::string where = path + " line " + std::to_string(number);
-        if (tokens.size() != width)
-            throw MeasureError(where + ": " + std::to_string(tokens.size()) + " fields, not " + std::to_string(width));
-        if (table.names.empty()) {
-            table.names = tokens;
-            table.values.assign(width, {});
-            continue;
-        }
-        for (size_t i = 0; i < width; ++i) table.values[i].push_back(to_number(tokens[i], where));
-    }
-    if (table.names.empty() || table.values[0].size() < 3) throw MeasureError(path + ": fewer than three rows");
+    const Table table = parse_unsorted_table(read_text(path), path);
+    if (table.names.size() != width)
+        throw MeasureError(path + ": " + std::to_string(table.names.size()) + " fields, not " + std::to_string(width));
+    if (table.columns[0].size() < 3) throw MeasureError(path + ": fewer than three rows");
     return table;
 }
 
@@ -230,12 +210,12 @@ struct Response {
 
 Response read_response(const std::string& path)
 {
-    const Columns table = read_columns(path, 5);
+    const Table table = read_columns(path, 5);
     Response response;
-    response.frequency = table.values[0];
+    response.frequency = table.columns[0];
     for (size_t i = 0; i < response.frequency.size(); ++i) {
-        response.first.emplace_back(table.values[1][i], table.values[2][i]);
-        response.second.emplace_back(table.values[3][i], table.values[4][i]);
+        response.first.emplace_back(table.columns[1][i], table.columns[2][i]);
+        response.second.emplace_back(table.columns[3][i], table.columns[4][i]);
     }
     for (size_t i = 1; i < response.frequency.size(); ++i)
         require(response.frequency[i] > response.frequency[i - 1], path + ": frequency does not rise");
@@ -468,16 +448,16 @@ int fit_command(const std::vector<std::string>& args)
     }
 
     // comparators and the fine converter inside their window, from a triangle of vctrl
-    const Columns sweep = read_columns(dir + "sweep.dat", 5);
+    const Table sweep = read_columns(dir + "sweep.dat", 5);
     require(sweep.names[1] == "v(vctrl)" && sweep.names[2] == "i(vtune_meter)" && sweep.names[3] == "v(vlow)" &&
                 sweep.names[4] == "v(vhigh)",
             "sweep.dat: unexpected columns");
-    const auto& control = sweep.values[1];
+    const auto& control = sweep.columns[1];
     const size_t top = std::max_element(control.begin(), control.end()) - control.begin();
     require(top > 10 && top + 10 < control.size(), "sweep.dat: vctrl does not rise and fall");
     const auto half = [&](size_t column, bool rising) {
-        return rising ? std::vector<double>(sweep.values[column].begin(), sweep.values[column].begin() + top + 1)
-                      : std::vector<double>(sweep.values[column].begin() + top, sweep.values[column].end());
+        return rising ? std::vector<double>(sweep.columns[column].begin(), sweep.columns[column].begin() + top + 1)
+                      : std::vector<double>(sweep.columns[column].begin() + top, sweep.columns[column].end());
     };
     const double vlow = trip(half(1, false), half(3, false), vdd / 2, true, "vlow on the falling ramp");
     const double vhigh = trip(half(1, true), half(4, true), vdd / 2, true, "vhigh on the rising ramp");
@@ -498,9 +478,9 @@ int fit_command(const std::vector<std::string>& args)
 
     // filter and precharge
     const Filter filter = fit_filter(read_response(dir + "filter.dat"));
-    const Columns precharge = read_columns(dir + "precharge.dat", 3);
+    const Table precharge = read_columns(dir + "precharge.dat", 3);
     const double precharge_ohm =
-        fit_precharge(precharge.values[0], precharge.values[1], precharge.values[2], vdd, vmid, filter);
+        fit_precharge(precharge.columns[0], precharge.columns[1], precharge.columns[2], vdd, vmid, filter);
 
     // pump per ratio against iref_cp, then iref_cp against itune
     std::map<std::string, double> shares;
@@ -525,8 +505,8 @@ int fit_command(const std::vector<std::string>& args)
     for (double delay : {reset_ps, detector_ps, divider_ps})
         require(delay > 0 && delay < 2000, "a detector or divider delay is outside 0 to 2 ns");
 
-    const Columns startup = read_columns(dir + "startup.dat", 3);
-    const double startup_ns = fit_startup(startup.values[0], startup.values[1], startup.values[2], vdd);
+    const Table startup = read_columns(dir + "startup.dat", 3);
+    const double startup_ns = fit_startup(startup.columns[0], startup.columns[1], startup.columns[2], vdd);
 
     // the parameter file
     const std::string path = args[1];

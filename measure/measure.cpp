@@ -49,7 +49,7 @@ std::vector<std::string> words_of(const std::string& line)
     return tokens;
 }
 
-Table parse_table(const std::string& text, const std::string& origin)
+Table parse_unsorted_table(const std::string& text, const std::string& origin)
 {
     Table table;
     std::istringstream lines(text);
@@ -85,6 +85,12 @@ Table parse_table(const std::string& text, const std::string& origin)
 
     if (table.names.empty()) throw MeasureError(origin + ": empty");
     if (table.columns[0].size() < 2) throw MeasureError(origin + ": fewer than two rows");
+    return table;
+}
+
+Table parse_table(const std::string& text, const std::string& origin)
+{
+    Table table = parse_unsorted_table(text, origin);
     const auto& first = table.columns[0];
     for (size_t i = 1; i < first.size(); ++i)
         if (first[i] < first[i - 1])

@@ -28,6 +28,8 @@ std::vector<std::string> words_of(const std::string& line);
 
 Table read_table(const std::string& path);
 Table parse_table(const std::string& text, const std::string& origin);
+// as parse_table, with a first column that may run either way (a falling sweep)
+Table parse_unsorted_table(const std::string& text, const std::string& origin);
 
 enum class Edge { rising, falling };
 
