@@ -24,7 +24,7 @@ $(bin)/gate_test: tests/gate_test.cpp tests/check.hpp $(measure_sources) $(gate_
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -Imeasure -DALYMEAS='"$(CURDIR)/$(bin)/alymeas"' -o $@ tests/gate_test.cpp measure/gate.cpp measure/measure.cpp
 
-$(bin)/compare_test: tests/compare_test.cpp $(measure_sources) $(compare_sources)
+$(bin)/compare_test: tests/compare_test.cpp tests/check.hpp $(measure_sources) $(compare_sources)
 	@mkdir -p $(bin)
 	$(CXX) $(CXXFLAGS) -Imeasure -o $@ tests/compare_test.cpp measure/compare.cpp measure/measure.cpp
 

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <cstdio>
 #include <exception>
 #include <functional>
@@ -19,6 +20,13 @@ inline void check(bool condition, const std::string& what)
         ++failed;
         std::printf("FAIL %s\n", what.c_str());
     }
+}
+
+inline void near(double value, double expected, double tolerance, const std::string& what)
+{
+    const bool ok = std::fabs(value - expected) <= tolerance;
+    if (!ok) std::printf("     %s: %.9g, expected %.9g +- %.3g\n", what.c_str(), value, expected, tolerance);
+    check(ok, what);
 }
 
 // body must throw exactly the project's own error type

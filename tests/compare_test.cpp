@@ -1,5 +1,6 @@
 #include "compare.hpp"
 #include "measure.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -12,34 +13,12 @@ using namespace alyramp;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool condition, const std::string& what)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& what)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok) std::printf("     %s: %.9g, expected %.9g +- %.3g\n", what.c_str(), value, expected, tolerance);
-    check(ok, what);
-}
+using checks::check;
+using checks::near;
 
 void throws(const std::function<void()>& body, const std::string& what)
 {
-    bool thrown = false;
-    try {
-        body();
-    } catch (const MeasureError&) {
-        thrown = true;
-    }
-    check(thrown, what + " fails");
+    checks::throws<MeasureError>(body, what);
 }
 
 constexpr double period = 20e-9;
@@ -196,13 +175,5 @@ int main()
         {"garbled", test_garbled},
         {"short and misaligned", test_short_and_misaligned},
     };
-    for (const auto& [name, body] : tests) {
-        try {
-            body();
-        } catch (const std::exception& error) {
-            check(false, std::string(name) + " threw: " + error.what());
-        }
-    }
-    std::printf("compare: %d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return checks::run("compare", tests);
 }

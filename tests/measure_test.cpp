@@ -14,13 +14,7 @@ using namespace alyramp;
 namespace {
 
 using checks::check;
-
-void near(double value, double expected, double tolerance, const std::string& what)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok) std::printf("     %s: %.9g, expected %.9g +- %.3g\n", what.c_str(), value, expected, tolerance);
-    check(ok, what);
-}
+using checks::near;
 
 void throws(const std::function<void()>& body, const std::string& what)
 {
