@@ -142,35 +142,30 @@ double lock_vctrl(const Parameters& p, unsigned ratio, unsigned band) {
   return p.vmid_v + dv;
 }
 
-OperatingPoint operating_point(const Parameters& p, unsigned band, double vctrl_v) {
+// the oscillator's gain at a point: f = 1/(2 (q/I + td)), so df/dI = 2 f^2 q / I^2
+static OperatingPoint point_at(const Parameters& p, unsigned band, double vctrl_v, double itune_a, double frequency_hz) {
   OperatingPoint point;
   point.band = band;
   point.vctrl_v = vctrl_v;
-  point.itune_a = p.tune_current_a(band, vctrl_v);
-  point.frequency_hz = 0.5 / p.half_period_s(point.itune_a);
-
-  // f = 1/(2 (q/I + td)), so df/dI = 2 f^2 q / I^2
+  point.itune_a = itune_a;
+  point.frequency_hz = frequency_hz;
   const double q = p.ramp_charge_fc * 1e-15;
-  const double hz_per_a = 2 * point.frequency_hz * point.frequency_hz * q / (point.itune_a * point.itune_a);
+  const double hz_per_a = 2 * frequency_hz * frequency_hz * q / (itune_a * itune_a);
   const double a_per_v = (p.fine_gain_ua_per_v + 2 * p.fine_curvature_ua_per_v2 * (vctrl_v - p.vmid_v)) * 1e-6;
   point.vco_hz_per_v = hz_per_a * a_per_v;
   return point;
+}
+
+OperatingPoint operating_point(const Parameters& p, unsigned band, double vctrl_v) {
+  const double itune_a = p.tune_current_a(band, vctrl_v);
+  return point_at(p, band, vctrl_v, itune_a, 0.5 / p.half_period_s(itune_a));
 }
 
 OperatingPoint drifted_lock_point(const Parameters& p, unsigned ratio, unsigned band, double vctrl_v) {
   const double target = ratio * p.reference_mhz * 1e6;
   const double ramp_s = 0.5 / target - p.latch_delay_ps * 1e-12;
   if (ramp_s <= 0) throw std::runtime_error("analysis: latch delay exceeds the half-period");
-  OperatingPoint point;
-  point.band = band;
-  point.vctrl_v = vctrl_v;
-  point.itune_a = p.ramp_charge_fc * 1e-15 / ramp_s;
-  point.frequency_hz = target;
-  const double q = p.ramp_charge_fc * 1e-15;
-  const double hz_per_a = 2 * target * target * q / (point.itune_a * point.itune_a);
-  const double a_per_v = (p.fine_gain_ua_per_v + 2 * p.fine_curvature_ua_per_v2 * (vctrl_v - p.vmid_v)) * 1e-6;
-  point.vco_hz_per_v = hz_per_a * a_per_v;
-  return point;
+  return point_at(p, band, vctrl_v, p.ramp_charge_fc * 1e-15 / ramp_s, target);
 }
 
 LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& point) {
