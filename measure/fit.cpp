@@ -27,16 +27,6 @@ const std::array<int, 2> tuning_bands = {0, 15};
 // the reference and the control window are the specification's, not a bench result
 constexpr double reference_mhz = 50;
 
-double to_number(const std::string& token, const std::string& where)
-{
-    char* end = nullptr;
-    errno = 0;
-    const double value = std::strtod(token.c_str(), &end);
-    if (token.empty() || errno != 0 || end != token.c_str() + token.size() || !std::isfinite(value))
-        throw MeasureError(where + ": '" + token + "' is no number");
-    return value;
-}
-
 // "name value" lines after a "source DECK" line, from every measured_*.txt of a run
 class Measured {
 public:

@@ -41,6 +41,13 @@ const std::vector<double>& Table::column(const std::string& name) const
     throw MeasureError("no column " + name);
 }
 
+double to_number(const std::string& token, const std::string& where)
+{
+    double value;
+    if (!parse_number(token, value)) throw MeasureError(where + ": '" + token + "' is no number");
+    return value;
+}
+
 std::vector<std::string> words_of(const std::string& line)
 {
     std::istringstream words(line);

@@ -23,6 +23,9 @@ struct Table {
 // the whole file, or a MeasureError naming it
 std::string read_text(const std::string& path);
 
+// a finite number taking the whole token, or a MeasureError naming where it stood
+double to_number(const std::string& token, const std::string& where);
+
 // whitespace-separated fields of one line
 std::vector<std::string> words_of(const std::string& line);
 
