@@ -28,7 +28,7 @@ rm -f measured_*.txt
 for name in dc filter ramp timing; do
   # the ramp deck sizes its runs from the band currents that fit_dc measured
   if [ "$name" = ramp ]; then
-    for band in 0 8 15; do
+    for band in 0 5 10 15; do
       value=$(awk -v name="band_current_$band" '$1 == name { print $2 }' measured_dc.txt)
       [ -n "$value" ] || { echo "fit: no band_current_$band in $dir/measured_dc.txt" >&2; exit 1; }
       echo ".param current_$band=$value"

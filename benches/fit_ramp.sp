@@ -55,7 +55,8 @@ xpump_load iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 .csparam vsup={vdd}
 .csparam steps={steps}
 .csparam current_0={current_0}
-.csparam current_8={current_8}
+.csparam current_5={current_5}
+.csparam current_10={current_10}
 .csparam current_15={current_15}
 
 .control
@@ -65,13 +66,15 @@ save v(vdd) v(phi) vtune_meter#branch
 let supply = vsup
 set vh = "$&supply"
 
-* four periods after the start at bands 0, 8 and 15
+* four periods after the start at bands 0, 5, 10 and 15
 * The run and its step follow a cycle guessed long from the band current of fit_dc (current_N, set by
-* benches/fit.sh), 175 fC and 0.45 ns, so every corner gets its edges. The count starts 3.5 time
-* constants of the sink gate line after en, because that line settles to the running core's load.
+* benches/fit.sh), 175 fC and 0.45 ns, so every corner gets its edges. The count starts eight time
+* constants of the sink gate line after en, because starting the core kicks that line up by tens of
+* mV: at slow, band 10 read 0.23% short after 3.5 time constants and moves 0.04% more from 100 to
+* 400 ns.
 * Its pole is taken low, 9 MHz at 50 uA and rising as the square root of the current (the slow
 * corner's fit gives 9.4 MHz at band 0 and 13.9 MHz at band 15).
-foreach band 0 8 15
+foreach band 0 5 10 15
   let bit0 = $vh*($band - 2*floor($band/2))
   let bit1 = $vh*(floor($band/2) - 2*floor($band/4))
   let bit2 = $vh*(floor($band/4) - 2*floor($band/8))
@@ -83,7 +86,7 @@ foreach band 0 8 15
   let guess = current_$band
   let cycle = 2*(175e-15/guess + 0.45e-9)
   let step = cycle/steps
-  let settle = 3.5/(2*pi*9e6*sqrt(guess/50e-6))
+  let settle = 8/(2*pi*9e6*sqrt(guess/50e-6))
   let start = settle + 2*cycle
   let stop = start + 5.5*cycle
   set start = "$&start"

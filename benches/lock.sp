@@ -1,4 +1,4 @@
-alyramp closed loop on transistors, divide by 6, reference phase step
+alyramp closed loop at divide by 6 with a reference phase step
 .include cells/alyramp.spice
 .include cells/bias.spice
 .include cells/pfd.spice
@@ -9,20 +9,16 @@ alyramp closed loop on transistors, divide by 6, reference phase step
 .include cells/divider.spice
 .include cells/clock_buffer.spice
 .include benches/driver.spice
+.include benches/lock_dut.spice
 
 .subckt logic_input in vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* band_code and vctrl_preset come from the model's cold start at this corner
-
-* step plan, in reference edges
-.param initial_error = 1n
-.param phase_step = 1n
-.param preroll_edges = 4
-.param step_edge = 25
-.param reference_edges = 100
+* benches/lock.sh gives the run: band_code and vctrl_preset from the model's cold start, the plan
+* (initial_error, phase_step, and preroll_edges, step_edge and reference_edges in reference edges) and
+* the fitted ramp_charge, latch_delay, latch_delay_root and divider_delay for a settling run
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -54,7 +50,7 @@ ven en_source 0 {vdd}
 ren en_source en 1k
 rgate en_source gate_en 1k
 
-xdut vdd 0 ref_in phi1 phi2 phi fb up dn vlow vhigh band3 band2 band1 band0 sel5 sel6 cal en gate_en vctrl alyramp
+* the device under test: benches/lock_dut.spice, or benches/lock_settle.spice for a settling run
 
 * loads: sampling switches and the logic
 cload1 phi1 0 1.2p
@@ -72,13 +68,6 @@ xlogic_vhigh vhigh vbench 0 logic_input
 + v(xdut.xfilter.r3_1)={vctrl_preset} v(xdut.xfilter.r3_2)={vctrl_preset} v(xdut.xfilter.r3_3)={vctrl_preset}
 + v(xdut.xfilter.r3_4)={vctrl_preset}
 
-* The oscillator holds phase low, its b ramp just starting, and the divider sits in count state 000 with
-* its dynamic latches closed. A running relaxation oscillator and a transparent divider ring have no
-* operating point, and the transient op that ngspice falls back to took over 10 minutes here.
-.ic v(xdut.xcore.phase)=0 v(xdut.xcore.phase_b)={vdd} v(xdut.xcore.vco_a)={vdd} v(xdut.xcore.vco_b)={vdd}
-+ v(xdut.xcore.xvco_latch.first)={vdd} v(xdut.xcore.xvco_latch.first_b)=0
-+ v(xdut.xdivider.a)=0 v(xdut.xdivider.b)=0 v(xdut.xdivider.c_bar)={vdd} v(xdut.xdivider.retimed)=0
-
 .csparam vsup={vdd}
 .csparam vhalf={vdd/2}
 .csparam fb_low={vdd/4}
@@ -92,41 +81,68 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .control
 save v(ref_in) v(fb) i(vsupply) v(phi1) v(phi2)
 
-* The reference stays low until the first fb edge. For the first preroll_edges fb edges the run pauses
-* at each one and a single reference pulse is placed 10 ps later, so the detector sees only short,
-* equal errors while the oscillator leaves its preset state, which makes its first fb period about 1 ns
-* short. The reference train then starts initial_error after the next fb edge. Each pause resumes the
-* same transient, so the run needs one operating point.
+* The reference stays low until the first fb edge, and the oscillator's first fb period after its
+* preset state is about 1 ns short, so the first two reference pulses can only follow fb: each is
+* placed 10 ps after an fb edge and reaches ref_in one driver delay later. The next pulse is placed
+* from the nominal period to reach ref_in early by the sum of those two lags, so the pump's charge
+* over the pre-roll sums to about zero and leaves the filter's integral where the preset put it, and
+* the pre-roll pulses after it meet fb. The reference train then reaches ref_in initial_error after
+* the next fb edge. Each pause resumes the same transient, so the run needs one operating point. A
+* crossing is interpolated between the two time points around it.
 let limit = 60e-9 + (preroll_edges + reference_edges)*20e-9
 let guard = 60e-9
 let k = 0
 let fb_first = -1
 let now = 0
 let next = 0
+let arrival = 0
+let delay = 0
+let lag = 0
+let pause = 0
+let n = 0
 stop when v(fb) lt $&fb_low
 tran 10p $&limit 0 20p
 while k <= preroll_edges
   delete all
   stop when v(fb) gt $&vhalf
   resume
-  let now = time[length(time) - 1]
+  let n = length(time) - 1
+  let now = time[n-1] + (vhalf - v(fb)[n-1])*(time[n] - time[n-1])/(v(fb)[n] - v(fb)[n-1])
   if now > guard
     echo "no fb edge within 60 ns of the one before"
     quit 1
   end
   let fb_first = now
-  let next = now + 10e-12
-  if k < preroll_edges
+  if k < 2
+    let next = now + 10e-12
     alter @vref_early[pulse] = [ 0 $&vsup $&next 100p 100p 9.9n 20n 1 ]
     delete all
-    stop when v(fb) lt $&fb_low
+    stop when v(ref_in) gt $&vhalf
     resume
+    let n = length(time) - 1
+    let arrival = time[n-1] + (vhalf - v(ref_in)[n-1])*(time[n] - time[n-1])/(v(ref_in)[n] - v(ref_in)[n-1])
+    let delay = arrival - next
+    let lag = lag + arrival - now
+  end
+  if k < preroll_edges
+    let pause = now + 15e-9
+    delete all
+    stop when time gt $&pause
+    resume
+    if k > 0
+      if k < preroll_edges - 1
+        let next = now + 20e-9 - lag - delay
+        let lag = 0
+        alter @vref_early[pulse] = [ 0 $&vsup $&next 100p 100p 9.9n 20n 1 ]
+      end
+    end
     let guard = now + 60e-9
   end
   let k = k + 1
 end
+echo "reference_driver_delay_s = $&delay"
 
-* step plan
+* step plan, at ref_in
 let ref_first = fb_first + initial_error
 let ref_stepped = ref_first + step_edge*20e-9 + phase_step
 let step_at = ref_first + (step_edge - 0.5)*20e-9
@@ -139,8 +155,10 @@ echo "phase_step_s = $&phase_step"
 
 * The run ends 10 ns past the last reference edge, which leaves room for an fb edge that lags by
 * up to half a period.
-alter @vref_early[pulse] = [ 0 $&vsup $&ref_first 100p 100p 9.9n 20n $&step_edge ]
-alter @vref_late[pulse] = [ 0 $&vsup $&ref_stepped 100p 100p 9.9n 20n ]
+let source_first = ref_first - delay
+let source_stepped = ref_stepped - delay
+alter @vref_early[pulse] = [ 0 $&vsup $&source_first 100p 100p 9.9n 20n $&step_edge ]
+alter @vref_late[pulse] = [ 0 $&vsup $&source_stepped 100p 100p 9.9n 20n ]
 delete all
 stop when time gt $&stop
 resume

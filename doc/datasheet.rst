@@ -18,7 +18,10 @@ The oscillator is a relaxation VCO at the phase rate (F. Rezzi, F. Montecchi and
 PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and II.B). Each
 of its two ramp capacitors (152 fF MIM) is reset to vdd by a pfet and discharged by the tuning current
 until a skewed threshold inverter fires, and two cascaded NAND SR latches then swap the ramps. A
-half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept apart from the ramp time.
+half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept apart from the ramp time. The
+threshold inverter fires later on a slower ramp, so the loop model fits t_d(I) = t_d + t_r (sqrt(100 uA /
+I) - 1) over bands 0, 5, 10 and 15 at each corner; a single t_d left its half-periods up to 0.6% short
+between the fitted bands.
 
 Two phase generators are copies of the same ramp and latch cells. They are triggered from opposite
 oscillator phases, and the ramp that ends a phase is discharged at 1.5 times the oscillator current, so
@@ -434,13 +437,11 @@ Logic bench
 ~~~~~~~~~~~
 
 tb/logic_bench.cpp closes the Verilated logic around the C++ loop model and checks the logic's outputs
-and registers in each case. The run behind this table was
-``build/bin/logic_bench tests/cases/model_hand.params``, with parameters typed in from the schematic
-bench figures at typical and not fitted. The bench takes that one file for its fast cases too, and
-fast_first_step scales the band currents to put band 8 at 640 and 440 MHz. All 17 cases passed
-(failures = 0) in 0.7 s of CPU time. The Icarus reset test (tb/logic_reset.sh) was also run and found
-no unknown output (unknown_outputs = 0). Both runs were made outside CI and are not in the results
-table above. The OpenROAD flow of the logic was not run.
+and registers in each case. The run behind this table was ``build/bin/logic_bench
+tests/cases/model_typical.params tests/cases/model_fast.params``, as CI runs it, on the parameter files
+that make model-params wrote from the model bench at typical and fast (signoff sim, with the latch delay
+that grows as 1/sqrt(I)). fast_first_step scales the band currents to put band 8 at 640 and 440 MHz.
+All 17 cases passed (failures = 0) in 0.4 s of CPU time. The OpenROAD flow of the logic was not run.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +452,7 @@ table above. The OpenROAD flow of the logic was not run.
    * - cold_start_n4, _n5, _n6
      - lock within 15 us of enable, gate_en with lock, search from band 8 to the highest band at or
        below the target, lock count of narrow pulses, outputs and status held for 5 us, sel5 and sel6
-     - lock after 5.41, 5.61 and 5.26 us on bands 2, 5 and 7
+     - lock after 5.66, 5.26 and 5.31 us on bands 2, 5 and 7
    * - fast_first_step
      - band 8 at 640 and 440 MHz, the saturated count drops bit 3 and the search ends right
      - bands 8, 4, 2, 1, 0 in both runs
@@ -463,16 +464,16 @@ table above. The OpenROAD flow of the logic was not run.
      - pass
    * - just_past_reach
      - a target 1% past the reach of band 15 never toggles lock or gate_en
-     - cal_failed set, vctrl 1.310 V
+     - cal_failed set, vctrl 1.309 V
    * - drift_in_lock
      - a drift worth three bands and back with hold_gates, steps with the drift only, lock and gates
        back after every step, no gate interval under 16 cycles, band_moved set and cleared, lost_lock
        clear
-     - band 5 to 7 and back to 6, shortest gate interval 1.24 us
+     - band 5 to 7 and back to 6, shortest gate interval 1.28 us
    * - reference_stop, reference_stop_hold
      - lock low within 300 ns of a reference stop, gates closed only with hold_gates, lost_lock set after
        the return, relock within 20 us, band kept
-     - lock low after 135 ns, back 3.52 us after the return
+     - lock low after 149 ns, back 3.91 us after the return
    * - ratio_change_locked
      - divide by 4 to 5 in lock, gates close before any other output changes, relock with sel5 and the
        right band within 15 us
@@ -486,7 +487,7 @@ table above. The OpenROAD flow of the logic was not run.
    * - frequency_step_loss
      - a 10% current step sets lost_lock and clears lock with the gates left open, relock within 30 us,
        lost_lock sticky until written 1
-     - lock back after 5.02 us
+     - lock back after 5.01 us
    * - reset_mid_search
      - reset during the search gives reset outputs and registers, and a second cold start locks
      - pass
@@ -1304,12 +1305,25 @@ jitter.
 The lock bench runs the same transistor loop at divide by 6 at every corner. Its script first fits
 the model to the blocks at that corner (as the model bench does), takes the band and vctrl that the
 model's cold start leaves at divide by 6, and presets them together with the oscillator latch and
-the divider state, which gives the transient an operating point in about 10 s. For its first four
-fb edges the reference follows fb by 10 ps, because the first fb period after the preset is about
-1 ns short. The reference train then starts 1 ns after the fifth fb edge, and the reference phase
-steps by 1 ns at edge 25 of 100 (about 2.1 us in all, 20 ps maximum step). The model runs the same
-start and step, and model_error is the largest difference of the two responses after the step, as a
-share of the step.
+the divider state, which gives the transient an operating point in about 10 s. Eight pre-roll edges
+follow, since the first fb periods after the preset are short (about 1 ns, then about 100 ps at
+fast) while the core's tuning gate settles. The reference follows the first two fb edges, its next
+pulse comes early by their two lags (about 130 ps each at the detector) so that the pump's charge
+over the pre-roll sums to about zero, and the rest meet fb. The reference train then reaches ref_in
+1 ns after the next fb edge, and the reference phase steps by 1 ns at edge 25 of 100 (about 2.2 us
+in all, 20 ps maximum step). The model runs the same start and step, and model_error is the largest
+difference of the two responses after the step, as a share of the step. lock_correction takes the
+fb period over the five cycles after the start error against the three before it, in percent of the
+error, positive when it opposes the error.
+
+At fast the whole transistor loop needs about 41 minutes, over the 30 minutes beyond which the
+specification lets two runs serve, and two runs do: a settling run with the same plan, in which the
+oscillator and divider are the model's (each half-period C dV / I + t_d(I) at the current of the
+core's own master diode, whose gate line keeps the 14 sink gates, and fb one divider delay late)
+and the detector, pump, filter, V-to-I and bias are transistors (benches/lock_settle.spice); and ten
+reference cycles of the whole loop on transistors, started at the model's lock point with 100 ps of
+start error and no step. The residual, static error and model error at fast come from the settling
+run; power, phi1 rate and correction come from the ten transistor cycles.
 
 .. list-table::
    :header-rows: 1

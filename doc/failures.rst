@@ -202,8 +202,9 @@ Half-periods 1.3% short
 
 Ramp fit deck of 286 s at fast
    At -40 C the ramp deck needed about nine Newton iterations a time point. Its runs are sized from
-   the measured band currents and the gate line's settling, and three bands are fitted instead of
-   four, which brings the whole model bench to 269 s at fast.
+   the measured band currents and the gate line's settling, and three bands were fitted instead of
+   four, which brought the whole model bench to 269 s at fast. The fit takes four bands again for
+   the latch delay's second term (below).
 
 Precharge resistance from the dc conductance
    Matching the dc conductance at vcp gave 11.7 kohm against about 3 kohm of real dynamics, and
@@ -218,6 +219,24 @@ Bandwidth of 1.49 MHz at the low threshold
    The first threshold rows took the search band's current with vctrl at the threshold, which is
    off the target frequency and never a locked state. The rows now take the lock point after a
    drift, with the lock current kept and the fine gain taken at the threshold.
+
+Model half-periods 0.6% short between the fitted bands
+   The half-period was fitted as q/I + t_d with one latch delay, from bands 0, 8 and 15. The core's
+   half-period does not fall as 1/I alone: over bands 0, 5, 10 and 15 at fast that form misses band
+   5 by 8.3 ps (0.56%). At the lock point the model's oscillator was 0.5 to 0.6% faster than the
+   transistors', so the lock bench started every corner off frequency by that much, and the
+   correction gave its start a 50 to 60% overshoot and a tail still near 400 ps at the step. The
+   latch delay now grows as 1/sqrt(I), the threshold inverter being slower on a slower ramp, and
+   the fit takes four bands again: the largest residual is 0.37 ps at fast (model bench, signoff
+   sim).
+
+Ramp fit read 0.23% short at slow
+   With the half-period fit exact at the measured bands, the lock bench still found the transistor
+   oscillator 66 ps a fb period (0.33%) slow at slow at the model's lock point, while a settling
+   run of the same V-to-I with the model's oscillator was within 9 ps. Starting the core kicks the
+   sink gate line up by tens of mV, and at 125 C the half-period at band 10 still grew by 0.23%
+   between the fit's count, 3.5 time constants of that line after en, and 100 ns, and by 0.04%
+   more to 400 ns. The count now starts eight time constants after en.
 
 lock
 ----
@@ -243,6 +262,14 @@ Short first fb period after the preset
    fb edges the reference now follows fb 10 ps behind, and the reference train starts 1 ns after
    the fifth. Model error is then 18.7, 10.6 and 21.4% at typical, slow and fast.
 
+Pre-roll pulses of 130 ps
+   The pre-roll's reference pulses, placed 10 ps after each fb edge, reach the detector one driver
+   delay (about 115 ps) later, so the loop saw four lags of about 130 ps before its start error,
+   and that error was 1123 ps, not 1 ns. The first two pulses still follow fb; the next is placed
+   from the nominal period to come early by their sum, the rest meet fb, and the reference train
+   arrives at ref_in exactly the start error after the next fb edge. This alone moved the model
+   error at typical from 33.1 to 29.7%.
+
 Model started from the transistors' state
    Starting the model at the step from the transistors' phase error and C1 offset gave 35 to 50%
    of model error, so the model runs the same start as the transistors instead.
@@ -252,20 +279,34 @@ Residual of 81.8 ps at slow
    (about 2.1 us), for 41.6 ps.
 
 Model agreement of 28 to 34%
-   The transistor loop answers the 1 ns start error with an overshoot 2.5 to 3 times the fitted
-   model's (about 500 against 170 ps), and that tail, still about 300 ps at the step, sets the
-   difference. Right after the step the two agree within about 30 ps for four to eight cycles. The
-   three attempts above (90 cycles, the model started from the transistors' state, the pre-roll)
-   brought it to 18.7, 10.6 and 21.4% on the lock bench's own branch. With the faster detector
-   and the last fit changes merged, the CI run of commit d515ab9 gives 33.1, 33.7 and 28.1% at
-   typical, slow and fast, and the row stays open. The cause of the larger overshoot in the
-   transistor loop is not found yet.
+   The transistor loop answered the 1 ns start error with an overshoot 2.5 to 3 times the fitted
+   model's (about 500 against 170 ps), and that tail, still about 300 ps at the step, set the
+   difference. The three attempts above (90 cycles, the model started from the transistors' state,
+   the pre-roll) brought it to 18.7, 10.6 and 21.4% on the lock bench's own branch, and the CI run
+   of commit d515ab9 gave 33.1, 33.7 and 28.1%. The cause was the ramp fit (model half-periods 0.6% short
+   between the fitted bands, above): the model's lock point left the transistors 0.5 to 0.6% off
+   frequency, and the tail was the loop pulling that in. With the latch delay that grows as
+   1/sqrt(I), the lock bench at typical gives 10.0% (signoff sim), and the transistors' start
+   overshoot is 58 ps against the model's 155.
 
 Lock bench of 41 to 47 minutes at fast
-   At -40 C the whole loop needs about twice the CPU of typical (2843 s with the fit, against
-   1307 s at typical and 1259 s at slow, and 41 minutes in the CI run), over the 25-minute budget of a whole-loop run and over
-   the 30 minutes beyond which the specification's two-run alternative applies. That alternative
-   is not built, so the fast run stands with a limit of 96 minutes.
+   At -40 C the whole loop needs about 6.4 Newton iterations a time point against 4.1 at typical,
+   and 14% more time points (measured on a 0.3 us run with ngspice's rusage): 2843 s with the fit,
+   against 1307 s at typical and 1259 s at slow, and 41 minutes in the CI run of commit d515ab9.
+   A larger transient iteration limit and a 1e12 ohm shunt on every node changed nothing, and gear
+   took 30% longer at typical. That is over the 30 minutes beyond which the specification lets two
+   runs serve, so at fast the lock bench runs a settling run with the oscillator and divider
+   fitted at the corner (benches/lock_settle.spice, the detector, pump, filter, V-to-I and bias on
+   transistors) and ten reference cycles of the whole loop on transistors, started in lock: about
+   7 and 6 minutes.
+
+No correction seen in ten cycles at fast
+   The ten transistor cycles first judged the share of a 100 ps start error removed at the tenth
+   cycle. It read -2% at fast, because the oscillator at the model's lock point ran 20 ps a period
+   fast (0.1%), which over ten cycles matches the correction of 100 ps. The figure now compares
+   the fb period over the five cycles after the start error with the three before it, which a
+   steady offset leaves unchanged: 16.7% at fast. The pre-roll is eight edges, since the core's
+   start (its tuning gate kicked up, about 100 ps short in its second fb period) lasts about five.
 
 Integration
 -----------

@@ -3,11 +3,13 @@
 #include "measure.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <string>
+#include <utility>
 #include <vector>
 
 using namespace alyramp;
@@ -31,10 +33,19 @@ double number(const std::string& text, const char* what)
     return value;
 }
 
+// rising edges of the detector's two inputs at mid-supply
+std::pair<std::vector<double>, std::vector<double>> detector_edges(const Table& table, double vdd,
+                                                                   const std::string& ref, const std::string& fb)
+{
+    return {crossings(table.time(), table.column(ref), vdd / 2, Edge::rising, 0.1 * vdd),
+            crossings(table.time(), table.column(fb), vdd / 2, Edge::rising, 0.1 * vdd)};
+}
+
 int usage()
 {
     std::fprintf(stderr,
                  "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--trace OUT]\n"
+                 "       alymeas correction FILE VDD REF FB SUPPLY START CYCLES\n"
                  "       alymeas phases VDD PHASE1 PHASE2 START FILE...\n"
                  "       alymeas tuning FILE\n"
                  "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
@@ -58,8 +69,7 @@ int lock(const std::vector<std::string>& args)
     const Table table = read_table(positional[0]);
     const double vdd = number(positional[1], "vdd");
     const auto& t = table.time();
-    const auto ref = crossings(t, table.column(positional[2]), vdd / 2, Edge::rising, 0.1 * vdd);
-    const auto fb = crossings(t, table.column(positional[3]), vdd / 2, Edge::rising, 0.1 * vdd);
+    const auto [ref, fb] = detector_edges(table, vdd, positional[2], positional[3]);
     const LockFigures lock = lock_figures(ref, fb, 20, 0.05, t.back());
 
     figure("", "residual_ps", lock.residual_ps);
@@ -80,6 +90,28 @@ int lock(const std::vector<std::string>& args)
             out << lock.ref_edges[k] * 1e6 << ' ' << lock.error_ps[k] << '\n';
         if (!out) throw MeasureError(trace + ": cannot be written");
     }
+    return 0;
+}
+
+int correction(const std::vector<std::string>& args)
+{
+    if (args.size() != 7) return usage();
+    const Table table = read_table(args[0]);
+    const double vdd = number(args[1], "vdd");
+    const double start = number(args[5], "start");
+    const double cycles = number(args[6], "cycles");
+    if (!(cycles >= 2) || cycles != std::floor(cycles) || cycles > 1e6)
+        throw MeasureError("cycles '" + args[6] + "' is not a whole number of at least 2");
+    const auto [ref, fb] = detector_edges(table, vdd, args[2], args[3]);
+    const CorrectionFigures result = correction_figures(ref, fb, start, static_cast<int>(cycles));
+    figure("", "start_error_ps", result.start_error_ps);
+    figure("", "end_error_ps", result.end_error_ps);
+    figure("", "period_before_ps", result.period_before_ps);
+    figure("", "period_after_ps", result.period_after_ps);
+    figure("", "correction_pct", result.correction_pct);
+    figure("", "correction_cycles", result.cycles);
+    figure("", "power_mw",
+           supply_power_mw(table.time(), table.column(args[4]), vdd, result.window_start, result.window_stop));
     return 0;
 }
 
@@ -194,6 +226,7 @@ int main(int argc, char** argv)
     const std::vector<std::string> args(argv + 2, argv + argc);
     try {
         if (command == "lock") return lock(args);
+        if (command == "correction") return correction(args);
         if (command == "phases") return phases(args);
         if (command == "tuning") return tuning(args);
         if (command == "spur") return spur(args);

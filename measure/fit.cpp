@@ -21,7 +21,7 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 using complex = std::complex<double>;
 
-const std::array<int, 3> ramp_bands = {0, 8, 15};
+const std::array<int, 4> ramp_bands = {0, 5, 10, 15};
 const std::array<int, 2> tuning_bands = {0, 15};
 
 // the reference and the control window are the specification's, not a bench result
@@ -112,27 +112,32 @@ bool positive(double value)
 }
 
 struct Ramp {
-    double charge_fc = 0, latch_delay_ps = 0, residual_ps = 0;
+    double charge_fc = 0, latch_delay_ps = 0, latch_delay_root_ps = 0, residual_ps = 0;
 };
 
-// half-period = q / I + t_d, in 1/I
+// half-period = q / I + t_d(I), t_d(I) = t_d + t_root (sqrt(100 uA / I) - 1): the threshold inverter
+// is slower on a slower ramp
 Ramp fit_ramp(const std::vector<double>& current_a, const std::vector<double>& half_period_s)
 {
-    require(current_a.size() == half_period_s.size() && current_a.size() >= 3, "ramp: fewer than three points");
+    require(current_a.size() == half_period_s.size() && current_a.size() >= 4, "ramp: fewer than four points");
     std::vector<std::vector<double>> rows;
+    auto row = [](double current) { return std::vector<double>{1 / current, 1, std::sqrt(100e-6 / current) - 1}; };
     for (size_t k = 0; k < current_a.size(); ++k) {
         require(positive(current_a[k]) && positive(half_period_s[k]), "ramp: a current or half-period is not positive");
-        rows.push_back({1 / current_a[k], 1});
+        rows.push_back(row(current_a[k]));
     }
     const auto solution = least_squares(rows, half_period_s);
     Ramp ramp;
     ramp.charge_fc = solution[0] * 1e15;
     ramp.latch_delay_ps = solution[1] * 1e12;
-    for (size_t k = 0; k < current_a.size(); ++k)
-        ramp.residual_ps = std::max(ramp.residual_ps,
-                                    std::abs(solution[0] / current_a[k] + solution[1] - half_period_s[k]) * 1e12);
+    ramp.latch_delay_root_ps = solution[2] * 1e12;
+    for (size_t k = 0; k < current_a.size(); ++k) {
+        const auto r = row(current_a[k]);
+        const double latch_s = solution[1] * r[1] + solution[2] * r[2];
+        require(latch_s >= 0, "ramp: the latch delay is negative at " + std::to_string(current_a[k] * 1e6) + " uA");
+        ramp.residual_ps = std::max(ramp.residual_ps, std::abs(solution[0] * r[0] + latch_s - half_period_s[k]) * 1e12);
+    }
     require(positive(ramp.charge_fc), "ramp: the charge is not positive");
-    require(ramp.latch_delay_ps >= 0, "ramp: the latch delay is negative");
     return ramp;
 }
 
@@ -508,6 +513,7 @@ int fit_command(const std::vector<std::string>& args)
     print(out, "reference_mhz", reference_mhz);
     print(out, "ramp_charge_fc", ramp.charge_fc);
     print(out, "latch_delay_ps", ramp.latch_delay_ps);
+    print(out, "latch_delay_root_ps", ramp.latch_delay_root_ps);
     for (int band = 0; band < 16; ++band) print(out, "band_current_ua_" + std::to_string(band), band_ua[band]);
     print(out, "fine_gain_ua_per_v", fine.gain_ua_per_v);
     print(out, "fine_curvature_ua_per_v2", fine.curvature_ua_per_v2);
@@ -536,6 +542,7 @@ int fit_command(const std::vector<std::string>& args)
     // figures of the fit
     print(stdout, "fit_ramp_charge_fc", ramp.charge_fc);
     print(stdout, "fit_latch_delay_ps", ramp.latch_delay_ps);
+    print(stdout, "fit_latch_delay_root_ps", ramp.latch_delay_root_ps);
     print(stdout, "fit_ramp_residual_ps", ramp.residual_ps);
     print(stdout, "fit_band0_ua", band_ua[0]);
     print(stdout, "fit_band15_ua", band_ua[15]);

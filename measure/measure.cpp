@@ -221,6 +221,48 @@ LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector
     return figures;
 }
 
+CorrectionFigures correction_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                     double start, int cycles)
+{
+    constexpr int before = 3, after = 5;
+    if (cycles < after + 1) throw MeasureError("a correction needs at least " + std::to_string(after + 1) + " cycles");
+    if (ref_edges.size() < 3) throw MeasureError("too few reference edges");
+    const double period = median_spacing(ref_edges);
+    const auto first = std::lower_bound(ref_edges.begin(), ref_edges.end(), start - period / 4);
+    if (ref_edges.end() - first < cycles)
+        throw MeasureError("only " + std::to_string(ref_edges.end() - first) + " reference edges from the start, " +
+                           std::to_string(cycles) + " needed");
+    std::vector<double> matched;
+    std::vector<double> error_ps;
+    for (int k = 0; k < cycles; ++k) {
+        const double ref = first[k];
+        const auto from = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref - period / 2);
+        const auto to = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref + period / 2);
+        if (to - from != 1)
+            throw MeasureError(std::to_string(to - from) + " fb edges within half a period of reference edge " +
+                               std::to_string(k + 1) + " from the start");
+        matched.push_back(*from);
+        error_ps.push_back((*from - ref) * 1e12);
+    }
+    const auto start_fb = std::lower_bound(fb_edges.begin(), fb_edges.end(), matched.front());
+    if (start_fb - fb_edges.begin() < before + 1)
+        throw MeasureError("fewer than " + std::to_string(before) + " fb periods before the start");
+    CorrectionFigures figures;
+    figures.cycles = cycles;
+    figures.start_error_ps = error_ps.front();
+    figures.end_error_ps = error_ps.back();
+    if (std::fabs(figures.start_error_ps) < 10)
+        throw MeasureError("a start error of " + std::to_string(figures.start_error_ps) + " ps leaves nothing to correct");
+    figures.period_before_ps = (*(start_fb - 1) - *(start_fb - 1 - before)) / before * 1e12;
+    figures.period_after_ps = (matched[after] - matched[0]) / after * 1e12;
+    const double change_ps = figures.period_after_ps - figures.period_before_ps;
+    // fb leading (a negative error) needs longer periods
+    figures.correction_pct = -100.0 * change_ps / figures.start_error_ps;
+    figures.window_start = first[0];
+    figures.window_stop = first[cycles - 1];
+    return figures;
+}
+
 double supply_power_mw(const std::vector<double>& time, const std::vector<double>& supply_current,
                        double vdd, double start, double stop)
 {

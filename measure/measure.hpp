@@ -64,6 +64,24 @@ struct LockFigures {
 LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
                          int last_cycles, double settle_share, double data_end);
 
+struct CorrectionFigures {
+    int cycles = 0;
+    double start_error_ps = 0;
+    double end_error_ps = 0;
+    double period_before_ps = 0;
+    double period_after_ps = 0;
+    double correction_pct = 0;
+    double window_start = 0;
+    double window_stop = 0;
+};
+
+// The first cycles reference edges from start on, each with exactly one fb edge within half a period.
+// The fb period's change from the last three periods before the start to the first five after it,
+// in percent of the start error and positive when it opposes that error, so that an oscillator off
+// its frequency by a steady amount changes nothing.
+CorrectionFigures correction_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                     double start, int cycles);
+
 double supply_power_mw(const std::vector<double>& time, const std::vector<double>& supply_current,
                        double vdd, double start, double stop);
 

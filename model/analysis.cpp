@@ -125,9 +125,7 @@ unsigned search_band(const Parameters& p, unsigned ratio) {
 
 double lock_vctrl(const Parameters& p, unsigned ratio, unsigned band) {
   const double target = ratio * p.reference_mhz * 1e6;
-  const double ramp_s = 0.5 / target - p.latch_delay_ps * 1e-12;
-  if (ramp_s <= 0) throw std::runtime_error("analysis: latch delay exceeds the half-period");
-  const double fine_ua = p.ramp_charge_fc * 1e-15 / ramp_s * 1e6 - p.band_current_ua[band];
+  const double fine_ua = p.current_for_half_period_a(0.5 / target) * 1e6 - p.band_current_ua[band];
 
   // fine_gain dv + curvature dv^2 = fine, the root nearer vmid
   const double a = p.fine_curvature_ua_per_v2, b = p.fine_gain_ua_per_v;
@@ -142,15 +140,14 @@ double lock_vctrl(const Parameters& p, unsigned ratio, unsigned band) {
   return p.vmid_v + dv;
 }
 
-// the oscillator's gain at a point: f = 1/(2 (q/I + td)), so df/dI = 2 f^2 q / I^2
+// the oscillator's gain at a point: f = 1/(2 h(I)), so df/dI = -2 f^2 dh/dI
 static OperatingPoint point_at(const Parameters& p, unsigned band, double vctrl_v, double itune_a, double frequency_hz) {
   OperatingPoint point;
   point.band = band;
   point.vctrl_v = vctrl_v;
   point.itune_a = itune_a;
   point.frequency_hz = frequency_hz;
-  const double q = p.ramp_charge_fc * 1e-15;
-  const double hz_per_a = 2 * frequency_hz * frequency_hz * q / (itune_a * itune_a);
+  const double hz_per_a = -2 * frequency_hz * frequency_hz * p.half_period_slope_s_per_a(itune_a);
   const double a_per_v = (p.fine_gain_ua_per_v + 2 * p.fine_curvature_ua_per_v2 * (vctrl_v - p.vmid_v)) * 1e-6;
   point.vco_hz_per_v = hz_per_a * a_per_v;
   return point;
@@ -163,9 +160,7 @@ OperatingPoint operating_point(const Parameters& p, unsigned band, double vctrl_
 
 OperatingPoint drifted_lock_point(const Parameters& p, unsigned ratio, unsigned band, double vctrl_v) {
   const double target = ratio * p.reference_mhz * 1e6;
-  const double ramp_s = 0.5 / target - p.latch_delay_ps * 1e-12;
-  if (ramp_s <= 0) throw std::runtime_error("analysis: latch delay exceeds the half-period");
-  return point_at(p, band, vctrl_v, p.ramp_charge_fc * 1e-15 / ramp_s, target);
+  return point_at(p, band, vctrl_v, p.current_for_half_period_a(0.5 / target), target);
 }
 
 LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& point) {

@@ -45,6 +45,7 @@ Parameters Parameters::read(const std::string& path) {
       {"reference_mhz", &p.reference_mhz},
       {"ramp_charge_fc", &p.ramp_charge_fc},
       {"latch_delay_ps", &p.latch_delay_ps},
+      {"latch_delay_root_ps", &p.latch_delay_root_ps},
       {"fine_gain_ua_per_v", &p.fine_gain_ua_per_v},
       {"fine_curvature_ua_per_v2", &p.fine_curvature_ua_per_v2},
       {"tuning_pole1_mhz", &p.tuning_pole1_mhz},
@@ -111,9 +112,12 @@ Parameters Parameters::read(const std::string& path) {
       {"c3_pf", p.c3_pf}, {"precharge_kohm", p.precharge_kohm}};
   for (const auto& [name, value] : positive)
     if (value <= 0) throw std::runtime_error(path + ": " + name + " must be positive");
-  for (unsigned band = 0; band < 16; ++band)
+  for (unsigned band = 0; band < 16; ++band) {
     if (p.band_current_ua[band] <= 0)
       throw std::runtime_error(path + ": band_current_ua_" + std::to_string(band) + " must be positive");
+    if (p.latch_delay_s(p.band_current_a(band)) < 0)
+      throw std::runtime_error(path + ": the latch delay is negative at band " + std::to_string(band));
+  }
   const std::map<std::string, double> not_negative = {
       {"latch_delay_ps", p.latch_delay_ps}, {"reset_delay_ps", p.reset_delay_ps},
       {"detector_delay_ps", p.detector_delay_ps}, {"divider_delay_ps", p.divider_delay_ps},
@@ -139,8 +143,31 @@ double Parameters::tune_current_a(unsigned band, double vtune_v) const {
   return std::max(current, 0.01 * band_current_a(band));
 }
 
+constexpr double latch_reference_a = 100e-6;
+
+double Parameters::latch_delay_s(double itune_a) const {
+  return (latch_delay_ps + latch_delay_root_ps * (std::sqrt(latch_reference_a / itune_a) - 1)) * 1e-12;
+}
+
 double Parameters::half_period_s(double itune_a) const {
-  return ramp_charge_fc * 1e-15 / itune_a + latch_delay_ps * 1e-12;
+  return ramp_charge_fc * 1e-15 / itune_a + latch_delay_s(itune_a);
+}
+
+double Parameters::half_period_slope_s_per_a(double itune_a) const {
+  return -ramp_charge_fc * 1e-15 / (itune_a * itune_a) -
+         0.5 * latch_delay_root_ps * 1e-12 * std::sqrt(latch_reference_a / itune_a) / itune_a;
+}
+
+// with u = 1/sqrt(I): q u^2 + root sqrt(I_ref) u + latch - root - half = 0, the positive root
+double Parameters::current_for_half_period_a(double half_s) const {
+  const double a = ramp_charge_fc * 1e-15;
+  const double b = latch_delay_root_ps * 1e-12 * std::sqrt(latch_reference_a);
+  const double c = (latch_delay_ps - latch_delay_root_ps) * 1e-12 - half_s;
+  const double discriminant = b * b - 4 * a * c;
+  if (!(discriminant >= 0)) throw std::runtime_error("model: no tuning current gives a half-period of " + std::to_string(half_s * 1e12) + " ps");
+  const double u = (-b + std::sqrt(discriminant)) / (2 * a);
+  if (!(u > 0)) throw std::runtime_error("model: the latch delay exceeds a half-period of " + std::to_string(half_s * 1e12) + " ps");
+  return 1 / (u * u);
 }
 
 double Parameters::pump_up_share(unsigned ratio) const {
@@ -279,7 +306,7 @@ void Loop::start_half_period() {
   double ramp = discriminant > 0 ? 2 * charge / (current + std::sqrt(discriminant)) : 2 * plain;
   ramp = std::clamp(ramp, 0.5 * plain, 2 * plain);
 
-  half_period_s_ = ramp + p.latch_delay_ps * 1e-12;
+  half_period_s_ = ramp + p.latch_delay_s(current);
   phi_toggle_s_ = time_s_ + half_period_s_;
 }
 

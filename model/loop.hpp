@@ -7,7 +7,8 @@ namespace alyramp {
 
 struct Parameters {
   double vdd_v = 0, vmid_v = 0, reference_mhz = 0;
-  double ramp_charge_fc = 0, latch_delay_ps = 0;
+  // latch delay at 100 uA, and its part that grows as 1/sqrt(itune), the ramp nearing its threshold slower
+  double ramp_charge_fc = 0, latch_delay_ps = 0, latch_delay_root_ps = 0;
   std::array<double, 16> band_current_ua{};
   double fine_gain_ua_per_v = 0, fine_curvature_ua_per_v2 = 0;
   double tuning_pole1_mhz = 0, tuning_zero_mhz = 0, tuning_pole2_mhz = 0;
@@ -26,7 +27,14 @@ struct Parameters {
   double band_current_a(unsigned band) const;
   // itune from the control voltage seen through the tuning path
   double tune_current_a(unsigned band, double vtune_v) const;
+  // t_d(I) = latch_delay + latch_delay_root (sqrt(100 uA / I) - 1)
+  double latch_delay_s(double itune_a) const;
+  // q / I + t_d(I)
   double half_period_s(double itune_a) const;
+  // d(half-period)/dI, negative
+  double half_period_slope_s_per_a(double itune_a) const;
+  // the itune whose half-period is half_s; throws when none is
+  double current_for_half_period_a(double half_s) const;
   double pump_up_share(unsigned ratio) const;
   double pump_down_share(unsigned ratio) const;
 };

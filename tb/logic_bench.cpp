@@ -37,21 +37,30 @@ unsigned control_word(unsigned ratio, bool enable, bool manual = false, bool hol
 constexpr double us = 1e-6;
 constexpr double ns = 1e-9;
 
-// oscillator frequency from the parameters alone, so that the model is not its own reference
+// half-period from the parameters alone, so that the model is not its own reference
+double half_period_s(const Parameters& p, double itune_a) {
+  return p.ramp_charge_fc * 1e-15 / itune_a +
+         (p.latch_delay_ps + p.latch_delay_root_ps * (std::sqrt(100e-6 / itune_a) - 1)) * 1e-12;
+}
+
 double oscillator_hz(const Parameters& p, unsigned band, double vctrl_v, double scale) {
   double dv = vctrl_v - p.vmid_v;
   double itune_a = (p.band_current_ua[band] + p.fine_gain_ua_per_v * dv + p.fine_curvature_ua_per_v2 * dv * dv) * 1e-6;
-  double half_s = p.ramp_charge_fc * 1e-15 / (itune_a * scale) + p.latch_delay_ps * 1e-12;
-  return 1.0 / (2.0 * half_s);
+  return 1.0 / (2.0 * half_period_s(p, itune_a * scale));
 }
 
 // current scale that puts a band at a frequency with vctrl at vctrl_v
 double scale_for(const Parameters& p, unsigned band, double vctrl_v, double frequency_hz) {
   double dv = vctrl_v - p.vmid_v;
   double itune_a = (p.band_current_ua[band] + p.fine_gain_ua_per_v * dv + p.fine_curvature_ua_per_v2 * dv * dv) * 1e-6;
-  double charge_time_s = 0.5 / frequency_hz - p.latch_delay_ps * 1e-12;
-  if (charge_time_s <= 0) throw std::runtime_error("frequency beyond the latch delay");
-  return p.ramp_charge_fc * 1e-15 / (itune_a * charge_time_s);
+  // the half-period falls as the current rises: bisect between 1 nA and 1 A
+  double low = 1e-9, high = 1.0;
+  if (half_period_s(p, high) > 0.5 / frequency_hz) throw std::runtime_error("frequency beyond the latch delay");
+  for (int k = 0; k < 200; ++k) {
+    double middle = std::sqrt(low * high);
+    (half_period_s(p, middle) > 0.5 / frequency_hz ? low : high) = middle;
+  }
+  return high / itune_a;
 }
 
 unsigned divide(unsigned ratio) { return 4 + ratio; }

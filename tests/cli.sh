@@ -54,6 +54,38 @@ expect "worst spacing, skewed first" "edge_spacing_pct = 0.600409" "${phases[@]}
 expect "worst spacing, skewed last" "edge_spacing_pct = 0.600409" "${phases[@]}" $cases/phases_narrow.dat $cases/phases_skewed.dat
 expect "worst gap, narrow first" "gap_ps = 518.66" "${phases[@]}" $cases/phases_narrow.dat $cases/phases_skewed.dat
 expect "worst gap, narrow last" "gap_ps = 518.66" "${phases[@]}" $cases/phases_skewed.dat $cases/phases_narrow.dat
+# a run written here: sixteen reference cycles from 20 ns, fb with the first four and then leading by
+# 1000 ps halving each cycle, 2 mA from a 1.8 V supply
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+awk 'function pulse(d) {
+       if (d < 0 || d >= 10.1e-9) return 0
+       if (d < 100e-12) return 1.8 * d / 100e-12
+       if (d < 10e-9) return 1.8
+       return 1.8 * (1 - (d - 10e-9) / 100e-12)
+     }
+     BEGIN {
+       print "time v(ref) v(fb) i(vsupply)"
+       for (i = 0; i <= 34000; ++i) {
+         t = i * 10e-12; ref = 0; fb = 0
+         for (k = 0; k < 16; ++k) {
+           edge = 20e-9 + k * 20e-9
+           ref += pulse(t - edge)
+           fb += pulse(t - edge + (k < 4 ? 0 : 1000e-12 * 0.5 ^ (k - 4)))
+         }
+         printf "%.6e %.6f %.6f -2e-3\n", t, ref, fb
+       }
+     }' > "$scratch/decay.dat"
+expect "correction of a halving error" "correction_pct = 19.375" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 100e-9 10
+expect "start error of a leading fb" "start_error_ps = -1000" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 100e-9 10
+expect "correction with ref and fb swapped" "start_error_ps = 1000" "$meas" correction "$scratch/decay.dat" 1.8 'v(fb)' 'v(ref)' 'i(vsupply)' 100e-9 10
+expect "power over the correction window" "power_mw = 3.6" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 100e-9 10
+expect "a locked run has nothing to correct" "exit 1" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(ref)' 'i(vsupply)' 100e-9 10
+expect "a correction with no pre-roll before it" "exit 1" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 20e-9 10
+expect "a correction window past the data" "exit 1" "$meas" correction $cases/lock_short.dat 1.8 'v(ref)' 'v(fb)' 'v(ref)' 0 20
+expect "a correction count that is no whole number" "exit 1" "$meas" correction $cases/lock_locked.dat 1.8 'v(ref)' 'v(fb)' 'v(ref)' 0 2.5
+expect "a garbled correction file" "exit 1" "$meas" correction $cases/lock_garbled.dat 1.8 'v(ref)' 'v(fb)' 'v(ref)' 0 10
+expect "a correction without its supply column" "exit 1" "$meas" correction $cases/lock_locked.dat 1.8 'v(ref)' 'v(fb)' 'i(v)' 0 10
 expect "a vdd that is no number" "exit 1" "$meas" phases 1.8x 'v(ref)' 'v(fb)' 0 $cases/lock_short.dat
 
 # spur

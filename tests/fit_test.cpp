@@ -44,7 +44,7 @@ std::string show(double value, double want)
 // the synthetic blocks, with the answers the fit must return
 struct Blocks {
     double vdd = 1.8;
-    double charge_fc = 160, latch_delay_ps = 300;
+    double charge_fc = 160, latch_delay_ps = 300, latch_delay_root_ps = 120;
     double fine_gain = 45e-6, fine_curvature = 8e-6;
     double vlow = 0.56, vhigh = 1.24, hysteresis = 0.01;
     double pole1_mhz[2] = {11, 14}, zero_mhz[2] = {9, 10}, pole2_mhz[2] = {30, 35};
@@ -112,10 +112,11 @@ void write_blocks(const std::string& dir, const Blocks& b)
 
     std::ofstream ramp(dir + "/measured_ramp.txt");
     ramp << "source fit_ramp\n";
-    for (int band : {0, 8, 15}) {
+    for (int band : {0, 5, 10, 15}) {
         const double current = b.band_current(band);
+        const double latch_s = (b.latch_delay_ps + b.latch_delay_root_ps * (std::sqrt(100e-6 / current) - 1)) * 1e-12;
         std::snprintf(line, sizeof line, "ramp_current_%d %.12e\nramp_half_period_%d %.12e\n", band, current, band,
-                      b.charge_fc * 1e-15 / current + b.latch_delay_ps * 1e-12);
+                      b.charge_fc * 1e-15 / current + latch_s);
         ramp << line;
     }
 
@@ -242,6 +243,7 @@ void known_answers(const std::string& root)
 
     expect(p, "ramp_charge_fc", b.charge_fc, 1e-6);
     expect(p, "latch_delay_ps", b.latch_delay_ps, 1e-6);
+    expect(p, "latch_delay_root_ps", b.latch_delay_root_ps, 1e-6);
     expect(p, "band_current_ua_0", 50, 1e-9);
     expect(p, "band_current_ua_15", 200, 1e-9);
     expect(p, "fine_gain_ua_per_v", 45, 1e-6);
@@ -301,7 +303,7 @@ void refused(const std::string& root)
         {"missing measured file", [](const std::string& dir) { std::filesystem::remove(dir + "/measured_timing.txt"); }},
         {"garbled band current", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3 ", "band_current_3 x"); }},
         {"repeated name", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "band_current_3", "band_current_4"); }},
-        {"missing name", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "ramp_current_8", "ramp_level_8"); }},
+        {"missing name", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "ramp_current_5", "ramp_level_5"); }},
         {"no source line", [](const std::string& dir) { spoil(dir + "/measured_ramp.txt", "source fit_ramp", ""); }},
         {"short sweep row", [](const std::string& dir) { spoil(dir + "/sweep.dat", "\n2.5", "\n2.5 1\n2.5"); }},
         {"pump with its sign swapped", [](const std::string& dir) { spoil(dir + "/measured_dc.txt", "pump_down_n5 ", "pump_down_n5 -"); }},

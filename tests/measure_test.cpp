@@ -123,6 +123,85 @@ void test_lock_too_short()
     throws([&] { lock_figures({}, fb, 20, 0.05, fb.back()); }, "no reference edges");
 }
 
+// reference edges every 20 ns from 80 ns on, after four pre-roll edges that meet fb, and fb edges
+// carrying the given errors in ps
+std::pair<std::vector<double>, std::vector<double>> correction_edges(const std::vector<double>& errors_ps)
+{
+    std::vector<double> ref, fb;
+    for (int k = 0; k < 4; ++k) {
+        ref.push_back(k * 20e-9);
+        fb.push_back(k * 20e-9);
+    }
+    for (size_t k = 0; k < errors_ps.size(); ++k) {
+        ref.push_back(80e-9 + k * 20e-9);
+        fb.push_back(80e-9 + k * 20e-9 + errors_ps[k] * 1e-12);
+    }
+    return {ref, fb};
+}
+
+std::vector<double> geometric(double first_ps, double ratio, int count)
+{
+    std::vector<double> result;
+    for (int k = 0; k < count; ++k) result.push_back(first_ps * std::pow(ratio, k));
+    return result;
+}
+
+// the period change over the first five cycles, (e5 - e0) / 5, as a share of e0, opposing it
+double expected_correction(const std::vector<double>& errors_ps)
+{
+    return -100 * (errors_ps[5] - errors_ps[0]) / 5 / errors_ps[0];
+}
+
+void test_correction()
+{
+    const auto halving = geometric(-1000, 0.6, 12);
+    auto [ref, fb] = correction_edges(halving);
+    auto leading = correction_figures(ref, fb, 80e-9, 10);
+    near(leading.start_error_ps, -1000, 0.01, "the first edge from the start, not a pre-roll edge");
+    near(leading.end_error_ps, -1000 * std::pow(0.6, 9), 0.01, "the tenth edge from the start");
+    near(leading.period_before_ps, 20000, 0.01, "three pre-roll periods");
+    near(leading.correction_pct, expected_correction(halving), 0.001, "a decaying leading error");
+    near(leading.correction_pct, 18.445, 0.001, "a decaying leading error, by hand");
+    near(leading.window_stop - leading.window_start, 180e-9, 1e-15, "the window spans nine periods");
+
+    const auto lagging_errors = geometric(1000, 0.6, 12);
+    auto [ref2, fb2] = correction_edges(lagging_errors);
+    near(correction_figures(ref2, fb2, 80e-9, 10).correction_pct, 18.445, 0.001, "a decaying lagging error");
+
+    const auto growing = geometric(-100, 1.2, 12);
+    auto [ref3, fb3] = correction_edges(growing);
+    const auto wrong = correction_figures(ref3, fb3, 80e-9, 10);
+    near(wrong.correction_pct, expected_correction(growing), 0.001, "an error that grows");
+    check(wrong.correction_pct < 0, "an error that grows gives a negative correction");
+
+    // an oscillator 20 ps a period fast, before and after the start, changes nothing
+    auto drifting = fb;
+    for (size_t k = 0; k < drifting.size(); ++k) drifting[k] -= 20e-12 * k;
+    auto offset_ref = ref;
+    for (size_t k = 4; k < offset_ref.size(); ++k) offset_ref[k] -= 20e-12 * k;
+    near(correction_figures(offset_ref, drifting, 80e-9, 10).correction_pct, 18.445, 0.001,
+         "a steady frequency offset cancels");
+}
+
+void test_correction_fails()
+{
+    auto [ref, fb] = correction_edges(geometric(-1000, 0.6, 10));
+    throws([&] { correction_figures(ref, fb, 80e-9, 11); }, "more cycles than reference edges from the start");
+    throws([&] { correction_figures(ref, fb, 80e-9, 5); }, "fewer than six cycles");
+    auto missing = fb;
+    missing.erase(missing.begin() + 9);
+    throws([&] { correction_figures(ref, missing, 80e-9, 10); }, "a cycle without its fb edge");
+    auto doubled = fb;
+    doubled.insert(doubled.begin() + 9, doubled[9] - 5e-9);
+    throws([&] { correction_figures(ref, doubled, 80e-9, 10); }, "a cycle with two fb edges");
+    auto no_preroll = fb;
+    no_preroll.erase(no_preroll.begin() + 1, no_preroll.begin() + 4);
+    throws([&] { correction_figures(ref, no_preroll, 80e-9, 10); }, "fewer than three fb periods before the start");
+    auto [ref2, fb2] = correction_edges(geometric(5, 0.6, 10));
+    throws([&] { correction_figures(ref2, fb2, 80e-9, 10); }, "a start error too small to correct");
+    throws([&] { correction_figures({}, fb, 80e-9, 10); }, "no reference edges");
+}
+
 std::vector<double> edges(int count, double period, double offset)
 {
     std::vector<double> result;
@@ -323,6 +402,8 @@ int main()
         {"lock step response", test_lock_step_response},
         {"lock too short", test_lock_too_short},
         {"lock tail", test_lock_tail},
+        {"correction", test_correction},
+        {"correction fails", test_correction_fails},
         {"power", test_power},
         {"phases", test_phases},
         {"tuning", test_tuning},

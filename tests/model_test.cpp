@@ -70,6 +70,35 @@ void parameter_file() {
     check("hand band 0 and 15", p.band_current_ua[0] == 50 && p.band_current_ua[15] == 200);
     check("hand pump share at 4", near(p.pump_up_share(4), 0.333 * 0.94, 1e-6));
   });
+  run("latch delay", [] {
+    Parameters p = Parameters::read(hand_file);
+    p.ramp_charge_fc = 150;
+    p.latch_delay_ps = 300;
+    p.latch_delay_root_ps = 100;
+    // at 25 uA sqrt(100/25) = 2, so t_d = 300 + 100 = 400 ps and the half-period 6 ns + 400 ps
+    check("latch delay at 100 uA", near(p.latch_delay_s(100e-6), 300e-12, 1e-18), show(p.latch_delay_s(100e-6), 300e-12));
+    check("latch delay at 25 uA", near(p.latch_delay_s(25e-6), 400e-12, 1e-18), show(p.latch_delay_s(25e-6), 400e-12));
+    check("half-period at 25 uA", near(p.half_period_s(25e-6), 6.4e-9, 1e-18), show(p.half_period_s(25e-6), 6.4e-9));
+    for (double current : {30e-6, 130e-6, 400e-6}) {
+      const double half = p.half_period_s(current);
+      const double back = p.current_for_half_period_a(half);
+      check("current back from the half-period at " + std::to_string(current * 1e6) + " uA",
+            near(back, current, 1e-9 * current), show(back, current));
+      const double step = 1e-4 * current;
+      const double slope = (p.half_period_s(current + step) - p.half_period_s(current - step)) / (2 * step);
+      check("half-period slope at " + std::to_string(current * 1e6) + " uA",
+            near(p.half_period_slope_s_per_a(current), slope, 1e-6 * std::abs(slope)),
+            show(p.half_period_slope_s_per_a(current), slope));
+    }
+    check("the slope is negative", p.half_period_slope_s_per_a(100e-6) < 0);
+    bool refused = false;
+    try {
+      p.current_for_half_period_a(100e-12);
+    } catch (const std::runtime_error&) {
+      refused = true;
+    }
+    check("a half-period shorter than the latch delay has no current", refused);
+  });
   expect_refused("missing file", cases + "/model_no_such_file.params");
   expect_refused("garbled value", cases + "/model_garbled.params");
   expect_refused("value not finite", cases + "/model_not_finite.params");
