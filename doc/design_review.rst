@@ -267,7 +267,6 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
      - Every bench saves only the vectors it reads. The vco bench runs one operating point a band
        and five transients, the ramp bench finds its bands once for all seeds, the detector and
        pump bench runs 145 ns an offset, and lock_typical ends after 60 reference cycles. The
-       clean-clone run of commit d515ab9 took 59.5 minutes, still over the 50 aimed at, because
-       the lock bench at fast takes 41 minutes and the specification's two-run alternative for
-       it is not built.
+       lock bench at fast, 41 minutes on transistors alone, runs the specification's two runs
+       in its place (22 minutes). The clean-clone run of commit 056dd2c took 47.3 minutes.
      - the clean-clone .ci/run, with its wall time in the README

@@ -227,8 +227,8 @@ Model half-periods 0.6% short between the fitted bands
    transistors', so the lock bench started every corner off frequency by that much, and the
    correction gave its start a 50 to 60% overshoot and a tail still near 400 ps at the step. The
    latch delay now grows as 1/sqrt(I), the threshold inverter being slower on a slower ramp, and
-   the fit takes four bands again: the largest residual is 0.37 ps at fast (model bench, signoff
-   sim).
+   the fit takes four bands again: its largest residual is 0.36, 0.67 and 0.65 ps at typical, slow
+   and fast (model bench, CI run of commit 056dd2c).
 
 Ramp fit read 0.23% short at slow
    With the half-period fit exact at the measured bands, the lock bench still found the transistor
@@ -283,11 +283,11 @@ Model agreement of 28 to 34%
    model's (about 500 against 170 ps), and that tail, still about 300 ps at the step, set the
    difference. The three attempts above (90 cycles, the model started from the transistors' state,
    the pre-roll) brought it to 18.7, 10.6 and 21.4% on the lock bench's own branch, and the CI run
-   of commit d515ab9 gave 33.1, 33.7 and 28.1%. The cause was the ramp fit (model half-periods 0.6% short
-   between the fitted bands, above): the model's lock point left the transistors 0.5 to 0.6% off
-   frequency, and the tail was the loop pulling that in. With the latch delay that grows as
-   1/sqrt(I), the lock bench at typical gives 10.0% (signoff sim), and the transistors' start
-   overshoot is 58 ps against the model's 155.
+   of commit d515ab9 gave 33.1, 33.7 and 28.1%. The cause was the model's oscillator, fitted 0.1 to
+   0.6% fast at the lock point (the two ramp-fit notes under model): the transistors started that
+   far off frequency, and the tail was the loop pulling it in. With the latch delay that grows as
+   1/sqrt(I) and the ramp fit counted after the core's start, the CI run of commit 056dd2c gives
+   10.2, 2.6 and 3.1% at typical, slow and fast (fast from the settling run).
 
 Lock bench of 41 to 47 minutes at fast
    At -40 C the whole loop needs about 6.4 Newton iterations a time point against 4.1 at typical,
@@ -297,8 +297,8 @@ Lock bench of 41 to 47 minutes at fast
    took 30% longer at typical. That is over the 30 minutes beyond which the specification lets two
    runs serve, so at fast the lock bench runs a settling run with the oscillator and divider
    fitted at the corner (benches/lock_settle.spice, the detector, pump, filter, V-to-I and bias on
-   transistors) and ten reference cycles of the whole loop on transistors, started in lock: about
-   7 and 6 minutes.
+   transistors) and ten reference cycles of the whole loop on transistors, started in lock: 22
+   minutes with the fit in the CI run of commit 056dd2c.
 
 No correction seen in ten cycles at fast
    The ten transistor cycles first judged the share of a 100 ps start error removed at the tenth

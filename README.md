@@ -25,7 +25,10 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
 kit resistors and capacitors) or from the loop model fitted to it, from the named bench in the CI run
-of commit d515ab9 on a clean clone (`.ci/run`, which runs `signoff run signoff/alyramp.toml`). The
+of commit 056dd2c on a clean clone (`.ci/run`, which runs `signoff run signoff/alyramp.toml`). At fast
+the lock bench's spread, static error and model agreement come from its settling run, in which the
+oscillator and divider are the model's and every other block is transistors; its power and phase rate
+come from ten reference cycles of the whole loop on transistors. The
 corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and
 capacitors, and ff 1.89 V -40 °C with low ones. Nothing is drawn or extracted yet.
 
@@ -36,19 +39,18 @@ capacitors, and ff 1.89 V -40 °C with low ones. Nothing is drawn or extracted y
 | sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.055 | 0.024 | 0.159 | ramp |
 | sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.43 | | | ramp |
 | non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 301 | 239 | 352 | ramp |
-| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.25, 2.29, 2.17 | 2.05, 2.06, 2.10 | 2.41, 2.34, 2.48 | model |
-| phase margin, worst ratio (deg) | at least 55 | 64.3 | 64.8 | 63.2 | model |
-| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.60 | 5.52 | 5.58 | model |
-| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 22.9 | 47.8 | 16.5 | lock |
-| static phase error at divide by 6 (ps) | at most 150 | 10.5 | 21.3 | 6.3 | lock |
+| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.24, 2.31, 2.22 | 2.04, 2.10, 2.17 | 2.37, 2.32, 2.48 | model |
+| phase margin, worst ratio (deg) | at least 55 | 64.3 | 64.6 | 63.1 | model |
+| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.62 | 5.64 | 5.60 | model |
+| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 18.4 | 29.6 | 14.8 | lock |
+| static phase error at divide by 6 (ps) | at most 150 | 13.8 | 1.6 | 7.6 | lock |
 | power at 300 MHz, both phases loaded (mW) | at most 10 | 7.59 | | | lock |
-| model against transistors after a 1 ns reference step (%) | at most 20 | 33.1 | 33.7 | 28.1 | lock |
+| model against transistors after a 1 ns reference step (%) | at most 20 | 10.2 | 2.6 | 3.1 | lock |
 | reference spur (dBc) | at most -35 (stretch) | -81.9 | -84.5 | -75.3 | pfdcp |
 
 The spread of the lock bench comes from a noiseless transient, so it is no measure of random jitter.
-The model's agreement with the transistors misses its limit at every corner and stands open in
-signoff/pending with its attempts. So do the jitter estimate, the OpenROAD flow of the logic, the
-drawn ramp core with its layout fault, and two block rows missed at one corner, each with its figure.
+The jitter estimate, the OpenROAD flow of the logic, the drawn ramp core with its layout fault, and two
+block rows missed at one corner stand open in signoff/pending, each with its figure.
 The datasheet (doc/datasheet.rst) gives every row at every corner.
 
 ## Using it
@@ -69,8 +71,11 @@ Other targets: `make tuning` (vco bench at the three corners and the tuning-curv
 `make model-params` (the model bench at typical and fast, writing the logic bench's fitted parameter
 files), `make logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles`
 (regenerates the seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole
-sign-off run, as CI does it). The CI run of commit d515ab9 on a clean clone took 59.5 minutes on 8 cores, over the 50 that the project aims at, because the lock bench at fast runs 41 minutes and started 13 minutes into the run. The lock bench takes 19 to 21 minutes at
-typical and slow and 41 minutes at fast in that run, the fit of the blocks included.
+sign-off run, as CI does it). The CI run of commit 056dd2c on a clean clone took 47.3 minutes on 8 cores (the sign-off's
+spec check 37.3 minutes, its faults 9.3). The lock bench started 13 minutes into that run and took 24.4,
+21.3 and 22.3 minutes at typical, slow and fast, the fit of the blocks included, and the model bench
+6.8 minutes at fast, over the 5 minutes aimed at a corner, since its ramp fit waits eight time
+constants of the sink gate line at each of four bands.
 tools/results_table, which writes the datasheet's results table from a run, needs python3 (3.11 or
 later).
 
