@@ -302,11 +302,12 @@ Lock bench of 41 to 47 minutes at fast
 
 No correction seen in ten cycles at fast
    The ten transistor cycles first judged the share of a 100 ps start error removed at the tenth
-   cycle. It read -2% at fast, because the oscillator at the model's lock point ran 20 ps a period
-   fast (0.1%), which over ten cycles matches the correction of 100 ps. The figure now compares
-   the fb period over the five cycles after the start error with the three before it, which a
-   steady offset leaves unchanged: 16.7% at fast. The pre-roll is eight edges, since the core's
-   start (its tuning gate kicked up, about 100 ps short in its second fb period) lasts about five.
+   cycle. It read -2% at fast in a trial run, because the oscillator at the model's lock point ran
+   20 ps a period fast (0.1%), which over ten cycles matches the correction of 100 ps. The figure
+   now compares the fb period over the five cycles after the start error with the three before it,
+   which a steady offset leaves unchanged: 18.8% at fast in the CI run of commit 056dd2c. The
+   pre-roll is eight edges, since the core's start (its tuning gate kicked up, about 100 ps short in
+   its second fb period) lasts about five.
 
 Integration
 -----------

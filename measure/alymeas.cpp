@@ -100,8 +100,8 @@ int correction(const std::vector<std::string>& args)
     const double vdd = number(args[1], "vdd");
     const double start = number(args[5], "start");
     const double cycles = number(args[6], "cycles");
-    if (!(cycles >= 2) || cycles != std::floor(cycles) || cycles > 1e6)
-        throw MeasureError("cycles '" + args[6] + "' is not a whole number of at least 2");
+    if (!(cycles >= 1) || cycles != std::floor(cycles) || cycles > 1e6)
+        throw MeasureError("cycles '" + args[6] + "' is not a whole positive number");
     const auto [ref, fb] = detector_edges(table, vdd, args[2], args[3]);
     const CorrectionFigures result = correction_figures(ref, fb, start, static_cast<int>(cycles));
     figure("", "start_error_ps", result.start_error_ps);

@@ -7,6 +7,7 @@
 #include <fstream>
 #include <numeric>
 #include <sstream>
+#include <utility>
 
 namespace alyramp {
 
@@ -30,6 +31,16 @@ double median_spacing(const std::vector<double>& edges)
     if (spacing.empty()) throw MeasureError("fewer than two edges");
     std::nth_element(spacing.begin(), spacing.begin() + spacing.size() / 2, spacing.end());
     return spacing[spacing.size() / 2];
+}
+
+
+using Edges = std::vector<double>::const_iterator;
+
+// the fb edges within half a period either side of a reference edge
+std::pair<Edges, Edges> fb_near(const std::vector<double>& fb_edges, double ref, double period)
+{
+    return {std::lower_bound(fb_edges.begin(), fb_edges.end(), ref - period / 2),
+            std::lower_bound(fb_edges.begin(), fb_edges.end(), ref + period / 2)};
 }
 
 }  // namespace
@@ -176,8 +187,7 @@ LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector
     const int first_tail = references - last_cycles;
     for (int k = 0; k < references; ++k) {
         const double ref = ref_edges[k];
-        const auto from = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref - period / 2);
-        const auto to = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref + period / 2);
+        const auto [from, to] = fb_near(fb_edges, ref, period);
         const auto count = to - from;
         if (k >= first_tail && count != 1)
             throw MeasureError(std::to_string(count) + " fb edges within half a period of reference edge " +
@@ -236,8 +246,7 @@ CorrectionFigures correction_figures(const std::vector<double>& ref_edges, const
     std::vector<double> error_ps;
     for (int k = 0; k < cycles; ++k) {
         const double ref = first[k];
-        const auto from = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref - period / 2);
-        const auto to = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref + period / 2);
+        const auto [from, to] = fb_near(fb_edges, ref, period);
         if (to - from != 1)
             throw MeasureError(std::to_string(to - from) + " fb edges within half a period of reference edge " +
                                std::to_string(k + 1) + " from the start");
