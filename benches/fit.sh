@@ -22,26 +22,55 @@ for name in dc filter ramp timing; do
   } > "$dir/fit_$name.sp"
 done
 
-# one simulation at a time, each with its own log
+# one ngspice process a deck, each with its own log
+simulate() {
+  status=0
+  ngspice -b "$1.sp" > "$1.log" 2>&1 || status=$?
+  if [ "$status" -ne 0 ] || grep -qi '^error\|simulation interrupted\|no convergence' "$1.log"; then
+    echo "fit: $1 failed (exit $status), see $dir/$1.log" >&2
+    return 1
+  fi
+}
+
+# wait for every process listed, failing if any failed
+collect() {
+  failed=0
+  for process in "$@"; do
+    wait "$process" || failed=1
+  done
+  [ "$failed" -eq 0 ] || exit 1
+}
+
+# dc, filter and timing side by side; the ramp decks follow dc, whose band currents size their runs,
+# one deck a band so that the longest band sets the time
 cd "$dir"
 rm -f measured_*.txt
-for name in dc filter ramp timing; do
-  # the ramp deck sizes its runs from the band currents that fit_dc measured
-  if [ "$name" = ramp ]; then
-    for band in 0 5 10 15; do
-      value=$(awk -v name="band_current_$band" '$1 == name { print $2 }' measured_dc.txt)
-      [ -n "$value" ] || { echo "fit: no band_current_$band in $dir/measured_dc.txt" >&2; exit 1; }
-      echo ".param current_$band=$value"
-    done > ramp_currents.spice
-    sed -i "1a .include ramp_currents.spice" fit_ramp.sp
-  fi
-  status=0
-  ngspice -b "fit_$name.sp" > "fit_$name.log" 2>&1 || status=$?
-  if [ "$status" -ne 0 ] || grep -qi '^error\|simulation interrupted\|no convergence' "fit_$name.log"; then
-    echo "fit: fit_$name failed (exit $status), see $dir/fit_$name.log" >&2
-    exit 1
-  fi
+simulate fit_dc & dc=$!
+simulate fit_filter & filter=$!
+simulate fit_timing & timing=$!
+collect "$dc"
+for band in 0 5 10 15; do
+  value=$(awk -v name="band_current_$band" '$1 == name { print $2 }' measured_dc.txt)
+  [ -n "$value" ] || { echo "fit: no band_current_$band in $dir/measured_dc.txt" >&2; collect "$filter" "$timing"; exit 1; }
+  echo ".param current_$band=$value"
+done > ramp_currents.spice
+sed -i "1a .include ramp_currents.spice" fit_ramp.sp
+ramps=""
+for band in 0 5 10 15; do
+  sed -e "s/^foreach band 0 5 10 15$/foreach band $band/" \
+      -e "s/^set measured = measured_ramp.txt$/set measured = measured_ramp_$band.txt/" \
+      -e "s/^echo \"source fit_ramp\" > /echo \"source fit_ramp_$band\" > /" fit_ramp.sp > "fit_ramp_$band.sp"
+  grep -q "^foreach band $band\$" "fit_ramp_$band.sp" && grep -q "measured_ramp_$band.txt" "fit_ramp_$band.sp" \
+    || { echo "fit: could not write the deck of band $band" >&2; collect "$filter" "$timing"; exit 1; }
+  simulate "fit_ramp_$band" & ramps="$ramps $!"
 done
+collect "$filter" "$timing" $ramps
+{
+  echo "source fit_ramp"
+  for band in 0 5 10 15; do
+    tail -n +2 "measured_ramp_$band.txt"
+  done
+} > measured_ramp.txt
 
 "$root/build/bin/alymeas" fit . model.params > fit.log 2>&1 || {
   echo "fit: the fit failed, see $dir/fit.log" >&2

@@ -5,11 +5,11 @@ root=$(pwd)
 bin="$root/build/bin"
 work="$SIGNOFF_DIR"
 
-# The whole transistor loop at fast needs about 41 minutes (CI run of d515ab9), over the 30 minutes
-# beyond which the specification lets two runs serve: a settling run with the oscillator and divider
-# fitted at the corner and the rest on transistors, and ten reference cycles on transistors alone,
-# started in lock.
-two_runs_at="fast"
+# Two runs serve at every corner: a settling run with the oscillator and divider fitted at the corner
+# and the rest on transistors, and ten reference cycles on transistors alone, started in lock. The
+# whole transistor loop took 19, 18 and 41 minutes at typical, slow and fast on the schematic core
+# (CI run of 7e38873), over the 15 minutes a bench may take at a corner; lock_typical keeps a whole
+# transistor loop at typical. The two runs are independent and run side by side.
 
 fail() {
   echo "lock: $*" >&2
@@ -65,24 +65,22 @@ run() {
 # the plan: eight pre-roll edges, since the core's start (its tuning gate kicked up, about 100 ps
 # short in its second fb period at fast) lasts about five fb periods; then 1 ns of start error
 # settles, and the reference steps by 1 ns at edge 25 of 100
-if [ "$SIGNOFF_CORNER" = "$two_runs_at" ]; then
-  charge_fc=$(value ramp_charge_fc "$params")
-  latch_ps=$(value latch_delay_ps "$params")
-  root_ps=$(value latch_delay_root_ps "$params")
-  divider_ps=$(value divider_delay_ps "$params")
-  for name in charge_fc latch_ps root_ps divider_ps; do
-    eval "need \"\$$name\" $name model.params"
-  done
-  run settle 8 1n 1n 25 100
-  # started in lock with 100 ps of error and no step
-  run transistor 8 100p 0 11 10
-  settle="$work/settle"
-  cycles="$work/transistor"
-else
-  run transistor 8 1n 1n 25 100
-  settle="$work/transistor"
-  cycles="$work/transistor"
-fi
+charge_fc=$(value ramp_charge_fc "$params")
+latch_ps=$(value latch_delay_ps "$params")
+root_ps=$(value latch_delay_root_ps "$params")
+divider_ps=$(value divider_delay_ps "$params")
+for name in charge_fc latch_ps root_ps divider_ps; do
+  eval "need \"\$$name\" $name model.params"
+done
+(run settle 8 1n 1n 25 100) & settle_run=$!
+# started in lock with 100 ps of error and no step
+(run transistor 8 100p 0 11 10) & cycles_run=$!
+failed=0
+wait "$settle_run" || failed=1
+wait "$cycles_run" || failed=1
+[ "$failed" -eq 0 ] || fail "a lock run failed"
+settle="$work/settle"
+cycles="$work/transistor"
 
 cd "$settle"
 first=$(value first_reference_s lock.log)
@@ -122,15 +120,8 @@ need "$first_cycle" first_reference_s "$cycles/lock.log"
 "$bin/alymeas" correction lock.dat "$SIGNOFF_VDD" 'v(ref_in)' 'v(fb)' 'i(vsupply)' "$first_cycle" 10 \
   > correction_figures.txt \
   || fail "alymeas correction failed on $cycles/lock.dat"
-if [ "$cycles" = "$settle" ]; then
-  window=$(tail -n 20 lock_error.txt | head -n 1 | cut -d ' ' -f 1)
-  need "$window" "window start" lock_error.txt
-  window="${window}e-6"
-  power=$(value power_mw lock_figures.txt)
-else
-  window="$first_cycle"
-  power=$(value power_mw correction_figures.txt)
-fi
+window="$first_cycle"
+power=$(value power_mw correction_figures.txt)
 "$bin/alymeas" phases "$SIGNOFF_VDD" 'v(phi1)' 'v(phi2)' "$window" phases.dat \
   > phase_figures.txt || fail "alymeas phases failed on $cycles/phases.dat"
 
@@ -153,10 +144,6 @@ need "$figure" model_error_pct compare_figures.txt
 echo "model_error_pct = $figure"
 echo "preset_band = $band"
 echo "preset_vctrl_v = $vctrl"
-if [ "$cycles" = "$settle" ]; then
-  echo "lock: every figure comes from one transistor run" >&2
-else
-  echo "lock: residual, static error and model error come from the settling run (oscillator and divider" \
-    "fitted at this corner, the rest on transistors); power, phi1 and correction from ten reference" \
-    "cycles on transistors" >&2
-fi
+echo "lock: residual, static error and model error come from the settling run (oscillator and divider" \
+  "fitted at this corner, the rest on transistors); power, phi1 and correction from ten reference" \
+  "cycles on transistors" >&2

@@ -14,3 +14,11 @@ for command in analyse coldstart; do
   fi
   grep -E '^[a-z0-9_]+ = ' "$command.log"
 done
+
+# jitter estimate at the slow corner only, where its row is set
+# It adds two ngspice runs side by side (about 1.6 minutes, 2.7 minutes of CPU), which the other
+# corners have no row for.
+if [ "${SIGNOFF_CORNER:-}" = slow ]; then
+  cd "$root"
+  sh benches/jitter.sh
+fi

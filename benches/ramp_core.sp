@@ -145,13 +145,17 @@ while k < 5
   let p1_fall = m:p1_fall
   meas tran m:p1_low when v(p1)=vl fall=1 td=edge
   let p1_low = m:p1_low
-  meas tran m:p2_rise when v(p2)=vl rise=1 td=p1_low
+  * Each rise is looked for from a quarter period before the other phase falls, so that phases
+  * that overlap give a negative gap, not the next period's edge.
+  let search = p1_fall - half/2
+  meas tran m:p2_rise when v(p2)=vl rise=1 td=search
   let p2_rise = m:p2_rise
   meas tran m:p2_fall when v(p2)=vh fall=1 td=p1_fall
   let p2_fall = m:p2_fall
   meas tran m:p2_low when v(p2)=vl fall=1 td=p1_fall
   let p2_low = m:p2_low
-  meas tran m:p1_rise when v(p1)=vl rise=1 td=p2_low
+  let search = p2_fall - half/2
+  meas tran m:p1_rise when v(p1)=vl rise=1 td=search
   let p1_rise = m:p1_rise
   meas tran m:p1_next when v(p1)=vh fall=1 td=p2_fall
   let p1_next = m:p1_next

@@ -55,16 +55,16 @@ cw_en_b en_b vss 1f
 .subckt ramp_core_ramp phase phase_b ramp_a ramp_b sink_a sink_b vdd vss
 
 * ramp capacitors
-xcap_a ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 152 fF, matching floor
-xcap_b ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+xcap_a ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 107 fF, the sense pfet's gate makes up the rest of the former 152 fF
+xcap_b ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * resets to vdd
 xreset_a ramp_a phase vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles a full swing within a half-period
 xreset_b ramp_b phase_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * discharge switches
-xswitch_a ramp_a phase sink_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the pass, takes the current as the phase rises
-xswitch_b ramp_b phase_b sink_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch_a ramp_a phase sink_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times the pass, takes the current as the phase rises
+xswitch_b ramp_b phase_b sink_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pass to vdd while idle
 xpass_a vdd phase_b sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the idle sink saturated
@@ -100,20 +100,20 @@ cw_first_b first_b vss 2f
 
 * force is en_b on one side and vss on the other, so both sides load alike
 .subckt ramp_core_threshold ramp force set vdd vss
-xsense_p sense ramp vdd vdd sky130_fd_pr__pfet_01v8 w=13.3 l=0.15 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ 2 um2, short and strong for a high, steep threshold
-xsense_n sense ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, weak side
-xset_n set sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ falling edge sets the latch
+xsense_p sense ramp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 6 um2 for a threshold sigma near 2 mV, two fingers share the drain on sense
+xsense_n sense ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, weak side, still clears sense within the ramp reset
+xset_n set sense vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ falling edge sets the latch
 xforce_n set force vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ forcing only
-xset_p set sense middle vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises during the reset, not timed
-xforce_p middle force vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xset_p set sense middle vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rises during the reset, not timed
+xforce_p middle force vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_sense sense vss 1f
 .ends ramp_core_threshold
 
 * feedback sits at the top of the stack because it always switches last
 .subckt ramp_core_nand_input out in feedback vdd vss
-xfeedback_n out feedback middle vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2-stack into latch 2, about 40 fF
-xin_n middle in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ leading edge of every switch-over
+xfeedback_n out feedback middle vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2-stack into latch 2, about 45 fF
+xin_n middle in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ leading edge of every switch-over
 xfeedback_p out feedback vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only
 .ends ramp_core_nand_input
 

@@ -241,9 +241,15 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        which accounts for the whole measured sigma of about 0.56% of a half-period, so a fresh draw
        of 20 seeds exceeds 1.5% about one time in seven.
      - serious (margin)
-     - Longer sense devices of about 6 um2, with gap and latch delay checked again.
-     - not built (the ramp core's next revision; edge_spacing over 20 seeds in CI and 100 seeds
-       outside it)
+     - The sense pfet is w = 24, l = 0.25 in two fingers (6 um2; threshold sigma 3.1 to 1.9 mV at
+       typical). On the same 20 seeds the mean edge spacing went from 0.507 to 0.432% and the worst
+       from 1.428 to 1.355%, so the sigma implied is about 0.54%, not 0.4%. Switching the
+       mismatch off by device group on the worst seed showed that the sense devices, the pass
+       devices (w = 2, l = 0.15) and the sink units each carry a similar share, so the finding's
+       premise held only in part. A pass device of w = 4, l = 0.3 is the next step (1.00% on that
+       seed, 412 ps of latch delay at slow) and has not had its 20-seed run. Open.
+     - edge_spacing over 20 seeds in CI (ramp bench at typical, schematic, signoff sim with 20
+       samples); make seeds runs 100 seeds outside CI and has not been run at 100 yet
    * - F10
      - At ss, 1.71 V and -40 C the pump servo's and buffer's complementary input pairs, the fine
        converter and the window comparators may lose their tail headroom inside the control
@@ -267,6 +273,8 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
      - Every bench saves only the vectors it reads. The vco bench runs one operating point a band
        and five transients, the ramp bench finds its bands once for all seeds, the detector and
        pump bench runs 145 ns an offset, and lock_typical ends after 60 reference cycles. The
-       lock bench at fast, 41 minutes on transistors alone, runs the specification's two runs
-       in its place (22 minutes). The clean-clone run of commit 056dd2c took 47.3 minutes.
+       lock bench runs the specification's two runs at every corner, side by side, since the
+       whole transistor loop took 19, 18 and 41 minutes at typical, slow and fast (CI run of
+       commit 7e38873), and the fit runs its decks side by side. lock_typical keeps the whole
+       transistor loop at typical.
      - the clean-clone .ci/run, with its wall time in the README

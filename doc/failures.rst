@@ -135,8 +135,8 @@ Latch delay of 1.02 ns at typical (1.57 ns at slow)
 Ramp start held back by the pass device
    The pass nfet to vdd stays on until the other phase falls, one NAND delay after the discharge
    switch turns on. At equal widths it took half the sink current at the start of every ramp. The
-   discharge switch is twice the pass device (w = 4 against 2), which cut the slow latch delay from
-   453 to 372 ps.
+   discharge switch is twice the pass device (w = 4 against 2, later w = 6), which cut the slow
+   latch delay from 453 to 372 ps.
 
 Sinks in triode with a weak pass device
    A pass device of w = 1 flattered the delay fit (251 ps at slow) while the idle sinks fell to
@@ -145,6 +145,48 @@ Sinks in triode with a weak pass device
 Gap of 155 ps at slow
    A three-stack of w = 3 in the second latch made the falling edge of p late. It is w = 8, for
    293 ps at slow and 300 MHz at the p outputs.
+
+Sense pfet of 6 um2 at l = 0.25 lowers the threshold and loads the ramp
+   w = 24, l = 0.25 with the sense nfet unchanged (w = 2, l = 1) cuts the threshold sigma from
+   3.1 to 1.9 mV at typical (DC sweep of 200 mismatched instances), but the static threshold at
+   slow falls from 1.04 to 0.93 V and the gate loads the ramp. The ramp_core bench at slow gave
+   436 ps of latch delay (371 before), 167 uA for 300 MHz (127 before) and 130.6 MHz at 60 uA
+   (162.8 before). Two fingers with a shared drain gave 422 ps and 164 uA.
+
+Weak sense nfet leaves the sense node high through the reset
+   A long sense nfet (w = 0.5, l = 4) would have raised the threshold, but the sense node then
+   stays high for about 3 ns after the ramp reset, so the other side's set input is still low
+   when its ramp crosses. At 120 uA and slow the oscillator ran at 190 MHz with the ramps down
+   to 0.1 V. w = 1, l = 2 stopped at 200 uA, and w = 1.42, l = 1.42 left a gap of 99 ps at slow.
+   The sense nfet stays at w = 2, l = 1.
+
+Latch delay of 391 ps at slow with the larger sense pfet
+   This is the third attempt at the latch delay. The ramp now crosses the static threshold about
+   320 ps before the sense node reaches mid-supply (slow, 120 uA), against 226 ps with the former
+   pfet, and the four gates behind it take about 225 ps. Sizing those gates gave a few ps each on
+   the ramp_core bench at slow: set nfet w = 6 with a w = 2 pull-up 413 ps, NAND input stage at
+   w = 10, 10 and 14 412 ps, discharge switch w = 6 407 ps, all three 391 ps (from 422). A
+   three-stack of w = 12 in the output NAND gave 445 ps, and a sense nfet of w = 3 gave 386 ps
+   but needed 170 uA for 300 MHz. The row stays at 391 ps against 350 at slow (317 typical,
+   245 fast). Closing it needs a faster threshold stage, not sizing.
+
+Range lost to the sense gate
+   With the 6 um2 gate, 300 MHz needed 164 uA at slow instead of 127 uA, and the vco bench at
+   slow gave 314 MHz at the top band (386 before). The MIM capacitors went from 8.6 to 7.2 um
+   square (152 to 107 fF), which brings 300 MHz back to 127 uA at slow and the top band to
+   380 MHz.
+
+Edge spacing over 20 seeds barely moved with the sense devices
+   On the same 20 seeds of the ramp bench at typical the mean went from 0.507 to 0.432% and the
+   worst from 1.428 to 1.355% (seed 20 both times), so the implied sigma is about 0.54% against
+   0.4%. The sense pfet was not nearly the whole spread. On seed 20, with the kit's mismatch
+   switched off in one group of devices at a time (scratch copies of the kit models), the figure
+   fell to 0.85% without the threshold cells, 0.85% without the ramp cells' switch, reset and
+   pass devices, 0.99% without the sink units, and 0.31% without every ramp_core device but the
+   sinks. The latch NANDs and the clock buffers changed it by under 0.06%. Within those groups
+   the sense devices alone gave 0.81% and the pass devices (w = 2, l = 0.15) alone 0.81%. A pass
+   device of w = 4, l = 0.3 gave 1.00% on that seed but 412 ps of latch delay at slow, and was not
+   taken without a 20-seed run.
 
 vtoi
 ----
@@ -179,6 +221,39 @@ Fine converter 6.15% off a straight line at fast
    did not meet 5%: its own output mirror (6.12%), a channel of l = 0.25 (7.37%), and twice the
    width (5.005%, still over the limit, with twice the gate load on the converter). The row stays
    open with 6.15%.
+
+ramp_core layout
+----------------
+
+0.56% edge spacing from unequal sink wires
+   The first clean layout gave 0.56% edge spacing at typical against 0.006% for the schematic
+   (signoff sim ramp_core, extracted). Each sink net had its own track in one channel, so the
+   oscillator's two sink nodes carried 22 and 27 fF and the phase generators' differed by up to
+   2.6 fF. A sink node shares its charge with the ramp as the switch closes, so its wire shifts the
+   ramp's end. Each sink track now lies between two vss tracks, mirrored cells get mirrored track
+   spans, and the sink drains face the row's centre: 29.7 against 29.4 fF, and 0.07% at typical.
+
+Slow corner out of range with top-aligned rows
+   With the resized latch (sense pfet 24/0.25 in two fingers), the layout whose pfets hung from the
+   vdd rail and whose nfets stood on the vss rail gave 96 fF on phase, 27 fF on each ramp and 28 fF
+   on first. At slow the oscillator topped out near 272 MHz and the ramp_core bench failed its
+   measure. Standing every device against the channel shortened the gate and drain columns, and an
+   empty track on each side of phase and phase_b removed most of their coupling: 60 fF on phase,
+   21 fF on each ramp, and the slow run reaches 303 MHz at 200 uA.
+
+Latch too slow on the extracted core
+   The drawn core still carries about ten times the estimated wiring (60 against 5 fF on phase, 21
+   against 3 on each ramp, 22 against 2 on first). Extracted, its latch delay is 434, 812 and
+   327 ps at typical, slow and fast (schematic 317, 391 and 245), 300 MHz needs 164, 186 and
+   154 uA, and at slow the phases overlap by 138 ps. Every device stands in a column of slots and
+   most nets run along one channel of tracks 1 um apart. The drawn core is not yet in the loop's
+   transistor rows, which still simulate the schematic core.
+
+Overlapping phases read as a gap of one period
+   The ramp_core bench looked for the rise of p2 after p1 had fallen to 10% of the supply, so phases
+   that overlap gave the next period's edge, and 3132 ps of gap at slow on the extracted core. Each
+   rise is now looked for from a quarter period before the other phase falls, and that run reads
+   -138 ps.
 
 divider
 -------
@@ -237,6 +312,43 @@ Ramp fit read 0.23% short at slow
    sink gate line up by tens of mV, and at 125 C the half-period at band 10 still grew by 0.23%
    between the fit's count, 3.5 time constants of that line after en, and 100 ns, and by 0.04%
    more to 400 ns. The count now starts eight time constants after en.
+
+jitter
+------
+
+Every noise probe gave the same spectrum
+   Each ngspice noise run adds a spectrum plot and an integrated plot, and ``setplot noise1`` picked
+   the first run's spectrum every time, so all seven tables held the sink sum and the estimate read
+   16.3 ps. The deck now takes ``setplot previous`` after each run. With the right tables the slow
+   estimate is 13.3 ps (model bench at slow, schematic).
+
+Pump flicker noise scaled by the duty instead of its square
+   The pump's on-state noise was weighted by the 1.2% reset-pulse duty at every offset. Slow noise
+   passes a switched window as its mean, so it goes with the square of the duty, and only white
+   noise with the duty. The pump fell from 2.2 to 1.5 ps and the total from 13.4 to 13.3 ps.
+
+ISF transient with the whole tuning path took 10 minutes
+   With the bias and V-to-I driving the core, one transient ran at 0.39 s of CPU per simulated ns,
+   against 0.09 s for the core alone (slow). The ISF deck feeds the lock current from a bench
+   source, and the V-to-I's noise, which reaches the core as sink current, is read by the noise
+   deck with the gate line in place. The transient now takes about 1.5 minutes.
+
+Trip-point sweep took 7 minutes
+   Each point of the DC sweep that finds the threshold inverter's trip needs gmin stepping, and the
+   sweep ran 2 mV steps over 1.4 V. 10 mV steps over 0.6 to 1.5 V, with interpolation of the zero
+   current, bring the whole noise deck to about 70 s.
+
+ngspice's ASCII raw file puts a blank line between points
+   The noise table reader took it as a missing point line and refused every file. It now skips blank
+   lines inside the values.
+
+Kicks left a gap of 0.13 cycles on an extracted core
+   The kicks are spaced from the fitted model's lock period. A trial on an early extracted core fed
+   with the schematic's fit (band 10 current on a slower core) drifted its phases until a gap passed
+   the 0.125-cycle limit, and the estimate failed as it should. In the model bench the fit and the
+   kicks use the same netlist, so the period matches. On that extraction the kicks on the phase
+   cell's ramp also left the p1 edges unmoved, and the estimate now fails in that case rather than
+   print a near-zero phase-cell figure.
 
 lock
 ----
@@ -308,6 +420,15 @@ No correction seen in ten cycles at fast
    which a steady offset leaves unchanged: 18.8% at fast in the CI run of commit 056dd2c. The
    pre-roll is eight edges, since the core's start (its tuning gate kicked up, about 100 ps short in
    its second fb period) lasts about five.
+
+Lock bench of 21 to 24 minutes a corner
+   In the CI run of commit 7e38873 the whole transistor loop of 100 reference cycles took 19 and
+   18 minutes at typical and slow, and the fit of the blocks another 2.3 to 6.5 minutes, with its
+   four decks in series. That left no room for the drawn core under the 15 minutes a bench may take
+   at a corner. The lock bench now runs its two runs at every corner, side by side, and the fit runs
+   its decks side by side with one ramp deck a band. A trial with signoff sim on this machine, with
+   other runs beside it, took 9.6 minutes at fast (fit 2.4) and 7.7 at typical, with the fast
+   figures unchanged. The whole transistor loop at typical stays in CI as lock_typical.
 
 Integration
 -----------

@@ -12,6 +12,7 @@
 #include "analysis.hpp"
 #include "closed_loop.hpp"
 #include "loop.hpp"
+#include "noise.hpp"
 #include "sequences.hpp"
 
 using namespace alyramp;
@@ -145,9 +146,194 @@ int step_command(const Parameters& p, const std::vector<std::string>& arguments)
   return 0;
 }
 
+// the divide-by-6 lock point that the jitter benches are biased at
+int jitter_point_command(const Parameters& p) {
+  const unsigned ratio = 6, band = search_band(p, ratio);
+  const double vctrl = lock_vctrl(p, ratio, band);
+  if (vctrl < 0 || vctrl > p.vdd_v) throw std::runtime_error("jitter-point: no lock point at divide by 6");
+  const OperatingPoint point = operating_point(p, band, vctrl);
+  std::printf(".param itune=%.9g vctrl=%.9g cycle=%.9g", point.itune_a, vctrl, 1 / point.frequency_hz);
+  for (unsigned bit = 0; bit < 4; ++bit) std::printf(" band%u=%u", bit, (band >> bit) & 1u);
+  std::printf("\n");
+  return 0;
+}
+
+struct JitterBlock {
+  std::string name;
+  std::vector<Source> sources;
+};
+
+Spectrum combined(const Spectrum& a, double a_scale, const Spectrum* b, double b_scale) {
+  Spectrum result = a;
+  for (size_t i = 0; i < result.density.size(); ++i) {
+    double value = a_scale * a.density[i];
+    if (b) {
+      if (b->frequency_hz.size() != a.frequency_hz.size() || std::abs(b->frequency_hz[i] / a.frequency_hz[i] - 1) > 1e-9)
+        throw std::runtime_error("jitter: noise runs on different frequencies");
+      value += b_scale * b->density[i];
+    }
+    result.density[i] = std::max(value, 0.0);
+  }
+  return result;
+}
+
+const Sensitivity& find_sensitivity(const std::vector<Sensitivity>& all, const std::string& node) {
+  for (const auto& sensitivity : all)
+    if (sensitivity.node == node) return sensitivity;
+  throw std::runtime_error("jitter: no kicks on " + node);
+}
+
+const Spectrum* part(const std::map<std::string, Spectrum>& blocks, const std::string& block) {
+  const auto found = blocks.find(block);
+  return found == blocks.end() ? nullptr : &found->second;
+}
+
+// a bench element that carries a tenth of a probe's noise means the probe measures the bench
+void check_bench_share(const std::map<std::string, Spectrum>& blocks, const std::string& probe) {
+  double total = 0, bench = 0;
+  for (const auto& [name, spectrum] : blocks) {
+    const double value = spectrum.at(1e6);
+    total += value;
+    if (name == "bench") bench = value;
+  }
+  if (!(total > 0) || bench > 0.1 * total) throw std::runtime_error("jitter: " + probe + " is mostly bench noise");
+}
+
+int jitter_command(const Parameters& p, const std::vector<std::string>& arguments) {
+  if (arguments.size() != 4) throw std::runtime_error("jitter: needs WAVEFORM KICKS NOISE_DIR SPECTRUM");
+  const std::string noise_dir = arguments[2] + "/";
+  const unsigned ratio = 6, band = search_band(p, ratio);
+  const double vctrl = lock_vctrl(p, ratio, band);
+  const OperatingPoint point = operating_point(p, band, vctrl);
+
+  PhaseNoise noise;
+  noise.frequency_hz = ratio * p.reference_mhz * 1e6;
+  noise.gain = loop_gain(p, ratio, point);
+
+  const auto sensitivities = impulse_sensitivity(read_edges(arguments[0], p.vdd_v), read_kicks(arguments[1]));
+  for (const auto& s : sensitivities) {
+    print("isf_" + s.node + "_mean_ps_per_fc", s.mean * 1e-3);
+    print("isf_" + s.node + "_rms_ps_per_fc", s.rms * 1e-3);
+  }
+  const Sensitivity& ramp = find_sensitivity(sensitivities, "vco_ramp");
+  const Sensitivity& sense = find_sensitivity(sensitivities, "vco_sense");
+  const Sensitivity& phase_ramp = find_sensitivity(sensitivities, "pg_ramp");
+  const Sensitivity& phase_sense = find_sensitivity(sensitivities, "pg_sense");
+
+  // A charge on a discharging ramp delays its edge, so both ramps must show it. A phase ramp near
+  // zero means the kicked net is not the one that ends p1 (a renamed net in a flat core).
+  if (!(ramp.mean > 0) || !(phase_ramp.mean > 0.2 * ramp.mean))
+    throw std::runtime_error("jitter: the kicked ramps do not move their edges (oscillator " + std::to_string(ramp.mean * 1e-3) +
+                             ", phase cell " + std::to_string(phase_ramp.mean * 1e-3) + " ps/fC)");
+
+  std::map<std::string, std::map<std::string, Spectrum>> runs;
+  for (const std::string probe : {"sink_sum", "sink_difference", "phase_sink", "sense_current", "pump_current", "pump_on", "filter"}) {
+    runs[probe] = read_noise_raw(noise_dir + "noise_" + probe + ".raw");
+    check_bench_share(runs[probe], probe);
+  }
+
+  const std::map<std::string, std::string> names = {{"xvtoi", "vtoi"}, {"xcore", "ramp_core"}, {"xbias", "bias"}, {"xpump", "pump"}, {"xfilter", "filter"}};
+  std::map<std::string, JitterBlock> blocks;
+  for (const auto& [instance, name] : names) blocks[name].name = name;
+  const auto add = [&](const std::string& block, Source::Kind kind, const Spectrum& spectrum, double scale, double mean, double rms,
+                       double white_hz = 0) {
+    Source source;
+    source.white_hz = white_hz;
+    source.block = block;
+    source.kind = kind;
+    source.spectrum = spectrum;
+    source.scale = scale;
+    source.isf_mean = mean;
+    source.isf_rms = rms;
+    blocks[block].sources.push_back(source);
+  };
+
+  // sink current: the common part of both sides drives the oscillator through both ramps,
+  // each unit's own part through its own ramp
+  for (const auto& [instance, name] : names) {
+    const Spectrum* sum = part(runs["sink_sum"], instance);
+    if (!sum) continue;
+    const Spectrum* difference = part(runs["sink_difference"], instance);
+    add(name, Source::Kind::oscillator_pair, combined(*sum, 0.25, difference, -0.25), 1, ramp.pair_mean, ramp.pair_rms);
+    if (difference) add(name, Source::Kind::oscillator, combined(*difference, 0.5, nullptr, 0), 2, ramp.mean, ramp.rms);
+  }
+
+  // the phase cell's own sinks, less the common part scaled from two units to three
+  if (const Spectrum* core = part(runs["phase_sink"], "xcore")) {
+    const Spectrum* sum = part(runs["sink_sum"], "xcore");
+    const Spectrum* difference = part(runs["sink_difference"], "xcore");
+    if (!sum || !difference) throw std::runtime_error("jitter: no core noise in the sink runs");
+    const Spectrum common = combined(*sum, 0.25, difference, -0.25);
+    add("phase_cells", Source::Kind::phase_cell, combined(*core, 1, &common, -2.25), 1, phase_ramp.mean, phase_ramp.rms);
+  } else {
+    throw std::runtime_error("jitter: no core noise in the phase-cell sink run");
+  }
+
+  // threshold inverters at their trip, both sides of the oscillator and the phase cell's sampling side
+  for (const auto& [instance, spectrum] : runs["sense_current"]) {
+    if (instance == "bench") continue;
+    add("ramp_core", Source::Kind::oscillator, spectrum, 2, sense.mean, sense.rms);
+    add("phase_cells", Source::Kind::phase_cell, spectrum, 1, phase_sense.mean, phase_sense.rms);
+  }
+
+  // pump current: off between pulses, both switches on for the reset pulse of each reference cycle,
+  // whose harmonics fold white noise in from the reference rate up
+  const double duty = p.reset_delay_ps * 1e-12 * p.reference_mhz * 1e6, reference_hz = p.reference_mhz * 1e6;
+  for (const auto& [instance, name] : names) {
+    if (instance == "xfilter" || instance == "xcore") continue;
+    if (const Spectrum* off = part(runs["pump_current"], instance))
+      add(name, Source::Kind::pump, *off, 1, 1 - duty, std::sqrt(1 - duty), reference_hz);
+    if (const Spectrum* on = part(runs["pump_on"], instance)) add(name, Source::Kind::pump, *on, 1, duty, std::sqrt(duty), reference_hz);
+  }
+
+  // filter resistors as a voltage at vctrl
+  if (const Spectrum* filter = part(runs["filter"], "xfilter")) add("filter", Source::Kind::vctrl, *filter, 1, 1, 1);
+  else throw std::runtime_error("jitter: no filter noise");
+
+  const double low = 10e3, high = 25e6;
+  std::vector<Source> all;
+  const std::vector<std::string> order = {"vtoi", "ramp_core", "pump", "filter", "bias", "phase_cells"};
+  for (const auto& name : order) {
+    const auto& sources = blocks[name].sources;
+    if (sources.empty()) throw std::runtime_error("jitter: no noise found for " + name);
+    all.insert(all.end(), sources.begin(), sources.end());
+  }
+  const double total = integrated_jitter_s(noise, all, low, high);
+  print("jitter_ps", total * 1e12);
+  for (const auto& name : order) print("jitter_" + name + "_ps", integrated_jitter_s(noise, blocks[name].sources, low, high) * 1e12);
+  double at_1mhz = 0;
+  for (const auto& source : all) at_1mhz += noise.density(source, 1e6);
+  print("phase_noise_1mhz_dbc", 10 * std::log10(at_1mhz / 2));
+  print("jitter_duty", duty);
+
+  // L(f) by block for the plot, 1 kHz to 100 MHz
+  std::ofstream spectrum(arguments[3]);
+  if (!spectrum) throw std::runtime_error("jitter: cannot write " + arguments[3]);
+  // offset in Hz, then L in dBc/Hz for each block and the total
+  spectrum << "offset_hz";
+  for (const auto& name : order) spectrum << ' ' << name;
+  spectrum << " total\n";
+  for (int k = 0; k <= 100; ++k) {
+    const double f = 1e3 * std::pow(10.0, k * 0.05);
+    spectrum << f;
+    double sum = 0;
+    for (const auto& name : order) {
+      double block = 0;
+      for (const auto& source : blocks[name].sources) block += noise.density(source, f);
+      sum += block;
+      spectrum << ' ' << 10 * std::log10(block / 2);
+    }
+    spectrum << ' ' << 10 * std::log10(sum / 2) << '\n';
+  }
+  if (!spectrum) throw std::runtime_error("jitter: cannot write " + arguments[3]);
+  return 0;
+}
+
 int usage() {
   std::cerr << "usage: alymodel analyse PARAMS\n"
                "       alymodel coldstart PARAMS\n"
+               "       alymodel jitter-point PARAMS\n"
+               "       alymodel jitter PARAMS WAVEFORM KICKS NOISE_DIR SPECTRUM\n"
                "       alymodel step PARAMS --ratio N --band B --vctrl V --initial-error-ps E --step-at-us T --step-ps S "
                "--stop-us T --trace FILE\n";
   return 2;
@@ -164,6 +350,8 @@ int main(int argc, char** argv) {
     if (command == "analyse" && rest.empty()) return analyse_command(parameters);
     if (command == "coldstart" && rest.empty()) return coldstart_command(parameters);
     if (command == "step") return step_command(parameters, rest);
+    if (command == "jitter-point" && rest.empty()) return jitter_point_command(parameters);
+    if (command == "jitter") return jitter_command(parameters, rest);
     return usage();
   } catch (const std::exception& error) {
     std::cerr << "alymodel: " << error.what() << "\n";

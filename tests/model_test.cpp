@@ -3,6 +3,8 @@
 #include <complex>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
+#include <unistd.h>
 #include <functional>
 #include <iostream>
 #include <sstream>
@@ -13,6 +15,7 @@
 #include "analysis.hpp"
 #include "closed_loop.hpp"
 #include "loop.hpp"
+#include "noise.hpp"
 #include "sequences.hpp"
 
 using namespace alyramp;
@@ -449,9 +452,254 @@ void program() {
   check("alymodel with a garbled file", command_status("coldstart " + cases + "/model_garbled.params") != 0);
   check("alymodel step without a trace", command_status("step " + hand_file + " --ratio 6 --band 7 --vctrl 0.99 "
                                                         "--initial-error-ps 0 --step-at-us 1 --step-ps 100 --stop-us 2") != 0);
+  check("alymodel jitter with missing tables", command_status("jitter " + hand_file + " " + cases + "/no_such_waveform.txt " + cases +
+                                                               "/no_such_kicks.txt " + cases + " /dev/null") != 0);
+  check("alymodel jitter without its files", command_status("jitter " + hand_file) != 0);
   check("alymodel step at divide by 7", command_status("step " + hand_file + " --ratio 7 --band 7 --vctrl 0.99 "
                                                        "--initial-error-ps 0 --step-at-us 1 --step-ps 100 --stop-us 2 "
                                                        "--trace /dev/null") != 0);
+}
+
+// jitter estimate: synthetic noise tables, kicks and edges in a scratch folder
+std::string scratch() {
+  static std::string folder;
+  if (folder.empty()) {
+    char pattern[] = "/tmp/model_test_XXXXXX";
+    if (!mkdtemp(pattern)) throw std::runtime_error("no scratch folder");
+    folder = pattern;
+  }
+  return folder;
+}
+
+std::string write_file(const std::string& name, const std::string& text) {
+  const std::string path = scratch() + "/" + name;
+  std::ofstream file(path);
+  file << text;
+  if (!file) throw std::runtime_error("cannot write " + path);
+  return path;
+}
+
+// two devices in xvtoi (one with parts), one in xcore and one bench resistor, at 1 kHz and 1 MHz
+std::string noise_raw(double vtoi_a, double vtoi_b, double core, double bench, double total_scale, int points = 2) {
+  const std::vector<std::string> names = {"frequency", "inoise_spectrum", "onoise.m.xvtoi.xa.msky130_fd_pr__nfet_01v8",
+                                          "onoise.m.xvtoi.xa.msky130_fd_pr__nfet_01v8.1overf", "onoise.m.xvtoi.xa.msky130_fd_pr__nfet_01v8.id",
+                                          "onoise_r.xvtoi.xb.rbody", "onoise_r.xvtoi.xb.rbody_thermal", "onoise.m.xcore.xc.msky130_fd_pr__pfet_01v8",
+                                          "onoise_r2", "onoise_r2_thermal", "onoise_spectrum"};
+  std::ostringstream text;
+  text.precision(15);
+  text << "Title: synthetic\nDate: none\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: " << names.size()
+       << "\nNo. Points: " << points << "\nVariables:\n";
+  for (size_t i = 0; i < names.size(); ++i) text << '\t' << i << '\t' << names[i] << "\tvoltage-density\n";
+  text << "Values:\n";
+  for (int point = 0; point < 2; ++point) {
+    const double scale = point == 0 ? 1 : 0.5;
+    const double a = vtoi_a * scale, b = vtoi_b * scale, c = core * scale, r = bench * scale;
+    const double total = std::sqrt(a * a + b * b + c * c + r * r) * total_scale;
+    const std::vector<double> values = {point == 0 ? 1e3 : 1e6, 1, a, 0.8 * a, 0.6 * a, b, b, c, r, r, total};
+    text << ' ' << point;
+    for (double value : values) text << '\t' << value << '\n';
+  }
+  return text.str();
+}
+
+void remove_scratch() {
+  const std::string folder = scratch();
+  for (const char* name : {"good.raw", "sum.raw", "short.raw", "garbled.raw", "points.raw", "kicks.txt", "order.txt", "wave.txt"})
+    std::remove((folder + "/" + name).c_str());
+  rmdir(folder.c_str());
+}
+
+bool refused(const std::function<void()>& body) {
+  try {
+    body();
+  } catch (const std::runtime_error&) {
+    return true;
+  }
+  return false;
+}
+
+void noise_table() {
+  run("noise table by block", [] {
+    const auto blocks = read_noise_raw(write_file("good.raw", noise_raw(3e-12, 4e-12, 2e-12, 1e-13, 1)));
+    check("three blocks", blocks.size() == 3 && blocks.count("vtoi") == 0 && blocks.count("xvtoi") && blocks.count("xcore") && blocks.count("bench"));
+    const Spectrum& vtoi = blocks.at("xvtoi");
+    check("vtoi sum at 1 kHz", near(vtoi.at(1e3), 25e-24, 1e-30), show(vtoi.at(1e3), 25e-24));
+    check("vtoi sum at 1 MHz", near(vtoi.at(1e6), 6.25e-24, 1e-30), show(vtoi.at(1e6), 6.25e-24));
+    check("core alone", near(blocks.at("xcore").at(1e3), 4e-24, 1e-30), show(blocks.at("xcore").at(1e3), 4e-24));
+    // a quarter of the density per decade falls as f^-0.2 between the points
+    const double middle = vtoi.at(std::sqrt(1e9));
+    check("log-log interpolation", near(middle, 12.5e-24, 1e-28), show(middle, 12.5e-24));
+    check("outside the measured range", refused([&] { vtoi.at(2e6); }));
+  });
+  run("noise table refusals", [] {
+    check("missing noise table", refused([] { read_noise_raw(scratch() + "/no_such.raw"); }));
+    check("devices not adding up", refused([] { read_noise_raw(write_file("sum.raw", noise_raw(3e-12, 4e-12, 2e-12, 0, 1.2))); }));
+    std::string text = noise_raw(3e-12, 4e-12, 2e-12, 0, 1);
+    check("truncated noise table", refused([&] { read_noise_raw(write_file("short.raw", text.substr(0, text.size() - 40))); }));
+    std::string garbled = text;
+    garbled.replace(garbled.find("Values:") + 12, 3, "x.y");
+    check("garbled value", refused([&] { read_noise_raw(write_file("garbled.raw", garbled)); }));
+    check("more points announced than written", refused([] { read_noise_raw(write_file("points.raw", noise_raw(3e-12, 4e-12, 2e-12, 0, 1, 3))); }));
+  });
+}
+
+// an oscillator of period T, kicked once every three cycles: an oscillator kick moves every later
+// rise by shift(phase) q, a phase-cell kick only the output edge two thirds into its own cycle
+void isf_case(const std::function<double(double)>& shift, KickPath path, Edges& edges, std::vector<Kick>& kicks) {
+  const double period = 3.3e-9, charge = 1e-15;
+  const int count = 24, cycles = 3 * count + 6;
+  std::vector<double> moved_after(cycles + 1, 0), output_moved(cycles, 0);
+  double accumulated = 0;
+  for (int k = 0; k < count; ++k) {
+    const int cycle = 2 + 3 * k;
+    const double phase = (k + 0.5) / count;
+    Kick kick;
+    kick.node = "node";
+    kick.path = path;
+    kick.time_s = (cycle + phase) * period + accumulated;
+    kick.charge_c = charge;
+    kicks.push_back(kick);
+    if (path == KickPath::oscillator) {
+      accumulated += shift(phase) * charge;
+      for (int i = cycle + 1; i <= cycles; ++i) moved_after[i] = accumulated;
+    } else if (phase < 0.66) {
+      output_moved[cycle] = shift(phase) * charge;
+    }
+  }
+  for (int i = 0; i < cycles; ++i) {
+    const double rise = i * period + moved_after[i];
+    edges.oscillator_rises.push_back(rise);
+    edges.output_edges.push_back(rise + period / 3);
+    edges.output_edges.push_back(rise + 0.66 * period + output_moved[i]);
+  }
+}
+
+void impulse_sensitivity_tests() {
+  run("oscillator isf", [] {
+    Edges edges;
+    std::vector<Kick> kicks;
+    isf_case([](double phase) { return 8e3 + 4e3 * std::sin(2 * pi * phase); }, KickPath::oscillator, edges, kicks);
+    const auto result = impulse_sensitivity(edges, kicks);
+    check("one node", result.size() == 1);
+    const Sensitivity& s = result.at(0);
+    check("isf sample", near(s.delay_s_per_c[0], 8e3 + 4e3 * std::sin(2 * pi * 0.5 / 24), 1), show(s.delay_s_per_c[0], 8e3 + 4e3 * std::sin(pi / 24)));
+    check("isf mean", near(s.mean, 8e3, 10), show(s.mean, 8e3));
+    check("isf rms", near(s.rms, std::sqrt(64e6 + 8e6), 30), show(s.rms, std::sqrt(72e6)));
+    check("pair mean", near(s.pair_mean, 16e3, 20), show(s.pair_mean, 16e3));
+    check("pair rms, the sine cancels", near(s.pair_rms, 16e3, 20), show(s.pair_rms, 16e3));
+  });
+  run("phase-cell isf", [] {
+    Edges edges;
+    std::vector<Kick> kicks;
+    isf_case([](double phase) { return phase < 0.66 ? -5e3 : 0.0; }, KickPath::phase_cell, edges, kicks);
+    const Sensitivity s = impulse_sensitivity(edges, kicks).at(0);
+    check("phase-cell sign", s.delay_s_per_c[0] < -4.9e3 && s.delay_s_per_c.back() == 0, show(s.delay_s_per_c[0], -5e3));
+    check("phase-cell mean", near(s.mean, -5e3 * 0.66, 150), show(s.mean, -3.3e3));
+  });
+  run("isf refusals", [] {
+    Sensitivity half;
+    half.node = "half";
+    for (int k = 0; k < 24; ++k) {
+      half.phase.push_back(k / 48.0);
+      half.delay_s_per_c.push_back(1);
+    }
+    check("kicks over half a cycle", refused([&] { summarise(half); }));
+    Sensitivity few;
+    few.node = "few";
+    for (int k = 0; k < 12; ++k) {
+      few.phase.push_back(k / 12.0);
+      few.delay_s_per_c.push_back(1);
+    }
+    check("twelve kicks", refused([&] { summarise(few); }));
+    check("missing kicks", refused([] { read_kicks(scratch() + "/no_such.txt"); }));
+    check("garbled kick", refused([] { read_kicks(write_file("kicks.txt", "vco_ramp oscillator 1e-7 1e-15\nvco_ramp oscilator 2e-7 1e-15\n")); }));
+    check("kicks out of order", refused([] { read_kicks(write_file("order.txt", "a oscillator 2e-7 1e-15\na oscillator 1e-7 1e-15\n")); }));
+    check("missing waveform", refused([] { read_edges(scratch() + "/no_such.txt", 1.8); }));
+    check("garbled waveform", refused([] { read_edges(write_file("wave.txt", "time v(phi) v(p1)\n0 0 0\n1e-9 1.8 zero\n"), 1.8); }));
+  });
+}
+
+LoopGain hand_gain() {
+  const Parameters p = Parameters::read(hand_file);
+  const unsigned band = search_band(p, 6);
+  return loop_gain(p, 6, operating_point(p, band, lock_vctrl(p, 6, band)));
+}
+
+Source flat_source(Source::Kind kind, double density, double mean, double rms) {
+  Source source;
+  source.kind = kind;
+  source.spectrum.frequency_hz = {1e3, 1e9};
+  source.spectrum.density = {density, density};
+  source.isf_mean = mean;
+  source.isf_rms = rms;
+  return source;
+}
+
+void phase_noise() {
+  run("flat phase noise integrates to a known rms", [] {
+    PhaseNoise noise;
+    noise.frequency_hz = 300e6;
+    noise.gain = hand_gain();
+    // unfiltered phase cell: S_phi = 4 pi^2 (rms^2 S), flat
+    const Source cell = flat_source(Source::Kind::phase_cell, 1e-24, 0, 5e3);
+    const double level = 4 * pi * pi * 25e6 * 1e-24;
+    check("flat level", near(noise.density(cell, 1e5), level, 1e-9 * level), show(noise.density(cell, 1e5), level));
+    const double want = std::sqrt(level * (25e6 - 10e3)) / (2 * pi * 300e6);
+    const double got = integrated_jitter_s(noise, {cell}, 10e3, 25e6);
+    check("flat rms", near(got, want, 1e-6 * want), show(got, want));
+    Source doubled = cell;
+    doubled.scale = 4;
+    const double twice = integrated_jitter_s(noise, {doubled}, 10e3, 25e6);
+    check("twice the noise current, twice the jitter", near(twice, 2 * want, 1e-6 * want), show(twice, 2 * want));
+    check("two sources add in rss", near(integrated_jitter_s(noise, {cell, doubled}, 10e3, 25e6), std::sqrt(5.0) * want, 1e-6 * want));
+  });
+  run("transfer paths", [] {
+    PhaseNoise noise;
+    noise.frequency_hz = 300e6;
+    noise.gain = hand_gain();
+    const LoopFigures figures = analyse(noise.gain);
+
+    // the oscillator's own noise, inside the loop: high-pass against the free-running 1/f^2
+    const Source oscillator = flat_source(Source::Kind::oscillator, 1e-22, 8e3, 8e3);
+    const auto free_running = [&](double f) { return std::pow(300e6 / f, 2) * 64e6 * 1e-22; };
+    const double low = noise.density(oscillator, 10e3) / free_running(10e3);
+    const double high = noise.density(oscillator, 25e6) / free_running(25e6);
+    check("oscillator suppressed below the bandwidth", low < 1e-3, show(low, 0));
+    check("oscillator free well above the bandwidth", near(high, 1, 0.05), show(high, 1));
+
+    // the pump: N 2 pi / Icp in band, filtered off above
+    const Source pump = flat_source(Source::Kind::pump, 1e-22, 1, 1);
+    const double in_band = std::pow(6 * 2 * pi / noise.gain.pump_a, 2) * 1e-22;
+    check("pump passes in band", near(noise.density(pump, 10e3), in_band, 0.01 * in_band), show(noise.density(pump, 10e3), in_band));
+    check("pump filtered above the bandwidth", noise.density(pump, 25e6) < 0.01 * in_band);
+    check("pump below the bandwidth is not suppressed", noise.density(pump, figures.bandwidth_hz / 10) > 0.9 * in_band);
+
+    // twice the pump current halves its phase per unit of noise current
+    PhaseNoise stronger = noise;
+    stronger.gain.pump_a *= 2;
+    const double ratio = stronger.density(pump, 10e3) / noise.density(pump, 10e3);
+    check("factor of 2 in pump current", near(ratio, 0.25, 0.01), show(ratio, 0.25));
+
+    // the same numbers on the swapped path differ by orders at both ends of the band
+    Source swapped = pump;
+    swapped.kind = Source::Kind::oscillator;
+    swapped.isf_mean = swapped.isf_rms = 8e3;
+    check("swapped path at 10 kHz", noise.density(swapped, 10e3) < 0.01 * noise.density(pump, 10e3));
+    const double rise_swapped = noise.density(swapped, 25e6) / noise.density(swapped, 10e3);
+    const double rise_pump = noise.density(pump, 25e6) / noise.density(pump, 10e3);
+    check("swapped path across the band", rise_swapped > 1e3 * rise_pump, show(rise_swapped, rise_pump));
+
+    // a voltage at vctrl: Kvco^2 S / f^2 well above the loop's bandwidth, less the tuning poles
+    const Source vctrl = flat_source(Source::Kind::vctrl, 1e-16, 1, 1);
+    const double f = 20e6;
+    LoopGain plain = noise.gain;
+    plain.pole1_hz = plain.zero_hz = plain.pole2_hz = std::numeric_limits<double>::infinity();
+    PhaseNoise open = noise;
+    open.gain = plain;
+    const double want = std::pow(noise.gain.vco_hz_per_v / f, 2) * 1e-16 / std::norm(1.0 + plain.continuous(2 * pi * f));
+    check("vctrl path", near(open.density(vctrl, f), want, 1e-9 * want), show(open.density(vctrl, f), want));
+    check("vctrl suppressed in band", noise.density(vctrl, 10e3) < 1e-3 * std::pow(noise.gain.vco_hz_per_v / 10e3, 2) * 1e-16);
+  });
 }
 
 }  // namespace
@@ -464,7 +712,11 @@ int main() {
   oscillator();
   detector();
   cold_start_with_logic();
+  noise_table();
+  impulse_sensitivity_tests();
+  phase_noise();
   program();
+  remove_scratch();
   std::cout << passed << " passed, " << failed << " failed\n";
   return failed == 0 ? 0 : 1;
 }
