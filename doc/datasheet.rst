@@ -5,23 +5,25 @@ alyramp is a charge-pump PLL clock generator in SKY130 for a double-sampled swit
 end. It multiplies a 50 MHz reference by 4, 5 or 6 and delivers two non-overlapping phases, 180 degrees
 apart, at 200 to 300 MHz into 1.2 pF each, from 1.8 V ±5% over -40 to 125 C.
 
-Every figure here comes from the schematic: kit transistors with junction areas and estimated wire
-loads, kit resistors and capacitors, simulated in ngspice by the bench named beside it. Nothing is drawn
-or extracted yet. The loop model's figures come from the model fitted at each corner to short block
-simulations (the model bench). The layout is not drawn, so the rows that need it are open and listed
-in signoff/pending.
+Every figure here comes from the schematic (kit transistors with junction areas and estimated wire
+loads, kit resistors and capacitors, simulated in ngspice by the bench named beside it), from the
+loop model fitted at each corner to short block simulations (the model bench), or, where it says so,
+from the extracted layout of the ramp core. The ramp core is drawn and passes its own configuration
+(signoff/ramp_core.toml), but the loop's transistor rows still simulate its schematic, because the
+drawn core is not yet fast enough (see Layout). The jitter is an estimate from simulated sensitivities
+and device noise. Open rows are listed in signoff/pending.
 
 Operation
 ---------
 
 The oscillator is a relaxation VCO at the phase rate (F. Rezzi, F. Montecchi and R. Castello, "A
-PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and II.B). Each
-of its two ramp capacitors (152 fF MIM) is reset to vdd by a pfet and discharged by the tuning current
-until a skewed threshold inverter fires, and two cascaded NAND SR latches then swap the ramps. A
-half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept apart from the ramp time. The
-threshold inverter fires later on a slower ramp, so the loop model fits t_d(I) = t_d + t_r (sqrt(100 uA /
-I) - 1) over bands 0, 5, 10 and 15 at each corner; a single t_d left its half-periods up to 0.6% short
-between the fitted bands.
+PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and II.B). Each of
+its two ramp nodes (a 107 fF MIM capacitor and about 30 fF of threshold gate) is reset to vdd by a pfet
+and discharged by the tuning current until a skewed threshold inverter fires, and two cascaded NAND SR
+latches then swap the ramps. A half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept
+apart from the ramp time. The threshold inverter fires later on a slower ramp, so the loop model fits
+t_d(I) = t_d + t_r (sqrt(100 uA / I) - 1) over bands 0, 5, 10 and 15 at each corner; a single t_d left
+its half-periods up to 0.6% short between the fitted bands.
 
 Two phase generators are copies of the same ramp and latch cells. They are triggered from opposite
 oscillator phases, and the ramp that ends a phase is discharged at 1.5 times the oscillator current, so
@@ -1201,6 +1203,89 @@ cycles of the whole loop on transistors. A row shows "not run" where its bench i
 project's own block rows. The rows held at one corner show that corner only.
 
 
+Jitter
+------
+
+Integrated jitter at 300 MHz (divide by 6), slow corner (ss, 1.71 V, 125 C), from 10 kHz to 25 MHz
+is estimated at 13.3 ps rms against the specification's 15 ps. ngspice's devices are silent in
+transient, so this is an estimate from simulated sensitivities and device noise, not a measured
+random jitter. It is printed by the model bench at the slow corner only, where the row is set.
+The figures below come from ``make phase-noise`` (``signoff sim signoff/alyramp.toml model --corner slow``, the
+schematic, on the working tree of 7e38873 with the ramp core's threshold resize and the ramp fit's
+per-band runs not yet committed).
+
+======================================  ==============  =====================================
+block                                   jitter (ps)     path to the output
+======================================  ==============  =====================================
+ramp core (sinks, master, thresholds)   12.06           inside the loop, high-pass
+V-to-I (reference, DAC, mirror, fine)   5.19            inside the loop, high-pass
+filter resistors (R1, R3)               1.83            at vctrl, inside the loop, high-pass
+pump (both switches, replica servo)     1.54            at the detector, low-pass
+bias (nbias, vmid)                      0.32            both, by where it enters
+phase cells (pg1 sinks and threshold)   0.29            unfiltered
+total, root sum of squares              13.35
+======================================  ==============  =====================================
+
+Phase noise is -99.2 dBc/Hz at 1 MHz. doc/phase_noise.png shows it by block
+(``make phase-noise``). The ramp core's part is mostly the flicker noise of its two-unit diode
+master. The master is copied one to one into each side of the oscillator and is common to both
+ramps, so it counts four times in power against a sink unit's own noise. At 1 MHz it is about two
+thirds of the ramp core's phase noise, the sink units' own noise about a third, and the threshold
+inverters a few percent (shares from the 1 MHz densities and the ramp ISF's mean).
+
+How it is made
+~~~~~~~~~~~~~~
+
+The impulse sensitivity (ISF) of each noisy net of the ramp core comes from one transient
+(benches/jitter_isf.sp, trap, 200 steps a cycle) of the core at the lock current of the fitted
+model. 24 charge kicks of 1 fC (ramps) or 2 fC (sense and latch nets) are placed on each net, one
+every three cycles, stepping by 1/24 of a cycle. The edge shift after each kick, against the local
+period of the clean cycles around it, gives the ISF in s/C.
+
+==================================  ===========  ============  ===========
+net                                 path         mean (ps/fC)  rms (ps/fC)
+==================================  ===========  ============  ===========
+oscillator ramp (vco_a)             accumulates  3.72          5.24
+oscillator threshold output         accumulates  -0.86         1.86
+oscillator input latch (first)      accumulates  0.04          0.19
+oscillator output latch (phase)     accumulates  0.07          0.36
+phase cell ramp (pg1_a)             edge only    1.56          2.59
+phase cell threshold output         edge only    -0.47         1.19
+==================================  ===========  ============  ===========
+
+The noise of each source comes from .noise (benches/jitter_noise.sp, default solver) at the lock
+point, with the bias, V-to-I, pump, filter and core as transistors. The sink currents are read with
+the sink drains held at mid-ramp: the sum and difference of the two oscillator sides separate the
+noise common to both ramps (gate line, master, V-to-I, bias) from each unit's own. The threshold
+inverter is held at its trip (0.93 V), the pump node at the lock voltage with the switches off and
+with both on, and the filter is read as a voltage at vctrl with the pump node let go. Each device's
+spectrum is assigned to its top-level block.
+
+The model (model/noise.cpp) weights slow noise by the ISF's mean and white noise by its rms. An
+oscillator source gives (2 pi f0)^2 S h^2 / (2 pi f)^2 and is shaped by 1 / (1 + G), the phase cells
+give 4 pi^2 S h^2 unfiltered, the pump gives (2 pi N / Icp)^2 S shaped by G / (1 + G) with its
+noise windowed by the reset pulse (1.2% of a reference cycle), and vctrl noise goes through the
+oscillator gain and the tuning path's poles with 1 / (1 + G). G is the continuous-time loop gain at
+the lock point. The sum of every block is integrated from 10 kHz to 25 MHz.
+
+Left out
+~~~~~~~~
+
+- The noise of the oscillator's latch nets, which have no DC bias point during regeneration. Their
+  ISF rms is under a tenth of the ramp's.
+- The detector, divider and clock buffers. Each edge is a gate into 5 fF or more, and sqrt(kT/C)
+  over the edge rate bounds each at under 0.1 ps an edge.
+- The second ramp of each phase cell and phase generator 2, which repeat the sampling edge of phi1.
+- Correlation between the V-to-I's tuning and pump outputs, which are summed as independent.
+- The reference input and the supply, which are outside the IP.
+
+The ISF includes the timing floor of 200 steps a cycle (about 0.1 ps an edge), which raises its rms
+slightly, so the estimate errs high. The kicks and holds reach inner nets by their flattened names, and
+the bench script rewrites xcore.x1.n to xcore.x1_n when the core is the extracted netlist
+(printed as jitter_core_extracted). The figures above are from the schematic. On an early
+extraction of the layout in progress every net was found, but kicks on pg1_a left p1 unmoved, so
+the estimate stops with an error rather than print a phase-cell figure near zero.
+
 Blocks
 ------
 
@@ -1214,10 +1299,10 @@ rows after reference_spur above). The figures that set the loop are these, at ty
      - value
      - bench
    * - latch delay t_d (typical, slow, fast)
-     - 315, 371, 234 ps
+     - 317, 391, 245 ps
      - ramp_core
    * - tuning current for 200 and 300 MHz (typical, slow, fast)
-     - 76 and 124, 76 and 127, 69 and 110 uA
+     - 79 and 129, 76 and 127, 77 and 123 uA
      - ramp_core
    * - band current at vmid, band 0 to 15 (typical, slow, fast)
      - 50 to 199, 45 to 159, 63 to 249 uA
@@ -1292,12 +1377,64 @@ own bench's load, 7.4 mW in all.
      - 0 (180 uA while cal is high)
      - precharge divider switched by cal
 
+Layout
+------
+
+The ramp core is drawn by a Magic Tcl script (layout/ramp_core.tcl, make layout), in which the kit's
+device procedures draw the transistors and MIM capacitors and the script places and wires them. Its
+three ramp cells stand in one mirrored row (phase generator 1, oscillator, phase generator 2) between
+two end sections, one with the phi buffer and the enable inverter and one with the dummy buffer and
+its load. In each half cell an nfet and a pfet on one gate net share a slot across a routing channel.
+The 16 sink units and the diode master share one row with dummies at both ends, interleaved so that
+every cell's centroid is the row's centre. The six ramp capacitors are spaced evenly between two
+dummies, and both ramp nodes of each cell are mirror images. doc/ramp_core_layout.png is drawn from
+the GDS by tools/layout_png.py.
+
+signoff/ramp_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck and Magic's
+full rules), an LVS match against cells/ramp_core.spice without its estimated wire loads, and the
+ramp_core bench's edge spacing on the extracted netlist (capacitance only) at every corner. Its layout
+fault routes one oscillator ramp node along the whole row on a spare metal3 track (38.6 against
+19.1 fF), which DRC and LVS pass and the edge spacing catches at every corner (3.66, 1.83 and 4.10%).
+
+The drawn wiring is 1105 fF, several times the schematic's estimate, so the extracted core is slower
+than its schematic, and the loop's transistor rows still simulate the schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp_core bench, signoff sim
+     - typical
+     - slow
+     - fast
+   * - latch delay, extracted / schematic (ps)
+     - 417 / 317
+     - 742 / 391
+     - 320 / 245
+   * - current for 300 MHz, extracted / schematic (uA)
+     - 161 / 129
+     - 163 / 127
+     - 152 / 123
+   * - gap before the buffers, extracted / schematic (ps)
+     - 284 / 355
+     - -65 / 294
+     - 369 / 410
+   * - edge spacing, extracted / schematic (%)
+     - 0.076 / 0.086
+     - 0.040 / 0.003
+     - 0.088 / 0.004
+
+The extracted wiring is 49.5 fF on phase (5 fF estimated), 19 fF on each ramp node (3), 19 fF on the
+input latch's first node (2), 10 and 12 fF on the set and sense nets (1), and 26 to 33 fF on the sink
+nodes. The wide devices are single fingers with long diffusions, and every latch net runs to one
+shared channel; the next revision must fold them and keep each latch beside its own ramp.
+
 Area
 ----
 
-The block is not drawn yet, so no layout area is given. The kit passives as sized in the schematics
-take about 17,500 um2: the loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and
-buffer capacitors 1,800 um2, and the V-to-I's capacitor and resistors about 1,000 um2.
+The drawn ramp core takes 13,065 um2 (ramp_core.area_um2, signoff run of signoff/ramp_core.toml). The
+rest of the IP is not drawn. The kit passives as sized in the schematics take about 17,500 um2: the
+loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and buffer capacitors
+1,800 um2, and the V-to-I's capacitor and resistors about 1,000 um2.
 
 Verification
 ------------
@@ -1326,14 +1463,16 @@ difference of the two responses after the step, as a share of the step. lock_cor
 fb period over the five cycles after the start error against the three before it, in percent of the
 error, positive when it opposes the error.
 
-At fast the whole transistor loop needs about 41 minutes, over the 30 minutes beyond which the
-specification lets two runs serve, and two runs do: a settling run with the same plan, in which the
+The whole transistor loop of that plan took 19, 18 and 41 minutes at typical, slow and fast in the CI
+run of commit 7e38873, over the 15 minutes that a bench may take at a corner, so the specification's
+two runs serve at every corner, side by side: a settling run with the same plan, in which the
 oscillator and divider are the model's (each half-period C dV / I + t_d(I) at the current of the
-core's own master diode, whose gate line keeps the 14 sink gates, and fb one divider delay late)
-and the detector, pump, filter, V-to-I and bias are transistors (benches/lock_settle.spice); and ten
+core's own master diode, whose gate line keeps the 14 sink gates, and fb one divider delay late) and
+the detector, pump, filter, V-to-I and bias are transistors (benches/lock_settle.spice); and ten
 reference cycles of the whole loop on transistors, started at the model's lock point with 100 ps of
-start error and no step. The residual, static error and model error at fast come from the settling
-run; power, phi1 rate and correction come from the ten transistor cycles.
+start error and no step. The residual, static error and model error come from the settling run;
+power, phi1 rate and correction come from the ten transistor cycles. lock_typical keeps the whole
+transistor loop at typical.
 
 .. list-table::
    :header-rows: 1
@@ -1407,13 +1546,23 @@ Open items
 
 signoff/pending lists every open item with its reason. In short:
 
-- the jitter estimate (impulse sensitivity and device noise), the OpenROAD flow of the logic, the
-  drawn ramp core and its layout fault are not built;
-- the latch delay is 372 ps at slow against 350 ps in the ramp_core bench, although every corner
-  reaches 300 MHz;
+- the OpenROAD flow of the logic is not built;
+- the drawn ramp core is not yet in the loop's transistor rows, because its wiring makes it slower
+  than its schematic (see Layout);
+- the latch delay is 391 ps at slow against 350 ps in the ramp_core bench, after three recorded
+  attempts (the 6 um2 sense pfet that matching needs added about 20 ps), although every corner
+  reaches 300 MHz below 130 uA;
 - the V-to-I's fine linearity is 6.2% at fast against 5%, after three recorded attempts.
 
-The edge spacing meets its binding row over 20 mismatch seeds (worst 1.43%, seeds from 0.05%, CI run
-of commit 056dd2c), but four seeds miss the 0.7% stretch limit. The figure is the worst deviation of
-either interval, so a mean of 0.51% over the seeds means a standard deviation near 0.63% of a
-half-period, above the 0.45% that the budget holds for it.
+The edge spacing meets its binding row over 20 mismatch seeds (worst 1.355%, mean 0.432%, signoff sim
+of the ramp bench at typical with 20 samples on the committed core), but three seeds miss the 0.7%
+stretch limit. The figure is the worst deviation of either interval, so that mean implies a standard
+deviation near 0.54% of a half-period, above the 0.4% aimed at. On the worst seed the sense devices,
+the pass devices and the sink units each carry a similar share of it; a wider and longer pass device
+is the next step and has not had its 20-seed run. make seeds (100 seeds, about 45 minutes on 8 cores)
+has not been run at 100 seeds; it was run once with 2 seeds to check the target.
+
+The ramp capacitors are 107 fF of MIM, below the 150 fF that the plan sets as the matching floor,
+because the larger sense gate adds about 30 fF to each ramp node and the range at slow needed the
+room. The kit's MIM mismatch at 107 fF is about 0.065% against 0.055% at 152 fF. This change has not
+been through a design review.

@@ -242,12 +242,34 @@ Slow corner out of range with top-aligned rows
    21 fF on each ramp, and the slow run reaches 303 MHz at 200 uA.
 
 Latch too slow on the extracted core
-   The drawn core still carries about ten times the estimated wiring (60 against 5 fF on phase, 21
-   against 3 on each ramp, 22 against 2 on first). Extracted, its latch delay is 434, 812 and
-   327 ps at typical, slow and fast (schematic 317, 391 and 245), 300 MHz needs 164, 186 and
-   154 uA, and at slow the phases overlap by 138 ps. Every device stands in a column of slots and
-   most nets run along one channel of tracks 1 um apart. The drawn core is not yet in the loop's
-   transistor rows, which still simulate the schematic core.
+   The first clean drawing carried about ten times the estimated wiring (60 against 5 fF on phase,
+   21 against 3 on each ramp, 22 against 2 on first). Extracted, its latch delay was 434, 812 and
+   327 ps at typical, slow and fast (schematic 317, 391 and 245), 300 MHz needed 164, 186 and
+   154 uA, and at slow the phases overlapped by 138 ps. An nfet and a pfet on one gate net now
+   share a slot across the channel, with one drain column where the drains are one net, so a half
+   cell takes 12 slots instead of 21 and the row is 135 um long instead of 216. The wiring fell
+   from 1412 to 1105 fF (phase 49.5 fF, each ramp 19 fF, first 19 fF): 417, 742 and 320 ps, 161,
+   163 and 152 uA, and at slow the phases still overlap by 65 ps. The kit generator's fingers
+   are not joined, so the wide devices are single fingers with long diffusions, and every latch
+   net still runs to one shared channel; the next revision must fold them and keep each latch
+   beside its own ramp. The drawn core is not yet in the loop's transistor rows, which still
+   simulate the schematic core.
+
+Metal1 spacing beside the long sense nfet
+   In the first paired drawing the 1 um channel of the sense nfet put its source strap 0.11 um from
+   the switch's drain strap in the next slot (m1.2 in both DRC decks). The sense nfet now shares a
+   slot with the second sense pfet finger, next to the set nfet.
+
+Latch internal nets shorted to phase_b
+   In a slot that holds an nfet and a pfet, the nfet's column runs up to its track and the pfet's
+   down to its own, so a track order with phase_b below the shared NAND middle track merged phase,
+   phase_b and the NAND middles in LVS. The script now checks every pair of columns at one x before
+   it writes the GDS and stops with the two net names.
+
+Sink drains opened by partial contact coverage
+   Drawing every transistor with 30% source and drain contact coverage, to shorten the metal1,
+   left the sink units' drain contacts short of their taps, and LVS found 30 unmatched nets. The
+   kit generator's full coverage is kept.
 
 Overlapping phases read as a gap of one period
    The ramp_core bench looked for the rise of p2 after p1 had fallen to 10% of the supply, so phases
@@ -427,8 +449,8 @@ Lock bench of 21 to 24 minutes a corner
    four decks in series. That left no room for the drawn core under the 15 minutes a bench may take
    at a corner. The lock bench now runs its two runs at every corner, side by side, and the fit runs
    its decks side by side with one ramp deck a band. A trial with signoff sim on this machine, with
-   other runs beside it, took 9.6 minutes at fast (fit 2.4) and 7.7 at typical, with the fast
-   figures unchanged. The whole transistor loop at typical stays in CI as lock_typical.
+   other runs beside it, took 9.6 minutes at fast (fit 2.4), 7.7 at typical and 10.9 at slow,
+   where the settling run is the longer of the two, with the fast figures unchanged. The whole transistor loop at typical stays in CI as lock_typical.
 
 Integration
 -----------

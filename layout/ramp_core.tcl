@@ -2,7 +2,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ramp_core.tcl
 
 # device sizes {type w l nf} as in cells/ramp_core.spice, w summed over the fingers
-# Each finger of a device takes a slot of its own in half_devices.
+# Each finger of a device is placed on its own. An nfet and a pfet on one gate net share a slot,
+# one on either side of the channel, which keeps the row short.
 array set size {
     reset             {pfet 4 0.15}
     switch            {nfet 6 0.15}
@@ -37,7 +38,7 @@ array set size {
 # floorplan, um
 set pitch 1.5                 ;# one device slot, three wire columns 0.5 apart
 set margin 0.75
-set half_width [expr {$margin + 21 * $pitch}]
+set half_width [expr {$margin + 12 * $pitch}]
 set cell_width [expr {2 * $half_width}]
 set aux_width [expr {$margin + 7 * $pitch}]
 set track_step 0.7
@@ -47,7 +48,10 @@ set sink_step 6.0
 # channel tracks, bottom up
 # phase and phase_b run the whole row, so each lies between quiet tracks rather than beside the other,
 # with an empty track on either side against coupling
-set track_order {sink omb omt imid en gap1 phase_b gap2 vss gap3 phase gap4 en_b out_b out first_b first set sense ramp vdd tmid}
+set track_order {sink local gap1 phase_b gap2 vss gap3 phase gap4 en en_b out_b out first_b first set sense ramp vdd tmid}
+
+# the nand middles lie side by side along the row and never overlap, so they share one track
+set shared_track {imid local omb local omt local}
 
 # rows and channel from the tallest devices
 set n_height 0
@@ -73,29 +77,32 @@ set sink_row {dummy itune pg1_sink_b pg2_sink_b vco_sink_b pg2_sink_a vco_sink_a
     pg2_sink_a pg2_sink_a vco_sink_a pg1_sink_a vco_sink_b pg1_sink_b pg2_sink_b itune dummy}
 
 # one half of a ramp cell: {slot device source gate drain}, outer edge first
+# Where a slot holds an nfet and a pfet, the nfet's columns of other nets end on tracks below the
+# pfet's (set below tmid, for example), and a check before the GDS is written makes sure of it.
+# sense_n sits in slot 3 because its long channel leaves no room beside the switch's drain strap.
 set half_devices {
     {0  pass             sink   start_other vdd}
+    {1  switch           sink   start       ramp}
     {1  reset            vdd    start       ramp}
-    {2  switch           sink   start       ramp}
+    {2  sense_p          vdd    ramp        sense}
+    {3  sense_n          vss    ramp        sense}
     {3  sense_p          vdd    ramp        sense}
-    {4  sense_n          vss    ramp        sense}
-    {5  sense_p          vdd    ramp        sense}
-    {6  set_n            vss    sense       set}
-    {7  set_p            tmid   sense       set}
-    {8  force_n          vss    force       set}
-    {9  force_p          vdd    force       tmid}
-    {11 first_in_n       vss    set         imid}
-    {12 first_in_p       vdd    set         first}
-    {13 first_feedback_n imid   first_other first}
-    {14 first_feedback_p vdd    first_other first}
-    {15 phase_third_n    vss    third       omb}
-    {16 phase_third_p    vdd    third       out}
-    {17 phase_in_n       omb    first       omt}
-    {18 phase_in_p       vdd    first       out}
-    {19 phase_feedback_n omt    out_other   out}
-    {20 phase_feedback_p vdd    out_other   out}
+    {4  set_n            vss    sense       set}
+    {4  set_p            tmid   sense       set}
+    {5  force_n          vss    force       set}
+    {5  force_p          vdd    force       tmid}
+    {7  first_in_n       vss    set         imid}
+    {7  first_in_p       vdd    set         first}
+    {8  first_feedback_n imid   first_other first}
+    {8  first_feedback_p vdd    first_other first}
+    {9  phase_third_n    vss    third       omb}
+    {9  phase_third_p    vdd    third       out}
+    {10 phase_in_n       omb    first       omt}
+    {10 phase_in_p       vdd    first       out}
+    {11 phase_feedback_n omt    out_other   out}
+    {11 phase_feedback_p vdd    out_other   out}
 }
-set ramp_slot 10
+set ramp_slot 6
 
 # buffer and inverter at each end of the row
 set aux_devices {
@@ -157,15 +164,19 @@ proc tap {kind x1 x2 y {rail 1}} {
 set track_y [dict create]
 set track_x [dict create]
 set net_role [dict create]
+set drawn_columns {}
 
 proc track_of {net role} {
-    global track_y track_order track_bottom track_step global_nets net_role
+    global track_y track_order track_bottom track_step global_nets net_role shared_track
     if {[lsearch $global_nets $net] >= 0} {
         set role $net
     } elseif {[dict exists $net_role $net]} {
         set role [dict get $net_role $net]
     }
-    set y [expr {$track_bottom + $track_step * [lsearch $track_order $role]}]
+    if {[dict exists $shared_track $role]} { set role [dict get $shared_track $role] }
+    set index [lsearch $track_order $role]
+    if {$index < 0} { error "no track for role $role" }
+    set y [expr {$track_bottom + $track_step * $index}]
     if {[dict exists $track_y $net] && [dict get $track_y $net] != $y} {
         error "net $net on two tracks"
     }
@@ -181,7 +192,8 @@ proc sink_track {net} {
 
 # wire from a terminal at (x, y) down or up to the net's track
 proc connect {net x y track} {
-    global track_x
+    global track_x drawn_columns
+    lappend drawn_columns [list $x [expr {min($y, $track)}] [expr {max($y, $track)}] $net]
     via1 $x $y
     column $x $y $track
     via2 $x $track
@@ -252,12 +264,12 @@ proc device {key u_center xref sign edge_y nets} {
     lassign [transistor $key $x $edge_y] type w l
     set strip [expr {$l / 2.0 + 0.145}]
     if {$type eq "pfet"} {
-        set middle [expr {$edge_y + $w / 2.0}]
+        set strap_y [expr {$edge_y + min($w / 2.0, 0.45)}]
         set pad [expr {$edge_y - 0.365}]
         set rail_net vdd
         set rail_y [expr {$p_top + 0.9}]
     } else {
-        set middle [expr {$edge_y - $w / 2.0}]
+        set strap_y [expr {$edge_y - min($w / 2.0, 0.45)}]
         set pad [expr {$edge_y + 0.32}]
         set rail_net vss
         set rail_y [expr {$n_bottom - 0.9}]
@@ -268,17 +280,18 @@ proc device {key u_center xref sign edge_y nets} {
     connect [lindex $gate 0] $x $pad [lindex $gate 1]
 
     # source and drain
+    # taken at the channel end of the strips, so the columns stay off the device
     foreach side {-1 1} terminal [list $source $drain] {
         lassign $terminal net track
         set strip_x [expr {$x + $side * $sign * $strip}]
         if {$side == -1 && $net eq $rail_net} {
-            rect metal1 [expr {$strip_x - 0.115}] $middle [expr {$strip_x + 0.115}] $rail_y
+            rect metal1 [expr {$strip_x - 0.115}] $strap_y [expr {$strip_x + 0.115}] $rail_y
             continue
         }
         set column_x [expr {$x + $side * $sign * 0.5}]
-        rect metal1 [expr {min($strip_x, $column_x) - 0.13}] [expr {$middle - 0.16}] \
-            [expr {max($strip_x, $column_x) + 0.13}] [expr {$middle + 0.16}]
-        connect $net $column_x $middle $track
+        rect metal1 [expr {min($strip_x, $column_x) - 0.13}] [expr {$strap_y - 0.16}] \
+            [expr {max($strip_x, $column_x) + 0.13}] [expr {$strap_y + 0.16}]
+        connect $net $column_x $strap_y $track
     }
 }
 
@@ -568,6 +581,17 @@ foreach {net x} [list en $left p1 $cell_width p2 [expr {2 * $cell_width}] phi [e
     set y [lindex [split $key :] 1]
     set columns [lsort -real [dict get $track_x $key]]
     port_label $net metal3 [lindex $columns 0] $y
+}
+
+# a slot's nfet and pfet columns of different nets must not meet
+foreach one $drawn_columns {
+    lassign $one x low high net
+    foreach two $drawn_columns {
+        lassign $two other_x other_low other_high other_net
+        if {$net ne $other_net && abs($x - $other_x) < 0.3 && $low < $other_high + 0.5 && $other_low < $high + 0.5} {
+            error "columns of $net and $other_net meet at x $x"
+        }
+    }
 }
 
 select top cell

@@ -25,12 +25,16 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
 kit resistors and capacitors) or from the loop model fitted to it, from the named bench in the CI run
-of commit 056dd2c on a clean clone (`.ci/run`, which runs `signoff run signoff/alyramp.toml`). At fast
-the lock bench's spread, static error and model agreement come from its settling run, in which the
-oscillator and divider are the model's and every other block is transistors; its power and phase rate
-come from ten reference cycles of the whole loop on transistors. The
-corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and
-capacitors, and ff 1.89 V -40 °C with low ones. Nothing is drawn or extracted yet.
+of commit CI_COMMIT on a clean clone (`.ci/run`, which runs `signoff run` on signoff/alyramp.toml and
+signoff/ramp_core.toml). The lock bench runs the specification's two runs at every corner: its spread,
+static error and model agreement come from a settling run in which the oscillator and divider are the
+model's and every other block is transistors, and its power and phase rate from ten reference cycles of
+the whole loop on transistors. lock_typical runs the whole transistor loop at typical. The jitter is an
+estimate from simulated impulse sensitivity and device noise, not a measured jitter. The corners are
+those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and capacitors, and ff
+1.89 V -40 °C with low ones. The ramp core is drawn and extracted (signoff/ramp_core.toml), but the
+loop's rows still simulate its schematic, because the drawn core is slower (see the datasheet's Layout
+section).
 
 | figure | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -55,8 +59,8 @@ The datasheet (doc/datasheet.rst) gives every row at every corner.
 
 ## Using it
 
-The project needs ngspice, Verilator, Icarus Verilog, Yosys, g++ with Eigen, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine (tools/setup installs or checks
+The project needs ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its Python
+module (`$PYTHON_EXE`), g++ with Eigen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine (tools/setup installs or checks
 each of them). Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending.
 
@@ -67,7 +71,10 @@ On a fresh machine, two commands do all the set-up:
 | `tools/setup && make lock` | the main job: builds the measurement code and the model and runs the closed loop on transistors at typical (lock_typical), printing its figures and writing doc/lock_transient.png |
 | `tools/setup && make test` | builds and runs the tests of the measurement code, the fit and the model |
 
-Other targets: `make tuning` (vco bench at the three corners and the tuning-curve plots),
+Other targets: `make layout` (the ramp core's GDS from layout/ramp_core.tcl and
+doc/ramp_core_layout.png), `make phase-noise` (the model bench at slow and doc/phase_noise.png),
+`make seeds` (the ramp bench over 100 mismatch seeds, outside CI), `make tuning` (vco bench at the
+three corners and the tuning-curve plots),
 `make model-params` (the model bench at typical and fast, writing the logic bench's fitted parameter
 files), `make logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles`
 (regenerates the seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole
@@ -84,12 +91,13 @@ later).
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a block, and alyramp.spice, the top level |
+| layout/ | the ramp core's layout, a Magic Tcl script |
 | rtl/ | alyramp_ctrl, the control logic (SystemVerilog) |
 | tb/ | the logic's reset test (Icarus) and its bench closed around the loop model (Verilator) |
 | benches/ | ngspice decks and scripts of the blocks and of the whole IP |
-| model/ | the event-driven loop model around the Verilated logic (C++17) |
+| model/ | the event-driven loop model around the Verilated logic, and the jitter estimate (C++17) |
 | measure/ | the measurement code (C++17): edges, phase error, edge spacing, gap, tuning and spur |
 | tests/ | tests of the measurement code and the model, tests/cases (own inputs) and tests/faults (deliberate test bugs) |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the configurations (alyramp.toml for the IP, ramp_core.toml for the drawn ramp core), the copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
-| tools/ | set-up, and the generator of the datasheet's results table |
+| tools/ | set-up, the generator of the datasheet's results table, and the layout plot |
