@@ -16,9 +16,9 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 .ends
 
 * band 2 is the highest band at or below 200 MHz at vdd/2 in the vco bench at typical, as the band
-* search would leave it, and 1.03 V on it gives 200 MHz (the ramp bench settles at 1.024 V)
+* search would leave it, and 1.10 V on it gives 200 MHz (the ramp bench settles at 1.097 V)
 .param band_code = 2
-.param vctrl_preset = 1.03
+.param vctrl_preset = 1.10
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -74,19 +74,16 @@ let ref_first = 0
 let fb_first_ns = 0
 let stop = 0
 
-* find the first fb edge with the reference still idle
+* find the first fb edge after 2.5 ns with the reference still idle, so that the reference can lead
+* it by 2 ns; a reference 2 ns behind an earlier edge gave a start that had not settled in 60 cycles
 tran 10p 60n
 let fb_first = -1
-meas tran fb_first when v(fb)=$&vhalf rise=1 > /dev/null
-if fb_first < 0
-  echo "no fb edge in the first 60 ns"
+meas tran fb_first when v(fb)=$&vhalf rise=1 td=2.5n > /dev/null
+if fb_first < 2.5e-9
+  echo "no fb edge between 2.5 and 60 ns"
   quit 1
 end
-if fb_first > 2.5e-9
-  let ref_first = fb_first - 2e-9
-else
-  let ref_first = fb_first + 2e-9
-end
+let ref_first = fb_first - 2e-9
 let fb_first_ns = fb_first*1e9
 echo "fb_first_ns = $&fb_first_ns"
 destroy all

@@ -3,9 +3,9 @@ set -eu
 
 # oscillator gain of the band nearest 300 MHz, as the vco bench measures it at each corner
 case "${SIGNOFF_CORNER:-}" in
-  typical) kvco=84e6 ;;
+  typical) kvco=80e6 ;;
   slow) kvco=62e6 ;;
-  fast) kvco=117e6 ;;
+  fast) kvco=105e6 ;;
   *) echo "pfdcp: no oscillator gain for corner '${SIGNOFF_CORNER:-}'" >&2; exit 1 ;;
 esac
 

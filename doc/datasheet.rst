@@ -1311,7 +1311,7 @@ rows after reference_spur above). The figures that set the loop are these, at ty
      - 45.0, 36.4, 54.7 uA/V
      - vtoi
    * - oscillator gain of the band nearest 300 MHz (typical, slow, fast)
-     - 84, 62, 117 MHz/V
+     - 80, 62, 105 MHz/V
      - vco
    * - pump current over iref_cp at divide by 6, 5, 4
      - 0.998, 0.968, 0.938
@@ -1441,9 +1441,9 @@ Verification
 
 The loop was first closed in a bring-up deck with the transistor detector, pump and filter around a
 behavioural oscillator and divider (not kept), and then on transistors alone. lock_typical runs every
-analog block as transistors at divide by 4: band 2 and 1.03 V are preset, the reference is fed
+analog block as transistors at divide by 4: band 2 and 1.10 V are preset, the reference is fed
 through a 50 ohm source and a two-stage driver with 100 ps edges, each phase drives 1.2 pF, and the
-first reference edge is placed 2 ns ahead of the first fb edge found in a short run with the
+first reference edge is placed 2 ns ahead of the first fb edge after 2.5 ns in a short run with the
 reference idle. The oscillator's own start-up drift adds to that step, so in the CI run of commit
 d515ab9 the error at the first comparison is 1.72 ns and then swings to 1.87 ns before it settles.
 The spread over the last 20 reference cycles comes from a noiseless transient and is no random
@@ -1532,14 +1532,14 @@ model at typical and slow. In the same run lock_typical took 12.6 minutes.
 
 The reference spur is the narrow-band FM sideband of the 50 MHz ripple on vctrl in the detector and
 pump bench at zero offset. The bench has no oscillator, so its post step takes each corner's
-oscillator gain near 300 MHz from the vco bench (84, 62 and 117 MHz/V at typical, slow and fast),
+oscillator gain near 300 MHz from the vco bench (80, 62 and 105 MHz/V at typical, slow and fast),
 typed into benches/pfdcp.sh. That table must follow the vco bench when the oscillator changes.
 
 The plots are drawn by the gnuplot scripts in doc/plots. doc/lock_transient.png (phase error at the
 detector and vctrl of lock_typical) comes from the CI run of commit d515ab9; lock_typical did not
 change since, and the run of commit 056dd2c gave the same figures (42.6 ps, 5.24 mW).
 doc/tuning_curves_typical.png, _slow.png and _fast.png come from signoff sim runs of the vco bench at
-each corner with its present reading, whose figures match the CI runs of commits d515ab9 and 056dd2c.
+each corner on the present ramp core (schematic).
 
 Open items
 ----------

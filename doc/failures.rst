@@ -443,6 +443,15 @@ No correction seen in ten cycles at fast
    pre-roll is eight edges, since the core's start (its tuning gate kicked up, about 100 ps short in
    its second fb period) lasts about five.
 
+lock_typical started 2 ns behind fb
+   With the resized latch the first fb edge after the preset came at 1.9 ns, before the 2.5 ns
+   that the deck needs to place a reference 2 ns ahead of it, so the deck placed the reference
+   2 ns behind instead. That start overshot by 111% and had not settled in 60 cycles (761 ps of
+   spread, signoff sim of lock_typical). The reference now always leads the first fb edge after
+   2.5 ns by 2 ns. That alone still slipped a cycle (1330 ps of spread), because the preset of
+   1.03 V on band 2 was the old core's 200 MHz point; the ramp bench puts the resized core's at
+   1.097 V, and the preset is 1.10 V.
+
 Lock bench of 21 to 24 minutes a corner
    In the CI run of commit 7e38873 the whole transistor loop of 100 reference cycles took 19 and
    18 minutes at typical and slow, and the fit of the blocks another 2.3 to 6.5 minutes, with its
