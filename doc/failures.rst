@@ -443,6 +443,12 @@ No correction seen in ten cycles at fast
    pre-roll is eight edges, since the core's start (its tuning gate kicked up, about 100 ps short in
    its second fb period) lasts about five.
 
+No operating point at fast with the resized latch
+   With the 6 um2 sense pfets the whole loop's operating point at fast failed gmin and source
+   stepping, and the transient op that followed had not ended after 23 minutes (signoff sim of
+   lock at fast). The deck now also presets every ramp at vdd, each threshold's sense node low and
+   its set output high, and dynamic gmin stepping then finds the point at once.
+
 lock_typical started 2 ns behind fb
    With the resized latch the first fb edge after the preset came at 1.9 ns, before the 2.5 ns
    that the deck needs to place a reference 2 ns ahead of it, so the deck placed the reference
