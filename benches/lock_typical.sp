@@ -74,25 +74,31 @@ let ref_first = 0
 let fb_first_ns = 0
 let stop = 0
 
-* find the first fb edge after 2.5 ns with the reference still idle, so that the reference can lead
-* it by 2 ns; a reference 2 ns behind an earlier edge gave a start that had not settled in 60 cycles
+* find the first fb edge with the reference still idle
+* The reference leads that edge by 2 ns, or by as much as it can where the edge comes sooner. An
+* fb edge with no reference before it holds the pump's down switch on until the reference comes,
+* and a later edge 2 ns behind the first or 15 ns of down current slipped a cycle.
 tran 10p 60n
 let fb_first = -1
-meas tran fb_first when v(fb)=$&vhalf rise=1 td=2.5n > /dev/null
-if fb_first < 2.5e-9
-  echo "no fb edge between 2.5 and 60 ns"
+meas tran fb_first when v(fb)=$&vhalf rise=1 > /dev/null
+if fb_first < 0.5e-9
+  echo "no fb edge between 0.5 and 60 ns"
   quit 1
 end
-let ref_first = fb_first - 2e-9
+let lead = 2e-9
+if fb_first < 2.4e-9
+  let lead = fb_first - 0.4e-9
+end
+let ref_first = fb_first - lead
 let fb_first_ns = fb_first*1e9
 echo "fb_first_ns = $&fb_first_ns"
 destroy all
 
-* The run stops after 60 reference cycles, near 1.2 us, and the last 20 still hold the slow tail of
-* the filter zero after the 2 ns step. It ends 10 ns past the last reference edge, which leaves room
+* The run stops after 80 reference cycles, near 1.6 us, and the last 20 still hold the slow tail of
+* the filter zero after the start. It ends 10 ns past the last reference edge, which leaves room
 * for an fb edge that lags by up to half a period.
 alter @vref[pulse] = [ 0 $&vsup $&ref_first 100p 100p 9.9n 20n ]
-let stop = ref_first + 59*20e-9 + 10e-9
+let stop = ref_first + 79*20e-9 + 10e-9
 tran 10p $&stop 0 20p
 set wr_singlescale
 set wr_vecnames

@@ -1210,9 +1210,8 @@ Integrated jitter at 300 MHz (divide by 6), slow corner (ss, 1.71 V, 125 C), fro
 is estimated at 13.3 ps rms against the specification's 15 ps. ngspice's devices are silent in
 transient, so this is an estimate from simulated sensitivities and device noise, not a measured
 random jitter. It is printed by the model bench at the slow corner only, where the row is set.
-The figures below come from ``make phase-noise`` (``signoff sim signoff/alyramp.toml model --corner slow``, the
-schematic, on the working tree of 7e38873 with the ramp core's threshold resize and the ramp fit's
-per-band runs not yet committed).
+The figures below are from the model bench at slow in the CI run of commit d665d48 on a clean clone
+(schematic); ``make phase-noise`` gave the same figures and drew doc/phase_noise.png.
 
 ======================================  ==============  =====================================
 block                                   jitter (ps)     path to the output
