@@ -272,7 +272,7 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
      - serious
      - Every bench saves only the vectors it reads. The vco bench runs one operating point a band
        and five transients, the ramp bench finds its bands once for all seeds, the detector and
-       pump bench runs 145 ns an offset, and lock_typical ends after 60 reference cycles. The
+       pump bench runs 145 ns an offset, and lock_typical ends after 80 reference cycles. The
        lock bench runs the specification's two runs at every corner, side by side, since the
        whole transistor loop took 19, 18 and 41 minutes at typical, slow and fast (CI run of
        commit 7e38873), and the fit runs its decks side by side. lock_typical keeps the whole

@@ -451,12 +451,13 @@ No operating point at fast with the resized latch
 
 lock_typical started 2 ns behind fb
    With the resized latch the first fb edge after the preset came at 1.9 ns, before the 2.5 ns
-   that the deck needs to place a reference 2 ns ahead of it, so the deck placed the reference
+   that the deck needed to place a reference 2 ns ahead of it, so the deck placed the reference
    2 ns behind instead. That start overshot by 111% and had not settled in 60 cycles (761 ps of
-   spread, signoff sim of lock_typical). The reference now always leads the first fb edge after
-   2.5 ns by 2 ns. That alone still slipped a cycle (1330 ps of spread), because the preset of
-   1.03 V on band 2 was the old core's 200 MHz point; the ramp bench puts the resized core's at
-   1.097 V, and the preset is 1.10 V.
+   spread, signoff sim of lock_typical). Leading the next fb edge instead left the first one with
+   no reference before it, which holds the pump's down switch on for about 15 ns, and the loop
+   slipped a cycle (862 ps in a clean-clone CI run of commit d665d48, stopped after it, with vctrl
+   preset at the resized core's 200 MHz point of 1.10 V). The reference now leads the first fb
+   edge by 2 ns, or by as much as the edge allows, and the run is 80 reference cycles.
 
 Lock bench of 21 to 24 minutes a corner
    In the CI run of commit 7e38873 the whole transistor loop of 100 reference cycles took 19 and
@@ -540,3 +541,10 @@ Closed loop past its time limit on a clean clone
    lock_typical kept every node, grew past 2.5 GB and ran past 40 minutes. It saves only the
    vectors it reads and ends after 60 reference cycles (about 1.2 us). Its residual is then 39 ps
    against 1.5 ps at 2.4 us, because the filter zero's slow tail has not died out by the end.
+
+Ramp bench past its limit at fast
+   With the resized latch the ramp bench at fast took 11.6 minutes in the clean-clone run of commit
+   d665d48, against a 14-minute limit, and in the run of commit 03138b2, with lock_typical at 80
+   cycles beside it, it ran past the limit, so that run ended with an error. The ramp, lock and
+   lock_typical limits are now 28, 36 and 50 minutes, twice the longest time seen. The whole run was
+   not repeated after this change.

@@ -24,9 +24,12 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-kit resistors and capacitors) or from the loop model fitted to it, from the named bench in the CI run
-of commit CI_COMMIT on a clean clone (`.ci/run`, which runs `signoff run` on signoff/alyramp.toml and
-signoff/ramp_core.toml). The lock bench runs the specification's two runs at every corner: its spread,
+kit resistors and capacitors) or from the loop model fitted to it, and the last row from the extracted
+layout, from the named bench in the CI run
+of commit 03138b2 on a clean clone (`.ci/run`, which runs `signoff run` on signoff/alyramp.toml and
+signoff/ramp_core.toml); the ramp bench's fast figures are from the run of commit d665d48 before it,
+because in this run that bench ran past its time limit at fast. The lock bench runs the
+specification's two runs at every corner: its spread,
 static error and model agreement come from a settling run in which the oscillator and divider are the
 model's and every other block is transistors, and its power and phase rate from ten reference cycles of
 the whole loop on transistors. lock_typical runs the whole transistor loop at typical. The jitter is an
@@ -36,26 +39,29 @@ those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with high resisto
 loop's rows still simulate its schematic, because the drawn core is slower (see the datasheet's Layout
 section).
 
-| figure | limit | typical | slow | fast | bench |
+| figure | limit | typical | slow | fast | bench, from |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (MHz) | at most 200 | 103.1 | 111.1 | 129.9 | vco |
-| highest band, highest frequency (MHz) | at least 300 | 467.3 | 380.4 | 629.1 | vco |
-| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.055 | 0.024 | 0.159 | ramp |
-| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.43 | | | ramp |
-| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 301 | 239 | 352 | ramp |
-| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.24, 2.31, 2.22 | 2.04, 2.10, 2.17 | 2.37, 2.32, 2.48 | model |
+| lowest band, lowest frequency (MHz) | at most 200 | 99.1 | 111.0 | 118.0 | vco, schematic |
+| highest band, highest frequency (MHz) | at least 300 | 452.2 | 380.0 | 579.5 | vco, schematic |
+| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.024 | 0.025 | 0.201 | ramp, schematic |
+| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.355 | | | ramp, schematic |
+| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 298 | 237 | 345 | ramp, schematic |
+| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.30, 2.21, 2.34 | 2.04, 2.10, 2.18 | 2.30, 2.47, 2.48 | model |
 | phase margin, worst ratio (deg) | at least 55 | 64.3 | 64.6 | 63.1 | model |
-| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.62 | 5.64 | 5.60 | model |
-| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 18.4 | 29.6 | 14.8 | lock |
-| static phase error at divide by 6 (ps) | at most 150 | 13.8 | 1.6 | 7.6 | lock |
-| power at 300 MHz, both phases loaded (mW) | at most 10 | 7.59 | | | lock |
-| model against transistors after a 1 ns reference step (%) | at most 20 | 10.2 | 2.6 | 3.1 | lock |
-| reference spur (dBc) | at most -35 (stretch) | -81.9 | -84.5 | -75.3 | pfdcp |
+| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.58 | 5.68 | 5.54 | model |
+| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 | | 13.3 | | model, estimate from the schematic |
+| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 20.7 | 26.5 | 14.1 | lock, settling run |
+| static phase error at divide by 6 (ps) | at most 150 | 1.7 | 14.4 | 8.6 | lock, settling run |
+| power at 300 MHz, both phases loaded (mW) | at most 10 | 7.80 | | | lock, ten transistor cycles |
+| model against the loop after a 1 ns reference step (%) | at most 20 | 4.3 | 3.8 | 3.4 | lock, settling run |
+| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 24.4 | | | lock_typical, schematic |
+| reference spur (dBc) | at most -35 (stretch) | -82.3 | -84.5 | -76.3 | pfdcp, schematic and vco gain |
+| drawn ramp core: edge spacing (%) | at most 1.5 | 0.076 | 0.040 | 0.088 | ramp_core, extracted layout |
 
-The spread of the lock bench comes from a noiseless transient, so it is no measure of random jitter.
-The jitter estimate, the OpenROAD flow of the logic, the drawn ramp core with its layout fault, and two
-block rows missed at one corner stand open in signoff/pending, each with its figure.
-The datasheet (doc/datasheet.rst) gives every row at every corner.
+The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
+The OpenROAD flow of the logic, the drawn ramp core in the loop's rows, and two block rows missed at
+one corner stand open in signoff/pending, each with its figure. The datasheet (doc/datasheet.rst) gives
+every row at every corner, the jitter by block, and the drawn core's extracted figures.
 
 ## Using it
 
@@ -78,11 +84,15 @@ three corners and the tuning-curve plots),
 `make model-params` (the model bench at typical and fast, writing the logic bench's fitted parameter
 files), `make logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles`
 (regenerates the seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole
-sign-off run, as CI does it). The CI run of commit 056dd2c on a clean clone took 47.3 minutes on 8 cores (the sign-off's
-spec check 37.3 minutes, its faults 9.3). The lock bench started 13 minutes into that run and took 24.4,
-21.3 and 22.3 minutes at typical, slow and fast, the fit of the blocks included, and the model bench
-6.8 minutes at fast, over the 5 minutes aimed at a corner, since its ramp fit waits eight time
-constants of the sink gate line at each of four bands.
+sign-off run, as CI does it). The CI run of commit 03138b2 on a clean clone took 47.2 minutes on 8 cores and exited 1 (the
+sign-off of signoff/alyramp.toml 37.1 minutes for its spec check and 5.1 for its faults, and of
+signoff/ramp_core.toml about 4 minutes, SIGNOFF PASS). The lock bench took 14.9, 14.0 and 17.0 minutes at typical, slow and fast, its
+fit included, and lock_typical 25 minutes (80 reference cycles); the fast lock bench and lock_typical
+are over the 15 minutes aimed at a bench. In that run the ramp bench at fast ran past its 14-minute
+limit (11.6 minutes in the run before it), so the run ended with an error there. The limits of the
+ramp, lock and lock_typical benches were then raised to 28, 36 and 50 minutes, so that each keeps
+twice its time in hand; the whole run was not repeated after that change. The vco bench took at most 12.3 minutes (fast) and
+the model bench at most 4.2.
 tools/results_table, which writes the datasheet's results table from a run, needs python3 (3.11 or
 later).
 
