@@ -597,19 +597,19 @@ void impulse_sensitivity_tests() {
     check("phase-cell mean", near(s.mean, -5e3 * 0.66, 150), show(s.mean, -3.3e3));
   });
   run("isf refusals", [] {
-    Sensitivity half;
-    half.node = "half";
-    for (int k = 0; k < 24; ++k) {
-      half.phase.push_back(k / 48.0);
-      half.delay_s_per_c.push_back(1);
-    }
+    // count kicks of equal sensitivity, spaced by step of a cycle
+    auto kicked = [](const char* node, int count, double step) {
+      Sensitivity s;
+      s.node = node;
+      for (int k = 0; k < count; ++k) {
+        s.phase.push_back(k * step);
+        s.delay_s_per_c.push_back(1);
+      }
+      return s;
+    };
+    Sensitivity half = kicked("half", 24, 1 / 48.0);
     check("kicks over half a cycle", refused([&] { summarise(half); }));
-    Sensitivity few;
-    few.node = "few";
-    for (int k = 0; k < 12; ++k) {
-      few.phase.push_back(k / 12.0);
-      few.delay_s_per_c.push_back(1);
-    }
+    Sensitivity few = kicked("few", 12, 1 / 12.0);
     check("twelve kicks", refused([&] { summarise(few); }));
     check("missing kicks", refused([] { read_kicks(scratch() + "/no_such.txt"); }));
     check("garbled kick", refused([] { read_kicks(write_file("kicks.txt", "vco_ramp oscillator 1e-7 1e-15\nvco_ramp oscilator 2e-7 1e-15\n")); }));
