@@ -17,7 +17,7 @@ model="$root/build/bin/alymodel"
 # Inner nets of the core: the schematic names them xcore.x1.n, the extracted core (flat, with the
 # schematic's ports) xcore.x1_n. A net missing from a flat core would be a new floating node, so
 # every kicked or held net is looked up first.
-inner="vco_a vco_sink_a vco_sink_b pg1_a pg1_sink_a phase xvco_latch.xdetect_a.sense xvco_latch.first xpg1_latch.xdetect_a.sense"
+inner="vco_a vco_b vco_sink_a vco_sink_b pg1_a pg1_sink_a phase xvco_latch.xdetect_a.sense xvco_latch.xdetect_b.sense xvco_latch.set_a xpg1_latch.xdetect_a.sense"
 if grep -qi '^\.subckt ramp_core_latch' "$SIGNOFF_NETLIST"; then
   extracted=0
   rename() { cat; }
@@ -42,7 +42,7 @@ echo "jitter_core_extracted = $extracted"
 awk -v per_node=24 -v dir="$dir" '
   /^\.param/ { for (i = 2; i <= NF; ++i) { split($i, pair, "="); value[pair[1]] = pair[2] } }
   END {
-    n = split("vco_ramp:xcore.vco_a:oscillator:1 vco_sense:xcore.xvco_latch.xdetect_a.sense:oscillator:2 vco_first:xcore.xvco_latch.first:oscillator:2 vco_phase:xcore.phase:oscillator:2 pg_ramp:xcore.pg1_a:phase:1 pg_sense:xcore.xpg1_latch.xdetect_a.sense:phase:2", nodes, " ")
+    n = split("vco_ramp:xcore.vco_a:oscillator:1 vco_sense:xcore.xvco_latch.xdetect_a.sense:oscillator:2 vco_first:xcore.xvco_latch.set_a:oscillator:2 vco_phase:xcore.phase:oscillator:2 pg_ramp:xcore.pg1_a:phase:1 pg_sense:xcore.xpg1_latch.xdetect_a.sense:phase:2", nodes, " ")
     cycle = value["cycle"]; width = 20e-12
     # eight time constants of the sink gate line after en, as in the ramp fit
     settle = 8/(2*3.14159265*9e6*sqrt(value["itune"]/50e-6))
