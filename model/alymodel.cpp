@@ -250,7 +250,10 @@ int jitter_command(const Parameters& p, const std::vector<std::string>& argument
 
   // sink current: the common part of both sides drives the oscillator through both ramps,
   // each unit's own part through its own ramp
+  // The filter's resistors reach the sinks through the held pump node too; the filter run below
+  // counts them once, at vctrl.
   for (const auto& [instance, name] : names) {
+    if (instance == "xfilter") continue;
     const Spectrum* sum = part(runs["sink_sum"], instance);
     if (!sum) continue;
     const Spectrum* difference = part(runs["sink_difference"], instance);
@@ -300,6 +303,13 @@ int jitter_command(const Parameters& p, const std::vector<std::string>& argument
   }
   const double total = integrated_jitter_s(noise, all, low, high);
   print("jitter_ps", total * 1e12);
+
+  // the same sources locked with vctrl drifted to either comparator threshold
+  for (const auto& [side, vctrl_v] : {std::pair<std::string, double>{"low", p.vlow_v}, {"high", p.vhigh_v}}) {
+    PhaseNoise drifted = noise;
+    drifted.gain = loop_gain(p, ratio, drifted_lock_point(p, ratio, band, vctrl_v));
+    print("jitter_" + side + "_ps", integrated_jitter_s(drifted, all, low, high) * 1e12);
+  }
   for (const auto& name : order) print("jitter_" + name + "_ps", integrated_jitter_s(noise, blocks[name].sources, low, high) * 1e12);
   double at_1mhz = 0;
   for (const auto& source : all) at_1mhz += noise.density(source, 1e6);

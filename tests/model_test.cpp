@@ -653,6 +653,26 @@ void phase_noise() {
     check("twice the noise current, twice the jitter", near(twice, 2 * want, 1e-6 * want), show(twice, 2 * want));
     check("two sources add in rss", near(integrated_jitter_s(noise, {cell, doubled}, 10e3, 25e6), std::sqrt(5.0) * want, 1e-6 * want));
   });
+  run("oscillator jitter at the comparator thresholds", [] {
+    // a curved fine converter: less gain at the low threshold, more at the high one
+    Parameters p = Parameters::read(hand_file);
+    p.fine_curvature_ua_per_v2 = 20;
+    const unsigned band = search_band(p, 6);
+    const Source ramp = flat_source(Source::Kind::oscillator, 1e-24, 8e3, 9e3);
+    const auto jitter_at = [&](const OperatingPoint& point) {
+      PhaseNoise noise;
+      noise.frequency_hz = 300e6;
+      noise.gain = loop_gain(p, 6, point);
+      return integrated_jitter_s(noise, {ramp}, 10e3, 25e6);
+    };
+    const OperatingPoint lock = operating_point(p, band, lock_vctrl(p, 6, band));
+    const OperatingPoint low = drifted_lock_point(p, 6, band, p.vlow_v), high = drifted_lock_point(p, 6, band, p.vhigh_v);
+    check("same lock current", near(low.itune_a, lock.itune_a, 1e-3 * lock.itune_a) && near(high.itune_a, lock.itune_a, 1e-3 * lock.itune_a));
+    check("gain order", low.vco_hz_per_v < lock.vco_hz_per_v && lock.vco_hz_per_v < high.vco_hz_per_v,
+          show(low.vco_hz_per_v, lock.vco_hz_per_v));
+    const double at_lock = jitter_at(lock), at_low = jitter_at(low), at_high = jitter_at(high);
+    check("less loop gain, more oscillator jitter", at_low > 1.05 * at_lock && at_lock > 1.05 * at_high, show(at_low, at_lock));
+  });
   run("transfer paths", [] {
     PhaseNoise noise;
     noise.frequency_hz = 300e6;
