@@ -1,29 +1,30 @@
 #!/bin/sh
 set -eu
 
-# highest oscillator rate of each corner, above the vco bench's top band
-case "${SIGNOFF_CORNER:-}" in
-  typical) clock_high=480e6 ;;
-  fast) clock_high=640e6 ;;
-  slow) clock_high=400e6 ;;
-  *) echo "divider: no clock rate for corner '${SIGNOFF_CORNER:-}'" >&2; exit 1 ;;
-esac
+# both decks with the corner's models and cells
+for name in divider divider_oscillator; do
+  {
+    head -n 1 "benches/$name.sp"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    tail -n +2 "benches/$name.sp" | grep -v '^\.include cells/'
+  } > "$SIGNOFF_DIR/$name.sp"
+done
 
-# the deck with the corner's models, cells and clock
-deck="$SIGNOFF_DIR/divider.sp"
-{
-  head -n 1 benches/divider.sp
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".param clock_high=$clock_high"
-  tail -n +2 benches/divider.sp | grep -v '^\.include cells/'
-} > "$deck"
-
+# side by side, one core each
 cd "$SIGNOFF_DIR"
+ngspice -b divider.sp > divider.log 2>&1 &
+external=$!
+ngspice -b divider_oscillator.sp > divider_oscillator.log 2>&1 &
+oscillator=$!
 status=0
-ngspice -b divider.sp > divider.log 2>&1 || status=$?
-grep -E '^[a-z0-9_]+ = ' divider.log || true
+wait "$external" || status=$?
+wait "$oscillator" || status=$?
+
+for name in divider divider_oscillator; do
+  grep -E '^[a-z0-9_]+ = ' "$name.log" || true
+done
 if [ "$status" -ne 0 ]; then
-  echo "divider: ngspice exited with $status, see $SIGNOFF_DIR/divider.log" >&2
+  echo "divider: an ngspice run exited with $status, see $SIGNOFF_DIR/divider.log and divider_oscillator.log" >&2
   exit 1
 fi

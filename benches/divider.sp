@@ -36,7 +36,6 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends drive_inv
 
-.csparam clock_high={clock_high}
 .save v(vdd) v(clk) v(fb) i(vdd)
 .options noinit
 .control
@@ -56,15 +55,11 @@ let supply = $supply
 let vh = supply/2
 set level = "$&vh"
 
-* clock periods
-* clock_high is the corner's highest oscillator rate, which benches/divider.sh sets by corner name.
+* clock periods, the second at the band search rate for the dynamic nodes
 let tclk_nom = 1/300e6
-let tclk_hi = 1/clock_high
-* band search rate, for the dynamic nodes
 let tclk_lo = 1/100e6
 
 let ratio_nom = vector(3)
-let ratio_hi = vector(3)
 let ratio_lo = vector(3)
 let delay = vector(3)
 let idd = sentinel
@@ -193,46 +188,35 @@ while index < 3
     end
   end
 
-  * high and low clock rates
-  let rate = 0
-  while rate < 2
-    let tperiod = tclk_hi
-    if rate = 1
-      let tperiod = tclk_lo
-    end
-    alterparam tclk = $&tperiod
-    let tstop = (6*ratio + 8)*tperiod
-    let tmax = tperiod/50
-    let tsettle = 2*ratio*tperiod
-    set stop_time = "$&tstop"
-    set max_step = "$&tmax"
-    set settle_time = "$&tsettle"
-    reset
-    tran 10p $stop_time 0 $max_step
-    let edge1 = -1e30
-    let edge4 = -1e30
-    meas tran edge1 when v(fb)=$level rise=1 td=$settle_time > /dev/null
-    meas tran edge4 when v(fb)=$level rise=4 td=$settle_time > /dev/null
-    set edge1 = "$&edge1"
-    set edge4 = "$&edge4"
-    destroy
-    setplot $store
-    let edge1 = $edge1
-    let edge4 = $edge4
-    if edge1 > sentinel
-      if edge4 > sentinel
-        if rate = 0
-          let ratio_hi[index] = (edge4 - edge1)/(3*tperiod)
-        else
-          let ratio_lo[index] = (edge4 - edge1)/(3*tperiod)
-        end
-      else
-        let failed = 1
-      end
+  * band search rate
+  let tperiod = tclk_lo
+  alterparam tclk = $&tperiod
+  let tstop = (6*ratio + 8)*tperiod
+  let tmax = tperiod/50
+  let tsettle = 2*ratio*tperiod
+  set stop_time = "$&tstop"
+  set max_step = "$&tmax"
+  set settle_time = "$&tsettle"
+  reset
+  tran 10p $stop_time 0 $max_step
+  let edge1 = -1e30
+  let edge4 = -1e30
+  meas tran edge1 when v(fb)=$level rise=1 td=$settle_time > /dev/null
+  meas tran edge4 when v(fb)=$level rise=4 td=$settle_time > /dev/null
+  set edge1 = "$&edge1"
+  set edge4 = "$&edge4"
+  destroy
+  setplot $store
+  let edge1 = $edge1
+  let edge4 = $edge4
+  if edge1 > sentinel
+    if edge4 > sentinel
+      let ratio_lo[index] = (edge4 - edge1)/(3*tperiod)
     else
       let failed = 1
     end
-    let rate = rate + 1
+  else
+    let failed = 1
   end
 
   let index = index + 1
@@ -250,12 +234,6 @@ let value = ratio_nom[1]
 echo "ratio_n5 = $&value"
 let value = ratio_nom[2]
 echo "ratio_n6 = $&value"
-let value = ratio_hi[0]
-echo "ratio_hi_n4 = $&value"
-let value = ratio_hi[1]
-echo "ratio_hi_n5 = $&value"
-let value = ratio_hi[2]
-echo "ratio_hi_n6 = $&value"
 let value = ratio_lo[0]
 echo "ratio_lo_n4 = $&value"
 let value = ratio_lo[1]
@@ -269,8 +247,6 @@ echo "fb_delay_spread_ps = $&value"
 echo "bad_starts = $&bad_starts"
 let value = idd*1e6
 echo "idd_ua = $&value"
-let value = 1e-6/tclk_hi
-echo "clock_hi_mhz = $&value"
 quit 0
 .endc
 .end
