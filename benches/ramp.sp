@@ -63,8 +63,7 @@ let trial = 0
 let target = 0
 let iwant = 0
 let vset = 0
-let n = 0
-let stop = 0
+let run_end = 0
 let ta = -1
 let tb = -1
 let ilast = 0
@@ -77,36 +76,44 @@ let v3 = 0
 let v2 = 0
 let v1 = 0
 let v0 = 0
+let read_from = 0
+let r1 = -1
+let r3 = -1
+let r5 = -1
+let r7 = -1
+let fa = 0
+let fb = 0
+let fc = 0
+let bend = 0
+let estimate = 0
+let going_on = 1
 
 * The half-period is T/2 = k/i + td, with i the pump share of the tuning current at the operating
-* point, where the core is still off. k and td start from the typical corner, are fitted to two
-* short probes, and refitted after each pair of full runs, so that a run lands within 1% of 200 MHz
-* and from 300 to 306 MHz. The last pair is kept in any case.
-let kramp = 5.5e-14
-let tdelay = 0.33n
+* point, where the core is still off. k and td start from the typical corner without mismatch and
+* are refitted after each pair of runs, so that a run lands within 1% of 200 MHz and from 300 to
+* 306 MHz. The last pair is kept in any case.
+let kramp = 5.75e-14
+let tdelay = 0.333n
 let vlimit = vsup - 0.5
 
-* band currents at vdd/2, four codes a sweep of the two lower bits, because each separate operating
-* point needs gmin stepping at the fast corner
+* Band currents and control voltages come from single operating points, because a sweep point
+* costs about 3 s at the fast corner (gmin stepping at each) and a single one 2 s. The bands are
+* searched from the MSB as the calibration does, and each band's current at vdd/2 is kept once made.
 let iband = 0*vector(16)
-alter vcontrol dc = $&vhalf
-foreach upper 0 1 2 3
-  let v3 = floor($upper/2)*vsup
-  let v2 = ($upper - 2*floor($upper/2))*vsup
-  alter vband3 dc = $&v3
-  alter vband2 dc = $&v2
-  dc vband1 0 $&vsup $&vsup vband0 0 $&vsup $&vsup
-  let pump_current = abs(i(vpump_sense))
-  if length(pump_current) <> 4
-    echo "band sweep $upper did not give four points"
-    quit 1
-  end
-  let iband[4*$upper] = pump_current[0]
-  let iband[4*$upper + 2] = pump_current[1]
-  let iband[4*$upper + 1] = pump_current[2]
-  let iband[4*$upper + 3] = pump_current[3]
-  destroy all
-end
+let known = 0*vector(16)
+let bit = 0
+let vfirst = 0
+let ifirst = 0
+let vsecond = 0
+let isecond = 0
+* pump share of the fine gain, refined at each secant step
+let fine_gain = 15e-6
+
+* Every run is read 75 ns in, while the tuning current still settles from the core's start. Three
+* successive two-period readings give the settled rate by Aitken's extrapolation, within 0.1% of
+* the full run's rate at every corner. A run whose settled rate misses its window stops there
+* and only serves the refit, except in the last pass.
+let check = 75n
 
 let targets = vector(2)
 let targets[0] = 200
@@ -126,12 +133,28 @@ while pass <= 2
 
       * highest band at or below the target at vdd/2, as the calibration picks it
       let code = 0
-      let trial = 1
-      while trial < 16
+      let bit = 8
+      while bit >= 1
+        let trial = code + bit
+        if known[trial] = 0
+          let v3 = floor(trial/8)*vsup
+          let v2 = (floor(trial/4) - 2*floor(trial/8))*vsup
+          let v1 = (floor(trial/2) - 2*floor(trial/4))*vsup
+          let v0 = (trial - 2*floor(trial/2))*vsup
+          alter vband3 dc = $&v3
+          alter vband2 dc = $&v2
+          alter vband1 dc = $&v1
+          alter vband0 dc = $&v0
+          alter vcontrol dc = $&vhalf
+          op
+          let iband[trial] = abs(i(vpump_sense))
+          let known[trial] = 1
+          destroy all
+        end
         if iband[trial] <= iwant
           let code = trial
         end
-        let trial = trial + 1
+        let bit = bit/2
       end
       let v3 = floor(code/8)*vsup
       let v2 = (floor(code/4) - 2*floor(code/8))*vsup
@@ -142,51 +165,97 @@ while pass <= 2
       alter vband1 dc = $&v1
       alter vband0 dc = $&v0
 
-      * control voltage for the wanted current on that band
-      dc vcontrol 0.5 $&vlimit 0.1
-      let sweep = abs(i(vpump_sense))
-      if length(sweep) < 2
-        echo "control sweep at band $&code gave no points"
-        quit 1
+      * control voltage for the wanted current on that band, one secant step from vdd/2
+      let vfirst = vhalf
+      if code > 0
+        let ifirst = iband[code]
+      else
+        alter vcontrol dc = $&vhalf
+        op
+        let ifirst = abs(i(vpump_sense))
+        destroy all
       end
-      let vset = vlimit
-      if iwant <= sweep[0]
-        let vset = 0.5
+      let vsecond = vfirst + (iwant - ifirst)/fine_gain
+      if vsecond < 0.5
+        let vsecond = 0.5
       end
-      let n = 1
-      while n < length(sweep)
-        if sweep[n-1] < iwant and sweep[n] >= iwant
-          let vset = 0.5 + 0.1*(n - 1) + 0.1*(iwant - sweep[n-1])/(sweep[n] - sweep[n-1])
+      if vsecond > vlimit
+        let vsecond = vlimit
+      end
+      let vset = vsecond
+      if abs(vsecond - vfirst) > 1e-3
+        alter vcontrol dc = $&vsecond
+        op
+        let isecond = abs(i(vpump_sense))
+        destroy all
+        if (isecond - ifirst)*(vsecond - vfirst) > 0
+          let fine_gain = (isecond - ifirst)/(vsecond - vfirst)
         end
-        let n = n + 1
+        let vset = vsecond + (iwant - isecond)/fine_gain
+        if vset < 0.5
+          let vset = 0.5
+        end
+        if vset > vlimit
+          let vset = vlimit
+        end
       end
-      destroy all
       alter vcontrol dc = $&vset
 
-      if pass = 0
-        * probe with the phases gated, two periods from 55 ns, settled within about 0.2%
-        tran 20p 72n 0 50p
-        let ta = -1
-        let tb = -1
-        meas tran ta when v(phi)=$&vhalf rise=1 td=55n > /dev/null
-        meas tran tb when v(phi)=$&vhalf rise=3 td=55n > /dev/null
-        if ta < 0 or tb <= ta
-          echo "no two periods after 55 ns at band $&code and $&vset V"
-          let failures = failures + 1
-        else
-          let fout[index] = 2/(tb - ta)/1e6
-          let pump_current = abs(i(vpump_sense))
-          let iset[index] = pump_current[0]
-          let ilast = iset[index]
-          let flast = fout[index]
-          echo "probe: band $&code at $&vset V, $&ilast A, $&flast MHz"
+      * thirty sampling edges after 100 ns, in which the tuning current settles from the operating point
+      alter vgate dc = $&vsup
+      let run_end = 100e-9 + 16e-6/target
+      stop when time > $&check
+      tran 5p $&run_end 0 20p
+      let pump_current = abs(i(vpump_sense))
+      let ilast = pump_current[0]
+
+      * settled rate from six periods before the check, which still fit at 80% of the target
+      let read_from = check - 9.4e-6/target
+      let r1 = -1
+      let r3 = -1
+      let r5 = -1
+      let r7 = -1
+      meas tran r1 when v(phi)=$&vhalf rise=1 td=$&read_from > /dev/null
+      meas tran r3 when v(phi)=$&vhalf rise=3 td=$&read_from > /dev/null
+      meas tran r5 when v(phi)=$&vhalf rise=5 td=$&read_from > /dev/null
+      meas tran r7 when v(phi)=$&vhalf rise=7 td=$&read_from > /dev/null
+      let estimate = 0
+      if r1 > 0 and r3 > r1
+        let estimate = 2/(r3 - r1)/1e6
+      end
+      if r1 > 0 and r3 > r1 and r5 > r3
+        let estimate = 2/(r5 - r3)/1e6
+      end
+      if r1 > 0 and r3 > r1 and r5 > r3 and r7 > r5
+        let fa = 2/(r3 - r1)/1e6
+        let fb = 2/(r5 - r3)/1e6
+        let fc = 2/(r7 - r5)/1e6
+        let estimate = fc
+        let bend = (fc - fb) - (fb - fa)
+        if abs(fc - fb) < 0.8*abs(fb - fa) and (fc - fb)*(fb - fa) > 0
+          let estimate = fc - (fc - fb)*(fc - fb)/bend
         end
+      end
+
+      * Where fewer than six periods fit, the latest two give a rough rate for the refit. A run
+      * with no reading at all goes on, so that the full run shows the fault.
+      let going_on = 1
+      if pass < 2 and estimate > 0
+        if index = 0 and abs(estimate - 200) > 1.8
+          let going_on = 0
+        end
+        if index = 1 and (estimate < 300.3 or estimate > 305.7)
+          let going_on = 0
+        end
+      end
+      delete all
+      if going_on = 0
+        let fout[index] = estimate
+        let iset[index] = ilast
+        echo "check $&pass: band $&code at $&vset V, $&ilast A, about $&estimate MHz, stopped"
         destroy all
       else
-        * thirty sampling edges after 100 ns, in which the tuning current settles from the operating point
-        alter vgate dc = $&vsup
-        let stop = 100e-9 + 16e-6/target
-        tran 5p $&stop 0 20p
+        resume
         let ta = -1
         let tb = -1
         meas tran ta when v(phi)=$&vhalf rise=2 td=100n > /dev/null
@@ -196,13 +265,11 @@ while pass <= 2
           let failures = failures + 1
         else
           let fout[index] = 10/(tb - ta)/1e6
-          let pump_current = abs(i(vpump_sense))
-          let iset[index] = pump_current[0]
+          let iset[index] = ilast
           let bands[index] = code
           let vsets[index] = vset
-          let ilast = iset[index]
           let flast = fout[index]
-          echo "pass $&pass: band $&code at $&vset V, $&ilast A, $&flast MHz"
+          echo "pass $&pass: band $&code at $&vset V, $&ilast A, $&flast MHz (about $&estimate MHz at the check)"
           if index = 0 and abs(fout[0] - 200) <= 2
             let done[0] = 1
           end
@@ -218,8 +285,8 @@ while pass <= 2
           wrdata f300.dat v(phi1) v(phi2)
         end
         destroy all
-        alter vgate dc = 0
       end
+      alter vgate dc = 0
     end
     let index = index + 1
   end
