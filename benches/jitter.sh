@@ -36,10 +36,12 @@ fi
 # whether the kicks and holds reached the extracted core (1) or the schematic (0)
 echo "jitter_core_extracted = $extracted"
 
-# charge kicks, three cycles each, phases stepped by 1/24 of a cycle
+# charge kicks, three cycles each, phases stepped by 1/24 of a cycle over 1.25 cycles
+# The kicks follow the model's cycle, so an oscillator off it by 0.2% (the one-level latch at slow)
+# drifts them by a sixth of a cycle over 24 kicks. 30 kicks cover a cycle for errors up to 0.28%.
 # 1 fC moves a ramp by under 10 mV and its edge by 8 ps; the small sense and latch nets get 2 fC so
 # that their shifts stand well clear of the 0.1 ps timing floor of 200 steps a cycle.
-awk -v per_node=24 -v dir="$dir" '
+awk -v per_node=30 -v step=24 -v dir="$dir" '
   /^\.param/ { for (i = 2; i <= NF; ++i) { split($i, pair, "="); value[pair[1]] = pair[2] } }
   END {
     n = split("vco_ramp:xcore.vco_a:oscillator:1 vco_sense:xcore.xvco_latch.xdetect_a.sense:oscillator:2 vco_first:xcore.xvco_latch.set_a:oscillator:2 vco_phase:xcore.phase:oscillator:2 pg_ramp:xcore.pg1_a:phase:1 pg_sense:xcore.xpg1_latch.xdetect_a.sense:phase:2", nodes, " ")
@@ -54,7 +56,7 @@ awk -v per_node=24 -v dir="$dir" '
       charge = part[4]*1e-15
       line = sprintf("ikick_%s 0 %s pwl(0 0", part[1], part[2])
       for (k = 0; k < per_node; ++k) {
-        t = start + 3*slot*cycle + (k + 0.5)/per_node*cycle
+        t = start + 3*slot*cycle + (k + 0.5)/step*cycle
         line = line sprintf(" %.12g 0 %.12g %.6g %.12g 0", t, t + width/2, 2*charge/width, t + width)
         printf "%s %s %.12g %.6g\n", part[1], part[3], t + width/2, charge > (dir "/kicks.txt")
         ++slot
