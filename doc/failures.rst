@@ -188,6 +188,36 @@ Edge spacing over 20 seeds barely moved with the sense devices
    device of w = 4, l = 0.3 gave 1.00% on that seed but 412 ps of latch delay at slow, and was not
    taken without a 20-seed run.
 
+Latch delay of 466 ps at slow on floorplan wire loads
+   The wire loads were estimates of 1 to 5 fF a net, below what the devices' own strips carry. With
+   loads from a floorplan estimate of a compact drawing (20 fF on phase and phase_b, 10 beyond each
+   ramp capacitor, 15 on each sink, 5 on set, 6 on sense, 9 on p1 and p2, 10 on en and en_b), the
+   two-level latch gave 466.2 ps at slow, a gap of 248.4 ps and 137.2 uA for 300 MHz. Each ramp's
+   threshold now drives one NAND latch level directly, which gives 276.4 ps at slow (254.3 typical,
+   198.1 fast) on the same loads.
+
+Set pulse outlasting the other ramp's crossing
+   With one latch level the set input stays low until its own ramp is reset, and at 200 uA the other
+   ramp crossed before it rose, so both phases stayed high. A 1/0.15 nfet on each sense node, gated
+   by the phase that resets its ramp, ends the set pulse at that reset.
+
+en parking the single latch level with both phases high
+   Pulling set low on one side alone leaves the latch in its second stable state (both ramps at 0 V,
+   both set inputs low, both phases high). en low now pulls set_a low and holds set_b high through a
+   stack under the set nfet, so every latch rests with its phase low. Both threshold sides carry
+   both stacks, so they load and switch alike. A start-up case from both oscillator ramps at 0 V is
+   a row of the ramp_core bench (8 to 9 edges in 20 ns at every corner).
+
+Pass device of w = 2, l = 0.3 not taken
+   It gave a smaller fitted latch delay, but its W/L is that of the w = 1 pass device that earlier
+   let the idle sinks fall out of saturation, and the sink voltage was not checked with it.
+
+Larger sink and master units did not help matching
+   Over six seeds of a scratch copy of the ramp_core bench at typical, 24/6 units gave an edge-spacing
+   RMS of 0.50% against 0.44% with the 16/4 units, so the 16/4 units stay. Over the 20 seeds of the
+   ramp bench at typical the one-level core gives an RMS of 0.55% and a worst of 1.14% (seed 20),
+   still above the 0.45% the budget allows for its sigma.
+
 vtoi
 ----
 
@@ -277,12 +307,50 @@ Overlapping phases read as a gap of one period
    rise is now looked for from a quarter period before the other phase falls, and that run reads
    -138 ps.
 
+Sink nodes of three cells merged in the compact drawing
+   Each cell's sink column from the ramp row down to its sink track crossed a sink unit's drain
+   column at the same x, which merged pg1_sink_a and vco_sink_a in LVS. The script's column check
+   now includes the sink drain columns, and the sink column moved to the last column of its slot.
+
+Metal1 spacing and area at the far gate contacts
+   For two fingers or more the kit generator alternates gate contacts between both ends, and the far
+   pads sat 0.11 um from the rails and below the minimum metal1 area. The rails moved 1.1 um from the
+   rows, and the far pads are joined on metal1 above a poly bar that joins the fingers.
+
+en shorted to phi
+   At the left end, en's track ran over the phi buffer's drain column. The enable inverter now sits
+   next to the en crossing column.
+
+Phase at 44 fF on an 84 um spine
+   Three cells side by side, each half a ramp row with its latch row above, gave a cell pitch of
+   28.2 um. The phase tracks lay between the vss and vdd tracks, 49 fF, and an empty track on each
+   side brought phase and phase_b to 43.6 and 44.9 fF, over the 20 fF the floorplan allows. With
+   the two-level latch this drawing gave 387.5, 681.0 and 301.6 ps of latch delay and a gap of
+   62.3 ps at slow.
+
 divider
 -------
 
 Clock load of 24 fF
    The first sizing had 2.5 times the speed needed. Halving the clocked and first-stage devices
    gives 15 fF, and the divider still works at 750 MHz at slow.
+
+Fast-clock rows at fixed rates behind a faster core
+   The fast-clock rows ran at 480, 400 and 640 MHz chosen by corner name, and a faster latch raises
+   the slow corner's top band to about 400 MHz. The divider is now clocked by the ramp core itself
+   at band 15 and vctrl = vdd - 0.5 V through R3 and C3, and prints its rate (452.2, 380.0 and
+   579.3 MHz with the two-level core).
+
+Ramp bench repeated its whole search in every seed
+   Each run probed twice, swept vctrl at 9 points for each target and swept all 16 bands, at about
+   3 s a point at fast. The search now starts from the fit without mismatch, reads each run 75 ns in
+   and extrapolates its settled rate (Aitken), searches bands from the MSB with single operating
+   points and takes vctrl from one secant step: 3.9, 3.6 and 7.5 minutes a corner became 1.9, 2.6
+   and 5.4, and 176 s a seed 134 s (signoff sim, two-level core).
+
+Probe read 1% high at 55 ns
+   At slow a 200 MHz run read 201.19 MHz at 53 ns against 199.26 MHz settled. Readings are now
+   extrapolated from three two-period readings at 75 ns.
 
 model
 -----
@@ -371,6 +439,16 @@ Kicks left a gap of 0.13 cycles on an extracted core
    kicks use the same netlist, so the period matches. On that extraction the kicks on the phase
    cell's ramp also left the p1 edges unmoved, and the estimate now fails in that case rather than
    print a near-zero phase-cell figure.
+
+Kicks left a fifth of a cycle unkicked on the one-level core
+   The kicks are placed on the model's cycle, and the one-level core at slow runs 0.2% off it, so
+   24 kicks three cycles apart drifted by a sixth of a cycle and left a gap of 0.20 cycles on the
+   oscillator ramp. Each net now gets 30 kicks at 1/24-cycle steps, 1.25 cycles in all.
+
+Filter noise counted twice
+   The sink runs hold the pump node, so they carry R3's noise through vctrl, and the filter run
+   added the filter's resistors again. The sink runs now leave the filter out: 13.28 against
+   13.35 ps at slow, the filter's part 1.28 against 1.83 ps.
 
 lock
 ----
