@@ -41,27 +41,37 @@ std::pair<std::vector<double>, std::vector<double>> detector_edges(const Table& 
             crossings(table.time(), table.column(fb), vdd / 2, Edge::rising, 0.1 * vdd)};
 }
 
+void write_trace(const std::string& path, const std::vector<double>& ref_edges, const std::vector<double>& error_ps)
+{
+    std::ofstream out(path);
+    out.precision(12);
+    out << "time_us error_ps\n";
+    for (size_t k = 0; k < error_ps.size(); ++k) out << ref_edges[k] * 1e6 << ' ' << error_ps[k] << '\n';
+    if (!out) throw MeasureError(path + ": cannot be written");
+}
+
 int usage()
 {
     std::fprintf(stderr,
-                 "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--trace OUT]\n"
-                 "       alymeas correction FILE VDD REF FB SUPPLY START CYCLES\n"
+                 "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--settle-from START] [--trace OUT]\n"
+                 "       alymeas correction FILE VDD REF FB SUPPLY START CYCLES [--trace OUT]\n"
                  "       alymeas phases VDD PHASE1 PHASE2 START FILE...\n"
                  "       alymeas tuning FILE\n"
                  "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
                  "       alymeas gate VDD IN GATE_EN OUT FILE...\n"
                  "       alymeas toggles [--check DECK | --write DECK]\n"
-                 "       alymeas compare TRANSISTOR_TRACE TRANSISTOR_STEP_S MODEL_TRACE MODEL_STEP_S STEP_PS\n"
+                 "       alymeas compare TRANSISTOR_TRACE TRANSISTOR_STEP_S MODEL_TRACE MODEL_STEP_S STEP_PS\n"                 "       alymeas compare-start TRANSISTOR_TRACE TRANSISTOR_START_S MODEL_TRACE MODEL_START_S ERROR_PS\n"
                  "       alymeas fit DIR PARAMS\n");
     return 2;
 }
 
 int lock(const std::vector<std::string>& args)
 {
-    std::string trace;
+    std::string trace, settle_from;
     std::vector<std::string> positional;
     for (size_t i = 0; i < args.size(); ++i) {
         if (args[i] == "--trace" && i + 1 < args.size()) trace = args[++i];
+        else if (args[i] == "--settle-from" && i + 1 < args.size()) settle_from = args[++i];
         else positional.push_back(args[i]);
     }
     if (positional.size() < 4 || positional.size() > 5) return usage();
@@ -75,26 +85,36 @@ int lock(const std::vector<std::string>& args)
     figure("", "residual_ps", lock.residual_ps);
     figure("", "static_phase_error_ps", lock.static_phase_error_ps);
     figure("", "phase_offset_ps", lock.phase_offset_ps);
-    figure("", "initial_error_ps", lock.initial_error_ps);
-    figure("", "settling_ns", lock.settling_ns);
-    figure("", "overshoot_pct", lock.overshoot_pct);
+    if (settle_from.empty()) {
+        figure("", "initial_error_ps", lock.initial_error_ps);
+        figure("", "settling_ns", lock.settling_ns);
+        figure("", "overshoot_pct", lock.overshoot_pct);
+    } else {
+        // a 0.5% band, so that a window still drifting 0.5 ps a cycle after 1 ns of error fails
+        const SettlingFigures settling = settling_figures(ref, fb, lock, number(settle_from, "start"), 0.005);
+        figure("", "initial_error_ps", settling.start_error_ps);
+        figure("", "settling_band_ps", settling.band_ps);
+        figure("", "settling_ns", settling.settling_ns);
+        figure("", "settled_cycles", settling.settled_cycles);
+        figure("", "cycles_after_start", settling.cycles);
+    }
     figure("", "lock_cycles", lock.cycles);
+    std::printf("window_start_s = %.12g\n", lock.window_start);
     if (positional.size() == 5)
         figure("", "power_mw",
                supply_power_mw(t, table.column(positional[4]), vdd, lock.window_start, lock.window_stop));
 
-    if (!trace.empty()) {
-        std::ofstream out(trace);
-        out << "time_us error_ps\n";
-        for (size_t k = 0; k < lock.error_ps.size(); ++k)
-            out << lock.ref_edges[k] * 1e6 << ' ' << lock.error_ps[k] << '\n';
-        if (!out) throw MeasureError(trace + ": cannot be written");
-    }
+    if (!trace.empty()) write_trace(trace, lock.ref_edges, lock.error_ps);
     return 0;
 }
 
-int correction(const std::vector<std::string>& args)
+int correction(std::vector<std::string> args)
 {
+    std::string trace;
+    if (args.size() == 9 && args[7] == "--trace") {
+        trace = args[8];
+        args.resize(7);
+    }
     if (args.size() != 7) return usage();
     const Table table = read_table(args[0]);
     const double vdd = number(args[1], "vdd");
@@ -110,6 +130,7 @@ int correction(const std::vector<std::string>& args)
     figure("", "period_after_ps", result.period_after_ps);
     figure("", "correction_pct", result.correction_pct);
     figure("", "correction_cycles", result.cycles);
+    if (!trace.empty()) write_trace(trace, result.ref_edges, result.error_ps);
     figure("", "power_mw",
            supply_power_mw(table.time(), table.column(args[4]), vdd, result.window_start, result.window_stop));
     return 0;
@@ -217,6 +238,21 @@ int compare(const std::vector<std::string>& args)
     return 0;
 }
 
+int compare_start_command(const std::vector<std::string>& args)
+{
+    if (args.size() != 5) return usage();
+    const PhaseTrace transistor = read_transistor_trace(args[0]);
+    const PhaseTrace model = read_model_trace(args[2]);
+    const StepComparison result = compare_start(transistor, number(args[1], "transistor start time"), model,
+                                                number(args[3], "model start time"), number(args[4], "start error"));
+    figure("", "model_error_pct", result.worst_pct);
+    figure("", "compared_cycles", result.cycles);
+    figure("", "worst_cycle", result.worst_cycle + 1);
+    figure("", "transistor_start_ps", result.transistor_jump_ps);
+    figure("", "model_start_ps", result.model_jump_ps);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -233,6 +269,7 @@ int main(int argc, char** argv)
         if (command == "gate") return gate(args);
         if (command == "toggles") return toggles(args);
         if (command == "compare") return compare(args);
+        if (command == "compare-start") return compare_start_command(args);
         if (command == "fit") return fit_command(args);
         return usage();
     } catch (const std::exception& error) {

@@ -64,6 +64,51 @@ Response response(const PhaseTrace& trace, double step_s, const char* name)
     return result;
 }
 
+Response from_start(const PhaseTrace& trace, double start_s, const char* name)
+{
+    if (trace.time_s.size() < 2) throw MeasureError(std::string("fewer than two ") + name + " edges");
+    const double period = trace.time_s[1] - trace.time_s[0];
+    const auto first = std::lower_bound(trace.time_s.begin(), trace.time_s.end(), start_s - std::fabs(period) / 4);
+    if (first == trace.time_s.end() || *first > start_s + std::fabs(period) / 4)
+        throw MeasureError(std::string("no ") + name + " edge at the start");
+    Response result;
+    for (size_t k = static_cast<size_t>(first - trace.time_s.begin()); k < trace.time_s.size(); ++k) {
+        result.offset_s.push_back(trace.time_s[k] - start_s);
+        result.error_ps.push_back(trace.error_ps[k]);
+    }
+    result.jump_ps = result.error_ps.front();
+    return result;
+}
+
+StepComparison compare_responses(const Response& ours, const Response& theirs, double size_ps)
+{
+    const size_t count = std::min(ours.error_ps.size(), theirs.error_ps.size());
+    if (count < static_cast<size_t>(least_cycles))
+        throw MeasureError("only " + std::to_string(count) + " edges in both traces, " +
+                           std::to_string(least_cycles) + " needed");
+
+    // the k-th edge must be the same reference cycle in both
+    const double period = ours.offset_s.size() > 1 ? ours.offset_s[1] - ours.offset_s[0] : 0;
+    StepComparison result;
+    result.cycles = static_cast<int>(count);
+    result.transistor_jump_ps = ours.jump_ps;
+    result.model_jump_ps = theirs.jump_ps;
+    double worst = -1;
+    for (size_t k = 0; k < count; ++k) {
+        if (std::fabs(ours.offset_s[k] - theirs.offset_s[k]) > period / 4)
+            throw MeasureError("edge " + std::to_string(k + 1) + " is " + std::to_string(ours.offset_s[k] * 1e9) +
+                               " ns on in the transistor trace and " + std::to_string(theirs.offset_s[k] * 1e9) +
+                               " ns in the model's");
+        const double difference = std::fabs(ours.error_ps[k] - theirs.error_ps[k]);
+        if (difference > worst) {
+            worst = difference;
+            result.worst_cycle = static_cast<int>(k);
+        }
+    }
+    result.worst_pct = 100.0 * worst / std::fabs(size_ps);
+    return result;
+}
+
 }  // namespace
 
 PhaseTrace parse_transistor_trace(const std::string& text, const std::string& origin)
@@ -109,31 +154,21 @@ StepComparison compare_step(const PhaseTrace& transistor, double transistor_step
                                " error jumps by " + std::to_string(side->jump_ps) + " ps at the step, not by " +
                                std::to_string(-step_ps));
 
-    const size_t count = std::min(ours.error_ps.size(), theirs.error_ps.size());
-    if (count < static_cast<size_t>(least_cycles))
-        throw MeasureError("only " + std::to_string(count) + " edges after the step in both traces, " +
-                           std::to_string(least_cycles) + " needed");
+    return compare_responses(ours, theirs, step_ps);
+}
 
-    // the k-th edge after the step must be the same reference cycle in both
-    const double period = ours.offset_s.size() > 1 ? ours.offset_s[1] - ours.offset_s[0] : 0;
-    StepComparison result;
-    result.cycles = static_cast<int>(count);
-    result.transistor_jump_ps = ours.jump_ps;
-    result.model_jump_ps = theirs.jump_ps;
-    double worst = -1;
-    for (size_t k = 0; k < count; ++k) {
-        if (std::fabs(ours.offset_s[k] - theirs.offset_s[k]) > period / 4)
-            throw MeasureError("edge " + std::to_string(k + 1) + " after the step is " +
-                               std::to_string(ours.offset_s[k] * 1e9) + " ns after it in the transistor trace and " +
-                               std::to_string(theirs.offset_s[k] * 1e9) + " ns in the model's");
-        const double difference = std::fabs(ours.error_ps[k] - theirs.error_ps[k]);
-        if (difference > worst) {
-            worst = difference;
-            result.worst_cycle = static_cast<int>(k);
-        }
-    }
-    result.worst_pct = 100.0 * worst / std::fabs(step_ps);
-    return result;
+StepComparison compare_start(const PhaseTrace& transistor, double transistor_start_s, const PhaseTrace& model,
+                             double model_start_s, double start_error_ps)
+{
+    if (!(std::fabs(start_error_ps) > 0) || !std::isfinite(start_error_ps))
+        throw MeasureError("the start error must be a nonzero number");
+    const Response ours = from_start(transistor, transistor_start_s, "transistor");
+    const Response theirs = from_start(model, model_start_s, "model");
+    for (const auto* side : {&ours, &theirs})
+        if (std::fabs(side->jump_ps + start_error_ps) > jump_tolerance * std::fabs(start_error_ps))
+            throw MeasureError((side == &ours ? std::string("transistor") : std::string("model")) + " error starts at " +
+                               std::to_string(side->jump_ps) + " ps, not near " + std::to_string(-start_error_ps));
+    return compare_responses(ours, theirs, start_error_ps);
 }
 
 }  // namespace alyramp

@@ -34,4 +34,11 @@ struct StepComparison {
 StepComparison compare_step(const PhaseTrace& transistor, double transistor_step_s, const PhaseTrace& model,
                             double model_step_s, double step_ps);
 
+// The response to a start error: fb minus ref at each reference edge from the one nearest each trace's
+// own start time, where ref lags fb by start_error_ps, so both traces begin near -start_error_ps. The
+// result is the largest difference of the two over the edges that both hold, as a share of that error,
+// with each trace's own static offset left in.
+StepComparison compare_start(const PhaseTrace& transistor, double transistor_start_s, const PhaseTrace& model,
+                             double model_start_s, double start_error_ps);
+
 }  // namespace alyramp

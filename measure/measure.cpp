@@ -231,6 +231,49 @@ LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector
     return figures;
 }
 
+SettlingFigures settling_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                 const LockFigures& lock, double start, double settle_share)
+{
+    if (!(settle_share > 0 && settle_share < 1)) throw MeasureError("the settling share must lie between 0 and 1");
+    if (ref_edges.size() < 3) throw MeasureError("too few reference edges");
+    const double period = median_spacing(ref_edges);
+    const auto first = std::lower_bound(ref_edges.begin(), ref_edges.end(), start - period / 4);
+    if (first == ref_edges.end() || *first > start + period / 4)
+        throw MeasureError("no reference edge within a quarter period of the start at " + std::to_string(start * 1e9) +
+                           " ns");
+    if (lock.window_start <= *first) throw MeasureError("the judged window begins at or before the start error");
+
+    SettlingFigures figures;
+    std::vector<double> error_ps;
+    for (auto ref = first; ref != ref_edges.end(); ++ref) {
+        const auto [from, to] = fb_near(fb_edges, *ref, period);
+        if (to - from != 1)
+            throw MeasureError(std::to_string(to - from) + " fb edges within half a period of reference edge " +
+                               std::to_string(ref - first + 1) + " from the start");
+        error_ps.push_back((*from - *ref) * 1e12);
+    }
+    figures.cycles = static_cast<int>(error_ps.size());
+    figures.start_error_ps = error_ps.front();
+    const double step = figures.start_error_ps - lock.phase_offset_ps;
+    if (std::fabs(step) < 10)
+        throw MeasureError("a start error of " + std::to_string(figures.start_error_ps) + " ps leaves nothing to settle");
+    figures.band_ps = settle_share * std::fabs(step);
+
+    int last_outside = 0;
+    for (int k = 0; k < figures.cycles; ++k)
+        if (std::fabs(error_ps[k] - lock.phase_offset_ps) > figures.band_ps) last_outside = k;
+    if (last_outside + 1 >= figures.cycles) throw MeasureError("the last cycle still lies outside the settling band");
+    const double settled = first[last_outside + 1];
+    figures.settled_cycles = last_outside + 1;
+    figures.settling_ns = (settled - *first) * 1e9;
+    if (settled > lock.window_start + period / 4)
+        throw MeasureError("settled " + std::to_string(figures.settled_cycles) + " cycles after the start error, " +
+                           "after the judged window begins " +
+                           std::to_string(static_cast<int>(std::lround((lock.window_start - *first) / period))) +
+                           " cycles after it");
+    return figures;
+}
+
 CorrectionFigures correction_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
                                      double start, int cycles)
 {
@@ -269,6 +312,8 @@ CorrectionFigures correction_figures(const std::vector<double>& ref_edges, const
     figures.correction_pct = -100.0 * change_ps / figures.start_error_ps;
     figures.window_start = first[0];
     figures.window_stop = first[cycles - 1];
+    figures.ref_edges.assign(first, first + cycles);
+    figures.error_ps = error_ps;
     return figures;
 }
 

@@ -64,6 +64,21 @@ struct LockFigures {
 LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
                          int last_cycles, double settle_share, double data_end);
 
+struct SettlingFigures {
+    int cycles = 0;
+    double start_error_ps = 0;
+    double band_ps = 0;
+    double settling_ns = 0;
+    int settled_cycles = 0;
+};
+
+// Settling from a start error at the reference edge nearest start, which must lie within a quarter
+// period of it. Every reference edge from there on needs exactly one fb edge within half a period.
+// The run is settled at the first cycle after the last one whose error lies more than settle_share of
+// the start error from the judged window's mean, and that cycle must not come after the window starts.
+SettlingFigures settling_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                 const LockFigures& lock, double start, double settle_share);
+
 struct CorrectionFigures {
     int cycles = 0;
     double start_error_ps = 0;
@@ -73,6 +88,8 @@ struct CorrectionFigures {
     double correction_pct = 0;
     double window_start = 0;
     double window_stop = 0;
+    std::vector<double> ref_edges;
+    std::vector<double> error_ps;
 };
 
 // The first cycles reference edges from start on, each with exactly one fb edge within half a period.

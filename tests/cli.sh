@@ -80,6 +80,10 @@ expect "correction of a halving error" "correction_pct = 19.375" "$meas" correct
 expect "start error of a leading fb" "start_error_ps = -1000" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 100e-9 10
 expect "correction with ref and fb swapped" "start_error_ps = 1000" "$meas" correction "$scratch/decay.dat" 1.8 'v(fb)' 'v(ref)' 'i(vsupply)' 100e-9 10
 expect "power over the correction window" "power_mw = 3.6" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 100e-9 10
+"$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 100e-9 10 --trace "$scratch/correction.txt" > /dev/null
+expect "first edge of the correction trace" "0.10005 -1000" sed -n 2p "$scratch/correction.txt"
+expect "ten edges in the correction trace" "11" awk 'END { print NR }' "$scratch/correction.txt"
+expect "a correction trace option without its file" "exit 2" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 100e-9 10 --trace
 expect "a locked run has nothing to correct" "exit 1" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(ref)' 'i(vsupply)' 100e-9 10
 expect "a correction with no pre-roll before it" "exit 1" "$meas" correction "$scratch/decay.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)' 20e-9 10
 expect "a correction window past the data" "exit 1" "$meas" correction $cases/lock_short.dat 1.8 'v(ref)' 'v(fb)' 'v(ref)' 0 20
@@ -87,6 +91,53 @@ expect "a correction count that is no whole number" "exit 1" "$meas" correction 
 expect "a garbled correction file" "exit 1" "$meas" correction $cases/lock_garbled.dat 1.8 'v(ref)' 'v(fb)' 'v(ref)' 0 10
 expect "a correction without its supply column" "exit 1" "$meas" correction $cases/lock_locked.dat 1.8 'v(ref)' 'v(fb)' 'i(v)' 0 10
 expect "a vdd that is no number" "exit 1" "$meas" phases 1.8x 'v(ref)' 'v(fb)' 0 $cases/lock_short.dat
+
+# settling: eight pre-roll cycles from 20 ns, then fb leading by 1000 ps falling by 0.8 a cycle, or by
+# 1000 ps with a 45-cycle time constant, over 150 cycles; one pulse a cycle, sampled every 25 ps
+for tail in 0.8 45; do
+  awk -v tail=$tail 'function pulse(d) {
+         if (d < 0 || d >= 10.1e-9) return 0
+         if (d < 100e-12) return 1.8 * d / 100e-12
+         if (d < 10e-9) return 1.8
+         return 1.8 * (1 - (d - 10e-9) / 100e-12)
+       }
+       BEGIN {
+         print "time v(ref) v(fb) i(vsupply)"
+         for (i = 0; i <= 127000; ++i) {
+           t = i * 25e-12; ref = 0; fb = 0
+           k = int((t - 20e-9) / 20e-9)
+           for (j = k - 1; j <= k + 1; ++j) {
+             if (j < 0 || j >= 158) continue
+             edge = 20e-9 + j * 20e-9
+             n = j - 8
+             error = n < 0 ? 0 : (tail < 1 ? 1000e-12 * tail ^ n : 1000e-12 * exp(-n / tail))
+             ref += pulse(t - edge)
+             fb += pulse(t - edge + error)
+           }
+           printf "%.6e %.6f %.6f -2e-3\n", t, ref, fb
+         }
+       }' > "$scratch/settle_$tail.dat"
+done
+settled=("$meas" lock "$scratch/settle_0.8.dat" 1.8 'v(ref)' 'v(fb)' 'i(vsupply)')
+expect "cycles to settle within 5 ps" "settled_cycles = 24" "${settled[@]}" --settle-from 180e-9
+expect "settling time" "settling_ns = 480" "${settled[@]}" --settle-from 180e-9
+expect "start error of the settling run" "initial_error_ps = -1000" "${settled[@]}" --settle-from 180e-9
+expect "the judged window's first edge" "window_start_s = 2.78005e-06" "${settled[@]}" --settle-from 180e-9
+expect "a tail still moving in the judged window" "exit 1" "$meas" lock "$scratch/settle_45.dat" 1.8 'v(ref)' 'v(fb)' --settle-from 180e-9
+expect "a start between reference edges" "exit 1" "${settled[@]}" --settle-from 190e-9
+expect "a start that is no number" "exit 1" "${settled[@]}" --settle-from 180ns
+
+# compare-start: the settled run's own trace against a model trace 30 ps apart at its fifth edge
+"${settled[@]}" --settle-from 180e-9 --trace "$scratch/start_transistor.txt" > /dev/null
+awk 'NR > 9 { printf "%.12g %.12g\n", $1 * 1e-6 + 5e-9, -($2 + (NR == 14 ? 30 : 0)) * 1e-12 }' \
+  "$scratch/start_transistor.txt" > "$scratch/start_model.txt"
+start=("$meas" compare-start "$scratch/start_transistor.txt" 180e-9 "$scratch/start_model.txt" 185e-9)
+expect "model against the settling run" "model_error_pct = 3" "${start[@]}" 1000
+expect "the bump's edge from the start" "worst_cycle = 5" "${start[@]}" 1000
+expect "a start error of the wrong sign" "exit 1" "${start[@]}" -1000
+expect "a garbled model trace from the start" "exit 1" "$meas" compare-start "$scratch/start_transistor.txt" 180e-9 $cases/compare_model_garbled.txt 185e-9 1000
+expect "a missing transistor trace" "exit 1" "$meas" compare-start $cases/no_such_file.txt 180e-9 "$scratch/start_model.txt" 185e-9 1000
+expect "a short compare-start command" "exit 2" "$meas" compare-start "$scratch/start_transistor.txt" 180e-9 "$scratch/start_model.txt" 185e-9
 
 # spur
 expect "a spur window of zero periods" "exit 1" "$meas" spur $cases/lock_locked.dat 'v(ref)' 50e6 80e6 0

@@ -162,6 +162,55 @@ void test_short_and_misaligned()
     }, "a step before the first edge");
 }
 
+// the response to 1 ns of start error from edge 8, with a 20 ps static error on transistors
+constexpr int start_edge = 8;
+double start_response(int k) { return k < start_edge ? 0 : -1000 * std::pow(0.8, k - start_edge); }
+
+StepComparison run_start(const std::function<double(int)>& transistor, const std::function<double(int)>& model,
+                         double error_ps = 1000)
+{
+    return compare_start(parse_transistor_trace(transistor_text(transistor), "transistor"),
+                         transistor_time(start_edge), parse_model_trace(model_text(model), "model"),
+                         model_time(start_edge), error_ps);
+}
+
+void test_start_response()
+{
+    const auto offset = [](int k) { return start_response(k) + (k < start_edge ? 0 : 20); };
+    const auto agreed = run_start(offset, start_response);
+    near(agreed.worst_pct, 2, 1e-6, "the static error alone is 2% of 1 ns");
+    check(agreed.cycles == edges - start_edge, "every edge from the start is compared");
+    near(agreed.transistor_jump_ps, -980, 1e-6, "the transistor trace starts at the start error");
+
+    const auto model_bump = [](int k) { return start_response(k) - (k == start_edge + 4 ? 50 : 0); };
+    const auto low = run_start(offset, model_bump);
+    near(low.worst_pct, 7, 1e-6, "a 50 ps bump against the static error");
+    check(low.worst_cycle == 4, "the bump's edge from the start");
+
+    const auto first = [&](int k) { return offset(k) + (k == start_edge + 3 ? 40 : k == start_edge + 7 ? 60 : 0); };
+    const auto last = [&](int k) { return offset(k) + (k == start_edge + 3 ? 60 : k == start_edge + 7 ? 40 : 0); };
+    check(run_start(first, start_response).worst_cycle == 7, "the larger difference last");
+    check(run_start(last, start_response).worst_cycle == 3, "the larger difference first");
+    near(run_start(last, start_response).worst_pct, 8, 1e-6, "the larger difference is the figure");
+}
+
+void test_start_fails()
+{
+    throws([] { run_start(start_response, start_response, -1000); }, "a start error of the wrong sign");
+    throws([] { run_start(start_response, start_response, 2000); }, "a start error twice too large");
+    throws([] { run_start(start_response, start_response, 0); }, "no start error");
+    throws([] {
+        compare_start(parse_transistor_trace(transistor_text(start_response), "transistor"),
+                      transistor_time(start_edge) + period / 2, parse_model_trace(model_text(start_response), "model"),
+                      model_time(start_edge), 1000);
+    }, "a start between edges");
+    throws([] {
+        compare_start(parse_transistor_trace(transistor_text(start_response, start_edge + 5), "transistor"),
+                      transistor_time(start_edge), parse_model_trace(model_text(start_response), "model"),
+                      model_time(start_edge), 1000);
+    }, "five transistor edges from the start");
+}
+
 }  // namespace
 
 int main()
@@ -174,6 +223,8 @@ int main()
         {"swapped traces", test_swapped_traces},
         {"garbled", test_garbled},
         {"short and misaligned", test_short_and_misaligned},
+        {"start response", test_start_response},
+        {"start fails", test_start_fails},
     };
     return checks::run("compare", tests);
 }

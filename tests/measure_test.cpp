@@ -392,6 +392,68 @@ void test_tables()
     check(read_band_points(ALYRAMP_CASES "/band_points.txt").size() == 32, "a band table from tests/cases");
 }
 
+// eight pre-roll edges at zero error, then the start error and 150 reference edges after it
+struct StartRun {
+    std::vector<double> ref, fb;
+    double start = 0;
+};
+
+StartRun start_run(const std::function<double(int)>& error_ps, int missing = -1)
+{
+    const double period = 20e-9;
+    StartRun run;
+    for (int k = -8; k < 150; ++k) {
+        const double ref = 100e-9 + (k + 8) * period;
+        run.ref.push_back(ref);
+        if (k != missing) run.fb.push_back(ref + (k < 0 ? 0 : error_ps(k)) * 1e-12);
+    }
+    run.start = run.ref.at(8) + 0.2e-9;
+    return run;
+}
+
+SettlingFigures settle(const StartRun& run)
+{
+    const auto lock = lock_figures(run.ref, run.fb, 20, 0.05, run.ref.back() + 10e-9);
+    return settling_figures(run.ref, run.fb, lock, run.start, 0.005);
+}
+
+void test_settling()
+{
+    const auto leading = settle(start_run([](int k) { return 20 - 1000 * std::pow(0.8, k); }));
+    near(leading.start_error_ps, -980, 0.01, "start error of a leading fb");
+    near(leading.band_ps, 5, 0.01, "band is 0.5% of the start error from the final value");
+    check(leading.settled_cycles == 24, "1000 ps falling by 0.8 a cycle is within 5 ps after 24 cycles");
+    near(leading.settling_ns, 480, 0.01, "settling time of a leading start");
+
+    const auto lagging = settle(start_run([](int k) { return -20 + 1000 * std::pow(0.8, k); }));
+    check(lagging.settled_cycles == 24, "a lagging start settles alike");
+    near(lagging.start_error_ps, 980, 0.01, "start error of a lagging fb");
+
+    const auto at_window = settle(start_run([](int k) { return k < 130 ? -480.0 : 20.0; }));
+    check(at_window.settled_cycles == 130, "settled exactly where the judged window begins");
+}
+
+void test_settling_fails()
+{
+    throws([] { settle(start_run([](int k) { return 20 - 1000 * std::exp(-k / 45.0); })); },
+           "a tail still moving 1.2 ps a cycle where the window begins");
+    throws([] { settle(start_run([](int k) { return k < 131 ? -480.0 : 20.0; })); },
+           "an error that settles one cycle into the window");
+    throws([] { settle(start_run([](int k) { return 20 - 1000 * std::pow(0.8, k); }, 60)); },
+           "an fb edge missing after the start");
+    throws([] {
+        auto run = start_run([](int k) { return 20 - 1000 * std::pow(0.8, k); });
+        run.start += 8e-9;
+        settle(run);
+    }, "a start between reference edges");
+    throws([] { settle(start_run([](int) { return 20.0; })); }, "a start with no error");
+    throws([] {
+        const auto run = start_run([](int k) { return 20 - 1000 * std::pow(0.8, k); });
+        const auto lock = lock_figures(run.ref, run.fb, 20, 0.05, run.ref.back() + 10e-9);
+        settling_figures(run.ref, run.fb, lock, run.ref.at(150), 0.005);
+    }, "a start inside the judged window");
+}
+
 }  // namespace
 
 int main()
@@ -402,6 +464,8 @@ int main()
         {"lock step response", test_lock_step_response},
         {"lock too short", test_lock_too_short},
         {"lock tail", test_lock_tail},
+        {"settling", test_settling},
+        {"settling fails", test_settling_fails},
         {"correction", test_correction},
         {"correction fails", test_correction_fails},
         {"power", test_power},
