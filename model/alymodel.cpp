@@ -93,7 +93,7 @@ int step_command(const Parameters& p, const std::vector<std::string>& arguments)
   const std::vector<std::string> required = {"ratio", "band", "vctrl", "initial-error-ps", "step-at-us", "step-ps", "stop-us", "trace"};
   for (const auto& name : required)
     if (!options.count(name)) throw std::runtime_error("step: missing --" + name);
-  if (options.size() != required.size()) throw std::runtime_error("step: unknown option");
+  if (options.size() != required.size() + options.count("fb-offset-pct")) throw std::runtime_error("step: unknown option");
 
   const double ratio_value = number(options["ratio"], "--ratio");
   const double band_value = number(options["band"], "--band");
@@ -114,7 +114,22 @@ int step_command(const Parameters& p, const std::vector<std::string>& arguments)
   controls.sel6 = ratio == 6;
   controls.band = band;
 
-  Loop loop(p);
+  // fb's rate against the reference at the preset, set by scaling the ramp charge and latch delay
+  Parameters started = p;
+  if (options.count("fb-offset-pct")) {
+    const double offset = number(options["fb-offset-pct"], "--fb-offset-pct") / 100;
+    if (!(std::fabs(offset) < 0.05)) throw std::runtime_error("step: --fb-offset-pct must lie within 5");
+    Loop probe(p);
+    probe.preset(band, vctrl);
+    probe.set_controls(controls);
+    const double fb_period_s = 2 * ratio * p.half_period_s(probe.itune_a());
+    const double scale = 1e-6 / p.reference_mhz / (1 + offset) / fb_period_s;
+    started.ramp_charge_fc *= scale;
+    started.latch_delay_ps *= scale;
+    started.latch_delay_root_ps *= scale;
+  }
+
+  Loop loop(started);
   preset_with_error(loop, controls, vctrl, initial_s);
 
   std::vector<double> reference_edges, fb_edges;
@@ -335,7 +350,7 @@ int usage() {
                "       alymodel jitter-point PARAMS\n"
                "       alymodel jitter PARAMS WAVEFORM KICKS NOISE_DIR SPECTRUM\n"
                "       alymodel step PARAMS --ratio N --band B --vctrl V --initial-error-ps E --step-at-us T --step-ps S "
-               "--stop-us T --trace FILE\n";
+               "--stop-us T --trace FILE [--fb-offset-pct P]\n";
   return 2;
 }
 

@@ -479,6 +479,33 @@ std::string write_file(const std::string& name, const std::string& text) {
   return path;
 }
 
+// the step command started off the reference's rate: the error grows by the offset's share of a period
+void step_offset() {
+  run("step from an fb offset", [] {
+    auto growth_ps = [](const std::string& offset) {
+      const std::string trace = scratch() + "/offset.txt";
+      const std::string arguments = "step " + hand_file + " --ratio 6 --band 7 --vctrl 0.99 --initial-error-ps 0 "
+                                    "--step-at-us 100 --step-ps 0 --stop-us 0.2 --trace " + trace +
+                                    (offset.empty() ? "" : " --fb-offset-pct " + offset);
+      if (command_status(arguments) != 0) throw std::runtime_error("alymodel step failed");
+      std::ifstream file(trace);
+      double time = 0, first = 0, second = 0;
+      if (!(file >> time >> first >> time >> second)) throw std::runtime_error("short step trace");
+      return (second - first) * 1e12;
+    };
+    // ref minus fb grows when fb runs fast
+    check("fb 0.5% fast", near(growth_ps("0.5"), 20000 * 0.005 / 1.005, 2));
+    check("fb 0.5% slow", near(growth_ps("-0.5"), -20000 * 0.005 / 0.995, 2));
+    check("fb 0.1% fast", near(growth_ps("0.1"), 20000 * 0.001 / 1.001, 2));
+    check("fb offset out of range", command_status("step " + hand_file + " --ratio 6 --band 7 --vctrl 0.99 "
+                                                   "--initial-error-ps 0 --step-at-us 100 --step-ps 0 --stop-us 0.2 "
+                                                   "--trace /dev/null --fb-offset-pct 8") != 0);
+    check("fb offset that is no number", command_status("step " + hand_file + " --ratio 6 --band 7 --vctrl 0.99 "
+                                                        "--initial-error-ps 0 --step-at-us 100 --step-ps 0 --stop-us 0.2 "
+                                                        "--trace /dev/null --fb-offset-pct fast") != 0);
+  });
+}
+
 // two devices in xvtoi (one with parts), one in xcore and one bench resistor, at 1 kHz and 1 MHz
 std::string noise_raw(double vtoi_a, double vtoi_b, double core, double bench, double total_scale, int points = 2) {
   const std::vector<std::string> names = {"frequency", "inoise_spectrum", "onoise.m.xvtoi.xa.msky130_fd_pr__nfet_01v8",
@@ -716,6 +743,7 @@ int main() {
   impulse_sensitivity_tests();
   phase_noise();
   program();
+  step_offset();
   remove_scratch();
   std::cout << passed << " passed, " << failed << " failed\n";
   return failed == 0 ? 0 : 1;
