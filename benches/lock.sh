@@ -5,11 +5,23 @@ root=$(pwd)
 bin="$root/build/bin"
 work="$SIGNOFF_DIR"
 
-# Two runs serve at every corner: a settling run with the oscillator and divider fitted at the corner
-# and the rest on transistors, and ten reference cycles on transistors alone, started in lock. The
-# whole transistor loop took 19, 18 and 41 minutes at typical, slow and fast on the schematic core
-# (CI run of 7e38873), over the 15 minutes a bench may take at a corner; lock_typical keeps a whole
-# transistor loop at typical. The two runs are independent and run side by side.
+# The whole transistor loop runs at typical and slow. At fast it took 41 minutes on an earlier core
+# (CI run of d515ab9), and on this core its transient alone had not ended after 41 minutes of CPU,
+# so two runs serve there, as the specification allows beyond 30 minutes a corner: a settling run with
+# the oscillator and divider fitted at the corner and the rest on transistors, and ten reference cycles
+# on transistors alone, started in lock. The two runs go side by side.
+case "${SIGNOFF_CORNER:-}" in
+  typical | slow) plan=whole ;;
+  fast) plan=two_runs ;;
+  *) echo "lock: no plan for corner '${SIGNOFF_CORNER:-}'" >&2; exit 1 ;;
+esac
+
+# eight pre-roll edges, since the core's start lasts about five fb periods, then 1 ns of start error
+# and 150 reference edges; the slow R1 C1 tail still moves about 0.5 ps a cycle 75 cycles after the
+# error, so the 20 cycles judged begin 130 cycles after it
+preroll=8
+start_error=1n
+edges=150
 
 fail() {
   echo "lock: $*" >&2
@@ -37,8 +49,8 @@ vctrl=$(value lock_vctrl_n6_v "$work/coldstart.txt")
 need "$band" "lock band" coldstart.txt
 need "$vctrl" "lock vctrl" coldstart.txt
 
-# run DUT PREROLL_EDGES INITIAL_ERROR PHASE_STEP STEP_EDGE REFERENCE_EDGES: the deck with the corner's
-# models, cells, presets and plan, in a folder of the DUT's name, transistor or settle
+# run FOLDER DUT PREROLL_EDGES INITIAL_ERROR REFERENCE_EDGES: the deck with the corner's models, cells
+# and presets, DUT transistor or settle, and no phase step
 run() {
   mkdir -p "$work/$1"
   {
@@ -48,8 +60,8 @@ run() {
     echo ".include $root/cells/alyramp.spice"
     echo ".include $root/benches/driver.spice"
     echo ".param band_code=$band vctrl_preset=$vctrl"
-    echo ".param preroll_edges=$2 initial_error=$3 phase_step=$4 step_edge=$5 reference_edges=$6"
-    if [ "$1" = settle ]; then
+    echo ".param preroll_edges=$3 initial_error=$4 phase_step=0 step_edge=$(($5 + 1)) reference_edges=$5"
+    if [ "$2" = settle ]; then
       echo ".include $root/benches/lock_settle.spice"
       echo ".param ramp_charge=${charge_fc}f latch_delay=${latch_ps}p latch_delay_root=${root_ps}p divider_delay=${divider_ps}p"
     else
@@ -62,71 +74,90 @@ run() {
   [ "$status" -eq 0 ] || fail "ngspice exited with $status, see $work/$1/lock.log"
 }
 
-# the plan: eight pre-roll edges, since the core's start (its tuning gate kicked up, about 100 ps
-# short in its second fb period at fast) lasts about five fb periods; then 1 ns of start error
-# settles, and the reference steps by 1 ns at edge 25 of 100
-charge_fc=$(value ramp_charge_fc "$params")
-latch_ps=$(value latch_delay_ps "$params")
-root_ps=$(value latch_delay_root_ps "$params")
-divider_ps=$(value divider_delay_ps "$params")
-for name in charge_fc latch_ps root_ps divider_ps; do
-  eval "need \"\$$name\" $name model.params"
-done
-(run settle 8 1n 1n 25 100) & settle_run=$!
-# started in lock with 100 ps of error and no step
-(run transistor 8 100p 0 11 10) & cycles_run=$!
-failed=0
-wait "$settle_run" || failed=1
-wait "$cycles_run" || failed=1
-[ "$failed" -eq 0 ] || fail "a lock run failed"
-settle="$work/settle"
-cycles="$work/transistor"
+if [ "$plan" = whole ]; then
+  run whole transistor $preroll $start_error $edges
+  settle="$work/whole"
+  cycles="$work/whole"
+else
+  charge_fc=$(value ramp_charge_fc "$params")
+  latch_ps=$(value latch_delay_ps "$params")
+  root_ps=$(value latch_delay_root_ps "$params")
+  divider_ps=$(value divider_delay_ps "$params")
+  for name in charge_fc latch_ps root_ps divider_ps; do
+    eval "need \"\$$name\" $name model.params"
+  done
+  (run settle settle $preroll $start_error $edges) & settle_run=$!
+  # started in lock with 100 ps of error
+  (run transistor transistor $preroll 100p 10) & cycles_run=$!
+  failed=0
+  wait "$settle_run" || failed=1
+  wait "$cycles_run" || failed=1
+  [ "$failed" -eq 0 ] || fail "a lock run failed"
+  settle="$work/settle"
+  cycles="$work/transistor"
+fi
 
+# settling, residual, static error and power over the last 20 reference cycles
 cd "$settle"
 first=$(value first_reference_s lock.log)
-step_at=$(value step_at_s lock.log)
 stop=$(value stop_s lock.log)
 initial_error=$(value initial_error_s lock.log)
-phase_step=$(value phase_step_s lock.log)
-for name in first step_at stop initial_error phase_step; do
+for name in first stop initial_error; do
   eval "need \"\$$name\" $name $settle/lock.log"
 done
+"$bin/alymeas" lock lock.dat "$SIGNOFF_VDD" 'v(ref_in)' 'v(fb)' 'i(vsupply)' --settle-from "$first" \
+  --trace lock_error.txt > lock_figures.txt || fail "alymeas lock failed on $settle/lock.dat"
+window=$(value window_start_s lock_figures.txt)
+need "$window" window_start_s "$settle/lock_figures.txt"
 
-# residual and static error over the last 20 reference cycles of the settling run
-"$bin/alymeas" lock lock.dat "$SIGNOFF_VDD" 'v(ref_in)' 'v(fb)' 'i(vsupply)' --trace lock_error.txt \
-  > lock_figures.txt || fail "alymeas lock failed on $settle/lock.dat"
-
-# the same step on the fitted model, its first reference edge aligned with the settling run's
+# the model from the same presets and start error, its first reference edge aligned with the run's
 error_ps=$(awk -v e="$initial_error" 'BEGIN { print e * 1e12 }')
-step_ps=$(awk -v s="$phase_step" 'BEGIN { print s * 1e12 }')
 span_us=$(awk -v a="$first" -v b="$stop" 'BEGIN { print (b - a) * 1e6 + 0.1 }')
 "$bin/alymodel" step "$params" --ratio 6 --band "$band" --vctrl "$vctrl" --initial-error-ps "$error_ps" \
-  --step-at-us 100 --step-ps 0 --stop-us "$span_us" --trace model_unstepped.txt || fail "the model's step run failed"
-model_first=$(head -n 1 model_unstepped.txt | cut -d ' ' -f 1)
-need "$model_first" "first reference edge" model_unstepped.txt
-model_step_s=$(awk -v m="$model_first" -v a="$first" -v s="$step_at" 'BEGIN { printf "%.12g", m + s - a }')
-model_stop_us=$(awk -v m="$model_first" -v a="$first" -v b="$stop" 'BEGIN { printf "%.12g", (m + b - a) * 1e6 }')
-model_step_us=$(awk -v t="$model_step_s" 'BEGIN { printf "%.12g", t * 1e6 }')
-"$bin/alymodel" step "$params" --ratio 6 --band "$band" --vctrl "$vctrl" --initial-error-ps "$error_ps" \
-  --step-at-us "$model_step_us" --step-ps "$step_ps" --stop-us "$model_stop_us" --trace model_error.txt \
-  || fail "the model's step run failed"
-"$bin/alymeas" compare lock_error.txt "$step_at" model_error.txt "$model_step_s" "$step_ps" \
-  > compare_figures.txt || fail "alymeas compare failed"
+  --step-at-us 100 --step-ps 0 --stop-us "$span_us" --trace model_error.txt || fail "the model's run failed"
+model_first=$(head -n 1 model_error.txt | cut -d ' ' -f 1)
+need "$model_first" "first reference edge" model_error.txt
+"$bin/alymeas" compare-start lock_error.txt "$first" model_error.txt "$model_first" "$error_ps" \
+  > compare_figures.txt || fail "alymeas compare-start failed"
 
-# count, correction, power and phase rate over the transistor run's reference cycles
+# count and correction after the start error, and the phases in the judged window or the ten cycles
 cd "$cycles"
 first_cycle=$(value first_reference_s lock.log)
 need "$first_cycle" first_reference_s "$cycles/lock.log"
 "$bin/alymeas" correction lock.dat "$SIGNOFF_VDD" 'v(ref_in)' 'v(fb)' 'i(vsupply)' "$first_cycle" 10 \
-  > correction_figures.txt \
-  || fail "alymeas correction failed on $cycles/lock.dat"
-window="$first_cycle"
-power=$(value power_mw correction_figures.txt)
-"$bin/alymeas" phases "$SIGNOFF_VDD" 'v(phi1)' 'v(phi2)' "$window" phases.dat \
+  --trace cycles_error.txt > correction_figures.txt || fail "alymeas correction failed on $cycles/lock.dat"
+
+# fb's rate over the three periods before the start error, against the reference's 20 ns
+before_ps=$(value period_before_ps correction_figures.txt)
+need "$before_ps" period_before_ps correction_figures.txt
+offset_pct=$(awk -v p="$before_ps" 'BEGIN { printf "%.6g", 100 * (20000 / p - 1) }')
+if [ "$plan" = whole ]; then
+  power=$(value power_mw "$settle/lock_figures.txt")
+  phases_from="$window"
+else
+  power=$(value power_mw correction_figures.txt)
+  phases_from="$first_cycle"
+
+  # the model from the ten cycles' start error and fb rate
+  cycles_error=$(value initial_error_s lock.log)
+  cycles_stop=$(value stop_s lock.log)
+  need "$cycles_error" initial_error_s "$cycles/lock.log"
+  need "$cycles_stop" stop_s "$cycles/lock.log"
+  cycles_error_ps=$(awk -v e="$cycles_error" 'BEGIN { print e * 1e12 }')
+  cycles_span_us=$(awk -v a="$first_cycle" -v b="$cycles_stop" 'BEGIN { print (b - a) * 1e6 + 0.1 }')
+  "$bin/alymodel" step "$params" --ratio 6 --band "$band" --vctrl "$vctrl" --initial-error-ps "$cycles_error_ps" \
+    --step-at-us 100 --step-ps 0 --stop-us "$cycles_span_us" --fb-offset-pct "$offset_pct" \
+    --trace model_error.txt || fail "the model's run from the ten cycles' start failed"
+  model_first=$(head -n 1 model_error.txt | cut -d ' ' -f 1)
+  need "$model_first" "first reference edge" "$cycles/model_error.txt"
+  "$bin/alymeas" compare-start cycles_error.txt "$first_cycle" model_error.txt "$model_first" "$cycles_error_ps" \
+    > compare_figures.txt || fail "alymeas compare-start failed on the ten cycles"
+fi
+"$bin/alymeas" phases "$SIGNOFF_VDD" 'v(phi1)' 'v(phi2)' "$phases_from" phases.dat \
   > phase_figures.txt || fail "alymeas phases failed on $cycles/phases.dat"
 
 # figures
-for name in residual_ps static_phase_error_ps phase_offset_ps; do
+for name in residual_ps static_phase_error_ps phase_offset_ps settling_ns settled_cycles; do
   figure=$(value $name "$settle/lock_figures.txt")
   need "$figure" $name "$settle/lock_figures.txt"
   echo "$name = $figure"
@@ -139,11 +170,29 @@ awk -v h="$half_ps" 'BEGIN { printf "phi1_mhz = %.6g\n", 1e6 / (2 * h) }'
 figure=$(value correction_pct correction_figures.txt)
 need "$figure" correction_pct correction_figures.txt
 echo "correction_pct = $figure"
+echo "correction_start_offset_pct = $offset_pct"
 figure=$(value model_error_pct "$settle/compare_figures.txt")
-need "$figure" model_error_pct compare_figures.txt
-echo "model_error_pct = $figure"
+need "$figure" model_error_pct "$settle/compare_figures.txt"
+if [ "$plan" = whole ]; then
+  echo "model_error_pct = $figure"
+else
+  cycles_figure=$(value model_error_pct "$cycles/compare_figures.txt")
+  need "$cycles_figure" model_error_pct "$cycles/compare_figures.txt"
+  echo "model_error_settle_pct = $figure"
+  echo "model_error_cycles_pct = $cycles_figure"
+  awk -v a="$figure" -v b="$cycles_figure" 'BEGIN { print "model_error_pct = " (a > b ? a : b) }'
+fi
 echo "preset_band = $band"
 echo "preset_vctrl_v = $vctrl"
-echo "lock: residual, static error and model error come from the settling run (oscillator and divider" \
-  "fitted at this corner, the rest on transistors); power, phi1 and correction from ten reference" \
-  "cycles on transistors" >&2
+if [ "$plan" = whole ]; then
+  echo "lock: every figure comes from the whole transistor loop, $edges reference edges after 1 ns of" \
+    "start error; spread, static error, power and phi1 over its last 20 cycles, correction over its first" \
+    "five, and the model compared with its response to the start error" >&2
+else
+  echo "lock: spread and static error come from the settling run (oscillator and divider fitted at this" \
+    "corner, the rest on transistors, $edges reference edges after 1 ns of start error); power, phi1 and" \
+    "correction from ten reference cycles on transistors, started 100 ps off in lock, with the fb offset" \
+    "they started at as correction_start_offset_pct; model_error_pct is the larger of the model against" \
+    "the settling run (model_error_settle_pct) and against the ten cycles, the model started at their" \
+    "start error and fb offset (model_error_cycles_pct)" >&2
+fi

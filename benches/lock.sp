@@ -1,4 +1,4 @@
-alyramp closed loop at divide by 6 with a reference phase step
+alyramp closed loop at divide by 6 after a reference phase error
 .include cells/alyramp.spice
 .include cells/bias.spice
 .include cells/pfd.spice
