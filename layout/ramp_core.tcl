@@ -2,118 +2,99 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ramp_core.tcl
 
 # device sizes {type w l nf} as in cells/ramp_core.spice, w summed over the fingers
-# Each finger of a device is placed on its own. An nfet and a pfet on one gate net share a slot,
-# one on either side of the channel, which keeps the row short.
+# Fingers of one device share their drains, so the wide devices are folded rather than split.
 array set size {
-    reset             {pfet 4 0.15}
-    switch            {nfet 6 0.15}
-    pass              {nfet 2 0.15}
-    sense_p           {pfet 24 0.25 2}
-    sense_n           {nfet 2 1}
-    set_n             {nfet 6 0.15}
-    force_n           {nfet 1 0.15}
-    set_p             {pfet 2 0.15}
-    force_p           {pfet 2 0.15}
-    first_feedback_n  {nfet 10 0.15}
-    first_in_n        {nfet 10 0.15}
-    first_in_p        {pfet 14 0.15}
-    first_feedback_p  {pfet 1 0.15}
-    phase_feedback_n  {nfet 8 0.15}
-    phase_in_n        {nfet 8 0.15}
-    phase_third_n     {nfet 8 0.15}
-    phase_in_p        {pfet 16 0.15}
-    phase_feedback_p  {pfet 2 0.15}
-    phase_third_p     {pfet 1 0.15}
-    buffer_first_n    {nfet 1 0.15}
-    buffer_first_p    {pfet 2 0.15}
-    buffer_second_n   {nfet 3 0.15}
-    buffer_second_p   {pfet 6 0.15}
-    inverter_n        {nfet 1 0.15}
-    inverter_p        {pfet 2 0.15}
-    sink              {nfet 16 4}
+    reset             {pfet 4 0.15 2}
+    switch            {nfet 6 0.15 2}
+    pass              {nfet 2 0.15 1}
+    sense_p           {pfet 24 0.25 4}
+    sense_n           {nfet 2 1 1}
+    set_n             {nfet 6 0.15 2}
+    set_p             {pfet 2 0.15 1}
+    force_n           {nfet 1 0.15 1}
+    force_p           {pfet 2 0.15 1}
+    buffer_first_n    {nfet 1 0.15 1}
+    buffer_first_p    {pfet 2 0.15 1}
+    buffer_second_n   {nfet 3 0.15 1}
+    buffer_second_p   {pfet 6 0.15 2}
+    inverter_n        {nfet 1 0.15 1}
+    inverter_p        {pfet 2 0.15 1}
+    sink              {nfet 16 4 1}
     ramp_cap          {mim 7.2 7.2}
     dummy_wire        {mim 3.1 3.1}
 }
 
-# floorplan, um
-set pitch 1.5                 ;# one device slot, three wire columns 0.5 apart
-set margin 0.75
-set half_width [expr {$margin + 12 * $pitch}]
-set cell_width [expr {2 * $half_width}]
-set aux_width [expr {$margin + 7 * $pitch}]
-set track_step 0.7
-set sink_top -11.2
-set sink_step 6.0
+# latch sizes, kept apart so the latch can be redrawn on its own
+array set size {
+    first_in_n        {nfet 10 0.15 2}
+    first_in_p        {pfet 14 0.15 2}
+    first_feedback_n  {nfet 10 0.15 2}
+    first_feedback_p  {pfet 1 0.15 1}
+    phase_third_n     {nfet 8 0.15 2}
+    phase_third_p     {pfet 1 0.15 1}
+    phase_in_n        {nfet 8 0.15 2}
+    phase_in_p        {pfet 16 0.15 2}
+    phase_feedback_n  {nfet 8 0.15 2}
+    phase_feedback_p  {pfet 2 0.15 1}
+}
+
+# ramp row, one half of a cell: {slot device source gate drain}
+# The slots before the crossing run from the outer edge of the cell in, the rest follow it.
+set ramp_devices {
+    {pass   pass    sink  start_other vdd}
+    {switch switch  sink  start       ramp}
+    {switch reset   vdd   start       ramp}
+    {sense  sense_p vdd   ramp        sense}
+    {sense  sense_n vss   ramp        sense}
+    {set    set_n   vss   sense       set}
+    {set    set_p   tmid  sense       set}
+    {force  force_n vss   force       set}
+    {force  force_p vdd   force       tmid}
+}
+set ramp_slots {pass switch sense}
+set ramp_slots_after {set force}
+
+# latch row above it
+set latch_devices {
+    {in       phase_in_n       omb   first       omt}
+    {in       phase_in_p       vdd   first       out}
+    {first_in first_in_n       vss   set         imid}
+    {first_in first_in_p       vdd   set         first}
+    {third    phase_third_n    vss   third       omb}
+    {third    phase_third_p    vdd   third       out}
+    {first_fb first_feedback_n imid  first_other first}
+    {first_fb first_feedback_p vdd   first_other first}
+    {fb       phase_feedback_n omt   out_other   out}
+    {fb       phase_feedback_p vdd   out_other   out}
+}
+set latch_slots {in first_in third}
+set latch_slots_after {first_fb fb}
+
+# buffer and inverter at each end of the ramp row
+set aux_devices {
+    {first  buffer_first_n  vss in     middle}
+    {first  buffer_first_p  vdd in     middle}
+    {second buffer_second_n vss middle out}
+    {second buffer_second_p vdd middle out}
+    {invert inverter_n      vss inv_in inv_out}
+    {invert inverter_p      vdd inv_in inv_out}
+}
+set aux_slots {invert first second}
 
 # channel tracks, bottom up
-# phase and phase_b run the whole row, so each lies between quiet tracks rather than beside the other,
-# with an empty track on either side against coupling
-set track_order {sink local gap1 phase_b gap2 vss gap3 phase gap4 en en_b out_b out first_b first set sense ramp vdd tmid}
+# Where an nfet and a pfet of one slot take columns at one x, the nfet's track must lie on its own
+# side of the pfet's, so set sits below tmid in the ramp row and first, out below imid, omb, omt in the latch row.
+set track_order(ramp) {sink ramp vss quiet phase spare vdd space phase_b gap en_b sense set tmid}
+set track_order(latch) {set first vss out vdd out_b first_b en imid omb omt}
+set global_nets(ramp) {vss vdd phase phase_b en_b}
+set global_nets(latch) {vss vdd en}
 
-# the nand middles lie side by side along the row and never overlap, so they share one track
-set shared_track {imid local omb local omt local}
-
-# rows and channel from the tallest devices
-set n_height 0
-set p_height 0
-foreach {key entry} [array get size] {
-    lassign $entry type w l fingers
-    if {$fingers eq ""} { set fingers 1 }
-    set finger [expr {$w / double($fingers)}]
-    if {$type eq "nfet" && $key ne "sink"} { set n_height [expr {max($n_height, $finger)}] }
-    if {$type eq "pfet"} { set p_height [expr {max($p_height, $finger)}] }
-}
-set n_bottom 0.0
-set track_bottom [expr {ceil($n_height + 1.5)}]
-set p_top [expr {ceil($track_bottom + $track_step * [llength $track_order] + $p_height + 1.0)}]
-set cap_y [expr {$p_top + 2.5 + [lindex $size(ramp_cap) 2] / 2.0 + 2.7}]
-set global_nets {vss vdd en en_b phase phase_b}
-
-# sink channel tracks, top down
-set sink_order {vco_sink_a vco_sink_b pg1_sink_a pg2_sink_a pg1_sink_b pg2_sink_b}
-
-# sink row from left to right, one centroid for every cell
-set sink_row {dummy itune pg1_sink_b pg2_sink_b vco_sink_b pg2_sink_a vco_sink_a pg1_sink_a pg1_sink_a dummy
-    pg2_sink_a pg2_sink_a vco_sink_a pg1_sink_a vco_sink_b pg1_sink_b pg2_sink_b itune dummy}
-
-# one half of a ramp cell: {slot device source gate drain}, outer edge first
-# Where a slot holds an nfet and a pfet, the nfet's columns of other nets end on tracks below the
-# pfet's (set below tmid, for example), and a check before the GDS is written makes sure of it.
-# sense_n sits in slot 3 because its long channel leaves no room beside the switch's drain strap.
-set half_devices {
-    {0  pass             sink   start_other vdd}
-    {1  switch           sink   start       ramp}
-    {1  reset            vdd    start       ramp}
-    {2  sense_p          vdd    ramp        sense}
-    {3  sense_n          vss    ramp        sense}
-    {3  sense_p          vdd    ramp        sense}
-    {4  set_n            vss    sense       set}
-    {4  set_p            tmid   sense       set}
-    {5  force_n          vss    force       set}
-    {5  force_p          vdd    force       tmid}
-    {7  first_in_n       vss    set         imid}
-    {7  first_in_p       vdd    set         first}
-    {8  first_feedback_n imid   first_other first}
-    {8  first_feedback_p vdd    first_other first}
-    {9  phase_third_n    vss    third       omb}
-    {9  phase_third_p    vdd    third       out}
-    {10 phase_in_n       omb    first       omt}
-    {10 phase_in_p       vdd    first       out}
-    {11 phase_feedback_n omt    out_other   out}
-    {11 phase_feedback_p vdd    out_other   out}
-}
-set ramp_slot 6
-
-# buffer and inverter at each end of the row
-set aux_devices {
-    {0 buffer_first_n  vss in     middle}
-    {1 buffer_first_p  vdd in     middle}
-    {2 buffer_second_n vss middle out}
-    {3 buffer_second_p vdd middle out}
-    {4 inverter_n      vss inv_in inv_out}
-    {5 inverter_p      vdd inv_in inv_out}
-}
-set aux_slot 6
+# floorplan, um
+set margin 0.75
+set slot_gap 0.3
+set cross_width 2.0
+set track_step 0.7
+set centre_gap 0.5
 
 # geometry helpers
 
@@ -166,31 +147,24 @@ set track_x [dict create]
 set net_role [dict create]
 set drawn_columns {}
 
-proc track_of {net role} {
-    global track_y track_order track_bottom track_step global_nets net_role shared_track
-    if {[lsearch $global_nets $net] >= 0} {
+proc track_of {row net role} {
+    global track_y track_order track_bottom track_step global_nets net_role
+    if {[lsearch $global_nets($row) $net] >= 0} {
         set role $net
-    } elseif {[dict exists $net_role $net]} {
-        set role [dict get $net_role $net]
+    } elseif {[dict exists $net_role $row:$net]} {
+        set role [dict get $net_role $row:$net]
     }
-    if {[dict exists $shared_track $role]} { set role [dict get $shared_track $role] }
-    set index [lsearch $track_order $role]
-    if {$index < 0} { error "no track for role $role" }
-    set y [expr {$track_bottom + $track_step * $index}]
-    if {[dict exists $track_y $net] && [dict get $track_y $net] != $y} {
-        error "net $net on two tracks"
+    set index [lsearch $track_order($row) $role]
+    if {$index < 0} { error "no track for role $role in the $row row" }
+    set y [expr {$track_bottom($row) + $track_step * $index}]
+    if {[dict exists $track_y $row:$net] && [dict get $track_y $row:$net] != $y} {
+        error "net $net on two tracks of the $row row"
     }
-    dict set track_y $net $y
+    dict set track_y $row:$net $y
     return $y
 }
 
-# every sink track lies between two vss tracks, so no sink node couples to another
-proc sink_track {net} {
-    global sink_order
-    return [expr {-2.6 - 1.4 * [lsearch $sink_order $net]}]
-}
-
-# wire from a terminal at (x, y) down or up to the net's track
+# wire from a terminal at (x, y) to the net's track
 proc connect {net x y track} {
     global track_x drawn_columns
     lappend drawn_columns [list $x [expr {min($y, $track)}] [expr {max($y, $track)}] $net]
@@ -200,18 +174,36 @@ proc connect {net x y track} {
     dict lappend track_x $net:$track $x
 }
 
+# metal2 column between two tracks, or from a track to a landing
+proc cross {net x low high} {
+    global track_x drawn_columns
+    lappend drawn_columns [list $x $low $high $net]
+    column $x $low $high
+    foreach y [list $low $high] {
+        via2 $x $y
+        dict lappend track_x $net:$y $x
+    }
+}
+
 # device cells, drawn once for each size
 
-proc device_cell {key {contact ""}} {
+# a single finger gets its gate contact on the channel side only, so its source strip can run
+# straight to the rail on metal1
+proc device_cell {key contact} {
     global size
     lassign $size($key) type w l fingers
-    if {$fingers ne ""} { set w [expr {$w / double($fingers)}] }
-    if {$contact eq ""} { set contact [expr {$type eq "pfet" ? "bottom" : "top"}] }
-    set name [string map {. p} "${type}_${w}_${l}_$contact"]
+    set finger [expr {$w / double($fingers)}]
+    if {$fingers > 1} { set contact both }
+    set name [string map {. p} "${type}_${finger}_${l}_${fingers}_$contact"]
     if {[lsearch [cellname list allcells] $name] < 0} {
         load $name -silent
+        if {$fingers == 1} {
+            set contacts [list topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]]
+        } else {
+            set contacts {topc 1 botc 1}
+        }
         set parameters [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
-            [list w $w l $l nf 1 guard 0 topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]]]
+            [list w $finger l $l nf $fingers guard 0] $contacts]
         sky130::sky130_fd_pr__${type}_01v8_draw $parameters
         select top cell
         box values -100000 -100000 100000 100000
@@ -237,108 +229,258 @@ proc cap_cell {key} {
     return $name
 }
 
-# transistor with its channel centred on x and its diffusion edge on edge_y
-# P devices stand on edge_y and n devices hang below it, so every gate faces the channel.
-proc transistor {key x edge_y} {
+# finger pitch and the x of the last strip, from the centre of the device
+proc pitch_of {key} {
     global size
     lassign $size($key) type w l fingers
-    if {$fingers ne ""} { set w [expr {$w / double($fingers)}] }
-    set name [device_cell $key]
+    if {$fingers == 1} { return [expr {$l + 0.29}] }
+    set name [device_cell $key bottom]
     lassign [cellname property $name channel] x1 y1 x2 y2
-    set origin_x [expr {$x - ($x1 + $x2) / 2.0}]
-    if {$type eq "pfet"} {
-        set origin_y [expr {$edge_y - $y1}]
-    } else {
-        set origin_y [expr {$edge_y - $y2}]
+    return [expr {($x2 - $x1 - $l) / ($fingers - 1)}]
+}
+
+proc last_strip {key} {
+    global size
+    return [expr {[lindex $size($key) 3] / 2.0 * [pitch_of $key]}]
+}
+
+# extent of a slot from its centre, and the x of its gate column
+proc slot_shape {keys} {
+    set left 0.0
+    set gate 0.0
+    foreach key $keys {
+        set strip [last_strip $key]
+        set left [expr {min($left, -$strip - 0.145)}]
+        set gate [expr {max($gate, $strip + 0.48)}]
     }
+    return [list $left $gate [expr {$gate + 0.145}]]
+}
+
+# one folded device, centred on x0 with its channel edge on edge
+# dir is +1 where the device stands above its channel edge and -1 where it hangs below it.
+# Sources sit on the even strips and drains on the odd ones, joined on metal2.
+proc device {key x0 sign edge dir gate_u nets rail_net rail_y} {
+    global size
+    lassign $size($key) type w l fingers
+    set finger [expr {$w / double($fingers)}]
+    set pitch [pitch_of $key]
+    set name [device_cell $key [expr {$dir > 0 ? "bottom" : "top"}]]
+    lassign [cellname property $name channel] x1 y1 x2 y2
+    set centre [expr {($x1 + $x2) / 2.0}]
+    set origin_y [expr {$dir > 0 ? $edge - $y1 : $edge - $y2}]
     box values 0 0 0 0
-    getcell $name child 0 0 parent [fmt $origin_x]um [fmt $origin_y]um
-    return [list $type $w $l]
-}
-
-# one device in a slot: terminals to tracks, sources on a supply go straight to the rail
-proc device {key u_center xref sign edge_y nets} {
-    global p_top n_bottom
-    lassign $nets source gate drain
-    set x [expr {$xref + $sign * $u_center}]
-    lassign [transistor $key $x $edge_y] type w l
-    set strip [expr {$l / 2.0 + 0.145}]
-    if {$type eq "pfet"} {
-        set strap_y [expr {$edge_y + min($w / 2.0, 0.45)}]
-        set pad [expr {$edge_y - 0.365}]
-        set rail_net vdd
-        set rail_y [expr {$p_top + 0.9}]
+    if {$sign > 0} {
+        getcell $name child 0 0 parent [fmt [expr {$x0 - $centre}]]um [fmt $origin_y]um
     } else {
-        set strap_y [expr {$edge_y - min($w / 2.0, 0.45)}]
-        set pad [expr {$edge_y + 0.32}]
-        set rail_net vss
-        set rail_y [expr {$n_bottom - 0.9}]
+        getcell $name child 0 0 parent [fmt [expr {$x0 + $centre}]]um [fmt $origin_y]um h
+    }
+    lassign $nets source gate drain
+
+    set near [expr {$edge + $dir * 0.18}]
+    set far [expr {$edge + $dir * ($finger - 0.18)}]
+    set pad [expr {$edge - $dir * 0.275}]
+    set strips {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        lappend strips [expr {$x0 + $sign * ($j - $fingers / 2.0) * $pitch}]
     }
 
-    # gate
-    rect metal1 [expr {$x - 0.13}] [expr {$pad - 0.16}] [expr {$x + 0.13}] [expr {$pad + 0.16}]
-    connect [lindex $gate 0] $x $pad [lindex $gate 1]
-
-    # source and drain
-    # taken at the channel end of the strips, so the columns stay off the device
-    foreach side {-1 1} terminal [list $source $drain] {
-        lassign $terminal net track
-        set strip_x [expr {$x + $side * $sign * $strip}]
-        if {$side == -1 && $net eq $rail_net} {
-            rect metal1 [expr {$strip_x - 0.115}] $strap_y [expr {$strip_x + 0.115}] $rail_y
-            continue
+    # gates joined by poly beyond the far end, taken out on the channel side
+    set pads {}
+    if {$fingers == 1} {
+        lappend pads 0.0
+    } else {
+        set first_x [expr {-($fingers - 1) / 2.0 * $pitch}]
+        rect poly [expr {$x0 + $sign * ($first_x - $l / 2.0)}] [expr {$edge + $dir * ($finger + 0.12)}] \
+            [expr {$x0 - $sign * ($first_x - $l / 2.0)}] [expr {$edge + $dir * ($finger + 0.44)}]
+        for {set i [expr {$dir > 0 ? 0 : 1}]} {$i < $fingers} {incr i 2} {
+            lappend pads [expr {$first_x + $i * $pitch}]
         }
-        set column_x [expr {$x + $side * $sign * 0.5}]
-        rect metal1 [expr {min($strip_x, $column_x) - 0.13}] [expr {$strap_y - 0.16}] \
-            [expr {max($strip_x, $column_x) + 0.13}] [expr {$strap_y + 0.16}]
-        connect $net $column_x $strap_y $track
+        # far contacts joined on metal1 as well, which gives them their minimum area
+        rect metal1 [expr {$x0 + $sign * ($first_x - 0.145)}] [expr {$edge + $dir * ($finger + 0.16)}] \
+            [expr {$x0 - $sign * ($first_x - 0.145)}] [expr {$edge + $dir * ($finger + 0.39)}]
+    }
+    set pad_half [expr {max(0.145, $l / 2.0 - 0.02)}]
+    set gate_x [expr {$x0 + $sign * $gate_u}]
+    rect metal1 [expr {$x0 + $sign * ([lindex $pads 0] - $pad_half)}] [expr {$edge - $dir * 0.16}] \
+        [expr {$gate_x + $sign * 0.145}] [expr {$edge - $dir * 0.39}]
+    connect [lindex $gate 0] $gate_x $pad [lindex $gate 1]
+
+    # drains on the channel side
+    lassign $drain net track
+    set drains {}
+    for {set j 1} {$j <= $fingers} {incr j 2} { lappend drains [lindex $strips $j] }
+    foreach x $drains { via1 $x $near }
+    rect metal2 [expr {[lindex $drains 0] - 0.14}] [expr {$near - 0.16}] [expr {[lindex $drains end] + 0.14}] [expr {$near + 0.16}]
+    connect $net [lindex $drains end] $near $track
+
+    # sources to the rail or to a track
+    lassign $source net track
+    set sources {}
+    for {set j 0} {$j <= $fingers} {incr j 2} { lappend sources [lindex $strips $j] }
+    if {$net eq $rail_net} {
+        foreach x $sources {
+            if {$fingers == 1} {
+                rect metal1 [expr {$x - 0.115}] [expr {$edge + $dir * $finger / 2.0}] [expr {$x + 0.115}] $rail_y
+            } else {
+                via1 $x $far
+                column $x $far $rail_y
+                via1 $x $rail_y
+            }
+        }
+    } elseif {$fingers == 1} {
+        connect $net [lindex $sources 0] $near $track
+    } else {
+        foreach x $sources { via1 $x $far }
+        rect metal2 [expr {min([lindex $sources 0], [lindex $sources end]) - 0.14}] [expr {$far - 0.16}] \
+            [expr {max([lindex $sources 0], [lindex $sources end]) + 0.14}] [expr {$far + 0.16}]
+        connect $net [lindex $sources 0] $far $track
     }
 }
 
-proc slot_center {slot} {
-    global margin pitch
-    return [expr {$margin + $pitch * $slot + $pitch / 2.0}]
+# rows
+
+# slots of one segment placed outward or inward from u, returning {slot centre gate} and the end
+proc place {slots devices u step} {
+    set placed {}
+    foreach slot $slots {
+        set keys {}
+        foreach entry $devices {
+            if {[lindex $entry 0] eq $slot} { lappend keys [lindex $entry 1] }
+        }
+        lassign [slot_shape $keys] left gate right
+        if {$step > 0} {
+            set centre [expr {$u - $left}]
+            set u [expr {$centre + $right + $::slot_gap}]
+        } else {
+            set centre [expr {$u - $right}]
+            set u [expr {$centre + $left - $::slot_gap}]
+        }
+        lappend placed [list $slot $centre $gate]
+    }
+    return [list $placed $u]
 }
 
-proc edge_of {key} {
-    global size p_top n_bottom p_height n_height
-    return [expr {[lindex $size($key) 0] eq "pfet" ? $p_top - $p_height : $n_bottom + $n_height}]
+proc segment_width {slots devices} {
+    lassign [place $slots $devices 0.0 1] placed u
+    return [expr {$u - $::slot_gap}]
 }
 
-# one half of a ramp cell, roles giving the net of each role
+set before [expr {max([segment_width $ramp_slots $ramp_devices], [segment_width $latch_slots $latch_devices])}]
+set after [expr {max([segment_width $ramp_slots_after $ramp_devices], [segment_width $latch_slots_after $latch_devices])}]
+set cross_u [expr {$margin + $before + $slot_gap}]
+set half_width [expr {$cross_u + $cross_width + $slot_gap + $after + $centre_gap}]
+set cell_width [expr {2 * $half_width}]
+
+proc layout_of {slots after devices} {
+    global cross_u cross_width slot_gap
+    lassign [place [lreverse $slots] $devices [expr {$cross_u - $slot_gap}] -1] first
+    lassign [place $after $devices [expr {$cross_u + $cross_width + $slot_gap}] 1] second
+    return [concat $first $second]
+}
+set ramp_layout [layout_of $ramp_slots $ramp_slots_after $ramp_devices]
+set latch_layout [layout_of $latch_slots $latch_slots_after $latch_devices]
+
+proc row_height {devices type} {
+    global size
+    set height 0
+    foreach entry $devices {
+        lassign $size([lindex $entry 1]) kind w l fingers
+        if {$kind eq $type} { set height [expr {max($height, $w / double($fingers))}] }
+    }
+    return $height
+}
+
+# heights, bottom up: ramp capacitors, ramp row (nfets, channel, pfets), shared vdd rail, latch row
+# (pfets, channel, nfets)
+set n_height(ramp) [expr {max([row_height $ramp_devices nfet], [row_height $aux_devices nfet])}]
+set p_height(ramp) [expr {max([row_height $ramp_devices pfet], [row_height $aux_devices pfet])}]
+set n_height(latch) [row_height $latch_devices nfet]
+set p_height(latch) [row_height $latch_devices pfet]
+
+set vss_rail(ramp) -1.1
+set n_edge(ramp) $n_height(ramp)
+set track_bottom(ramp) [expr {$n_edge(ramp) + 1.5}]
+set p_edge(ramp) [expr {ceil($track_bottom(ramp) + $track_step * [llength $track_order(ramp)] + 1.0)}]
+set vdd_rail [expr {$p_edge(ramp) + $p_height(ramp) + 1.1}]
+set p_edge(latch) [expr {$vdd_rail + 1.1 + $p_height(latch)}]
+set track_bottom(latch) [expr {$p_edge(latch) + 1.5}]
+set n_edge(latch) [expr {ceil($track_bottom(latch) + $track_step * [llength $track_order(latch)] + 0.8)}]
+set vss_rail(latch) [expr {$n_edge(latch) + $n_height(latch) + 1.1}]
+
+set edge(ramp:nfet) [list $n_edge(ramp) -1 vss $vss_rail(ramp)]
+set edge(ramp:pfet) [list $p_edge(ramp) 1 vdd $vdd_rail]
+set edge(latch:pfet) [list $p_edge(latch) -1 vdd $vdd_rail]
+set edge(latch:nfet) [list $n_edge(latch) 1 vss $vss_rail(latch)]
+
+# ramp capacitors below the ramp row, sinks below them
+set cap_y -7.9
+set cap_half [expr {[lindex $size(ramp_cap) 2] / 2.0}]
+set cap_rail [expr {$cap_y - $cap_half - 1.7}]
+set sink_shift -13.3
+set sink_top [expr {-11.2 + $sink_shift}]
+set sink_step 6.0
+
+# sink channel tracks, top down
+set sink_order {vco_sink_a vco_sink_b pg1_sink_a pg2_sink_a pg1_sink_b pg2_sink_b}
+
+# sink row from left to right, every group centred on the middle unit
+set sink_row {dummy itune pg1_sink_b vco_sink_a vco_sink_b pg1_sink_a pg2_sink_a pg2_sink_b pg2_sink_a dummy
+    pg1_sink_a pg2_sink_b pg1_sink_a pg2_sink_a vco_sink_b vco_sink_a pg1_sink_b itune dummy}
+
+# every sink track lies between two vss tracks, so no sink node couples to another
+proc sink_track {net} {
+    global sink_order sink_shift
+    return [expr {-2.6 - 1.4 * [lsearch $sink_order $net] + $sink_shift}]
+}
+
+# devices of one row in one half, roles giving the net of each role
+proc draw_row {row layout devices xref sign roles} {
+    foreach placed $layout {
+        lassign $placed slot centre gate_u
+        foreach entry $devices {
+            lassign $entry entry_slot key source gate drain
+            if {$entry_slot ne $slot} { continue }
+            set nets {}
+            foreach role [list $source $gate $drain] {
+                set net [dict get $roles $role]
+                lappend nets [list $net [track_of $row $net $role]]
+            }
+            lassign $::edge($row:[lindex $::size($key) 0]) edge_y dir rail_net rail_y
+            device $key [expr {$xref + $sign * $centre}] $sign $edge_y $dir $gate_u $nets $rail_net $rail_y
+        }
+    }
+}
+
+# one half of a ramp cell: ramp row, latch row, capacitor and the crossing columns
 proc half {xref sign roles} {
-    global half_devices ramp_slot half_width cap_y
-    foreach entry $half_devices {
-        lassign $entry slot key source gate drain
-        set nets {}
-        foreach role [list $source $gate $drain] {
-            set net [dict get $roles $role]
-            lappend nets [list $net [track_of $net $role]]
-        }
-        device $key [slot_center $slot] $xref $sign [edge_of $key] $nets
-    }
+    global ramp_layout ramp_devices latch_layout latch_devices cross_u half_width
+    draw_row ramp $ramp_layout $ramp_devices $xref $sign $roles
+    draw_row latch $latch_layout $latch_devices $xref $sign $roles
 
-    # ramp capacitor centred in the half, its top plate taken down the first column of the ramp slot
     set ramp_net [dict get $roles ramp]
-    set ramp_x [expr {$xref + $sign * ([slot_center $ramp_slot] - 0.5)}]
+    set ramp_x [expr {$xref + $sign * ($cross_u + 0.25)}]
     ramp_capacitor [expr {$xref + $sign * $half_width / 2.0}] $sign $ramp_x $ramp_net
 
-    # sink column down to the sink channel, last column of the ramp slot
     set sink_net [dict get $roles sink]
-    set sink_x [expr {$xref + $sign * ([slot_center $ramp_slot] + 0.5)}]
-    set high [track_of $sink_net sink]
-    set low [sink_track $sink_net]
-    via2 $sink_x $high
-    column $sink_x $high $low
-    via2 $sink_x $low
-    global track_x
-    dict lappend track_x $sink_net:$high $sink_x
-    dict lappend track_x $sink_net:$low $sink_x
+    set sink_x [expr {$xref + $sign * ($cross_u + 1.75)}]
+    cross $sink_net $sink_x [sink_track $sink_net] [track_of ramp $sink_net sink]
+
+    set set_net [dict get $roles set]
+    set set_x [expr {$xref + $sign * ($cross_u + 1.25)}]
+    cross $set_net $set_x [track_of ramp $set_net set] [track_of latch $set_net set]
+
+    # the oscillator's own outputs go down to the phase tracks of the ramp row
+    set out_net [dict get $roles out]
+    if {$out_net in {phase phase_b}} {
+        set out_x [expr {$xref + $sign * ($cross_u + 0.75)}]
+        cross $out_net $out_x [track_of ramp $out_net $out_net] [track_of latch $out_net out]
+    }
 }
 
 # capacitor with its capm centred on x, top plate to net through a tap at tap_x (vss for a dummy)
+# The bottom plates meet a metal4 vss rail below the row and the taps rise to the ramp row.
 proc ramp_capacitor {x sign tap_x net} {
-    global cap_y track_x size
+    global cap_y cap_rail size
     set name [cap_cell ramp_cap]
     set w [lindex $size(ramp_cap) 1]
     set half [expr {[lindex $size(ramp_cap) 2] / 2.0}]
@@ -351,40 +493,50 @@ proc ramp_capacitor {x sign tap_x net} {
         getcell $name child 0 0 parent [fmt $origin]um [fmt $cap_y]um h
     }
 
-    # bottom plate contact strip up to the vss rail on metal4
+    # bottom plate contact strip down to the vss rail on metal4
     set strip [expr {$origin + $sign * ($w / 2.0 + 0.67)}]
-    set rail [expr {$cap_y + $half + 1.7}]
-    rect metal4 [expr {$strip - 0.24}] [expr {$cap_y + $half - 0.3}] [expr {$strip + 0.24}] $rail
+    rect metal4 [expr {$strip - 0.24}] [expr {$cap_y - $half + 0.3}] [expr {$strip + 0.24}] $cap_rail
 
     if {$net eq "vss"} {
-        rect metal4 [expr {$x - 0.3}] [expr {$cap_y + $half - 0.4}] [expr {$x + 0.3}] $rail
+        rect metal4 [expr {$x - 0.3}] [expr {$cap_y - $half + 0.4}] [expr {$x + 0.3}] $cap_rail
         return
     }
     # landing kept 1.34 um from capm and 1.2 um from the bottom plate (capm.11, capm.2b)
-    set low [expr {$cap_y - $half}]
-    rect metal4 [expr {$tap_x - 0.3}] [expr {$low + 0.3}] [expr {$tap_x + 0.3}] [expr {$low - 2.15}]
-    via3 $tap_x [expr {$low - 1.9}]
-    rect metal3 [expr {$tap_x - 0.3}] [expr {$low - 2.7}] [expr {$tap_x + 0.3}] [expr {$low - 1.7}]
-    set track [track_of $net ramp]
-    via2 $tap_x [expr {$low - 2.5}]
-    column $tap_x [expr {$low - 2.5}] $track
+    set high [expr {$cap_y + $half}]
+    rect metal4 [expr {$tap_x - 0.3}] [expr {$high - 0.3}] [expr {$tap_x + 0.3}] [expr {$high + 2.15}]
+    via3 $tap_x [expr {$high + 1.9}]
+    rect metal3 [expr {$tap_x - 0.3}] [expr {$high + 1.7}] [expr {$tap_x + 0.3}] [expr {$high + 2.7}]
+    set landing [expr {$high + 2.5}]
+    global drawn_columns
+    set track [track_of ramp $net ramp]
+    lappend drawn_columns [list $tap_x $landing $track $net]
+    via2 $tap_x $landing
+    column $tap_x $landing $track
     via2 $tap_x $track
+    global track_x
     dict lappend track_x $net:$track $tap_x
 }
 
-# buffer and inverter at one end
+# buffer and inverter at one end of the ramp row
 proc aux {xref sign roles} {
-    global aux_devices
-    foreach entry $aux_devices {
-        lassign $entry slot key source gate drain
-        set nets {}
-        foreach role [list $source $gate $drain] {
-            set net [dict get $roles $role]
-            set track_role [dict get {vss vss vdd vdd in in middle sense out set inv_in set inv_out first} $role]
-            lappend nets [list $net [track_of $net $track_role]]
+    global aux_devices aux_slots margin
+    lassign [place $aux_slots $aux_devices $margin 1] layout width
+    set track_roles {vss vss vdd vdd in in middle sense out tmid inv_in tmid inv_out set}
+    foreach placed $layout {
+        lassign $placed slot centre gate_u
+        foreach entry $aux_devices {
+            lassign $entry entry_slot key source gate drain
+            if {$entry_slot ne $slot} { continue }
+            set nets {}
+            foreach role [list $source $gate $drain] {
+                set net [dict get $roles $role]
+                lappend nets [list $net [track_of ramp $net [dict get $track_roles $role]]]
+            }
+            lassign $::edge(ramp:[lindex $::size($key) 0]) edge_y dir rail_net rail_y
+            device $key [expr {$xref + $sign * $centre}] $sign $edge_y $dir $gate_u $nets $rail_net $rail_y
         }
-        device $key [slot_center $slot] $xref $sign [edge_of $key] $nets
     }
+    return $width
 }
 
 # top cell
@@ -398,13 +550,15 @@ set cells {
     vco {1 1 phase phase_b phase phase_b}
     pg2 {2 -1 phase_b phase p2 p2_b}
 }
-set left [expr {-$aux_width}]
-set right [expr {3 * $cell_width + $aux_width}]
 
 # ramp cells, pg2 mirrored
 foreach {cell setting} $cells {
     lassign $setting index flip start start_b out out_b
     set x0 [expr {$index * $cell_width}]
+    dict set net_role latch:$out out
+    dict set net_role latch:$out_b out_b
+    dict set net_role latch:${cell}_first_a first
+    dict set net_role latch:${cell}_first_b first_b
     foreach side {a b} {
         if {($side eq "a") == ($flip > 0)} {
             set xref $x0
@@ -414,8 +568,6 @@ foreach {cell setting} $cells {
             set sign -1
         }
         set other [expr {$side eq "a" ? "b" : "a"}]
-        set first ${cell}_first_$side
-        set first_other ${cell}_first_$other
         if {$side eq "a"} {
             set roles [list start $start start_other $start_b out $out out_other $out_b force en_b third vdd]
         } else {
@@ -424,18 +576,17 @@ foreach {cell setting} $cells {
         foreach role {ramp sense set tmid imid omt omb sink} {
             lappend roles $role ${cell}_${role}_$side
         }
-        lappend roles first $first first_other $first_other vdd vdd vss vss
-        dict set net_role ${cell}_first_a first
-        dict set net_role ${cell}_first_b first_b
-        dict set net_role $out out
-        dict set net_role $out_b out_b
+        lappend roles first ${cell}_first_$side first_other ${cell}_first_$other vdd vdd vss vss
         half $xref $sign $roles
     }
 }
 
 # end sections: phi buffer and enable inverter, dummy buffer and dummy load
-aux 0 -1 {vss vss vdd vdd in phase middle phi_middle out phi inv_in en inv_out en_b}
+set aux_width [aux 0 -1 {vss vss vdd vdd in phase middle phi_middle out phi inv_in en inv_out en_b}]
 aux [expr {3 * $cell_width}] 1 {vss vss vdd vdd in phase_b middle dummy_middle out dummy inv_in dummy inv_out dummy_out}
+
+# en rises to the latch row beside the enable inverter
+cross en 0.0 [track_of ramp en tmid] [track_of latch en en]
 
 # dummy capacitors at both ends of the capacitor row
 ramp_capacitor [expr {-$half_width / 2.0}] 1 0 vss
@@ -444,17 +595,20 @@ ramp_capacitor [expr {3 * $cell_width + $half_width / 2.0}] -1 0 vss
 # sink row
 set sink_center [expr {1.5 * $cell_width}]
 set sink_bottom [expr {$sink_top - 16.0}]
+set sink_rail [expr {-0.9 + $sink_shift}]
 set index 0
 foreach net $sink_row {
     set x [expr {$sink_center + $sink_step * ($index - 9)}]
     incr index
     if {$net eq "dummy"} {
         set name [device_cell sink top]
-        transistor sink $x $sink_top
+        box values 0 0 0 0
+        lassign [cellname property $name channel] x1 y1 x2 y2
+        getcell $name child 0 0 parent [fmt [expr {$x - ($x1 + $x2) / 2.0}]]um [fmt [expr {$sink_top - $y2}]]um
         # gate, source and drain all on the source rail
         rect metal1 [expr {$x - 2.26}] [expr {$sink_top + 0.16}] [expr {$x + 2.26}] [expr {$sink_top + 0.39}]
-        rect metal1 [expr {$x - 2.26}] $sink_top [expr {$x - 2.03}] -0.9
-        rect metal1 [expr {$x + 2.03}] $sink_top [expr {$x + 2.26}] -0.9
+        rect metal1 [expr {$x - 2.26}] $sink_top [expr {$x - 2.03}] $sink_rail
+        rect metal1 [expr {$x + 2.03}] $sink_top [expr {$x + 2.26}] $sink_rail
         continue
     }
     set name [device_cell sink bottom]
@@ -465,7 +619,7 @@ foreach net $sink_row {
     set side [expr {$x > $sink_center ? -1 : 1}]
     set source_x [expr {$x - $side * 2.145}]
     set drain_x [expr {$x + $side * 2.145}]
-    rect metal1 [expr {$source_x - 0.115}] $sink_top [expr {$source_x + 0.115}] -0.9
+    rect metal1 [expr {$source_x - 0.115}] $sink_top [expr {$source_x + 0.115}] $sink_rail
     if {$net eq "itune"} {
         rect metal1 [expr {$drain_x - 0.115}] [expr {$sink_bottom - 0.3}] [expr {$drain_x + 0.115}] $sink_bottom
         continue
@@ -474,6 +628,7 @@ foreach net $sink_row {
     set low [sink_track $net]
     via1 $drain_x $middle
     column $drain_x $middle $low
+    lappend drawn_columns [list $drain_x $middle $low $net]
     via2 $drain_x $low
     dict lappend track_x $net:$low $drain_x
 }
@@ -483,23 +638,21 @@ set line_left [expr {$sink_center - 9 * $sink_step - 2.5}]
 set line_right [expr {$sink_center + 9 * $sink_step + 2.5}]
 rect metal1 $line_left [expr {$sink_bottom - 0.6}] $line_right [expr {$sink_bottom - 0.16}]
 
-# dummy wire load on the dummy buffer output
+# dummy wire load on the dummy buffer output, in the capacitor row beyond the dummy capacitor
 set name [cap_cell dummy_wire]
-set dummy_x [expr {3 * $cell_width + [slot_center $aux_slot] - 0.5}]
-set dummy_y -20.0
+set dummy_x [expr {3 * $cell_width + $half_width + 2.5}]
+set dummy_y $cap_y
 box values 0 0 0 0
 getcell $name child 0 0 parent [fmt [expr {$dummy_x + 0.73}]]um [fmt $dummy_y]um
 set high [expr {$dummy_y + [lindex $size(dummy_wire) 2] / 2.0}]
 rect metal4 [expr {$dummy_x - 0.3}] [expr {$high - 0.3}] [expr {$dummy_x + 0.3}] [expr {$high + 2.0}]
 via3 $dummy_x [expr {$high + 1.75}]
 rect metal3 [expr {$dummy_x - 0.3}] [expr {$high + 1.55}] [expr {$dummy_x + 0.3}] [expr {$high + 2.55}]
-via2 $dummy_x [expr {$high + 2.35}]
-set track [track_of dummy set]
-column $dummy_x [expr {$high + 2.35}] $track
-via2 $dummy_x $track
-dict lappend track_x dummy:$track $dummy_x
+cross dummy $dummy_x [expr {$high + 2.35}] [track_of ramp dummy tmid]
 
 # rails, taps and well
+set left [expr {min(-$aux_width, $line_left)}]
+set right [expr {max(3 * $cell_width + $aux_width, $dummy_x + 3.0, $line_right)}]
 set strap_vdd_left [expr {$left - 1.5}]
 set strap_vss_left [expr {$left - 3.0}]
 set strap_vdd_right [expr {$right + 1.5}]
@@ -507,45 +660,51 @@ set strap_vss_right [expr {$right + 3.0}]
 set rail_left [expr {$strap_vss_left - 0.6}]
 set rail_right [expr {$strap_vss_right + 0.6}]
 
-tap ps $rail_left $rail_right [expr {$n_bottom - 0.9}]
-tap ns $rail_left $rail_right [expr {$p_top + 0.9}]
-set lowest_pad [expr {$p_top - $p_height - 0.6}]
-tap ns $left $right [expr {$lowest_pad - 0.5}] 0
-rect nwell [expr {$rail_left - 0.3}] [expr {$lowest_pad - 1.0}] [expr {$rail_right + 0.3}] [expr {$p_top + 1.5}]
+tap ps $rail_left $rail_right $vss_rail(ramp)
+tap ps $rail_left $rail_right $vss_rail(latch)
+tap ns $rail_left $rail_right $vdd_rail
+set well_low [expr {$p_edge(ramp) - 1.6}]
+set well_high [expr {$p_edge(latch) + 1.6}]
+tap ns [expr {-$aux_width}] [expr {3 * $cell_width + $aux_width}] [expr {$well_low + 0.5}] 0
+tap ns [expr {-$aux_width}] [expr {3 * $cell_width + $aux_width}] [expr {$well_high - 0.5}] 0
+rect nwell [expr {$rail_left - 0.3}] $well_low [expr {$rail_right + 0.3}] $well_high
 tap ps $rail_left $rail_right [expr {$sink_bottom - 1.4}]
+tap ps $rail_left $rail_right $sink_rail
 
 # dummy wire bottom plate to the vss strap
 rect metal3 [expr {$dummy_x + [lindex $size(dummy_wire) 1] / 2.0}] [expr {$dummy_y - 0.5}] $strap_vss_right [expr {$dummy_y + 0.5}]
 via2 $strap_vss_right $dummy_y
 
 # supply straps at both ends
-set cap_rail [expr {$cap_y + [lindex $size(ramp_cap) 2] / 2.0 + 1.7}]
 foreach strap [list $strap_vss_left $strap_vss_right] {
-    rect metal2 [expr {$strap - 0.4}] [expr {$sink_bottom - 1.8}] [expr {$strap + 0.4}] [expr {$cap_rail + 1.0}]
-    foreach y [list [expr {$n_bottom - 0.9}] [expr {$sink_bottom - 1.4}]] { via1 $strap $y }
+    rect metal2 [expr {$strap - 0.4}] [expr {$sink_bottom - 1.8}] [expr {$strap + 0.4}] [expr {$vss_rail(latch) + 0.4}]
+    foreach y [list $vss_rail(ramp) $vss_rail(latch) [expr {$sink_bottom - 1.4}] $sink_rail] { via1 $strap $y }
     # via3 set inward of via2, not stacked on it
     set inward [expr {$strap < 0 ? 0.6 : -0.6}]
-    set y [expr {$cap_rail + 0.5}]
+    set y [expr {$cap_rail - 0.5}]
     via2 $strap $y
     rect metal3 [expr {min($strap, $strap + $inward) - 0.2}] [expr {$y - 0.2}] [expr {max($strap, $strap + $inward) + 0.2}] [expr {$y + 0.2}]
     via3 [expr {$strap + $inward}] $y
-    set track [track_of vss vss]
+    set track [track_of ramp vss vss]
     via2 $strap $track
     dict lappend track_x vss:$track $strap
     for {set index 0} {$index <= [llength $sink_order]} {incr index} {
-        set y [expr {-1.9 - 1.4 * $index}]
+        set y [expr {-1.9 - 1.4 * $index + $sink_shift}]
         via2 $strap $y
         dict lappend track_x vss:$y $strap
     }
 }
 foreach strap [list $strap_vdd_left $strap_vdd_right] {
-    rect metal2 [expr {$strap - 0.4}] [expr {$n_bottom - 0.3}] [expr {$strap + 0.4}] [expr {$p_top + 1.3}]
-    via1 $strap [expr {$p_top + 0.9}]
-    set track [track_of vdd vdd]
-    via2 $strap $track
-    dict lappend track_x vdd:$track $strap
+    set low [track_of ramp vdd vdd]
+    set high [track_of latch vdd vdd]
+    rect metal2 [expr {$strap - 0.4}] [expr {$low - 0.3}] [expr {$strap + 0.4}] [expr {$high + 0.3}]
+    via1 $strap $vdd_rail
+    foreach y [list $low $high] {
+        via2 $strap $y
+        dict lappend track_x vdd:$y $strap
+    }
 }
-rect metal4 [expr {-$half_width}] [expr {$cap_rail - 0.5}] [expr {3 * $cell_width + $half_width}] [expr {$cap_rail + 1.0}]
+rect metal4 $rail_left [expr {$cap_rail - 1.0}] $rail_right [expr {$cap_rail + 0.5}]
 
 # sink tracks of mirrored cells get mirrored spans, so each pair carries the same wire
 set axis [expr {3 * $cell_width}]
@@ -563,6 +722,10 @@ dict for {key columns} $track_x {
     lassign [split $key :] net y
     set columns [lsort -real $columns]
     if {[info exists span($key)]} { set columns $span($key) }
+    # a lone landing is widened to the metal3 minimum area
+    if {[lindex $columns end] - [lindex $columns 0] < 0.4} {
+        set columns [list [expr {[lindex $columns 0] - 0.2}] [expr {[lindex $columns end] + 0.2}]]
+    }
     # as wide as the via landings, which leaves no notch between close ones
     rect metal3 [expr {[lindex $columns 0] - 0.17}] [expr {$y - 0.17}] [expr {[lindex $columns end] + 0.17}] [expr {$y + 0.17}]
 }
@@ -573,22 +736,21 @@ proc port_label {name layer x y} {
     label $name c $layer
     port make
 }
-port_label vdd metal1 $rail_left [expr {$p_top + 0.9}]
-port_label vss metal1 $rail_left [expr {$n_bottom - 0.9}]
+port_label vdd metal1 $rail_left $vdd_rail
+port_label vss metal1 $rail_left $vss_rail(ramp)
 port_label itune metal1 $line_left [expr {$sink_bottom - 0.4}]
-foreach {net x} [list en $left p1 $cell_width p2 [expr {2 * $cell_width}] phi [expr {-$margin - 2 * $pitch}]] {
-    set key [lsearch -inline [dict keys $track_x] $net:*]
-    set y [lindex [split $key :] 1]
-    set columns [lsort -real [dict get $track_x $key]]
+foreach {net row role} {en latch en p1 latch out p2 latch out phi ramp tmid} {
+    set y [track_of $row $net $role]
+    set columns [lsort -real [dict get $track_x $net:$y]]
     port_label $net metal3 [lindex $columns 0] $y
 }
 
-# a slot's nfet and pfet columns of different nets must not meet
+# columns of different nets must not meet
 foreach one $drawn_columns {
     lassign $one x low high net
     foreach two $drawn_columns {
         lassign $two other_x other_low other_high other_net
-        if {$net ne $other_net && abs($x - $other_x) < 0.3 && $low < $other_high + 0.5 && $other_low < $high + 0.5} {
+        if {$net ne $other_net && abs($x - $other_x) < 0.42 && $low < $other_high + 0.5 && $other_low < $high + 0.5} {
             error "columns of $net and $other_net meet at x $x"
         }
     }
