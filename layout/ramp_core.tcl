@@ -15,7 +15,7 @@ array set size {
     hold_n            {nfet 12 0.15 4}
     hold_p            {pfet 1 0.15 1}
     force_n           {nfet 1 0.15 1}
-    force_p           {pfet 4 0.15 2}
+    force_p           {pfet 4 0.15 1}
     buffer_first_n    {nfet 1 0.15 1}
     buffer_first_p    {pfet 2 0.15 1}
     buffer_second_n   {nfet 3 0.15 1}
@@ -44,25 +44,25 @@ set ramp_devices {
     {sense  sense_p vdd   ramp        sense}
     {sense  sense_n vss   ramp        sense}
     {clear  clear_n vss   start_other sense}
-    {set    set_n   stack sense       set}
-    {set    set_p   tmid  sense       set}
-    {hold   hold_n  vss   hold        stack}
-    {hold   hold_p  tmid  hold        set}
-    {force  force_n vss   force       set}
-    {force  force_p vdd   force       tmid}
 }
 set ramp_slots {pass switch clear sense}
-set ramp_slots_after {set hold force}
+set ramp_slots_after {}
 
-# latch row above it
+# latch row above it, with the threshold's output stage beside the NAND that set drives
 set latch_devices {
+    {force    force_n    vss   force       set}
+    {force    force_p    vdd   force       tmid}
+    {hold     hold_n     vss   hold        stack}
+    {hold     hold_p     tmid  hold        set}
+    {set      set_n      stack sense       set}
+    {set      set_p      tmid  sense       set}
     {in       in_n       vss   set         imid}
     {in       in_p       vdd   set         out}
     {feedback feedback_n imid  out_other   out}
     {feedback feedback_p vdd   out_other   out}
 }
-set latch_slots {in}
-set latch_slots_after {feedback}
+set latch_slots {force hold set}
+set latch_slots_after {in feedback}
 
 # buffer and inverter at each end of the ramp row
 set aux_devices {
@@ -77,12 +77,12 @@ set aux_slots {invert first second}
 
 # channel tracks, bottom up
 # Where an nfet and a pfet of one slot take columns at one x, the nfet's track must lie on its own
-# side of the pfet's, so stack sits below set and set below tmid in the ramp row, and out, out_b
-# below imid in the latch row.
-set track_order(ramp) {sink ramp vss quiet phase spare vdd space phase_b gap en_b en sense stack set tmid}
-set track_order(latch) {set out out_b imid}
+# side of the pfet's. The latch row has its nfets on top, so tmid sits below set, set below stack
+# and out, out_b below imid there.
+set track_order(ramp) {sink ramp vss quiet phase spare vdd space phase_b gap en_b en sense set tmid}
+set track_order(latch) {sense vss vdd en_b en tmid set stack out out_b imid}
 set global_nets(ramp) {vss vdd phase phase_b en_b en}
-set global_nets(latch) {vss vdd}
+set global_nets(latch) {vss vdd en_b en}
 
 # floorplan, um
 set margin 0.75
@@ -464,9 +464,9 @@ proc half {xref sign roles} {
     set sink_x [expr {$xref + $sign * ($cross_u + 1.75)}]
     cross $sink_net $sink_x [sink_track $sink_net] [track_of ramp $sink_net sink]
 
-    set set_net [dict get $roles set]
-    set set_x [expr {$xref + $sign * ($cross_u + 1.25)}]
-    cross $set_net $set_x [track_of ramp $set_net set] [track_of latch $set_net set]
+    set sense_net [dict get $roles sense]
+    set sense_x [expr {$xref + $sign * ($cross_u + 1.25)}]
+    cross $sense_net $sense_x [track_of ramp $sense_net sense] [track_of latch $sense_net sense]
 
     # the oscillator's own outputs go down to the phase tracks of the ramp row
     set out_net [dict get $roles out]
@@ -582,6 +582,10 @@ foreach {cell setting} $cells {
 set aux_width [aux 0 -1 {vss vss vdd vdd in phase middle phi_middle out phi inv_in en inv_out en_b}]
 aux [expr {3 * $cell_width}] 1 {vss vss vdd vdd in phase_b middle dummy_middle out dummy inv_in dummy inv_out dummy_out}
 
+# en and en_b rise to the latch row beside the enable inverter
+cross en -0.25 [track_of ramp en en] [track_of latch en en]
+cross en_b 0.25 [track_of ramp en_b en_b] [track_of latch en_b en_b]
+
 # dummy capacitors at both ends of the capacitor row
 ramp_capacitor [expr {-$half_width / 2.0}] 1 0 vss
 ramp_capacitor [expr {3 * $cell_width + $half_width / 2.0}] -1 0 vss
@@ -679,9 +683,10 @@ foreach strap [list $strap_vss_left $strap_vss_right] {
     via2 $strap $y
     rect metal3 [expr {min($strap, $strap + $inward) - 0.2}] [expr {$y - 0.2}] [expr {max($strap, $strap + $inward) + 0.2}] [expr {$y + 0.2}]
     via3 [expr {$strap + $inward}] $y
-    set track [track_of ramp vss vss]
-    via2 $strap $track
-    dict lappend track_x vss:$track $strap
+    foreach track [list [track_of ramp vss vss] [track_of latch vss vss]] {
+        via2 $strap $track
+        dict lappend track_x vss:$track $strap
+    }
     for {set index 0} {$index <= [llength $sink_order]} {incr index} {
         set y [expr {-1.9 - 1.4 * $index + $sink_shift}]
         via2 $strap $y
@@ -690,10 +695,13 @@ foreach strap [list $strap_vss_left $strap_vss_right] {
 }
 foreach strap [list $strap_vdd_left $strap_vdd_right] {
     set low [track_of ramp vdd vdd]
-    rect metal2 [expr {$strap - 0.4}] [expr {$low - 0.3}] [expr {$strap + 0.4}] [expr {$vdd_rail + 0.4}]
+    set high [track_of latch vdd vdd]
+    rect metal2 [expr {$strap - 0.4}] [expr {$low - 0.3}] [expr {$strap + 0.4}] [expr {$high + 0.3}]
     via1 $strap $vdd_rail
-    via2 $strap $low
-    dict lappend track_x vdd:$low $strap
+    foreach y [list $low $high] {
+        via2 $strap $y
+        dict lappend track_x vdd:$y $strap
+    }
 }
 rect metal4 $rail_left [expr {$cap_rail - 1.0}] $rail_right [expr {$cap_rail + 0.5}]
 
