@@ -202,9 +202,10 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        the oscillator reaches 470, 630 and 386 MHz. At slow a divider that drops edges between 300
        and 386 MHz passed.
      - serious
-     - The divider bench is a command bench that sets its fastest clock from the corner name
-       (480, 400 and 640 MHz at typical, slow and fast), and its windows are long enough that a
-       wrong ratio is measured as such.
+     - The divider's fast-clock rows are clocked by the ramp core itself at band 15 with vctrl at
+       vdd - 0.5 V, so the rate follows the core at every corner, and each row prints its rate
+       (divider.clock_hi_nN_mhz). Its windows are long enough that a wrong ratio is measured as
+       such.
      - divider_fast_clock_n4 and divider_fast_clock_n6 at every corner
    * - F5
      - No row checked the clock buffer's gate, so a buffer that ignores gate_en passed. At
@@ -246,8 +247,11 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        from 1.428 to 1.355%, so the sigma implied is about 0.54%, not 0.4%. Switching the
        mismatch off by device group on the worst seed showed that the sense devices, the pass
        devices (w = 2, l = 0.15) and the sink units each carry a similar share, so the finding's
-       premise held only in part. A pass device of w = 4, l = 0.3 is the next step (1.00% on that
-       seed, 412 ps of latch delay at slow) and has not had its 20-seed run. Open.
+       premise held only in part. A pass device of w = 4, l = 0.3 gave 1.00% on that seed but
+       412 ps of latch delay at slow, so it was not taken. With the one-level latch (see G6) the
+       20 seeds at typical give an RMS of 0.55% and a worst of 1.14% (seed 20), and at slow 0.72%
+       and 1.32% (signoff sim, schematic). The row is met, but the sigma is still above the
+       0.45% budget (H2). Open.
      - edge_spacing over 20 seeds in CI (ramp bench at typical, schematic, signoff sim with 20
        samples); make seeds runs 100 seeds outside CI and has not been run at 100 yet
    * - F10
@@ -278,3 +282,130 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        commit 7e38873), and the fit runs its decks side by side. lock_typical keeps the whole
        transistor loop at typical.
      - the clean-clone .ci/run, with its wall time in the README
+
+Review after the corners
+------------------------
+
+The logic, the loop model, the loop at every corner and the first drawing of the ramp core were
+reviewed from the files, with a clean-clone run of the whole suite and short runs of the drawn core,
+the ramp core with floorplan wire loads, the model and the logic. Figures in the last column are
+from signoff sim runs of the named bench unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The lock bench used the two-run alternative at every corner, while the whole transistor
+       loop took 19 and 18 minutes at typical and slow. No run showed the whole loop at divide by
+       6 reaching and holding lock there.
+     - serious
+     - The lock bench runs the whole transistor loop at divide by 6 at typical and slow: 8
+       pre-roll edges, 1 ns of start error at the detector and 150 reference edges. At fast the
+       whole loop had not ended after 41 minutes of CPU, so the two runs serve there.
+     - lock at every corner (two-level core: residual 1.0 and 1.2 ps, static error 20.1 and
+       36.7 ps, settled 74 and 104 cycles after the error, 41.8 and 36.2 minutes wall)
+   * - G2
+     - model_error_pct compared the model with a settling run whose oscillator and divider were
+       the model's own, so it tested only the detector, pump, filter and V-to-I.
+     - serious
+     - The model is compared with the whole transistor loop's response to the same start error
+       at typical and slow. At fast it is also started at the ten transistor cycles' measured fb
+       offset and compared with them.
+     - model_agreement (two-level core: 5.6, 10.2 and 8.1%, ten cycles at fast 4.6%)
+   * - G3
+     - The 20 cycles judged lay 55 to 75 cycles after the step, where the loop's slow tail still
+       moved 0.4 to 0.8 ps a cycle.
+     - serious
+     - One settling response of 150 reference edges, the 20 judged from cycle 130. Settling is
+       counted from the start error with a band of 0.5% of that error, and the bench fails when it
+       ends after the window begins.
+     - lock; measurement tests with an unsettled tail that must fail and a tail settled at the
+       window's start that passes
+   * - G4
+     - The ramp core's wire loads (1 to 5 fF a net, none on p1, p2 and en) were below its devices'
+       own strips. With floorplan loads the two-level latch gave 466 ps at slow and a gap of
+       248 ps.
+     - serious
+     - Loads from a floorplan estimate on every timing net (20 fF on phase and phase_b, 10 beyond
+       each ramp capacitor, 15 on each sink, 5 on set, 6 on sense, 9 on p1 and p2, 10 on en and
+       en_b). The compact drawing carries more (46 fF on phase), and the schematic loads have not
+       yet been raised to it.
+     - ramp_core at every corner (one-level core: 254, 276 and 198 ps; gap 395, 361 and 430 ps)
+   * - G5
+     - signoff/ramp_core.toml judged the drawn core on edge spacing alone and passed a core whose
+       phases overlapped by 65 ps at slow.
+     - serious
+     - Latch delay, the currents for 300 and 200 MHz, gap, start-up and edge spacing are rows of
+       the drawn core's configuration at every corner.
+     - signoff/ramp_core.toml
+   * - G6
+     - The first drawing was one 135 um row with one channel and unfolded devices, 1105 fF of
+       wiring and 742 ps of latch delay at slow. A compact drawing of the two-level latch still
+       gave 681 ps.
+     - serious
+     - One NAND latch level driven straight from the thresholds, each sense node cleared at its
+       own ramp's reset, en forcing both set inputs; a drawing of three mirrored cells with
+       folded fingers, each latch above its ramp and the sinks on one centroid (12260 um2,
+       1027 fF of wiring).
+     - ramp_core on the extracted core: 296, 329 and 236 ps, gap 378, 340 and 415 ps, 300 MHz at
+       142, 136 and 139 uA
+   * - G7 to G10
+     - Logic: a reference stop during calibration, hold_gates written while unlocked, the unused
+       lost-lock mask and ORed detector inputs; the stock flow's front end and phi's slack.
+     - serious
+     - Not built yet.
+     - not built
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - With the whole loop at typical and slow the clean-clone run would come to about 68 minutes
+       on a loaded machine, and the lock bench's own fit and the ramp seeds' band searches were
+       repeated work.
+     - serious
+     - The locked limits list the whole-loop rows first, the drawn core's configuration runs beside
+       the IP's, and the ramp bench starts each search from the fit without mismatch (176 to
+       134 s a seed, 3.9, 3.6 and 7.5 to 1.9, 2.6 and 5.4 minutes a corner). The lock bench keeps
+       84 minutes, twice its longest corner on a loaded machine, which is above the 60-minute aim
+       of the whole run.
+     - the clean-clone .ci/run's wall time (README)
+   * - H2
+     - The 20 seeds gave an RMS of 0.54% against the plan's sigma of at most 0.45%.
+     - serious (margin)
+     - Larger sink and master units (24/6) gave no better RMS over six seeds (0.50 against
+       0.44%), and the pass device that would help loads phase. Open.
+     - edge_spacing over 20 seeds in CI (one-level core: RMS 0.55%, worst 1.14%)
+   * - H3
+     - Manual band 15 at divide by 4 at slow, then manual = 0, leaves the loop in PULL with no
+       flag.
+     - moderate
+     - Not built yet.
+     - not built
+   * - H4
+     - The divider's fast-clock rows ran at fixed rates by corner name, which a faster latch would
+       pass at slow.
+     - moderate
+     - Clocked by the ramp core at band 15 and vdd - 0.5 V.
+     - divider_fast_clock rows (one-level core: 392 MHz at slow, 583 MHz at fast)
+   * - H5
+     - A single NAND latch level has a stable dead state with en high (both ramps at 0 V, both
+       phases high).
+     - moderate
+     - en low pulls set_a low and holds set_b high, which leaves the dead state.
+     - ramp_core_startup: 9, 9 and 8 edges in 20 ns from both oscillator ramps at 0 V
