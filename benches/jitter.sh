@@ -44,7 +44,7 @@ echo "jitter_core_extracted = $extracted"
 awk -v per_node=30 -v step=24 -v dir="$dir" '
   /^\.param/ { for (i = 2; i <= NF; ++i) { split($i, pair, "="); value[pair[1]] = pair[2] } }
   END {
-    n = split("vco_ramp:xcore.vco_a:oscillator:1 vco_sense:xcore.xvco_latch.xdetect_a.sense:oscillator:2 vco_first:xcore.xvco_latch.set_a:oscillator:2 vco_phase:xcore.phase:oscillator:2 pg_ramp:xcore.pg1_a:phase:1 pg_sense:xcore.xpg1_latch.xdetect_a.sense:phase:2", nodes, " ")
+    n = split("vco_ramp:xcore.vco_a:oscillator:1 vco_sense:xcore.xvco_latch.xdetect_a.sense:oscillator:2 vco_set:xcore.xvco_latch.set_a:oscillator:2 vco_phase:xcore.phase:oscillator:2 pg_ramp:xcore.pg1_a:phase:1 pg_sense:xcore.xpg1_latch.xdetect_a.sense:phase:2", nodes, " ")
     cycle = value["cycle"]; width = 20e-12
     # eight time constants of the sink gate line after en, as in the ramp fit
     settle = 8/(2*3.14159265*9e6*sqrt(value["itune"]/50e-6))

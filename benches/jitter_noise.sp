@@ -7,7 +7,7 @@ device noise of the jitter sources at the lock point
 .include jitter_point.spice
 
 * Not simulated, with the reason:
-* - latch nets of the oscillator (first, phase): .noise has no bias point for a regenerating latch.
+* - latch nets of the oscillator (set, phase): .noise has no bias point for a regenerating latch.
 *   Their ISF is kicked and printed, under a tenth of the ramp's rms.
 * - detector, divider and clock buffers: each edge is a gate into 5 fF or more. sqrt(kT/C)
 *   over the edge rate gives under 0.1 ps an edge (5 fF, 17 V/ns), so they are left out.
