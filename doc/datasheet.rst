@@ -1481,57 +1481,70 @@ Layout
 ------
 
 The ramp core is drawn by a Magic Tcl script (layout/ramp_core.tcl, make layout), in which the kit's
-device procedures draw the transistors and MIM capacitors and the script places and wires them. Its
-three ramp cells stand in one mirrored row (phase generator 1, oscillator, phase generator 2) between
-two end sections, one with the phi buffer and the enable inverter and one with the dummy buffer and
-its load. In each half cell an nfet and a pfet on one gate net share a slot across a routing channel.
-The 16 sink units and the diode master share one row with dummies at both ends, interleaved so that
-every cell's centroid is the row's centre. The six ramp capacitors are spaced evenly between two
-dummies, and both ramp nodes of each cell are mirror images. doc/ramp_core_layout.png is drawn from
-the GDS by tools/layout_png.py.
+device procedures draw the transistors and MIM capacitors and the script places and wires them. The
+three cells (phase generator 1, oscillator, phase generator 2) stand side by side at a 31.2 um pitch,
+phase generator 2 mirrored and the two halves of each cell mirrored. Each half has a ramp row (pass,
+switch, clear and sense devices) and a latch row above it (force, hold and set devices, then the
+NAND), so every latch sits beside its own ramp. Fingers are joined by a poly bar and share their
+drains. The six ramp capacitors stand in one row below, with dummies at both ends, and the 16 sink
+units and the diode master in one row with dummies at both ends and in the centre, every cell's
+group centred on the row's middle unit. doc/ramp_core_layout.png is drawn from the GDS by
+tools/layout_png.py.
 
 signoff/ramp_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck and Magic's
 full rules), an LVS match against cells/ramp_core.spice without its estimated wire loads, and the
-ramp_core bench's edge spacing on the extracted netlist (capacitance only) at every corner. Its layout
-fault routes one oscillator ramp node along the whole row on a spare metal3 track (38.6 against
-19.1 fF), which DRC and LVS pass and the edge spacing catches at every corner (3.66, 1.83 and 4.10%).
+ramp_core bench's rows on the extracted netlist (capacitance only) at every corner. Its layout fault
+routes the oscillator ramp vco_a along the whole row on a spare metal3 track, which DRC and LVS pass
+and the edge spacing catches at every corner (3.17, 2.78 and 3.45% in a signoff run of the
+configuration).
 
-The drawn wiring is 1105 fF, several times the schematic's estimate, so the extracted core is slower
-than its schematic, and the loop's transistor rows still simulate the schematic core.
+Figures from the CI run of commit f486474 on a clean clone (SIGNOFF PASS); the schematic's come from
+signoff sim of the ramp_core bench on the same netlist with its floorplan wire loads.
 
 .. list-table::
    :header-rows: 1
 
-   * - ramp_core bench, signoff sim
+   * - ramp_core bench
      - typical
      - slow
      - fast
    * - latch delay, extracted / schematic (ps)
-     - 417 / 317
-     - 742 / 391
-     - 320 / 245
+     - 296 / 254
+     - 329 / 276
+     - 236 / 198
    * - current for 300 MHz, extracted / schematic (uA)
-     - 161 / 129
-     - 163 / 127
-     - 152 / 123
+     - 142 / 131
+     - 136 / 126
+     - 139 / 127
+   * - current for 200 MHz, extracted / schematic (uA)
+     - 88 / 82
+     - 83 / 77
+     - 87 / 81
    * - gap before the buffers, extracted / schematic (ps)
-     - 284 / 355
-     - -65 / 294
-     - 369 / 410
+     - 378 / 395
+     - 340 / 361
+     - 415 / 430
+   * - start-up edges in 20 ns from both ramps at 0 V, extracted / schematic
+     - 8 / 9
+     - 9 / 9
+     - 8 / 8
    * - edge spacing, extracted / schematic (%)
-     - 0.076 / 0.086
-     - 0.040 / 0.003
-     - 0.088 / 0.004
+     - 0.114 / 0.075
+     - 0.106 / 0.020
+     - 0.021 / 0.005
 
-The extracted wiring is 49.5 fF on phase (5 fF estimated), 19 fF on each ramp node (3), 19 fF on the
-input latch's first node (2), 10 and 12 fF on the set and sense nets (1), and 26 to 33 fF on the sink
-nodes. The wide devices are single fingers with long diffusions, and every latch net runs to one
-shared channel; the next revision must fold them and keep each latch beside its own ramp.
+The drawing carries 1027 fF of wiring. The extracted timing nets are 46 fF on phase and on phase_b,
+17 fF on each ramp node, 31 to 33 fF on each sink node, 11 to 12 fF on set, 14 to 15 fF on sense,
+11 fF on p1 and p2, and 30 and 33 fF on en and en_b. Magic counts each MIM capacitor's edge
+capacitance on top of the kit model's own, so about 5 fF of each ramp's figure is counted twice.
+The phase spine runs about 100 um across the three cells, so phase and phase_b carry more than the
+floorplan's 20 fF, and the schematic's wire loads are below the drawing's. The loop's transistor
+rows still simulate the schematic core.
 
 Area
 ----
 
-The drawn ramp core takes 13,065 um2 (ramp_core.area_um2, signoff run of signoff/ramp_core.toml). The
+The drawn ramp core takes 12,260 um2 (ramp_core.area_um2, CI run of commit f486474). The
 rest of the IP is not drawn. The kit passives as sized in the schematics take about 17,500 um2: the
 loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and buffer capacitors
 1,800 um2, and the V-to-I's capacitor and resistors about 1,000 um2.
