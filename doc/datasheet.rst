@@ -19,8 +19,10 @@ Operation
 The oscillator is a relaxation VCO at the phase rate (F. Rezzi, F. Montecchi and R. Castello, "A
 PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and II.B). Each of
 its two ramp nodes (a 107 fF MIM capacitor and about 30 fF of threshold gate) is reset to vdd by a pfet
-and discharged by the tuning current until a skewed threshold inverter fires, and two cascaded NAND SR
-latches then swap the ramps. A half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept
+and discharged by the tuning current until a skewed threshold inverter fires, and one NAND SR latch
+level, driven straight from the two thresholds, swaps the ramps. Each threshold's sense node is cleared
+while its own ramp resets, so its set pulse ends before the other ramp can cross, and en low pulls one
+set input low and holds the other high, so every latch rests with its phase low. A half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept
 apart from the ramp time. The threshold inverter fires later on a slower ramp, so the loop model fits
 t_d(I) = t_d + t_r (sqrt(100 uA / I) - 1) over bands 0, 5, 10 and 15 at each corner; a single t_d left
 its half-periods up to 0.6% short between the fitted bands.
@@ -1308,22 +1310,25 @@ Jitter
 ------
 
 Integrated jitter at 300 MHz (divide by 6), slow corner (ss, 1.71 V, 125 C), from 10 kHz to 25 MHz
-is estimated at 13.3 ps rms against the specification's 15 ps. ngspice's devices are silent in
+is estimated at 13.6 ps rms against the specification's 15 ps, and at 14.8 and 13.1 ps with the loop
+locked at the vlow and vhigh thresholds (lock current kept, fine gain at the threshold, the lock
+point's device noise). ngspice's devices are silent in
 transient, so this is an estimate from simulated sensitivities and device noise, not a measured
 random jitter. It is printed by the model bench at the slow corner only, where the row is set.
-The figures below are from the model bench at slow in the CI run of commit d665d48 on a clean clone
-(schematic); ``make phase-noise`` gave the same figures and drew doc/phase_noise.png.
+The figures below are from the model bench at slow in the CI run of commit f486474 on a clean clone
+(schematic, one-level latch); doc/phase_noise.png was drawn by ``make phase-noise`` on the two-level
+core and has not been redrawn.
 
 ======================================  ==============  =====================================
 block                                   jitter (ps)     path to the output
 ======================================  ==============  =====================================
-ramp core (sinks, master, thresholds)   12.06           inside the loop, high-pass
-V-to-I (reference, DAC, mirror, fine)   5.19            inside the loop, high-pass
-filter resistors (R1, R3)               1.83            at vctrl, inside the loop, high-pass
-pump (both switches, replica servo)     1.54            at the detector, low-pass
-bias (nbias, vmid)                      0.32            both, by where it enters
-phase cells (pg1 sinks and threshold)   0.29            unfiltered
-total, root sum of squares              13.35
+ramp core (sinks, master, thresholds)   12.28           inside the loop, high-pass
+V-to-I (reference, DAC, mirror, fine)   5.35            inside the loop, high-pass
+filter resistors (R1, R3), once         1.33            at vctrl, inside the loop, high-pass
+pump (both switches, replica servo)     1.55            at the detector, low-pass
+bias (nbias, vmid)                      0.33            both, by where it enters
+phase cells (pg1 sinks and threshold)   0.32            unfiltered
+total, root sum of squares              13.55
 ======================================  ==============  =====================================
 
 Phase noise is -99.2 dBc/Hz at 1 MHz. doc/phase_noise.png shows it by block
@@ -1338,19 +1343,19 @@ How it is made
 
 The impulse sensitivity (ISF) of each noisy net of the ramp core comes from one transient
 (benches/jitter_isf.sp, trap, 200 steps a cycle) of the core at the lock current of the fitted
-model. 24 charge kicks of 1 fC (ramps) or 2 fC (sense and latch nets) are placed on each net, one
-every three cycles, stepping by 1/24 of a cycle. The edge shift after each kick, against the local
+model. 30 charge kicks of 1 fC (ramps) or 2 fC (sense and latch nets) are placed on each net, one
+every three cycles, stepping by 1/24 of a cycle over 1.25 cycles. The edge shift after each kick, against the local
 period of the clean cycles around it, gives the ISF in s/C.
 
 ==================================  ===========  ============  ===========
 net                                 path         mean (ps/fC)  rms (ps/fC)
 ==================================  ===========  ============  ===========
-oscillator ramp (vco_a)             accumulates  3.72          5.24
-oscillator threshold output         accumulates  -0.86         1.86
-oscillator input latch (first)      accumulates  0.04          0.19
-oscillator output latch (phase)     accumulates  0.07          0.36
-phase cell ramp (pg1_a)             edge only    1.56          2.59
-phase cell threshold output         edge only    -0.47         1.19
+oscillator ramp (vco_a)             accumulates  3.94          5.42
+oscillator threshold output         accumulates  -0.82         1.72
+oscillator set input (set_a)        accumulates  0.04          0.26
+oscillator latch output (phase)     accumulates  0.16          0.66
+phase cell ramp (pg1_a)             edge only    1.69          2.84
+phase cell threshold output         edge only    -0.49         1.23
 ==================================  ===========  ============  ===========
 
 The noise of each source comes from .noise (benches/jitter_noise.sp, default solver) at the lock
