@@ -19,10 +19,8 @@ Operation
 The oscillator is a relaxation VCO at the phase rate (F. Rezzi, F. Montecchi and R. Castello, "A
 PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and II.B). Each of
 its two ramp nodes (a 107 fF MIM capacitor and about 30 fF of threshold gate) is reset to vdd by a pfet
-and discharged by the tuning current until a skewed threshold inverter fires, and one NAND SR latch
-level, driven straight from the two thresholds, swaps the ramps. Each threshold's sense node is cleared
-while its own ramp resets, so its set pulse ends before the other ramp can cross, and en low pulls one
-set input low and holds the other high, so every latch rests with its phase low. A half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept
+and discharged by the tuning current until a skewed threshold inverter fires, and two cascaded NAND SR
+latches then swap the ramps. A half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept
 apart from the ramp time. The threshold inverter fires later on a slower ramp, so the loop model fits
 t_d(I) = t_d + t_r (sqrt(100 uA / I) - 1) over bands 0, 5, 10 and 15 at each corner; a single t_d left
 its half-periods up to 0.6% short between the fitted bands.
@@ -1310,25 +1308,25 @@ Jitter
 ------
 
 Integrated jitter at 300 MHz (divide by 6), slow corner (ss, 1.71 V, 125 C), from 10 kHz to 25 MHz
-is estimated at 13.6 ps rms against the specification's 15 ps, and at 14.8 and 13.1 ps with the loop
+is estimated at 13.3 ps rms against the specification's 15 ps, and at 14.6 and 12.9 ps with the loop
 locked at the vlow and vhigh thresholds (lock current kept, fine gain at the threshold, the lock
 point's device noise). ngspice's devices are silent in
 transient, so this is an estimate from simulated sensitivities and device noise, not a measured
 random jitter. It is printed by the model bench at the slow corner only, where the row is set.
-The figures below are from the model bench at slow in the CI run of commit f486474 on a clean clone
-(schematic, one-level latch); doc/phase_noise.png was drawn by ``make phase-noise`` on the two-level
-core and has not been redrawn.
+The figures below are from signoff sim of the model bench at slow on commit 0fe847b (schematic), after
+the filter's resistors were counted once; doc/phase_noise.png was drawn by ``make phase-noise``
+before that change, with 1.83 ps for the filter.
 
 ======================================  ==============  =====================================
 block                                   jitter (ps)     path to the output
 ======================================  ==============  =====================================
-ramp core (sinks, master, thresholds)   12.28           inside the loop, high-pass
-V-to-I (reference, DAC, mirror, fine)   5.35            inside the loop, high-pass
-filter resistors (R1, R3), once         1.33            at vctrl, inside the loop, high-pass
-pump (both switches, replica servo)     1.55            at the detector, low-pass
-bias (nbias, vmid)                      0.33            both, by where it enters
-phase cells (pg1 sinks and threshold)   0.32            unfiltered
-total, root sum of squares              13.55
+ramp core (sinks, master, thresholds)   12.06           inside the loop, high-pass
+V-to-I (reference, DAC, mirror, fine)   5.19            inside the loop, high-pass
+filter resistors (R1, R3)               1.28            at vctrl, inside the loop, high-pass
+pump (both switches, replica servo)     1.54            at the detector, low-pass
+bias (nbias, vmid)                      0.32            both, by where it enters
+phase cells (pg1 sinks and threshold)   0.29            unfiltered
+total, root sum of squares              13.28
 ======================================  ==============  =====================================
 
 Phase noise is -99.2 dBc/Hz at 1 MHz. doc/phase_noise.png shows it by block
@@ -1343,19 +1341,19 @@ How it is made
 
 The impulse sensitivity (ISF) of each noisy net of the ramp core comes from one transient
 (benches/jitter_isf.sp, trap, 200 steps a cycle) of the core at the lock current of the fitted
-model. 30 charge kicks of 1 fC (ramps) or 2 fC (sense and latch nets) are placed on each net, one
-every three cycles, stepping by 1/24 of a cycle over 1.25 cycles. The edge shift after each kick, against the local
+model. 24 charge kicks of 1 fC (ramps) or 2 fC (sense and latch nets) are placed on each net, one
+every three cycles, stepping by 1/24 of a cycle. The edge shift after each kick, against the local
 period of the clean cycles around it, gives the ISF in s/C.
 
 ==================================  ===========  ============  ===========
 net                                 path         mean (ps/fC)  rms (ps/fC)
 ==================================  ===========  ============  ===========
-oscillator ramp (vco_a)             accumulates  3.94          5.42
-oscillator threshold output         accumulates  -0.82         1.72
-oscillator set input (set_a)        accumulates  0.04          0.26
-oscillator latch output (phase)     accumulates  0.16          0.66
-phase cell ramp (pg1_a)             edge only    1.69          2.84
-phase cell threshold output         edge only    -0.49         1.23
+oscillator ramp (vco_a)             accumulates  3.72          5.24
+oscillator threshold output         accumulates  -0.86         1.86
+oscillator input latch (first)      accumulates  0.04          0.19
+oscillator output latch (phase)     accumulates  0.07          0.36
+phase cell ramp (pg1_a)             edge only    1.56          2.59
+phase cell threshold output         edge only    -0.47         1.19
 ==================================  ===========  ============  ===========
 
 The noise of each source comes from .noise (benches/jitter_noise.sp, default solver) at the lock
@@ -1487,24 +1485,27 @@ Layout
 
 The ramp core is drawn by a Magic Tcl script (layout/ramp_core.tcl, make layout), in which the kit's
 device procedures draw the transistors and MIM capacitors and the script places and wires them. The
-three cells (phase generator 1, oscillator, phase generator 2) stand side by side at a 31.2 um pitch,
+three cells (phase generator 1, oscillator, phase generator 2) stand side by side at a 28.2 um pitch,
 phase generator 2 mirrored and the two halves of each cell mirrored. Each half has a ramp row (pass,
-switch, clear and sense devices) and a latch row above it (force, hold and set devices, then the
-NAND), so every latch sits beside its own ramp. Fingers are joined by a poly bar and share their
-drains. The six ramp capacitors stand in one row below, with dummies at both ends, and the 16 sink
-units and the diode master in one row with dummies at both ends and in the centre, every cell's
-group centred on the row's middle unit. doc/ramp_core_layout.png is drawn from the GDS by
-tools/layout_png.py.
+switch, reset, sense, set and force devices) and a latch row above it (the NAND latches), so every
+latch sits beside its own ramp. Fingers are joined by a poly bar and share their drains. The six ramp
+capacitors stand in one row below, with dummies at both ends, and the 16 sink units and the diode
+master in one row with dummies at both ends and in the centre, every cell's group centred on the
+row's middle unit. doc/ramp_core_layout.png is drawn from the GDS by tools/layout_png.py.
 
 signoff/ramp_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck and Magic's
 full rules), an LVS match against cells/ramp_core.spice without its estimated wire loads, and the
 ramp_core bench's rows on the extracted netlist (capacitance only) at every corner. Its layout fault
-routes the oscillator ramp vco_a along the whole row on a spare metal3 track, which DRC and LVS pass
-and the edge spacing catches at every corner (3.17, 2.78 and 3.45% in a signoff run of the
-configuration).
+routes one oscillator ramp node along the whole row on a spare metal3 track, which DRC and LVS pass
+and the edge spacing catches at every corner (2.46 to 3.05%).
 
-Figures from the CI run of commit f486474 on a clean clone (SIGNOFF PASS); the schematic's come from
-signoff sim of the ramp_core bench on the same netlist with its floorplan wire loads.
+The drawing carries 1037 fF of wiring in 11,578 um2: 43.6 and 44.9 fF on phase and phase_b, 16.5 fF
+on each ramp node (about 5 fF of it Magic's count of each MIM capacitor's edge capacitance, which the
+kit model already holds), 30 to 33 fF on each sink node, 14 to 16 fF on first, 12 to 13 fF on set,
+10 fF on sense and 13 fF on p1 and p2. With the two-level latch that is too slow at slow, so the
+loop's transistor rows still simulate the schematic core. Figures from signoff run of
+signoff/ramp_core.toml on the drawing of commit d570293 (extracted) and signoff sim of the ramp_core
+bench (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -1514,42 +1515,30 @@ signoff sim of the ramp_core bench on the same netlist with its floorplan wire l
      - slow
      - fast
    * - latch delay, extracted / schematic (ps)
-     - 296 / 254
-     - 329 / 276
-     - 236 / 198
+     - 388 / 317
+     - 681 / 391
+     - 302 / 245
    * - current for 300 MHz, extracted / schematic (uA)
-     - 142 / 131
-     - 136 / 126
-     - 139 / 127
-   * - current for 200 MHz, extracted / schematic (uA)
-     - 88 / 82
-     - 83 / 77
-     - 87 / 81
+     - 152 / 129
+     - 150 / 127
+     - 147 / 123
+   * - current for 200 MHz, extracted (uA)
+     - 92
+     - 88
+     - 91
    * - gap before the buffers, extracted / schematic (ps)
-     - 378 / 395
-     - 340 / 361
-     - 415 / 430
-   * - start-up edges in 20 ns from both ramps at 0 V, extracted / schematic
-     - 8 / 9
-     - 9 / 9
-     - 8 / 8
+     - 312 / 355
+     - 62 / 294
+     - 376 / 410
    * - edge spacing, extracted / schematic (%)
-     - 0.114 / 0.075
-     - 0.106 / 0.020
-     - 0.021 / 0.005
-
-The drawing carries 1027 fF of wiring. The extracted timing nets are 46 fF on phase and on phase_b,
-17 fF on each ramp node, 31 to 33 fF on each sink node, 11 to 12 fF on set, 14 to 15 fF on sense,
-11 fF on p1 and p2, and 30 and 33 fF on en and en_b. Magic counts each MIM capacitor's edge
-capacitance on top of the kit model's own, so about 5 fF of each ramp's figure is counted twice.
-The phase spine runs about 100 um across the three cells, so phase and phase_b carry more than the
-floorplan's 20 fF, and the schematic's wire loads are below the drawing's. The loop's transistor
-rows still simulate the schematic core.
+     - 0.137 / 0.086
+     - 0.067 / 0.003
+     - 0.144 / 0.004
 
 Area
 ----
 
-The drawn ramp core takes 12,260 um2 (ramp_core.area_um2, CI run of commit f486474). The
+The drawn ramp core takes 11,578 um2 (ramp_core.area_um2, signoff run of signoff/ramp_core.toml). The
 rest of the IP is not drawn. The kit passives as sized in the schematics take about 17,500 um2: the
 loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and buffer capacitors
 1,800 um2, and the V-to-I's capacitor and resistors about 1,000 um2.

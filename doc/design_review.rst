@@ -248,10 +248,9 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        mismatch off by device group on the worst seed showed that the sense devices, the pass
        devices (w = 2, l = 0.15) and the sink units each carry a similar share, so the finding's
        premise held only in part. A pass device of w = 4, l = 0.3 gave 1.00% on that seed but
-       412 ps of latch delay at slow, so it was not taken. With the one-level latch (see G6) the
-       20 seeds at typical give an RMS of 0.55% and a worst of 1.14% (seed 20), and at slow 0.72%
-       and 1.32% (signoff sim, schematic). The row is met, but the sigma is still above the
-       0.45% budget (H2). Open.
+       412 ps of latch delay at slow, so it was not taken. The one-level latch (see G6) gave an
+       RMS of 0.55% and a worst of 1.14% over the 20 seeds at typical, and 0.72% and 1.32% at
+       slow (signoff sim, schematic). The sigma is still above the 0.45% budget (H2). Open.
      - edge_spacing over 20 seeds in CI (ramp bench at typical, schematic, signoff sim with 20
        samples); make seeds runs 100 seeds outside CI and has not been run at 100 yet
    * - F10
@@ -334,27 +333,32 @@ from signoff sim runs of the named bench unless a CI run is named.
      - serious
      - Loads from a floorplan estimate on every timing net (20 fF on phase and phase_b, 10 beyond
        each ramp capacitor, 15 on each sink, 5 on set, 6 on sense, 9 on p1 and p2, 10 on en and
-       en_b). The compact drawing carries more (46 fF on phase), and the schematic loads have not
-       yet been raised to it.
-     - ramp_core at every corner (one-level core: 254, 276 and 198 ps; gap 395, 361 and 430 ps)
+       en_b), with the one-level latch of G6. The compact drawings carry more (44 to 46 fF on
+       phase). Not in this release, see G6; the released schematic keeps its former loads. Open.
+     - ramp_core at every corner on the one-level core (254, 276 and 198 ps; gap 395, 361 and
+       430 ps)
    * - G5
      - signoff/ramp_core.toml judged the drawn core on edge spacing alone and passed a core whose
        phases overlapped by 65 ps at slow.
      - serious
-     - Latch delay, the currents for 300 and 200 MHz, gap, start-up and edge spacing are rows of
-       the drawn core's configuration at every corner.
+     - Latch delay, the currents for 300 and 200 MHz, gap and edge spacing are rows of the drawn
+       core's configuration at every corner, and its misses stand in signoff/pending.
      - signoff/ramp_core.toml
    * - G6
      - The first drawing was one 135 um row with one channel and unfolded devices, 1105 fF of
        wiring and 742 ps of latch delay at slow. A compact drawing of the two-level latch still
        gave 681 ps.
      - serious
-     - One NAND latch level driven straight from the thresholds, each sense node cleared at its
-       own ramp's reset, en forcing both set inputs; a drawing of three mirrored cells with
-       folded fingers, each latch above its ramp and the sinks on one centroid (12260 um2,
-       1027 fF of wiring).
-     - ramp_core on the extracted core: 296, 329 and 236 ps, gap 378, 340 and 415 ps, 300 MHz at
-       142, 136 and 139 uA
+     - A drawing of three mirrored cells with folded fingers, each latch above its ramp and the
+       sinks on one centroid (11578 um2, 1037 fF), which is released with the two-level latch.
+       One NAND latch level driven straight from the thresholds, each sense node cleared at its
+       own ramp's reset and en forcing both set inputs, drawn the same way (12260 um2, 1027 fF),
+       met every row of the drawn core's configuration in the CI run of commit f486474 (296, 329
+       and 236 ps, gap 378, 340 and 415 ps, 300 MHz at 142, 136 and 139 uA), but in the same run
+       the model differed from the whole loop's ten transistor cycles at fast by 38%, so it is not
+       in this release. Open.
+     - signoff/ramp_core.toml (released drawing: 388, 681 and 302 ps, gap 62 ps at slow, on
+       signoff/pending)
    * - G7 to G10
      - Logic: a reference stop during calibration, hold_gates written while unlocked, the unused
        lost-lock mask and ORed detector inputs; the stock flow's front end and phi's slack.
@@ -390,7 +394,8 @@ Review of the changed plan
      - serious (margin)
      - Larger sink and master units (24/6) gave no better RMS over six seeds (0.50 against
        0.44%), and the pass device that would help loads phase. Open.
-     - edge_spacing over 20 seeds in CI (one-level core: RMS 0.55%, worst 1.14%)
+     - edge_spacing over 20 seeds in CI (1.355% worst on the released core; one-level core RMS
+       0.55%, worst 1.14%)
    * - H3
      - Manual band 15 at divide by 4 at slow, then manual = 0, leaves the loop in PULL with no
        flag.
@@ -402,10 +407,13 @@ Review of the changed plan
        pass at slow.
      - moderate
      - Clocked by the ramp core at band 15 and vdd - 0.5 V.
-     - divider_fast_clock rows (one-level core: 392 MHz at slow, 583 MHz at fast)
+     - divider_fast_clock rows (452, 380 and 579 MHz on the released core, 392 MHz at slow and
+       582 MHz at fast on the one-level core)
    * - H5
      - A single NAND latch level has a stable dead state with en high (both ramps at 0 V, both
        phases high).
      - moderate
-     - en low pulls set_a low and holds set_b high, which leaves the dead state.
-     - ramp_core_startup: 9, 9 and 8 edges in 20 ns from both oscillator ramps at 0 V
+     - In the one-level latch, en low pulls set_a low and holds set_b high, which leaves the dead
+       state. The released two-level latch has no such state.
+     - a start-up case from both oscillator ramps at 0 V in the ramp_core bench of the one-level
+       core (9, 9 and 8 edges in 20 ns); not in this release

@@ -218,6 +218,16 @@ Larger sink and master units did not help matching
    ramp bench at typical the one-level core gives an RMS of 0.55% and a worst of 1.14% (seed 20),
    still above the 0.45% the budget allows for its sigma.
 
+One-level latch held back from the release
+   The one-level latch met every row of the drawn core's configuration in the CI run of commit
+   f486474 (extracted latch delay 296, 329 and 236 ps, gap 378, 340 and 415 ps). In the same run the
+   lock bench at fast compared the model with the whole loop's ten transistor cycles and found 38%
+   against the 20% row (3.6% against the settling run): the transistor cycles started 0.049% fast
+   after the pre-roll and corrected 29 of their 100 ps of start error, the model started at that
+   offset 67. With the two-level latch the same comparison gave 4.6% at a 0.015% offset. The
+   schematic, benches and drawing of the one-level latch stay in the history, and the released core
+   is the two-level latch until the comparison is understood.
+
 vtoi
 ----
 
@@ -452,6 +462,29 @@ Filter noise counted twice
 
 lock
 ----
+
+Settling judged from the pre-roll
+   The lock measurement took its settling time from the first paired reference edge, a pre-roll
+   pulse about 130 ps off, with a 5% band, and the bench never judged it. It now counts from the
+   start error with a band of 0.5% of that error and fails when settling ends after the judged window
+   begins: 74 cycles at typical and 104 at slow, against 130.
+
+Ten-cycle comparison at the model's own rate
+   Started at its own fb rate, the model differed from the ten transistor cycles at fast by 7.47% of
+   their 100 ps start error. Started at their measured offset (0.0145% fast) it differs by 4.64%.
+
+Whole loop at fast past 30 minutes
+   The whole-loop transient at fast had not ended after 41 CPU-minutes with 150 edges, so the two runs
+   remain at fast.
+
+Whole-loop transient holds about 4.4 GB
+   With five vectors saved, ngspice reached 4.4 GB at typical and 4.3 GB at slow. Three lock corners
+   and lock_typical at once stay inside the machine's 24 GB, but the figure is not reduced.
+
+lock_typical presets left at the former core's lock point
+   With the one-level latch, band 2 and 1.10 V left the loop about 7 MHz off at divide by 4, and
+   80 reference cycles ended at 333 ps of spread while still pulling in. At the model's lock point
+   (band 3, 0.939 V) it gave 4.9 ps in the CI run of commit f486474.
 
 No operating point for the whole loop
    The closed loop's operating point failed Newton, gmin and source stepping, and ngspice's
