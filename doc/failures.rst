@@ -224,7 +224,11 @@ One-level latch held back from the release
    lock bench at fast compared the model with the whole loop's ten transistor cycles and found 38%
    against the 20% row (3.6% against the settling run): the transistor cycles started 0.049% fast
    after the pre-roll and corrected 29 of their 100 ps of start error, the model started at that
-   offset 67. With the two-level latch the same comparison gave 4.6% at a 0.015% offset. The
+   offset 67. With the two-level latch the same comparison gave 4.6% at a 0.015% offset. Two
+   transistor runs of the ten cycles with the vctrl preset 1.4 and 2.8 mV lower (ngspice on the CI
+   run's fast deck) moved the pre-roll fb period from 19990 to 20182 and 20192 ps, about twenty times
+   what the oscillator gain gives, and the error then grew to 775 and 817 ps, so the ten cycles
+   start from a state that the pre-roll has not settled, not from a trimmable offset. The
    schematic, benches and drawing of the one-level latch stay in the history, and the released core
    is the two-level latch until the comparison is understood.
 
