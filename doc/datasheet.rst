@@ -1571,30 +1571,29 @@ a reference edge. The oscillator's own start-up drift adds to that step, and in 
 The spread over the last 20 reference cycles comes from a noiseless transient and is no random
 jitter.
 
-The lock bench runs the same transistor loop at divide by 6 at every corner. Its script first fits
-the model to the blocks at that corner (as the model bench does), takes the band and vctrl that the
-model's cold start leaves at divide by 6, and presets them together with the oscillator latch and
-the divider state, which gives the transient an operating point in about 10 s. Eight pre-roll edges
-follow, since the first fb periods after the preset are short (about 1 ns, then about 100 ps at
-fast) while the core's tuning gate settles. The reference follows the first two fb edges, its next
-pulse comes early by their two lags (about 130 ps each at the detector) so that the pump's charge
-over the pre-roll sums to about zero, and the rest meet fb. The reference train then reaches ref_in
-1 ns after the next fb edge, and the reference phase steps by 1 ns at edge 25 of 100 (about 2.2 us
-in all, 20 ps maximum step). The model runs the same start and step, and model_error is the largest
-difference of the two responses after the step, as a share of the step. lock_correction takes the
-fb period over the five cycles after the start error against the three before it, in percent of the
-error, positive when it opposes the error.
+The lock bench runs the same transistor loop at divide by 6. Its script first fits the model to the
+blocks at that corner (as the model bench does), takes the band and vctrl that the model's cold start
+leaves at divide by 6, and presets them together with the oscillator latch and the divider state,
+which gives the transient an operating point in about 10 s. Eight pre-roll edges follow, since the
+first fb periods after the preset are short while the core's tuning gate settles. The reference
+follows the first two fb edges, its next pulse comes early by their two lags (about 130 ps each at the
+detector) so that the pump's charge over the pre-roll sums to about zero, and the rest meet fb. The
+reference train then reaches ref_in 1 ns after the next fb edge and runs 150 reference edges (20 ps
+maximum step). The 20 cycles judged begin 130 cycles after the error. Settling is counted from the
+start error with a band of 0.5% of that error, and the bench fails when it ends after the judged
+window begins. The model runs the same start, and model_error is the largest difference of the two
+responses, as a share of the start error. lock_correction takes the fb period over the five cycles
+after the start error against the three before it, in percent of the error, positive when it opposes
+the error, and the fb offset over those three cycles is printed beside it.
 
-The whole transistor loop of that plan took 19, 18 and 41 minutes at typical, slow and fast in the CI
-run of commit 7e38873, over the 15 minutes that a bench may take at a corner, so the specification's
-two runs serve at every corner, side by side: a settling run with the same plan, in which the
-oscillator and divider are the model's (each half-period C dV / I + t_d(I) at the current of the
-core's own master diode, whose gate line keeps the 14 sink gates, and fb one divider delay late) and
-the detector, pump, filter, V-to-I and bias are transistors (benches/lock_settle.spice); and ten
-reference cycles of the whole loop on transistors, started at the model's lock point with 100 ps of
-start error and no step. The residual, static error and model error come from the settling run;
-power, phi1 rate and correction come from the ten transistor cycles. lock_typical keeps the whole
-transistor loop at typical.
+At typical and slow this is the whole transistor loop. At fast the whole loop had not finished after
+41 minutes of CPU, so the specification's two runs serve there, side by side: a settling run with the
+same plan, in which the oscillator and divider are the model's (each half-period C dV / I + t_d(I) at
+the current of the core's own master diode, whose gate line keeps the 14 sink gates, and fb one
+divider delay late) and the detector, pump, filter, V-to-I and bias are transistors
+(benches/lock_settle.spice), and ten reference cycles of the whole loop on transistors started at the
+model's lock point with 100 ps of start error. There the model is compared with both runs, started
+for the ten cycles at their measured fb offset, and model_error is the larger of the two.
 
 .. list-table::
    :header-rows: 1
@@ -1603,55 +1602,51 @@ transistor loop at typical.
      - typical
      - slow
      - fast
-     - from
    * - phase-error spread, last 20 cycles (ps)
-     - 20.7
-     - 26.5
-     - 14.1
-     - settling run
+     - 1.01
+     - 1.19
+     - 0.002 (settling run)
    * - static phase error (ps)
-     - 1.7
-     - 14.4
-     - 8.6
-     - settling run
-   * - model against the loop after the step (%)
-     - 4.3
-     - 3.8
-     - 3.4
-     - settling run
+     - 20.1
+     - 36.7
+     - 12.3 (settling run)
+   * - settled, cycles after the start error
+     - 74
+     - 104
+     - 58 (settling run)
+   * - model against the loop (%)
+     - 5.6
+     - 10.2
+     - 8.1 (settling run), 4.6 (ten cycles)
    * - phi1 rate (MHz)
-     - 299.945
-     - 300.005
-     - 299.843
-     - ten transistor cycles
+     - 299.999
+     - 299.998
+     - 299.843 (ten cycles)
    * - fb period change after the start error, share of the error (%)
-     - 15.3
-     - 13.4
-     - 16.1
-     - ten transistor cycles
+     - 14.0
+     - 12.7
+     - 16.1 (ten cycles)
+   * - fb offset before the start error (%)
+     - 0.062
+     - 0.085
+     - 0.015 (ten cycles)
    * - power (mW)
-     - 7.80
+     - 7.81
      - 7.18
-     - 8.32
-     - ten transistor cycles
+     - 8.32 (ten cycles)
    * - preset band and vctrl (V)
      - 8, 0.893
      - 10, 1.021
      - 4, 1.127
-     - model's cold start
-   * - wall time, both runs and the fit (minutes)
-     - 14.9
-     - 14.0
-     - 17.0
-     - CI run
+   * - wall time with the fit (minutes)
+     - 34.8
+     - 31.5
+     - 19.3
 
-These figures are from the CI run of commit 03138b2 on a clean clone, with every bench of the suite
-running beside the lock bench on 8 cores. The settling run's model agreement compares the model with a
-loop whose oscillator and divider are the model's own, so it checks the detector, pump, filter and
-V-to-I on transistors against their fit, not the oscillator; the transistor oscillator meets the model
-in the ten transistor cycles only through the phase rate and the correction. In the same run
-lock_typical (80 reference cycles, whole transistor loop at divide by 4) gave 24.4 ps of spread
-and took 25 minutes.
+These figures are from the CI run of commit dd6791a on a clean clone, with every bench of the suite
+running beside the lock bench on 8 cores. The whole loop at typical took 34.8 minutes there, over the
+30 minutes a whole-loop corner is planned for. In the same run lock_typical (80 reference cycles,
+whole transistor loop at divide by 4) gave 24.4 ps of spread and took 20.5 minutes.
 
 The reference spur is the narrow-band FM sideband of the 50 MHz ripple on vctrl in the detector and
 pump bench at zero offset. The bench has no oscillator, so its post step takes each corner's
