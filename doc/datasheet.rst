@@ -1665,18 +1665,21 @@ signoff/pending lists every open item with its reason. In short:
 
 - the OpenROAD flow of the logic is not built;
 - the drawn ramp core is not yet in the loop's transistor rows, because its wiring makes it slower
-  than its schematic (see Layout);
+  than its schematic (see Layout), and its latch delay (681 ps) and gap (62 ps) at slow miss the
+  drawn core's rows;
+- a one-level latch that meets the drawn core's rows (329 ps and 340 ps of gap at slow, extracted)
+  is held back, because the model differed from its ten transistor cycles at fast by 38%
+  (doc/failures.rst);
 - the latch delay is 391 ps at slow against 350 ps in the ramp_core bench, after three recorded
   attempts (the 6 um2 sense pfet that matching needs added about 20 ps), although every corner
   reaches 300 MHz below 130 uA;
 - the V-to-I's fine linearity is 6.2% at fast against 5%, after three recorded attempts.
 
-The edge spacing meets its binding row over 20 mismatch seeds (worst 1.355%, mean 0.432%, signoff sim
-of the ramp bench at typical with 20 samples on the committed core), but three seeds miss the 0.7%
-stretch limit. The figure is the worst deviation of either interval, so that mean implies a standard
+The edge spacing meets its binding row over 20 mismatch seeds (worst 1.383%, RMS 0.543%, CI run of
+commit dd6791a), but three seeds miss the 0.7% stretch limit. The figure is the worst deviation of either interval, so that mean implies a standard
 deviation near 0.54% of a half-period, above the 0.4% aimed at. On the worst seed the sense devices,
-the pass devices and the sink units each carry a similar share of it; a wider and longer pass device
-is the next step and has not had its 20-seed run. make seeds (100 seeds, about 45 minutes on 8 cores)
+the pass devices and the sink units each carry a similar share of it. A wider and longer pass device
+loads phase too much (412 ps at slow), and larger sink units did not lower the spread over six seeds. make seeds (100 seeds, about 45 minutes on 8 cores)
 has not been run at 100 seeds; it was run once with 2 seeds to check the target.
 
 The ramp capacitors are 107 fF of MIM, below the 150 fF that the plan sets as the matching floor,
