@@ -60,7 +60,8 @@ int usage()
                  "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
                  "       alymeas gate VDD IN GATE_EN OUT FILE...\n"
                  "       alymeas toggles [--check DECK | --write DECK]\n"
-                 "       alymeas compare TRANSISTOR_TRACE TRANSISTOR_STEP_S MODEL_TRACE MODEL_STEP_S STEP_PS\n"                 "       alymeas compare-start TRANSISTOR_TRACE TRANSISTOR_START_S MODEL_TRACE MODEL_START_S ERROR_PS\n"
+                 "       alymeas compare TRANSISTOR_TRACE TRANSISTOR_STEP_S MODEL_TRACE MODEL_STEP_S STEP_PS\n"
+                 "       alymeas compare-start TRANSISTOR_TRACE TRANSISTOR_START_S MODEL_TRACE MODEL_START_S ERROR_PS\n"
                  "       alymeas fit DIR PARAMS\n");
     return 2;
 }
