@@ -17,7 +17,7 @@ model="$root/build/bin/alymodel"
 # Inner nets of the core: the schematic names them xcore.x1.n, the extracted core (flat, with the
 # schematic's ports) xcore.x1_n. A net missing from a flat core would be a new floating node, so
 # every kicked or held net is looked up first.
-inner="vco_a vco_sink_a vco_sink_b pg1_a pg1_sink_a phase xvco_latch.xdetect_a.sense xvco_latch.first xpg1_latch.xdetect_a.sense"
+inner="vco_a vco_b vco_sink_a vco_sink_b pg1_a pg1_sink_a phase xvco_latch.xdetect_a.sense xvco_latch.xdetect_b.sense xvco_latch.set_a xpg1_latch.xdetect_a.sense"
 if grep -qi '^\.subckt ramp_core_latch' "$SIGNOFF_NETLIST"; then
   extracted=0
   rename() { cat; }
@@ -36,13 +36,15 @@ fi
 # whether the kicks and holds reached the extracted core (1) or the schematic (0)
 echo "jitter_core_extracted = $extracted"
 
-# charge kicks, three cycles each, phases stepped by 1/24 of a cycle
+# charge kicks, three cycles each, phases stepped by 1/24 of a cycle over 1.25 cycles
+# The kicks follow the model's cycle, so an oscillator off it by 0.2% (the one-level latch at slow)
+# drifts them by a sixth of a cycle over 24 kicks. 30 kicks cover a cycle for errors up to 0.28%.
 # 1 fC moves a ramp by under 10 mV and its edge by 8 ps; the small sense and latch nets get 2 fC so
 # that their shifts stand well clear of the 0.1 ps timing floor of 200 steps a cycle.
-awk -v per_node=24 -v dir="$dir" '
+awk -v per_node=30 -v step=24 -v dir="$dir" '
   /^\.param/ { for (i = 2; i <= NF; ++i) { split($i, pair, "="); value[pair[1]] = pair[2] } }
   END {
-    n = split("vco_ramp:xcore.vco_a:oscillator:1 vco_sense:xcore.xvco_latch.xdetect_a.sense:oscillator:2 vco_first:xcore.xvco_latch.first:oscillator:2 vco_phase:xcore.phase:oscillator:2 pg_ramp:xcore.pg1_a:phase:1 pg_sense:xcore.xpg1_latch.xdetect_a.sense:phase:2", nodes, " ")
+    n = split("vco_ramp:xcore.vco_a:oscillator:1 vco_sense:xcore.xvco_latch.xdetect_a.sense:oscillator:2 vco_set:xcore.xvco_latch.set_a:oscillator:2 vco_phase:xcore.phase:oscillator:2 pg_ramp:xcore.pg1_a:phase:1 pg_sense:xcore.xpg1_latch.xdetect_a.sense:phase:2", nodes, " ")
     cycle = value["cycle"]; width = 20e-12
     # eight time constants of the sink gate line after en, as in the ramp fit
     settle = 8/(2*3.14159265*9e6*sqrt(value["itune"]/50e-6))
@@ -54,7 +56,7 @@ awk -v per_node=24 -v dir="$dir" '
       charge = part[4]*1e-15
       line = sprintf("ikick_%s 0 %s pwl(0 0", part[1], part[2])
       for (k = 0; k < per_node; ++k) {
-        t = start + 3*slot*cycle + (k + 0.5)/per_node*cycle
+        t = start + 3*slot*cycle + (k + 0.5)/step*cycle
         line = line sprintf(" %.12g 0 %.12g %.6g %.12g 0", t, t + width/2, 2*charge/width, t + width)
         printf "%s %s %.12g %.6g\n", part[1], part[3], t + width/2, charge > (dir "/kicks.txt")
         ++slot

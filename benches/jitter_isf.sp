@@ -1,6 +1,6 @@
 impulse sensitivity of the ramp core from charge kicks, at the lock current
-* Kicks reach the core's inner nets by their flattened names (xcore.vco_a, xcore.xvco_latch.first),
-* which the bench script rewrites to xcore.xvco_latch_first for the extracted core.
+* Kicks reach the core's inner nets by their flattened names (xcore.vco_a, xcore.xvco_latch.set_a),
+* which the bench script rewrites to xcore.xvco_latch_set_a for the extracted core.
 .include cells/ramp_core.spice
 .include jitter_point.spice
 .include jitter_kicks.spice

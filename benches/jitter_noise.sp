@@ -7,7 +7,7 @@ device noise of the jitter sources at the lock point
 .include jitter_point.spice
 
 * Not simulated, with the reason:
-* - latch nets of the oscillator (first, phase): .noise has no bias point for a regenerating latch.
+* - latch nets of the oscillator (set, phase): .noise has no bias point for a regenerating latch.
 *   Their ISF is kicked and printed, under a tenth of the ramp's rms.
 * - detector, divider and clock buffers: each edge is a gate into 5 fF or more. sqrt(kT/C)
 *   over the edge rate gives under 0.1 ps an edge (5 fF, 17 V/ns), so they are left out.
@@ -65,9 +65,9 @@ vhold_sink_a xcore.vco_sink_a 0 {0.7*vdd}
 vhold_sink_b xcore.vco_sink_b 0 {0.7*vdd}
 vhold_phase_sink xcore.pg1_sink_a 0 {0.7*vdd}
 vhold_ramp hold_ramp 0 {0.6*vdd}
-rhold_ramp hold_ramp xcore.vco_a 1g noisy=0
+rhold_ramp hold_ramp xcore.vco_b 1g noisy=0
 vhold_sense hold_sense 0 {vdd/2}
-rhold_sense hold_sense xcore.xvco_latch.xdetect_a.sense 1g noisy=0
+rhold_sense hold_sense xcore.xvco_latch.xdetect_b.sense 1g noisy=0
 
 * noiseless senses, 1 V per A
 bsum sink_sum 0 v = i(vhold_sink_a) + i(vhold_sink_b)

@@ -4,7 +4,6 @@ xdut vdd 0 ref_in phi1 phi2 phi fb up dn vlow vhigh band3 band2 band1 band0 sel5
 * its dynamic latches closed. A running relaxation oscillator and a transparent divider ring have no
 * operating point, and the transient op that ngspice falls back to took over 10 minutes here.
 .ic v(xdut.xcore.phase)=0 v(xdut.xcore.phase_b)={vdd} v(xdut.xcore.vco_a)={vdd} v(xdut.xcore.vco_b)={vdd}
-+ v(xdut.xcore.xvco_latch.first)={vdd} v(xdut.xcore.xvco_latch.first_b)=0
 + v(xdut.xdivider.a)=0 v(xdut.xdivider.b)=0 v(xdut.xdivider.c_bar)={vdd} v(xdut.xdivider.retimed)=0
 * Every ramp starts at vdd, so each threshold's sense node is low and its set output high. Without
 * these the 6 um2 sense pfets left the operating point at fast to the transient op.

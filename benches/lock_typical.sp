@@ -15,10 +15,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* band 2 is the highest band at or below 200 MHz at vdd/2 in the vco bench at typical, as the band
-* search would leave it, and 1.10 V on it gives 200 MHz (the ramp bench settles at 1.097 V)
-.param band_code = 2
-.param vctrl_preset = 1.10
+* band 3 and 0.939 V are the lock point at divide by 4 of the model fitted at typical to the
+* one-level core (alymodel analyse), where the band search leaves the loop
+.param band_code = 3
+.param vctrl_preset = 0.939
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}

@@ -21,6 +21,10 @@ xen_p en en_in vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 
 xdut itune en phi p1 p2 vdd vss ramp_core
 
+* Every run starts from both oscillator ramps at 0 V. With en low that state is forced out at once,
+* and the start-up run below holds en high over it first.
+.ic v(xdut.vco_a)=0 v(xdut.vco_b)=0
+
 * phi load, divider clock input and wiring
 xphi_n phi_load phi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphi_p phi_load phi vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -187,6 +191,29 @@ let spacing = spacing*100
 echo "gap_ps = $&gap"
 echo "edge_spacing_pct = $&spacing"
 echo "idd_ua = $&idd"
+
+* start-up from both ramps at 0 v with en high, then en low for 2 ns from 10 ns
+* phi rising edges counted over 20 ns from 5 ns after en returns
+let drive = 200e-6
+alter ireplica dc = $&drive
+op
+let drive = 200e-6 + v(replica)/100e3
+alter iset dc = $&drive
+let supply = v(vdd)
+alter @ven[pulse] = [ 0 $&supply 10n 80p 80p 2n 1 ]
+let step = 1/($f_200*1e6)/100
+tran $&step 37n 0 $&step
+if v(xdut.vco_a)[0] > 0.1 or v(xdut.vco_b)[0] > 0.1
+  echo "start-up run did not start from empty ramps"
+  quit 1
+end
+let vh = v(vdd)[0]/2
+let high = v(phi) gt vh
+let points = length(high)
+let rising = (high[1,points-1] - high[0,points-2]) gt 0.5
+let window = time[1,points-1] gt 17n
+let edges = mean(rising*window)*(points - 1)
+echo "startup_edges = $&edges"
 
 rusage totcputime
 .endc

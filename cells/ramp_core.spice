@@ -1,8 +1,8 @@
 .subckt ramp_core itune en phi p1 p2 vdd vss
 
 * enable
-* en low forces the latches but leaves the sinks biased, so the core has a DC state and restarts
-* at once. The V-to-I removes itune when its own en is low.
+* en low forces every latch to phase low and leaves the sinks biased, so the core has a DC state
+* and restarts at once. The V-to-I removes itune when its own en is low.
 xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -12,7 +12,7 @@ xmaster2 itune itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd
 
 * vco
 xvco_ramp phase phase_b vco_a vco_b vco_sink_a vco_sink_b vdd vss ramp_core_ramp
-xvco_latch vco_a vco_b en_b phase phase_b en vdd vss ramp_core_latch
+xvco_latch vco_a vco_b phase_b phase en en_b phase phase_b vdd vss ramp_core_latch
 xvco_sink_a1 vco_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 unit, sigma(di/i) near 0.2%
 xvco_sink_a2 vco_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xvco_sink_b1 vco_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -20,7 +20,7 @@ xvco_sink_b2 vco_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 a
 
 * phase generator 1, started by phase
 xpg1_ramp phase phase_b pg1_a pg1_b pg1_sink_a pg1_sink_b vdd vss ramp_core_ramp
-xpg1_latch pg1_a pg1_b en_b p1 p1_b en vdd vss ramp_core_latch
+xpg1_latch pg1_a pg1_b phase_b phase en en_b p1 p1_b vdd vss ramp_core_latch
 xpg1_sink_a1 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 units, ends p1 at 1.5 i
 xpg1_sink_a2 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg1_sink_a3 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -29,7 +29,7 @@ xpg1_sink_b2 pg1_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 a
 
 * phase generator 2, started by phase_b
 xpg2_ramp phase_b phase pg2_a pg2_b pg2_sink_a pg2_sink_b vdd vss ramp_core_ramp
-xpg2_latch pg2_a pg2_b en_b p2 p2_b en vdd vss ramp_core_latch
+xpg2_latch pg2_a pg2_b phase phase_b en en_b p2 p2_b vdd vss ramp_core_latch
 xpg2_sink_a1 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 units, ends p2 at 1.5 i
 xpg2_sink_a2 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg2_sink_a3 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -45,10 +45,15 @@ xdummy_n dummy_out dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xdummy_p dummy_out dummy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdummy_wire dummy vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, logic and port wiring on phi
 
-* wiring
-cw_phase phase vss 5f
-cw_phase_b phase_b vss 5f
-cw_en_b en_b vss 1f
+* wiring, from the compact drawing's extraction (coupling counted on both nets)
+cw_phase phase vss 46f $ spine over three cell columns, switch, reset and pass gates, latch strips
+cw_phase_b phase_b vss 46f $ mirror of phase
+cw_p1 p1 vss 11f $ latch to the cell edge and strips
+cw_p1_b p1_b vss 11f
+cw_p2 p2 vss 11f
+cw_p2_b p2_b vss 11f
+cw_en en vss 30f $ along the spine to three latches' force and hold gates
+cw_en_b en_b vss 33f
 
 .ends ramp_core
 
@@ -70,62 +75,57 @@ xswitch_b ramp_b phase_b sink_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 a
 xpass_a vdd phase_b sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the idle sink saturated
 xpass_b vdd phase sink_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-cw_ramp_a ramp_a vss 3f
-cw_ramp_b ramp_b vss 3f
-cw_sink_a sink_a vss 2f
-cw_sink_b sink_b vss 2f
+* wiring, from the compact drawing's extraction less the 5 fF of MIM edge that Magic adds on the ramp
+cw_ramp_a ramp_a vss 12f $ plate to the sense gates beside it, beyond the capacitor
+cw_ramp_b ramp_b vss 12f
+cw_sink_a sink_a vss 32f $ joins up to three 16 um sink units on the common centroid
+cw_sink_b sink_b vss 32f
 
 .ends ramp_core_ramp
 
-.subckt ramp_core_latch ramp_a ramp_b en_b phase phase_b en vdd vss
+.subckt ramp_core_latch ramp_a ramp_b clear_a clear_b en en_b phase phase_b vdd vss
 
 * ramp thresholds
-xdetect_a ramp_a en_b set_a vdd vss ramp_core_threshold
-xdetect_b ramp_b vss set_b vdd vss ramp_core_threshold
+* en low pulls set_a low and holds set_b high, which parks the latch with phase low. Both sides
+* carry both force stacks so that they load and switch alike.
+xdetect_a ramp_a clear_a en_b vdd set_a vdd vss ramp_core_threshold
+xdetect_b ramp_b clear_b vss en set_b vdd vss ramp_core_threshold
 
-* input latch
-xfirst first set_a first_b vdd vss ramp_core_nand_input
-xfirst_b first_b set_b first vdd vss ramp_core_nand_input
+* one latch level, drives three ramp cells
+* With en high, both ramps at 0 V is a stable state (both set inputs low, both phases high), which
+* only en low leaves.
+xphase_b phase_b set_a phase vdd vss ramp_core_nand
+xphase phase set_b phase_b vdd vss ramp_core_nand
 
-* output latch, drives three ramp cells
-xphase_b phase_b first_b phase en vdd vss ramp_core_nand_output
-xphase phase first phase_b vdd vdd vss ramp_core_nand_output
-
-cw_set_a set_a vss 1f
-cw_set_b set_b vss 1f
-cw_first first vss 2f
-cw_first_b first_b vss 2f
+* wiring, from the compact drawing's extraction
+cw_set_a set_a vss 12f $ threshold to the latch beside it
+cw_set_b set_b vss 12f
 
 .ends ramp_core_latch
 
-* force is en_b on one side and vss on the other, so both sides load alike
-.subckt ramp_core_threshold ramp force set vdd vss
+* clear is high while the ramp resets. force high pulls set low, hold low pulls set high.
+.subckt ramp_core_threshold ramp clear force hold set vdd vss
 xsense_p sense ramp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 6 um2 for a threshold sigma near 2 mV, two fingers share the drain on sense
-xsense_n sense ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, weak side, still clears sense within the ramp reset
-xset_n set sense vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ falling edge sets the latch
-xforce_n set force vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ forcing only
-xset_p set sense middle vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rises during the reset, not timed
-xforce_p middle force vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_sense sense vss 1f
+xsense_n sense ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, weak side
+xclear_n sense clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the set pulse before the other ramp can cross
+xset_n set sense stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ falling edge sets the latch
+xhold_n stack hold vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xforce_n set force vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_p set sense middle vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold_p set hold middle vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xforce_p middle force vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_sense sense vss 14f $ shared drain, set gates and clear, from the drawing
+cw_middle middle vss 6f
+cw_stack stack vss 6f
 .ends ramp_core_threshold
 
 * feedback sits at the top of the stack because it always switches last
-.subckt ramp_core_nand_input out in feedback vdd vss
-xfeedback_n out feedback middle vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2-stack into latch 2, about 45 fF
-xin_n middle in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ leading edge of every switch-over
-xfeedback_p out feedback vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only
-.ends ramp_core_nand_input
-
-* the third input is en on one side and vdd on the other, so both sides load alike
-.subckt ramp_core_nand_output out in feedback third vdd vss
-xfeedback_n out feedback mid_top vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ falling edge ends a phase, sets the gap
-xin_n mid_top in mid_bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xthird_n mid_bottom third vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ starts the next ramp into about 60 fF
+.subckt ramp_core_nand out in feedback vdd vss
+xfeedback_n out feedback middle vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_n middle in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ starts the next ramp into about 100 fF
 xfeedback_p out feedback vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xthird_p out third vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ forcing only
-.ends ramp_core_nand_output
+.ends ramp_core_nand
 
 .subckt ramp_core_buffer in out vdd vss
 xfirst_n middle in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,10 +9,13 @@ array set size {
     pass              {nfet 2 0.15 1}
     sense_p           {pfet 24 0.25 4}
     sense_n           {nfet 2 1 1}
-    set_n             {nfet 6 0.15 2}
-    set_p             {pfet 2 0.15 1}
+    clear_n           {nfet 1 0.15 1}
+    set_n             {nfet 8 0.15 4}
+    set_p             {pfet 4 0.15 2}
+    hold_n            {nfet 12 0.15 4}
+    hold_p            {pfet 1 0.15 1}
     force_n           {nfet 1 0.15 1}
-    force_p           {pfet 2 0.15 1}
+    force_p           {pfet 4 0.15 1}
     buffer_first_n    {nfet 1 0.15 1}
     buffer_first_p    {pfet 2 0.15 1}
     buffer_second_n   {nfet 3 0.15 1}
@@ -26,16 +29,10 @@ array set size {
 
 # latch sizes, kept apart so the latch can be redrawn on its own
 array set size {
-    first_in_n        {nfet 10 0.15 2}
-    first_in_p        {pfet 14 0.15 2}
-    first_feedback_n  {nfet 10 0.15 2}
-    first_feedback_p  {pfet 1 0.15 1}
-    phase_third_n     {nfet 8 0.15 2}
-    phase_third_p     {pfet 1 0.15 1}
-    phase_in_n        {nfet 8 0.15 2}
-    phase_in_p        {pfet 16 0.15 2}
-    phase_feedback_n  {nfet 8 0.15 2}
-    phase_feedback_p  {pfet 2 0.15 1}
+    in_n              {nfet 8 0.15 2}
+    in_p              {pfet 16 0.15 2}
+    feedback_n        {nfet 8 0.15 2}
+    feedback_p        {pfet 2 0.15 1}
 }
 
 # ramp row, one half of a cell: {slot device source gate drain}
@@ -46,29 +43,26 @@ set ramp_devices {
     {switch reset   vdd   start       ramp}
     {sense  sense_p vdd   ramp        sense}
     {sense  sense_n vss   ramp        sense}
-    {set    set_n   vss   sense       set}
-    {set    set_p   tmid  sense       set}
-    {force  force_n vss   force       set}
-    {force  force_p vdd   force       tmid}
+    {clear  clear_n vss   start_other sense}
 }
-set ramp_slots {pass switch sense}
-set ramp_slots_after {set force}
+set ramp_slots {pass switch clear sense}
+set ramp_slots_after {}
 
-# latch row above it
+# latch row above it, with the threshold's output stage beside the NAND that set drives
 set latch_devices {
-    {in       phase_in_n       omb   first       omt}
-    {in       phase_in_p       vdd   first       out}
-    {first_in first_in_n       vss   set         imid}
-    {first_in first_in_p       vdd   set         first}
-    {third    phase_third_n    vss   third       omb}
-    {third    phase_third_p    vdd   third       out}
-    {first_fb first_feedback_n imid  first_other first}
-    {first_fb first_feedback_p vdd   first_other first}
-    {fb       phase_feedback_n omt   out_other   out}
-    {fb       phase_feedback_p vdd   out_other   out}
+    {force    force_n    vss   force       set}
+    {force    force_p    vdd   force       tmid}
+    {hold     hold_n     vss   hold        stack}
+    {hold     hold_p     tmid  hold        set}
+    {set      set_n      stack sense       set}
+    {set      set_p      tmid  sense       set}
+    {in       in_n       vss   set         imid}
+    {in       in_p       vdd   set         out}
+    {feedback feedback_n imid  out_other   out}
+    {feedback feedback_p vdd   out_other   out}
 }
-set latch_slots {in first_in third}
-set latch_slots_after {first_fb fb}
+set latch_slots {force hold set}
+set latch_slots_after {in feedback}
 
 # buffer and inverter at each end of the ramp row
 set aux_devices {
@@ -83,11 +77,12 @@ set aux_slots {invert first second}
 
 # channel tracks, bottom up
 # Where an nfet and a pfet of one slot take columns at one x, the nfet's track must lie on its own
-# side of the pfet's, so set sits below tmid in the ramp row and first, out below imid, omb, omt in the latch row.
-set track_order(ramp) {sink ramp vss quiet phase spare vdd space phase_b gap en_b sense set tmid}
-set track_order(latch) {set first vss out vdd out_b first_b en imid omb omt}
-set global_nets(ramp) {vss vdd phase phase_b en_b}
-set global_nets(latch) {vss vdd en}
+# side of the pfet's. The latch row has its nfets on top, so tmid sits below set, set below stack
+# and out, out_b below imid there.
+set track_order(ramp) {sink ramp vss quiet phase spare vdd space phase_b gap en_b en sense set tmid}
+set track_order(latch) {sense vss vdd en_b en tmid set stack out out_b imid}
+set global_nets(ramp) {vss vdd phase phase_b en_b en}
+set global_nets(latch) {vss vdd en_b en}
 
 # floorplan, um
 set margin 0.75
@@ -440,12 +435,16 @@ proc draw_row {row layout devices xref sign roles} {
         foreach entry $devices {
             lassign $entry entry_slot key source gate drain
             if {$entry_slot ne $slot} { continue }
+            lassign $::edge($row:[lindex $::size($key) 0]) edge_y dir rail_net rail_y
             set nets {}
             foreach role [list $source $gate $drain] {
                 set net [dict get $roles $role]
-                lappend nets [list $net [track_of $row $net $role]]
+                if {$role eq $source && $net eq $rail_net} {
+                    lappend nets [list $net {}]
+                } else {
+                    lappend nets [list $net [track_of $row $net $role]]
+                }
             }
-            lassign $::edge($row:[lindex $::size($key) 0]) edge_y dir rail_net rail_y
             device $key [expr {$xref + $sign * $centre}] $sign $edge_y $dir $gate_u $nets $rail_net $rail_y
         }
     }
@@ -465,9 +464,9 @@ proc half {xref sign roles} {
     set sink_x [expr {$xref + $sign * ($cross_u + 1.75)}]
     cross $sink_net $sink_x [sink_track $sink_net] [track_of ramp $sink_net sink]
 
-    set set_net [dict get $roles set]
-    set set_x [expr {$xref + $sign * ($cross_u + 1.25)}]
-    cross $set_net $set_x [track_of ramp $set_net set] [track_of latch $set_net set]
+    set sense_net [dict get $roles sense]
+    set sense_x [expr {$xref + $sign * ($cross_u + 1.25)}]
+    cross $sense_net $sense_x [track_of ramp $sense_net sense] [track_of latch $sense_net sense]
 
     # the oscillator's own outputs go down to the phase tracks of the ramp row
     set out_net [dict get $roles out]
@@ -557,8 +556,6 @@ foreach {cell setting} $cells {
     set x0 [expr {$index * $cell_width}]
     dict set net_role latch:$out out
     dict set net_role latch:$out_b out_b
-    dict set net_role latch:${cell}_first_a first
-    dict set net_role latch:${cell}_first_b first_b
     foreach side {a b} {
         if {($side eq "a") == ($flip > 0)} {
             set xref $x0
@@ -569,14 +566,14 @@ foreach {cell setting} $cells {
         }
         set other [expr {$side eq "a" ? "b" : "a"}]
         if {$side eq "a"} {
-            set roles [list start $start start_other $start_b out $out out_other $out_b force en_b third vdd]
+            set roles [list start $start start_other $start_b out $out_b out_other $out force en_b hold vdd]
         } else {
-            set roles [list start $start_b start_other $start out $out_b out_other $out force vss third en]
+            set roles [list start $start_b start_other $start out $out out_other $out_b force vss hold en]
         }
-        foreach role {ramp sense set tmid imid omt omb sink} {
+        foreach role {sense set tmid stack imid sink} {
             lappend roles $role ${cell}_${role}_$side
         }
-        lappend roles first ${cell}_first_$side first_other ${cell}_first_$other vdd vdd vss vss
+        lappend roles ramp ${cell}_$side vdd vdd vss vss
         half $xref $sign $roles
     }
 }
@@ -585,8 +582,9 @@ foreach {cell setting} $cells {
 set aux_width [aux 0 -1 {vss vss vdd vdd in phase middle phi_middle out phi inv_in en inv_out en_b}]
 aux [expr {3 * $cell_width}] 1 {vss vss vdd vdd in phase_b middle dummy_middle out dummy inv_in dummy inv_out dummy_out}
 
-# en rises to the latch row beside the enable inverter
-cross en 0.0 [track_of ramp en tmid] [track_of latch en en]
+# en and en_b rise to the latch row beside the enable inverter
+cross en -0.25 [track_of ramp en en] [track_of latch en en]
+cross en_b 0.25 [track_of ramp en_b en_b] [track_of latch en_b en_b]
 
 # dummy capacitors at both ends of the capacitor row
 ramp_capacitor [expr {-$half_width / 2.0}] 1 0 vss
@@ -651,7 +649,7 @@ rect metal3 [expr {$dummy_x - 0.3}] [expr {$high + 1.55}] [expr {$dummy_x + 0.3}
 cross dummy $dummy_x [expr {$high + 2.35}] [track_of ramp dummy tmid]
 
 # rails, taps and well
-set left [expr {min(-$aux_width, $line_left)}]
+set left [expr {min(-$aux_width, $line_left, -$half_width / 2.0 - 4.8)}]
 set right [expr {max(3 * $cell_width + $aux_width, $dummy_x + 3.0, $line_right)}]
 set strap_vdd_left [expr {$left - 1.5}]
 set strap_vss_left [expr {$left - 3.0}]
@@ -685,9 +683,10 @@ foreach strap [list $strap_vss_left $strap_vss_right] {
     via2 $strap $y
     rect metal3 [expr {min($strap, $strap + $inward) - 0.2}] [expr {$y - 0.2}] [expr {max($strap, $strap + $inward) + 0.2}] [expr {$y + 0.2}]
     via3 [expr {$strap + $inward}] $y
-    set track [track_of ramp vss vss]
-    via2 $strap $track
-    dict lappend track_x vss:$track $strap
+    foreach track [list [track_of ramp vss vss] [track_of latch vss vss]] {
+        via2 $strap $track
+        dict lappend track_x vss:$track $strap
+    }
     for {set index 0} {$index <= [llength $sink_order]} {incr index} {
         set y [expr {-1.9 - 1.4 * $index + $sink_shift}]
         via2 $strap $y
@@ -739,10 +738,18 @@ proc port_label {name layer x y} {
 port_label vdd metal1 $rail_left $vdd_rail
 port_label vss metal1 $rail_left $vss_rail(ramp)
 port_label itune metal1 $line_left [expr {$sink_bottom - 0.4}]
-foreach {net row role} {en latch en p1 latch out p2 latch out phi ramp tmid} {
+foreach {net row role} {en ramp en p1 latch out p2 latch out phi ramp tmid} {
     set y [track_of $row $net $role]
     set columns [lsort -real [dict get $track_x $net:$y]]
     port_label $net metal3 [lindex $columns 0] $y
+}
+
+# oscillator ramps named, so the bench's initial conditions reach the extracted core
+foreach net {vco_a vco_b} {
+    set y [track_of ramp $net ramp]
+    set columns [lsort -real [dict get $track_x $net:$y]]
+    box values [fmt [lindex $columns 0]]um [fmt $y]um [fmt [lindex $columns 0]]um [fmt $y]um
+    label $net c metal3
 }
 
 # columns of different nets must not meet
