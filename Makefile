@@ -106,13 +106,14 @@ tuning: all
 	  gnuplot -e "run='$(vco_run)/$$corner'; corner='$$corner'" doc/plots/tuning_curves.gp || exit 1; \
 	done
 
-# edge spacing over 100 mismatch seeds at typical, outside CI (about 45 minutes on 8 cores)
+# edge spacing over 100 mismatch seeds at typical on the extracted core, outside CI (about 45 minutes
+# on 8 cores)
 # The exit status of signoff sim also carries the seeds past the row's limit, so the spread is
 # written in any case and the number of seeds read is checked instead.
 seeds_count ?= 100
 seeds_run := build/seeds
 .PHONY: seeds
-seeds: all
+seeds: all layout
 	@mkdir -p $(seeds_run)
 	-$(SIGNOFF) sim $(CONFIG) ramp --corner typical --samples $(seeds_count) --out $(seeds_run)/sim > $(seeds_run)/sim.log 2>&1
 	@awk -F, -v count=$(seeds_count) ' \
@@ -125,7 +126,7 @@ seeds: all
 	    if (bad) { print "seeds: an edge-spacing figure is not a number" > "/dev/stderr"; exit 1 } \
 	    if (n != count || n < 2) { print "seeds: " n + 0 " of " count " edge-spacing figures read" > "/dev/stderr"; exit 1 } \
 	    mean = sum / n; sigma = sqrt((squares - n * mean * mean) / (n - 1)); \
-	    printf "ramp.edge_spacing_pct over %d mismatch seeds at typical (schematic)\n", n; \
+	    printf "ramp.edge_spacing_pct over %d mismatch seeds at typical (extracted layout)\n", n; \
 	    printf "mean %.3f %%\nsigma %.3f %%\nworst %.3f %% (%s)\nover 0.7 %%: %d\nover 1.5 %%: %d\n", \
 	      mean, sigma, worst, where, over_stretch, over_limit }' \
 	  $(seeds_run)/sim/spec/values.csv > $(seeds_run)/edge_spacing.txt || { rm -f $(seeds_run)/edge_spacing.txt; exit 1; }
@@ -175,8 +176,8 @@ $(bin)/logic_bench: tb/logic_bench.cpp $(model_library) $(verilated_stamp) model
 
 # ramp core layout: build/gds/ramp_core.gds from the Magic script, and doc/ramp_core_layout.png,
 # which is generated here by tools/layout_png.py and never edited by hand
-# LVS takes the schematic without its estimated wire loads (cw_*), which the extraction replaces;
-# the schematic benches of signoff/alyramp.toml keep them while the loop still runs the schematic core.
+# LVS takes the schematic without its wire loads (cw_*), which the extraction replaces; every
+# transistor row of signoff/alyramp.toml runs the extracted core (--schematic runs it without loads).
 MAGIC ?= magic
 PDK ?= sky130A
 PYTHON_EXE ?= python3
