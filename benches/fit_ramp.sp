@@ -51,9 +51,9 @@ xp2_p p2_load p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * pump master as the iref_cp load
 xpump_load iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.param steps=100
 .csparam vsup={vdd}
-.csparam steps={steps}
+* as in the lock deck, whose half-periods the model must match
+.options reltol=1e-4
 .csparam current_0={current_0}
 .csparam current_5={current_5}
 .csparam current_10={current_10}
@@ -66,9 +66,12 @@ save v(vdd) v(phi) vtune_meter#branch
 let supply = vsup
 set vh = "$&supply"
 
-* four periods after the start at bands 0, 5, 10 and 15
-* The run and its step follow a cycle guessed long from the band current of fit_dc (current_N, set by
-* benches/fit.sh), 175 fC and 0.45 ns, so every corner gets its edges. The count starts eight time
+* eight periods after the start at bands 0, 5, 10 and 15
+* The run follows a cycle guessed long from the band current of fit_dc (current_N, set by
+* benches/fit.sh), 175 fC and 0.45 ns, so every corner gets its edges. Its step and tolerance are the
+* lock deck's, 20 ps and reltol 1e-4: at fast, band 5 read 0.4% short with a step of a hundredth of a
+* cycle and its periods scattered by 15 ps, 0.16% short with 20 ps, and 0.02% with 20 ps and reltol
+* 1e-4, against steps of 5 and 2.5 ps, which agree within 0.01%. The count starts eight time
 * constants of the sink gate line after en, because starting the core kicks that line up by tens of
 * mV: at slow, band 10 read 0.23% short after 3.5 time constants and moves 0.04% more from 100 to
 * 400 ns.
@@ -85,18 +88,17 @@ foreach band 0 5 10 15
   alter vband3 dc=$&bit3
   let guess = current_$band
   let cycle = 2*(175e-15/guess + 0.45e-9)
-  let step = cycle/steps
   let settle = 8/(2*pi*9e6*sqrt(guess/50e-6))
   let start = settle + 2*cycle
-  let stop = start + 5.5*cycle
+  let stop = start + 9.5*cycle
   set start = "$&start"
-  tran $&step $&stop 0 $&step
+  tran 20p $&stop 0 20p
   let half = v(vdd)[0]/2
   let first_edge = -1
   let final_edge = -1
   let tune_mean = 0
   meas tran first_edge when v(phi)=half rise=1 td=$start
-  meas tran final_edge when v(phi)=half rise=5 td=$start
+  meas tran final_edge when v(phi)=half rise=9 td=$start
   if first_edge < 0 or final_edge < 0 or final_edge <= first_edge
     echo "band $band: phi edges not found"
     quit 1
@@ -106,7 +108,7 @@ foreach band 0 5 10 15
     echo "band $band: no tuning current"
     quit 1
   end
-  let half_period = (final_edge - first_edge)/8
+  let half_period = (final_edge - first_edge)/16
   echo "ramp_current_$band $&tune_mean" >> $measured
   echo "ramp_half_period_$band $&half_period" >> $measured
 end

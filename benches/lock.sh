@@ -49,6 +49,17 @@ vctrl=$(value lock_vctrl_n6_v "$work/coldstart.txt")
 need "$band" "lock band" coldstart.txt
 need "$vctrl" "lock vctrl" coldstart.txt
 
+# The core's inner nets that the deck presets: the schematic names them xdut.xcore.x1.n, the extracted
+# core (flat, with the schematic's ports) xdut.xcore.x1_n.
+if grep -qi '^\.subckt ramp_core_latch' "$SIGNOFF_NETLIST"; then
+  rename() { cat; }
+else
+  rename() { sed -e ':a' -e 's/\(xdut\.xcore\.[a-z0-9_]*\)\.\([a-z0-9_]\)/\1_\2/' -e 'ta'; }
+  for net in $(grep -o 'v(xdut\.xcore\.[a-z0-9_.]*)' benches/lock_dut.spice | sed 's/^v(xdut\.xcore\.//; s/)$//' | tr . _); do
+    grep -qi "[[:space:]]$net\([[:space:]]\|\$\)" "$SIGNOFF_NETLIST" || fail "the extracted ramp core has no net $net"
+  done
+fi
+
 # run FOLDER DUT PREROLL_EDGES INITIAL_ERROR REFERENCE_EDGES: the deck with the corner's models, cells
 # and presets, DUT transistor or settle, and no phase step
 run() {
@@ -61,11 +72,16 @@ run() {
     echo ".include $root/benches/driver.spice"
     echo ".param band_code=$band vctrl_preset=$vctrl"
     echo ".param preroll_edges=$3 initial_error=$4 phase_step=0 step_edge=$(($5 + 1)) reference_edges=$5"
+    # The ten cycles need fb's rate to 0.05%: at fast the core's period read 0.16% short with the
+    # default reltol against a step of 2.5 ps, and two runs of the same preset that differed only in
+    # length started 0.25% apart; reltol 1e-4, as in the ramp fit, gives 0.02% and costs about a
+    # third more time, which the whole loop at typical and slow cannot spare.
+    [ "$plan" = whole ] || echo ".options reltol=1e-4"
     if [ "$2" = settle ]; then
       echo ".include $root/benches/lock_settle.spice"
       echo ".param ramp_charge=${charge_fc}f latch_delay=${latch_ps}p latch_delay_root=${root_ps}p divider_delay=${divider_ps}p"
     else
-      echo ".include $root/benches/lock_dut.spice"
+      rename < "$root/benches/lock_dut.spice"
     fi
     tail -n +2 benches/lock.sp | grep -v -e '^\.include cells/' -e '^\.include benches/'
   } > "$work/$1/lock.sp"
@@ -87,8 +103,23 @@ else
     eval "need \"\$$name\" $name model.params"
   done
   (run settle settle $preroll $start_error $edges) & settle_run=$!
-  # started in lock with 100 ps of error
-  (run transistor transistor $preroll 100p 10) & cycles_run=$!
+  # Ten cycles started in lock with 100 ps of error. A 0.1% offset of fb at their start moves the
+  # error by 200 ps over them and phi1 by the 0.1% that its row allows, and the transistor oscillator
+  # ran 0.26% slow at the model's lock point at fast, so a short transistor run of the same pre-roll
+  # first measures fb's period there and the model's lock point of an oscillator that slow or fast
+  # presets the ten cycles; the settling run keeps the model's preset.
+  (
+    run trim transistor $preroll 100p 6
+    (cd "$work/trim" && "$bin/alymeas" correction lock.dat "$SIGNOFF_VDD" 'v(ref_in)' 'v(fb)' 'i(vsupply)' \
+      "$(value first_reference_s lock.log)" 6 > correction_figures.txt) || fail "alymeas correction failed on $work/trim/lock.dat"
+    trim_period=$(value period_before_ps "$work/trim/correction_figures.txt")
+    need "$trim_period" period_before_ps "$work/trim/correction_figures.txt"
+    "$bin/alymodel" retune "$params" --ratio 6 --band "$band" --vctrl "$vctrl" --fb-period-ps "$trim_period" \
+      > "$work/trim/retune.txt" || fail "the model's retune failed"
+    vctrl=$(value retuned_vctrl_v "$work/trim/retune.txt")
+    need "$vctrl" retuned_vctrl_v "$work/trim/retune.txt"
+    run transistor transistor $preroll 100p 10
+  ) & cycles_run=$!
   failed=0
   wait "$settle_run" || failed=1
   wait "$cycles_run" || failed=1
@@ -138,14 +169,16 @@ else
   power=$(value power_mw correction_figures.txt)
   phases_from="$first_cycle"
 
-  # the model from the ten cycles' start error and fb rate
+  # the model from the ten cycles' preset, start error and fb rate
+  cycles_vctrl=$(value retuned_vctrl_v "$work/trim/retune.txt")
+  need "$cycles_vctrl" retuned_vctrl_v "$work/trim/retune.txt"
   cycles_error=$(value initial_error_s lock.log)
   cycles_stop=$(value stop_s lock.log)
   need "$cycles_error" initial_error_s "$cycles/lock.log"
   need "$cycles_stop" stop_s "$cycles/lock.log"
   cycles_error_ps=$(awk -v e="$cycles_error" 'BEGIN { print e * 1e12 }')
   cycles_span_us=$(awk -v a="$first_cycle" -v b="$cycles_stop" 'BEGIN { print (b - a) * 1e6 + 0.1 }')
-  "$bin/alymodel" step "$params" --ratio 6 --band "$band" --vctrl "$vctrl" --initial-error-ps "$cycles_error_ps" \
+  "$bin/alymodel" step "$params" --ratio 6 --band "$band" --vctrl "$cycles_vctrl" --initial-error-ps "$cycles_error_ps" \
     --step-at-us 100 --step-ps 0 --stop-us "$cycles_span_us" --fb-offset-pct "$offset_pct" \
     --trace model_error.txt || fail "the model's run from the ten cycles' start failed"
   model_first=$(head -n 1 model_error.txt | cut -d ' ' -f 1)
@@ -184,6 +217,10 @@ else
 fi
 echo "preset_band = $band"
 echo "preset_vctrl_v = $vctrl"
+if [ "$plan" = two_runs ]; then
+  echo "trim_fb_period_ps = $(value period_before_ps "$work/trim/correction_figures.txt")"
+  echo "cycles_preset_vctrl_v = $cycles_vctrl"
+fi
 if [ "$plan" = whole ]; then
   echo "lock: every figure comes from the whole transistor loop, $edges reference edges after 1 ns of" \
     "start error; spread, static error, power and phi1 over its last 20 cycles, correction over its first" \
@@ -191,7 +228,8 @@ if [ "$plan" = whole ]; then
 else
   echo "lock: spread and static error come from the settling run (oscillator and divider fitted at this" \
     "corner, the rest on transistors, $edges reference edges after 1 ns of start error); power, phi1 and" \
-    "correction from ten reference cycles on transistors, started 100 ps off in lock, with the fb offset" \
+    "correction from ten reference cycles on transistors, started 100 ps off in lock at vctrl retuned from" \
+    "a short transistor run of their pre-roll (trim_fb_period_ps, cycles_preset_vctrl_v), with the fb offset" \
     "they started at as correction_start_offset_pct; model_error_pct is the larger of the model against" \
     "the settling run (model_error_settle_pct) and against the ten cycles, the model started at their" \
     "start error and fb offset (model_error_cycles_pct)" >&2

@@ -230,7 +230,9 @@ One-level latch held back from the release
    what the oscillator gain gives, and the error then grew to 775 and 817 ps, so the ten cycles
    start from a state that the pre-roll has not settled, not from a trimmable offset. The
    schematic, benches and drawing of the one-level latch stay in the history, and the released core
-   is the two-level latch until the comparison is understood.
+   is the two-level latch until the comparison is understood. The cause was found later (model,
+   "Ramp fit read 0.4% short with a step of a hundredth of a cycle", and lock, "Ten transistor cycles
+   started 0.26% slow at fast"), and the one-level latch and its drawing are released.
 
 vtoi
 ----
@@ -417,6 +419,17 @@ Ramp fit read 0.23% short at slow
    between the fit's count, 3.5 time constants of that line after en, and 100 ns, and by 0.04%
    more to 400 ns. The count now starts eight time constants after en.
 
+Ramp fit read 0.4% short with a step of a hundredth of a cycle
+   On the extracted one-level core the lock bench's ten transistor cycles at fast started 0.56%
+   slow at the model's lock point (signoff sim of lock at fast). The ramp fit ran each band with a
+   largest step of a hundredth of the guessed cycle, 37 ps at band 5 at fast, where the loop decks
+   take 20 ps, and read four periods. Its band 5 periods scattered by 15 ps from one to the next and
+   their mean was 0.4% short of a run with a step of 2.5 ps; a run of the fit's deck at band 6 and
+   the lock point gave a half-period 0.43% longer than the model's. The fit now runs with the lock
+   deck's 20 ps and reltol of 1e-4 and reads eight periods: at fast band 5 reads 0.02% short of the
+   2.5 ps run, against 0.16% with the default reltol. A first try with a first step of 10 ps stopped
+   on a time step too small at slow (band 5); the fit takes 20 ps for both.
+
 jitter
 ------
 
@@ -582,6 +595,19 @@ Lock bench of 21 to 24 minutes a corner
    its decks side by side with one ramp deck a band. A trial with signoff sim on this machine, with
    other runs beside it, took 9.6 minutes at fast (fit 2.4), 7.7 at typical and 10.9 at slow,
    where the settling run is the longer of the two, with the fast figures unchanged. The whole transistor loop at typical stays in CI as lock_typical.
+
+Ten transistor cycles started 0.26% slow at fast
+   With the ramp fit at the loop's 20 ps step the ten cycles of the extracted one-level core still
+   started 0.26% slow at the model's lock point, and the model against them read 30.6% (signoff
+   sim of lock at fast); with the default reltol two transistor runs of the same preset, which
+   differed only in length, started 0.02% and 0.26% slow. A transistor run of the pre-roll alone
+   now measures fb's period at the model's preset, the model's oscillator is slowed or sped up to
+   match (alymodel retune) and its lock point presets the ten cycles. With the default reltol that
+   still gave 24.6%, phi1 at 299.48 MHz and a correction of 3.1%, because the ten cycles again
+   started 0.26% slow; with reltol 1e-4 in the ten cycles, their pre-roll and the ramp fit, the
+   ten cycles started 0.037% slow, and the model read 9.7%, phi1 299.78 MHz and the correction
+   14.5% (signoff sim of lock at fast). The whole loop at typical and slow keeps the default reltol,
+   which it needs for time, and prints its starting offset.
 
 Integration
 -----------

@@ -119,14 +119,7 @@ int step_command(const Parameters& p, const std::vector<std::string>& arguments)
   if (options.count("fb-offset-pct")) {
     const double offset = number(options["fb-offset-pct"], "--fb-offset-pct") / 100;
     if (!(std::fabs(offset) < 0.05)) throw std::runtime_error("step: --fb-offset-pct must lie within 5");
-    Loop probe(p);
-    probe.preset(band, vctrl);
-    probe.set_controls(controls);
-    const double fb_period_s = 2 * ratio * p.half_period_s(probe.itune_a());
-    const double scale = 1e-6 / p.reference_mhz / (1 + offset) / fb_period_s;
-    started.ramp_charge_fc *= scale;
-    started.latch_delay_ps *= scale;
-    started.latch_delay_root_ps *= scale;
+    started = with_fb_period(p, ratio, band, vctrl, 1e-6 / p.reference_mhz / (1 + offset));
   }
 
   Loop loop(started);
@@ -158,6 +151,25 @@ int step_command(const Parameters& p, const std::vector<std::string>& arguments)
     trace << edge << ' ' << edge - nearest << '\n';
   }
   if (!trace) throw std::runtime_error("step: cannot write " + options["trace"]);
+  return 0;
+}
+
+// vctrl for lock on a band once fb has been measured at a preset: the model's oscillator is made as
+// slow or fast as the measured one, and its lock point taken
+int retune_command(const Parameters& p, const std::vector<std::string>& arguments) {
+  if (arguments.size() != 8 || arguments[0] != "--ratio" || arguments[2] != "--band" || arguments[4] != "--vctrl" ||
+      arguments[6] != "--fb-period-ps")
+    throw std::runtime_error("retune: expected --ratio N --band B --vctrl V --fb-period-ps P");
+  const double ratio_value = number(arguments[1], "--ratio");
+  const double band_value = number(arguments[3], "--band");
+  if (ratio_value != 4 && ratio_value != 5 && ratio_value != 6) throw std::runtime_error("retune: --ratio must be 4, 5 or 6");
+  if (band_value < 0 || band_value > 15 || band_value != std::floor(band_value)) throw std::runtime_error("retune: --band must be 0 to 15");
+  const unsigned ratio = unsigned(ratio_value), band = unsigned(band_value);
+  const double vctrl = number(arguments[5], "--vctrl");
+  const double period_s = number(arguments[7], "--fb-period-ps") * 1e-12;
+  const double retuned = lock_vctrl(with_fb_period(p, ratio, band, vctrl, period_s), ratio, band);
+  if (!(retuned > 0 && retuned < p.vdd_v)) throw std::runtime_error("retune: no lock point on band " + std::to_string(band));
+  print("retuned_vctrl_v", retuned);
   return 0;
 }
 
@@ -360,7 +372,8 @@ int usage() {
                "       alymodel jitter-point PARAMS\n"
                "       alymodel jitter PARAMS WAVEFORM KICKS NOISE_DIR SPECTRUM\n"
                "       alymodel step PARAMS --ratio N --band B --vctrl V --initial-error-ps E --step-at-us T --step-ps S "
-               "--stop-us T --trace FILE [--fb-offset-pct P]\n";
+               "--stop-us T --trace FILE [--fb-offset-pct P]\n"
+               "       alymodel retune PARAMS --ratio N --band B --vctrl V --fb-period-ps P\n";
   return 2;
 }
 
@@ -375,6 +388,7 @@ int main(int argc, char** argv) {
     if (command == "analyse" && rest.empty()) return analyse_command(parameters);
     if (command == "coldstart" && rest.empty()) return coldstart_command(parameters);
     if (command == "step") return step_command(parameters, rest);
+    if (command == "retune") return retune_command(parameters, rest);
     if (command == "jitter-point" && rest.empty()) return jitter_point_command(parameters);
     if (command == "jitter") return jitter_command(parameters, rest);
     return usage();

@@ -163,6 +163,19 @@ OperatingPoint drifted_lock_point(const Parameters& p, unsigned ratio, unsigned 
   return point_at(p, band, vctrl_v, p.current_for_half_period_a(0.5 / target), target);
 }
 
+Parameters with_fb_period(const Parameters& p, unsigned ratio, unsigned band, double vctrl_v, double fb_period_s) {
+  const double model_period_s = ratio / operating_point(p, band, vctrl_v).frequency_hz;
+  const double scale = fb_period_s / model_period_s;
+  if (!(std::abs(scale - 1) < 0.05))
+    throw std::runtime_error("analysis: an fb period of " + std::to_string(fb_period_s * 1e12) + " ps is not within 5% of the model's " +
+                             std::to_string(model_period_s * 1e12) + " ps");
+  Parameters scaled = p;
+  scaled.ramp_charge_fc *= scale;
+  scaled.latch_delay_ps *= scale;
+  scaled.latch_delay_root_ps *= scale;
+  return scaled;
+}
+
 LoopGain loop_gain(const Parameters& p, unsigned ratio, const OperatingPoint& point) {
   LoopGain gain;
   gain.pump_a = 0.5 * (p.pump_up_share(ratio) + p.pump_down_share(ratio)) * point.itune_a;

@@ -52,5 +52,8 @@ OperatingPoint operating_point(const Parameters&, unsigned band, double vctrl_v)
 // itune stays at the lock current and only the fine gain follows vctrl
 OperatingPoint drifted_lock_point(const Parameters&, unsigned ratio, unsigned band, double vctrl_v);
 LoopGain loop_gain(const Parameters&, unsigned ratio, const OperatingPoint&);
+// the model with its oscillator made as slow or fast as measured: fb has the period fb_period_s at
+// (band, vctrl_v), the ramp charge and both latch delays scaled alike; within 5% of the model's own
+Parameters with_fb_period(const Parameters&, unsigned ratio, unsigned band, double vctrl_v, double fb_period_s);
 
 }  // namespace alyramp

@@ -506,6 +506,35 @@ void step_offset() {
   });
 }
 
+void retune() {
+  run("retune from a measured fb period", [] {
+    const Parameters p = Parameters::read(hand_file);
+    const double lock = lock_vctrl(p, 6, 7);
+    const double gain = operating_point(p, 7, lock).vco_hz_per_v;
+    check("the model's own period keeps the lock point",
+          near(lock_vctrl(with_fb_period(p, 6, 7, lock, 20e-9), 6, 7), lock, 1e-9));
+    // 0.2% slow needs 0.2% more frequency from vctrl, 0.2% fast as much less
+    const double slow = lock_vctrl(with_fb_period(p, 6, 7, lock, 20.04e-9), 6, 7);
+    const double fast = lock_vctrl(with_fb_period(p, 6, 7, lock, 19.96e-9), 6, 7);
+    check("slow fb raises vctrl", near(slow - lock, 0.002 * 300e6 / gain, 0.1 * 0.002 * 300e6 / gain), show(slow - lock, 0.002 * 300e6 / gain));
+    check("fast fb lowers vctrl", near(lock - fast, 0.002 * 300e6 / gain, 0.1 * 0.002 * 300e6 / gain), show(lock - fast, 0.002 * 300e6 / gain));
+    const Parameters scaled = with_fb_period(p, 6, 7, lock, 20.04e-9);
+    check("the slowed model runs at the measured period", near(6 / operating_point(scaled, 7, lock).frequency_hz, 20.04e-9, 1e-15));
+    check("the slowed model locks at the retuned vctrl", near(operating_point(scaled, 7, slow).frequency_hz, 300e6, 1e3));
+    bool refused = false;
+    try {
+      with_fb_period(p, 6, 7, lock, 22e-9);
+    } catch (const std::exception&) {
+      refused = true;
+    }
+    check("a period 10% off is refused", refused);
+    check("retune prints the retuned vctrl", command_status("retune " + hand_file + " --ratio 6 --band 7 --vctrl 0.99 --fb-period-ps 20040") == 0);
+    check("retune with a period that is no number", command_status("retune " + hand_file + " --ratio 6 --band 7 --vctrl 0.99 --fb-period-ps slow") != 0);
+    check("retune without its period", command_status("retune " + hand_file + " --ratio 6 --band 7 --vctrl 0.99") != 0);
+    check("retune at a ratio of 7", command_status("retune " + hand_file + " --ratio 7 --band 7 --vctrl 0.99 --fb-period-ps 20040") != 0);
+  });
+}
+
 // two devices in xvtoi (one with parts), one in xcore and one bench resistor, at 1 kHz and 1 MHz
 std::string noise_raw(double vtoi_a, double vtoi_b, double core, double bench, double total_scale, int points = 2) {
   const std::vector<std::string> names = {"frequency", "inoise_spectrum", "onoise.m.xvtoi.xa.msky130_fd_pr__nfet_01v8",
@@ -764,6 +793,7 @@ int main() {
   phase_noise();
   program();
   step_offset();
+  retune();
   remove_scratch();
   std::cout << passed << " passed, " << failed << " failed\n";
   return failed == 0 ? 0 : 1;
