@@ -95,12 +95,12 @@ lock_run := $(runs).lock_typical/spec/lock_typical/typical
 vco_run := $(runs).vco/spec/vco
 
 # closed loop on transistors at typical, with its figures and the lock-transient plot
-lock: all
+lock: all layout
 	$(SIGNOFF) sim $(CONFIG) lock_typical --corner typical
 	gnuplot -e "run='$(lock_run)'" doc/plots/lock_transient.gp
 
 # tuning curves at the three corners
-tuning: all
+tuning: all layout
 	for corner in typical slow fast; do \
 	  $(SIGNOFF) sim $(CONFIG) vco --corner $$corner && \
 	  gnuplot -e "run='$(vco_run)/$$corner'; corner='$$corner'" doc/plots/tuning_curves.gp || exit 1; \
@@ -137,7 +137,7 @@ seeds: all layout
 # fitted file itself is checked; every run empties the run folder first, so it cannot be stale.
 model_run := $(runs).model/spec/model
 .PHONY: model-params
-model-params: all
+model-params: all layout
 	for corner in typical fast; do \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner > /dev/null; \
 	  test -s $(model_run)/$$corner/model.params || { echo "model-params: no fitted file at $$corner" >&2; exit 1; }; \
@@ -147,12 +147,12 @@ model-params: all
 
 # phase noise by block at slow and 300 MHz, from the jitter estimate of the model bench
 .PHONY: phase-noise
-phase-noise: all
+phase-noise: all layout
 	$(SIGNOFF) sim $(CONFIG) model --corner slow > /dev/null; \
 	test -s $(model_run)/slow/phase_noise.txt || { echo "phase-noise: no spectrum at slow" >&2; exit 1; }
 	gnuplot -e "run='$(model_run)/slow'" doc/plots/phase_noise.gp
 
-signoff: all
+signoff: all layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
