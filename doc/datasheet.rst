@@ -19,8 +19,10 @@ Operation
 The oscillator is a relaxation VCO at the phase rate (F. Rezzi, F. Montecchi and R. Castello, "A
 PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and II.B). Each of
 its two ramp nodes (a 107 fF MIM capacitor and about 30 fF of threshold gate) is reset to vdd by a pfet
-and discharged by the tuning current until a skewed threshold inverter fires, and two cascaded NAND SR
-latches then swap the ramps. A half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept
+and discharged by the tuning current until a skewed threshold inverter fires, and one NAND SR latch
+level, driven straight from the two thresholds, swaps the ramps. Each threshold's sense node is cleared
+while its own ramp resets, so its set pulse ends before the other ramp can cross, and en low pulls one
+set input low and holds the other high, so every latch rests with its phase low. A half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept
 apart from the ramp time. The threshold inverter fires later on a slower ramp, so the loop model fits
 t_d(I) = t_d + t_r (sqrt(100 uA / I) - 1) over bands 0, 5, 10 and 15 at each corner; a single t_d left
 its half-periods up to 0.6% short between the fitted bands.
@@ -1322,25 +1324,25 @@ Jitter
 ------
 
 Integrated jitter at 300 MHz (divide by 6), slow corner (ss, 1.71 V, 125 C), from 10 kHz to 25 MHz
-is estimated at 13.3 ps rms against the specification's 15 ps, and at 14.6 and 12.9 ps with the loop
+is estimated at 13.6 ps rms against the specification's 15 ps, and at 14.8 and 13.1 ps with the loop
 locked at the vlow and vhigh thresholds (lock current kept, fine gain at the threshold, the lock
 point's device noise). ngspice's devices are silent in
 transient, so this is an estimate from simulated sensitivities and device noise, not a measured
 random jitter. It is printed by the model bench at the slow corner only, where the row is set.
-The figures below are from signoff sim of the model bench at slow on commit 0fe847b (schematic), after
-the filter's resistors were counted once; doc/phase_noise.png was drawn by ``make phase-noise``
-before that change, with 1.83 ps for the filter.
+The figures below are from the model bench at slow in the CI run of commit f486474 on a clean clone
+(schematic, one-level latch); doc/phase_noise.png was drawn by ``make phase-noise`` on the two-level
+core and has not been redrawn.
 
 ======================================  ==============  =====================================
 block                                   jitter (ps)     path to the output
 ======================================  ==============  =====================================
-ramp core (sinks, master, thresholds)   12.06           inside the loop, high-pass
-V-to-I (reference, DAC, mirror, fine)   5.19            inside the loop, high-pass
-filter resistors (R1, R3)               1.28            at vctrl, inside the loop, high-pass
-pump (both switches, replica servo)     1.54            at the detector, low-pass
-bias (nbias, vmid)                      0.32            both, by where it enters
-phase cells (pg1 sinks and threshold)   0.29            unfiltered
-total, root sum of squares              13.28
+ramp core (sinks, master, thresholds)   12.28           inside the loop, high-pass
+V-to-I (reference, DAC, mirror, fine)   5.35            inside the loop, high-pass
+filter resistors (R1, R3), once         1.33            at vctrl, inside the loop, high-pass
+pump (both switches, replica servo)     1.55            at the detector, low-pass
+bias (nbias, vmid)                      0.33            both, by where it enters
+phase cells (pg1 sinks and threshold)   0.32            unfiltered
+total, root sum of squares              13.55
 ======================================  ==============  =====================================
 
 Phase noise is -99.2 dBc/Hz at 1 MHz. doc/phase_noise.png shows it by block
@@ -1355,19 +1357,19 @@ How it is made
 
 The impulse sensitivity (ISF) of each noisy net of the ramp core comes from one transient
 (benches/jitter_isf.sp, trap, 200 steps a cycle) of the core at the lock current of the fitted
-model. 24 charge kicks of 1 fC (ramps) or 2 fC (sense and latch nets) are placed on each net, one
-every three cycles, stepping by 1/24 of a cycle. The edge shift after each kick, against the local
+model. 30 charge kicks of 1 fC (ramps) or 2 fC (sense and latch nets) are placed on each net, one
+every three cycles, stepping by 1/24 of a cycle over 1.25 cycles. The edge shift after each kick, against the local
 period of the clean cycles around it, gives the ISF in s/C.
 
 ==================================  ===========  ============  ===========
 net                                 path         mean (ps/fC)  rms (ps/fC)
 ==================================  ===========  ============  ===========
-oscillator ramp (vco_a)             accumulates  3.72          5.24
-oscillator threshold output         accumulates  -0.86         1.86
-oscillator input latch (first)      accumulates  0.04          0.19
-oscillator output latch (phase)     accumulates  0.07          0.36
-phase cell ramp (pg1_a)             edge only    1.56          2.59
-phase cell threshold output         edge only    -0.47         1.19
+oscillator ramp (vco_a)             accumulates  3.94          5.42
+oscillator threshold output         accumulates  -0.82         1.72
+oscillator set input (set_a)        accumulates  0.04          0.26
+oscillator latch output (phase)     accumulates  0.16          0.66
+phase cell ramp (pg1_a)             edge only    1.69          2.84
+phase cell threshold output         edge only    -0.49         1.23
 ==================================  ===========  ============  ===========
 
 The noise of each source comes from .noise (benches/jitter_noise.sp, default solver) at the lock
@@ -1499,27 +1501,25 @@ Layout
 
 The ramp core is drawn by a Magic Tcl script (layout/ramp_core.tcl, make layout), in which the kit's
 device procedures draw the transistors and MIM capacitors and the script places and wires them. The
-three cells (phase generator 1, oscillator, phase generator 2) stand side by side at a 28.2 um pitch,
+three cells (phase generator 1, oscillator, phase generator 2) stand side by side at a 31.2 um pitch,
 phase generator 2 mirrored and the two halves of each cell mirrored. Each half has a ramp row (pass,
-switch, reset, sense, set and force devices) and a latch row above it (the NAND latches), so every
-latch sits beside its own ramp. Fingers are joined by a poly bar and share their drains. The six ramp
-capacitors stand in one row below, with dummies at both ends, and the 16 sink units and the diode
-master in one row with dummies at both ends and in the centre, every cell's group centred on the
-row's middle unit. doc/ramp_core_layout.png is drawn from the GDS by tools/layout_png.py.
+switch, clear and sense devices) and a latch row above it (force, hold and set devices, then the
+NAND), so every latch sits beside its own ramp. Fingers are joined by a poly bar and share their
+drains. The six ramp capacitors stand in one row below, with dummies at both ends, and the 16 sink
+units and the diode master in one row with dummies at both ends and in the centre, every cell's
+group centred on the row's middle unit. doc/ramp_core_layout.png is drawn from the GDS by
+tools/layout_png.py.
 
 signoff/ramp_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck and Magic's
 full rules), an LVS match against cells/ramp_core.spice without its estimated wire loads, and the
 ramp_core bench's rows on the extracted netlist (capacitance only) at every corner. Its layout fault
-routes one oscillator ramp node along the whole row on a spare metal3 track, which DRC and LVS pass
-and the edge spacing catches at every corner (2.46 to 3.05%).
+routes the oscillator ramp vco_a along the whole row on a spare metal3 track, which DRC and LVS pass
+and the edge spacing catches at every corner (3.17, 2.78 and 3.45% in a signoff run of the
+configuration).
 
-The drawing carries 1037 fF of wiring in 11,578 um2: 43.6 and 44.9 fF on phase and phase_b, 16.5 fF
-on each ramp node (about 5 fF of it Magic's count of each MIM capacitor's edge capacitance, which the
-kit model already holds), 30 to 33 fF on each sink node, 14 to 16 fF on first, 12 to 13 fF on set,
-10 fF on sense and 13 fF on p1 and p2. With the two-level latch that is too slow at slow, so the
-loop's transistor rows still simulate the schematic core. Figures from signoff run of
-signoff/ramp_core.toml on the drawing of commit d570293 (extracted) and signoff sim of the ramp_core
-bench (schematic):
+Extracted figures from the CI run of commit f486474 on a clean clone (SIGNOFF PASS), on the same
+drawing; the schematic's come from signoff sim of the ramp_core bench with the floorplan wire loads
+that the schematic carried before it took the drawing's, and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -1529,30 +1529,42 @@ bench (schematic):
      - slow
      - fast
    * - latch delay, extracted / schematic (ps)
-     - 388 / 317
-     - 681 / 391
-     - 302 / 245
+     - 296 / 254
+     - 329 / 276
+     - 236 / 198
    * - current for 300 MHz, extracted / schematic (uA)
-     - 152 / 129
-     - 150 / 127
-     - 147 / 123
-   * - current for 200 MHz, extracted (uA)
-     - 92
-     - 88
-     - 91
+     - 142 / 131
+     - 136 / 126
+     - 139 / 127
+   * - current for 200 MHz, extracted / schematic (uA)
+     - 88 / 82
+     - 83 / 77
+     - 87 / 81
    * - gap before the buffers, extracted / schematic (ps)
-     - 312 / 355
-     - 62 / 294
-     - 376 / 410
+     - 378 / 395
+     - 340 / 361
+     - 415 / 430
+   * - start-up edges in 20 ns from both ramps at 0 V, extracted / schematic
+     - 8 / 9
+     - 9 / 9
+     - 8 / 8
    * - edge spacing, extracted / schematic (%)
-     - 0.137 / 0.086
-     - 0.067 / 0.003
-     - 0.144 / 0.004
+     - 0.114 / 0.075
+     - 0.106 / 0.020
+     - 0.021 / 0.005
+
+The drawing carries 1027 fF of wiring. The extracted timing nets are 46 fF on phase and on phase_b,
+17 fF on each ramp node, 31 to 33 fF on each sink node, 11 to 12 fF on set, 14 to 15 fF on sense,
+11 fF on p1 and p2, and 30 and 33 fF on en and en_b. Magic counts each MIM capacitor's edge
+capacitance on top of the kit model's own, so about 5 fF of each ramp's figure is counted twice.
+The phase spine runs about 100 um across the three cells, so phase and phase_b carry more than the
+floorplan's 20 fF. The schematic now carries these extracted loads (less the MIM edge on the ramps),
+and every transistor row of signoff/alyramp.toml simulates the extracted core.
 
 Area
 ----
 
-The drawn ramp core takes 11,578 um2 (ramp_core.area_um2, signoff run of signoff/ramp_core.toml). The
+The drawn ramp core takes 12,260 um2 (ramp_core.area_um2, CI run of commit f486474). The
 rest of the IP is not drawn. The kit passives as sized in the schematics take about 17,500 um2: the
 loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and buffer capacitors
 1,800 um2, and the V-to-I's capacitor and resistors about 1,000 um2.
@@ -1591,9 +1603,14 @@ At typical and slow this is the whole transistor loop. At fast the whole loop ha
 same plan, in which the oscillator and divider are the model's (each half-period C dV / I + t_d(I) at
 the current of the core's own master diode, whose gate line keeps the 14 sink gates, and fb one
 divider delay late) and the detector, pump, filter, V-to-I and bias are transistors
-(benches/lock_settle.spice), and ten reference cycles of the whole loop on transistors started at the
-model's lock point with 100 ps of start error. There the model is compared with both runs, started
-for the ten cycles at their measured fb offset, and model_error is the larger of the two.
+(benches/lock_settle.spice), and ten reference cycles of the whole loop on transistors with 100 ps of
+start error. The ten cycles need fb's rate to about 0.05% (a 0.1% offset moves their error by 200 ps
+and phi1 by the 0.1% its row allows), so a transistor run of their pre-roll first measures fb's period
+at the model's preset, and the lock point of the model with its oscillator made that slow or fast
+(alymodel retune) presets them; the ten cycles and that run use reltol 1e-4, as the ramp fit does,
+since the default read the core's period 0.16% short at fast. The settling run keeps the model's
+preset. There the model is compared with both runs, started for the ten cycles at their preset and
+measured fb offset, and model_error is the larger of the two.
 
 .. list-table::
    :header-rows: 1
@@ -1656,7 +1673,9 @@ typed into benches/pfdcp.sh. That table must follow the vco bench when the oscil
 The plots are drawn by the gnuplot scripts in doc/plots. doc/lock_transient.png (phase error at the
 detector and vctrl of lock_typical) comes from the CI run of commit 03138b2.
 doc/tuning_curves_typical.png, _slow.png and _fast.png come from signoff sim runs of the vco bench at
-each corner on the present ramp core (schematic).
+each corner on an earlier schematic core and have not been redrawn on the extracted core; the vco
+bench's rows in the results table are the extracted core's. doc/phase_noise.png was drawn by ``make
+phase-noise`` on the extracted core (model bench at slow, commit 5d1e0c2 and its parent's circuits).
 
 Open items
 ----------

@@ -250,9 +250,10 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        premise held only in part. A pass device of w = 4, l = 0.3 gave 1.00% on that seed but
        412 ps of latch delay at slow, so it was not taken. The one-level latch (see G6) gave an
        RMS of 0.55% and a worst of 1.14% over the 20 seeds at typical, and 0.72% and 1.32% at
-       slow (signoff sim, schematic). The sigma is still above the 0.45% budget (H2). Open.
-     - edge_spacing over 20 seeds in CI (ramp bench at typical, schematic, signoff sim with 20
-       samples); make seeds runs 100 seeds outside CI and has not been run at 100 yet
+       slow (signoff sim, schematic). On the extracted core the 20 seeds give an RMS of 0.55% and
+       a worst of 1.09% (signoff sim). The sigma is still above the 0.45% budget (H2). Open.
+     - edge_spacing over 20 seeds in CI and 100 seeds of make seeds, both on the extracted core
+       (CI_F9)
    * - F10
      - At ss, 1.71 V and -40 C the pump servo's and buffer's complementary input pairs, the fine
        converter and the window comparators may lose their tail headroom inside the control
@@ -307,16 +308,18 @@ from signoff sim runs of the named bench unless a CI run is named.
      - The lock bench runs the whole transistor loop at divide by 6 at typical and slow: 8
        pre-roll edges, 1 ns of start error at the detector and 150 reference edges. At fast the
        whole loop had not ended after 41 minutes of CPU, so the two runs serve there.
-     - lock at every corner (two-level core: residual 1.0 and 1.2 ps, static error 20.1 and
-       36.7 ps, settled 74 and 104 cycles after the error, 41.8 and 36.2 minutes wall)
+     - lock at every corner (CI_G1)
    * - G2
      - model_error_pct compared the model with a settling run whose oscillator and divider were
        the model's own, so it tested only the detector, pump, filter and V-to-I.
      - serious
      - The model is compared with the whole transistor loop's response to the same start error
-       at typical and slow. At fast it is also started at the ten transistor cycles' measured fb
-       offset and compared with them.
-     - model_agreement (two-level core: 5.6, 10.2 and 8.1%, ten cycles at fast 4.6%)
+       at typical and slow. At fast it is also started at the ten transistor cycles' preset and
+       measured fb offset and compared with them. The ramp fit runs at the loop decks' 20 ps step
+       with reltol 1e-4, and the ten cycles are preset at the model's lock point for the fb period
+       that a transistor run of their pre-roll measures (alymodel retune), because the one-level
+       core's ten cycles started 0.56% and then 0.26% slow at the model's own lock point.
+     - model_agreement (CI_G2)
    * - G3
      - The 20 cycles judged lay 55 to 75 cycles after the step, where the loop's slow tail still
        moved 0.4 to 0.8 ps a cycle.
@@ -331,12 +334,13 @@ from signoff sim runs of the named bench unless a CI run is named.
        own strips. With floorplan loads the two-level latch gave 466 ps at slow and a gap of
        248 ps.
      - serious
-     - Loads from a floorplan estimate on every timing net (20 fF on phase and phase_b, 10 beyond
-       each ramp capacitor, 15 on each sink, 5 on set, 6 on sense, 9 on p1 and p2, 10 on en and
-       en_b), with the one-level latch of G6. The compact drawings carry more (44 to 46 fF on
-       phase). Not in this release, see G6; the released schematic keeps its former loads. Open.
-     - ramp_core at every corner on the one-level core (254, 276 and 198 ps; gap 395, 361 and
-       430 ps)
+     - The one-level latch of G6 was sized on floorplan loads (20 fF on phase and phase_b, 10
+       beyond each ramp capacitor, 15 on each sink, 5 on set, 6 on sense, 9 on p1 and p2, 10 on en
+       and en_b): 254, 276 and 198 ps, gap 395, 361 and 430 ps. The schematic now carries the loads
+       that its compact drawing extracts (46 fF on phase and phase_b, 12 beyond each ramp
+       capacitor, 32 on each sink, 12 on set, 14 on sense, 11 on p1 and p2, 30 and 33 on en and
+       en_b), and every transistor row of the loop simulates the extraction itself.
+     - ramp_core on the extracted core at every corner (CI_G4)
    * - G5
      - signoff/ramp_core.toml judged the drawn core on edge spacing alone and passed a core whose
        phases overlapped by 65 ps at slow.
@@ -350,15 +354,12 @@ from signoff sim runs of the named bench unless a CI run is named.
        gave 681 ps.
      - serious
      - A drawing of three mirrored cells with folded fingers, each latch above its ramp and the
-       sinks on one centroid (11578 um2, 1037 fF), which is released with the two-level latch.
-       One NAND latch level driven straight from the thresholds, each sense node cleared at its
-       own ramp's reset and en forcing both set inputs, drawn the same way (12260 um2, 1027 fF),
-       met every row of the drawn core's configuration in the CI run of commit f486474 (296, 329
-       and 236 ps, gap 378, 340 and 415 ps, 300 MHz at 142, 136 and 139 uA), but in the same run
-       the model differed from the whole loop's ten transistor cycles at fast by 38%, so it is not
-       in this release. Open.
-     - signoff/ramp_core.toml (released drawing: 388, 681 and 302 ps, gap 62 ps at slow, on
-       signoff/pending)
+       sinks on one centroid. With the two-level latch it still gave 681 ps at slow (11578 um2,
+       1037 fF). One NAND latch level driven straight from the thresholds, each sense node cleared
+       at its own ramp's reset and en forcing both set inputs, drawn the same way (12260 um2,
+       1027 fF), is the released core. Its release waited on the model's agreement with the ten
+       transistor cycles at fast (38% in the CI run of commit f486474), mended under G2.
+     - signoff/ramp_core.toml (CI_G6)
    * - G7 to G10
      - Logic: a reference stop during calibration, hold_gates written while unlocked, the unused
        lost-lock mask and ORed detector inputs; the stock flow's front end and phi's slack.
@@ -387,15 +388,18 @@ Review of the changed plan
        the IP's, and the ramp bench starts each search from the fit without mismatch (176 to
        134 s a seed, 3.9, 3.6 and 7.5 to 1.9, 2.6 and 5.4 minutes a corner). The lock bench keeps
        84 minutes, twice its longest corner on a loaded machine, which is above the 60-minute aim
-       of the whole run.
-     - the clean-clone .ci/run's wall time (README)
+       of the whole run. The whole loop at typical took 36 minutes in signoff sim on the extracted
+       core on a loaded machine, over the 30 minutes a whole-loop corner is planned for. Open for
+       that corner.
+     - the clean-clone .ci/run's wall time (CI_H1)
    * - H2
      - The 20 seeds gave an RMS of 0.54% against the plan's sigma of at most 0.45%.
      - serious (margin)
      - Larger sink and master units (24/6) gave no better RMS over six seeds (0.50 against
-       0.44%), and the pass device that would help loads phase. Open.
-     - edge_spacing over 20 seeds in CI (1.355% worst on the released core; one-level core RMS
-       0.55%, worst 1.14%)
+       0.44%), and the pass device that would help loads phase. Not mended: a longer sink channel
+       (which halves its current mismatch for the same current) and a larger sense nfet need a new
+       drawing of the sink row and the ramp rows, which this release does not have. Open.
+     - edge_spacing over 20 seeds in CI and 100 seeds of make seeds, on the extracted core (CI_H2)
    * - H3
      - Manual band 15 at divide by 4 at slow, then manual = 0, leaves the loop in PULL with no
        flag.
@@ -407,13 +411,11 @@ Review of the changed plan
        pass at slow.
      - moderate
      - Clocked by the ramp core at band 15 and vdd - 0.5 V.
-     - divider_fast_clock rows (452, 380 and 579 MHz on the released core, 392 MHz at slow and
-       582 MHz at fast on the one-level core)
+     - divider_fast_clock rows (CI_H4)
    * - H5
      - A single NAND latch level has a stable dead state with en high (both ramps at 0 V, both
        phases high).
      - moderate
-     - In the one-level latch, en low pulls set_a low and holds set_b high, which leaves the dead
-       state. The released two-level latch has no such state.
-     - a start-up case from both oscillator ramps at 0 V in the ramp_core bench of the one-level
-       core (9, 9 and 8 edges in 20 ns); not in this release
+     - En low pulls set_a low and holds set_b high, which leaves the dead state.
+     - ramp_core_startup, a start-up case from both oscillator ramps at 0 V, at every corner on the
+       extracted core (CI_H5)

@@ -2,7 +2,7 @@
 # reads phase_noise.txt from the model bench's jitter estimate at slow
 set terminal pngcairo size 760,520 font "sans,10" noenhanced
 set output "doc/phase_noise.png"
-set title "phase noise by block at 300 MHz (divide by 6), slow corner\nmodel estimate from ISF kicks and .noise on the schematic, model bench"
+set title "phase noise by block at 300 MHz (divide by 6), slow corner\nmodel estimate from ISF kicks and .noise, ramp core extracted, model bench"
 set grid
 set logscale x
 set format x "%.0s%c"
