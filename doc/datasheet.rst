@@ -1675,7 +1675,7 @@ detector and vctrl of lock_typical) comes from the CI run of commit 03138b2.
 doc/tuning_curves_typical.png, _slow.png and _fast.png come from signoff sim runs of the vco bench at
 each corner on an earlier schematic core and have not been redrawn on the extracted core; the vco
 bench's rows in the results table are the extracted core's. doc/phase_noise.png was drawn by ``make
-phase-noise`` on the extracted core (model bench at slow, commit 5d1e0c2 and its parent's circuits).
+phase-noise`` on the extracted core (model bench at slow on commit 5f091dc).
 
 Open items
 ----------
