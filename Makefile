@@ -106,8 +106,8 @@ tuning: all layout
 	  gnuplot -e "run='$(vco_run)/$$corner'; corner='$$corner'" doc/plots/tuning_curves.gp || exit 1; \
 	done
 
-# edge spacing over 100 mismatch seeds at typical on the extracted core, outside CI (about 45 minutes
-# on 8 cores)
+# edge spacing over 100 mismatch seeds at typical on the extracted core, outside CI (92 minutes with
+# five workers on a shared machine)
 # The exit status of signoff sim also carries the seeds past the row's limit, so the spread is
 # written in any case and the number of seeds read is checked instead.
 seeds_count ?= 100

@@ -15,10 +15,11 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* band 3 and 0.939 V are the lock point at divide by 4 of the model fitted at typical to the
-* one-level core (alymodel analyse), where the band search leaves the loop
+* band 3 and 1.076 V are the lock point at divide by 4 of the model fitted at typical to the
+* extracted one-level core (alymodel analyse tests/cases/model_typical.params), where the band search
+* leaves the loop
 .param band_code = 3
-.param vctrl_preset = 0.939
+.param vctrl_preset = 1.076
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}

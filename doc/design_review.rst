@@ -252,8 +252,9 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        RMS of 0.55% and a worst of 1.14% over the 20 seeds at typical, and 0.72% and 1.32% at
        slow (signoff sim, schematic). On the extracted core the 20 seeds give an RMS of 0.55% and
        a worst of 1.09% (signoff sim). The sigma is still above the 0.45% budget (H2). Open.
-     - edge_spacing over 20 seeds in CI and 100 seeds of make seeds, both on the extracted core
-       (CI_F9)
+     - edge_spacing over 20 seeds in CI (RMS 0.552%, worst 1.087%, CI run of commit 9f31521) and 100 seeds with the command of make
+       seeds (RMS 0.570%, standard deviation 0.307%, worst 1.451%, 22 over 0.7% and none over
+       1.5%), both on the extracted core
    * - F10
      - At ss, 1.71 V and -40 C the pump servo's and buffer's complementary input pairs, the fine
        converter and the window comparators may lose their tail headroom inside the control
@@ -308,7 +309,7 @@ from signoff sim runs of the named bench unless a CI run is named.
      - The lock bench runs the whole transistor loop at divide by 6 at typical and slow: 8
        pre-roll edges, 1 ns of start error at the detector and 150 reference edges. At fast the
        whole loop had not ended after 41 minutes of CPU, so the two runs serve there.
-     - lock at every corner (CI_G1)
+     - lock at every corner (CI run of commit 9f31521, extracted core: residual 0.028 and 0.67 ps, static error 20.4 and 29.1 ps, settled 70 and 95 cycles after the error, 57.2 and 54.9 minutes wall on a loaded machine)
    * - G2
      - model_error_pct compared the model with a settling run whose oscillator and divider were
        the model's own, so it tested only the detector, pump, filter and V-to-I.
@@ -319,7 +320,7 @@ from signoff sim runs of the named bench unless a CI run is named.
        with reltol 1e-4, and the ten cycles are preset at the model's lock point for the fb period
        that a transistor run of their pre-roll measures (alymodel retune), because the one-level
        core's ten cycles started 0.56% and then 0.26% slow at the model's own lock point.
-     - model_agreement (CI_G2)
+     - model_agreement (CI run of commit 9f31521: 3.5, 6.5 and 9.7%; at fast 3.9% against the settling run and 9.7% against the ten cycles, which started 0.037% slow)
    * - G3
      - The 20 cycles judged lay 55 to 75 cycles after the step, where the loop's slow tail still
        moved 0.4 to 0.8 ps a cycle.
@@ -340,7 +341,7 @@ from signoff sim runs of the named bench unless a CI run is named.
        that its compact drawing extracts (46 fF on phase and phase_b, 12 beyond each ramp
        capacitor, 32 on each sink, 12 on set, 14 on sense, 11 on p1 and p2, 30 and 33 on en and
        en_b), and every transistor row of the loop simulates the extraction itself.
-     - ramp_core on the extracted core at every corner (CI_G4)
+     - ramp_core on the extracted core at every corner (extracted, CI run of commit 9f31521: 296, 329 and 236 ps; gap 378, 340 and 415 ps; 300 MHz at 142, 136 and 139 uA)
    * - G5
      - signoff/ramp_core.toml judged the drawn core on edge spacing alone and passed a core whose
        phases overlapped by 65 ps at slow.
@@ -359,7 +360,7 @@ from signoff sim runs of the named bench unless a CI run is named.
        at its own ramp's reset and en forcing both set inputs, drawn the same way (12260 um2,
        1027 fF), is the released core. Its release waited on the model's agreement with the ten
        transistor cycles at fast (38% in the CI run of commit f486474), mended under G2.
-     - signoff/ramp_core.toml (CI_G6)
+     - signoff/ramp_core.toml (SIGNOFF PASS in the CI run of commit 9f31521; 12260 um2)
    * - G7 to G10
      - Logic: a reference stop during calibration, hold_gates written while unlocked, the unused
        lost-lock mask and ORed detector inputs; the stock flow's front end and phi's slack.
@@ -386,12 +387,12 @@ Review of the changed plan
      - serious
      - The locked limits list the whole-loop rows first, the drawn core's configuration runs beside
        the IP's, and the ramp bench starts each search from the fit without mismatch (176 to
-       134 s a seed, 3.9, 3.6 and 7.5 to 1.9, 2.6 and 5.4 minutes a corner). The lock bench keeps
-       84 minutes, twice its longest corner on a loaded machine, which is above the 60-minute aim
-       of the whole run. The whole loop at typical took 36 minutes in signoff sim on the extracted
-       core on a loaded machine, over the 30 minutes a whole-loop corner is planned for. Open for
-       that corner.
-     - the clean-clone .ci/run's wall time (CI_H1)
+       134 s a seed, 3.9, 3.6 and 7.5 to 1.9, 2.6 and 5.4 minutes a corner). With the extracted core
+       in every transistor row the whole loop took 32 to 36 minutes at typical in signoff sim and
+       57.2 minutes in CI with every bench beside it, over the 30 minutes a whole-loop corner is
+       planned for, and the lock bench's limit is now 116 minutes, twice that. Open: the CI run
+       and the whole-loop corners are over their times.
+     - the clean-clone .ci/run's wall time (CI run of commit 9f31521: 67.4 minutes, over the 60-minute limit, and exit 1; open)
    * - H2
      - The 20 seeds gave an RMS of 0.54% against the plan's sigma of at most 0.45%.
      - serious (margin)
@@ -399,7 +400,7 @@ Review of the changed plan
        0.44%), and the pass device that would help loads phase. Not mended: a longer sink channel
        (which halves its current mismatch for the same current) and a larger sense nfet need a new
        drawing of the sink row and the ramp rows, which this release does not have. Open.
-     - edge_spacing over 20 seeds in CI and 100 seeds of make seeds, on the extracted core (CI_H2)
+     - edge_spacing over 20 seeds in CI (RMS 0.552%, worst 1.087%, CI run of commit 9f31521) and 100 seeds with the command of make seeds (RMS 0.570%, worst 1.451%, none over 1.5%), on the extracted core
    * - H3
      - Manual band 15 at divide by 4 at slow, then manual = 0, leaves the loop in PULL with no
        flag.
@@ -411,11 +412,11 @@ Review of the changed plan
        pass at slow.
      - moderate
      - Clocked by the ramp core at band 15 and vdd - 0.5 V.
-     - divider_fast_clock rows (CI_H4)
+     - divider_fast_clock rows (CI run of commit 9f31521: clocked at 427, 365 and 532 MHz, every ratio met)
    * - H5
      - A single NAND latch level has a stable dead state with en high (both ramps at 0 V, both
        phases high).
      - moderate
      - En low pulls set_a low and holds set_b high, which leaves the dead state.
      - ramp_core_startup, a start-up case from both oscillator ramps at 0 V, at every corner on the
-       extracted core (CI_H5)
+       extracted core (CI run of commit 9f31521: 8, 9 and 8 edges in 20 ns)

@@ -609,6 +609,20 @@ Ten transistor cycles started 0.26% slow at fast
    14.5% (signoff sim of lock at fast). The whole loop at typical and slow keeps the default reltol,
    which it needs for time, and prints its starting offset.
 
+lock_typical at 490 ps with the schematic core's presets
+   In the CI run of commit 9f31521, the first with the extracted core in the loop, lock_typical gave
+   490 ps of spread: its presets (band 3, 0.939 V) were the lock point of the model fitted to the
+   schematic core on floorplan loads, and the extracted core locks at 1.076 V on that band
+   (alymodel analyse of the parameters fitted at typical on the extracted core). The presets now
+   follow the extracted core.
+
+Lock bench of 57 minutes in CI with the extracted core
+   In the same run the whole loop took 57.2 and 54.9 minutes at typical and slow and the ten cycles'
+   plan 38.9 at fast, with the machine's load near 10 on 8 cores, against 32, 31 and 18 minutes in
+   signoff sim with fewer runs beside it; the run took 67.4 minutes in all, over the 60 allowed, and
+   the vco bench at fast passed its 24-minute limit. The lock bench's limit is now twice its CI time;
+   the CI time is open.
+
 Integration
 -----------
 

@@ -5,7 +5,7 @@ alyramp is a charge-pump PLL clock generator for the double-sampled switched-cap
 4, 5 or 6 and delivers two non-overlapping phases, 180° apart, at 200 to 300 MHz into 1.2 pF each.
 
 The oscillator runs at the phase rate. It is a relaxation VCO whose two ramp capacitors are reset to vdd
-and discharged in turn by the tuning current into NAND SR latches. Two identical ramp cells, triggered
+and discharged in turn by the tuning current into one NAND SR latch level. Two identical ramp cells, triggered
 from opposite oscillator phases, discharge the ramp that ends their phase at 1.5 times the oscillator
 current, which ends each phase early and opens the non-overlap gap (F. Rezzi, F. Montecchi and
 R. Castello, "A PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and
@@ -23,48 +23,50 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-kit resistors and capacitors), from the loop model fitted to it, or from the extracted layout, as the
-last column says, with the run that made it. The figures marked CI dd6791a come from the clean-clone
-CI run of that commit (`.ci/run`, SIGNOFF OPEN on both configurations, every failure on
-signoff/pending), those marked CI 03138b2 from the run of that earlier commit, whose benches have not
-changed their circuits since. The lock bench runs the whole transistor loop at divide by 6 at typical
-and slow (1 ns of start error, 150 reference edges, the 20 cycles judged from cycle 130 and settled
-before it). At fast, where that loop takes over 30 minutes, its spread, static error and model
-agreement come from a settling run whose oscillator and divider are the model's and every other block
-is transistors, and its power, phase rate and correction from ten reference cycles of the whole loop
-on transistors. The jitter is an estimate from simulated impulse sensitivity and device noise, not a
-measured jitter. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and
-capacitors, and ff 1.89 V -40 °C with low ones.
+Every figure below comes from transistor netlists (junction areas, kit resistors and capacitors),
+with the ramp core extracted from its drawing wherever a bench holds it, from the loop model fitted
+to them, or from the extracted layout alone, as the last column says. Figures marked CI 9f31521 come
+from the clean-clone CI run of that commit (`.ci/run`), which exited 1 after 67.4 minutes: its
+lock_typical still had the schematic core's presets (490 ps of spread; the presets were moved after
+it and that bench has not been rerun in CI), and its vco bench at fast passed its 24-minute limit, so
+the vco figures at fast come from signoff sim. signoff/ramp_core.toml gave SIGNOFF PASS in that run.
+The lock bench runs the whole transistor loop at divide by 6 at typical and slow (1 ns of start
+error, 150 reference edges, the 20 cycles judged from cycle 130 and settled before it). At fast, where
+that loop takes over 30 minutes, its spread, static error and model agreement come from a settling
+run whose oscillator and divider are the model's and every other block is transistors, and its
+power, phase rate and correction from ten reference cycles of the whole loop on transistors, preset
+from a transistor run of their pre-roll. The jitter is an estimate from simulated impulse
+sensitivity and device noise, not a measured jitter. The corners are those of the specification: tt
+1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and capacitors, and ff 1.89 V -40 °C with low ones.
 
 | figure | limit | typical | slow | fast | bench, from |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (MHz) | at most 200 | 99.1 | 111.0 | 118.0 | vco, schematic, CI 03138b2 |
-| highest band, highest frequency (MHz) | at least 300 | 452.2 | 380.0 | 579.5 | vco, schematic, CI 03138b2 |
-| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.029 | 0.011 | 0.222 | ramp, schematic, CI dd6791a |
-| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.383 | | | ramp, schematic, CI dd6791a |
-| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 298 | 238 | 345 | ramp, schematic, CI dd6791a |
-| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.30, 2.21, 2.34 | 2.04, 2.10, 2.18 | 2.30, 2.47, 2.48 | model, CI 03138b2 |
-| phase margin, worst ratio (deg) | at least 55 | 64.3 | 64.6 | 63.1 | model, CI 03138b2 |
-| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.58 | 5.68 | 5.54 | model, CI 03138b2 |
-| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 | | 13.3 | | model, estimate from the schematic, CI dd6791a |
-| the same, locked at the vlow and vhigh thresholds (ps rms) | at most 15 | | 14.6, 12.9 | | model, estimate, CI dd6791a |
-| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 1.0 | 1.2 | 0.002 | lock, whole loop (fast: settling run), CI dd6791a |
-| static phase error at divide by 6 (ps) | at most 150 | 20.1 | 36.7 | 12.3 | lock, as above |
-| power at 300 MHz, both phases loaded (mW) | at most 10 | 7.81 | | | lock, whole loop, CI dd6791a |
-| model against the loop after a 1 ns start error (%) | at most 20 | 5.6 | 10.2 | 8.1 | lock, whole loop (fast: both runs), CI dd6791a |
-| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 24.4 | | | lock_typical, schematic, CI dd6791a |
-| reference spur (dBc) | at most -35 (stretch) | -82.3 | -84.5 | -76.3 | pfdcp, schematic and vco gain, CI 03138b2 |
-| drawn ramp core: latch delay (ps) | at most 350 | 388 | 681 | 302 | ramp_core, extracted layout, CI dd6791a |
-| drawn ramp core: gap before the buffers (ps) | at least 250 | 312 | 62 | 376 | ramp_core, extracted layout, CI dd6791a |
+| lowest band, lowest frequency (MHz) | at most 200 | 90.1 | 102.9 | 104.5 | vco, transistors, CI 9f31521 (fast: signoff sim) |
+| highest band, highest frequency (MHz) | at least 300 | 426.8 | 365.1 | 531.7 | vco, as above |
+| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.100 | 0.114 | 0.267 | ramp, transistors, CI 9f31521 |
+| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.087 | | | ramp, CI 9f31521 (RMS 0.552%) |
+| the same, worst of 100 seeds (%) | at most 1.5 | 1.451 | | | ramp, make seeds' command (RMS 0.570%) |
+| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 319 | 276 | 353 | ramp, CI 9f31521 |
+| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.32, 2.28, 2.27 | 2.07, 2.18, 2.32 | 2.28, 2.32, 2.39 | model, CI 9f31521 |
+| phase margin, worst ratio (deg) | at least 55 | 64.2 | 64.2 | 63.0 | model, CI 9f31521 |
+| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.52 | 5.28 | 5.52 | model, CI 9f31521 |
+| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 | | 12.6 | | model, estimate, CI 9f31521 |
+| the same, locked at the vlow and vhigh thresholds (ps rms) | at most 15 | | 13.9, 12.3 | | model, estimate, CI 9f31521 |
+| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 0.028 | 0.67 | 0.002 | lock, whole loop (fast: settling run), CI 9f31521 |
+| static phase error at divide by 6 (ps) | at most 150 | 20.4 | 29.1 | 13.2 | lock, as above |
+| power at 300 MHz, both phases loaded (mW) | at most 10 | 8.05 | | | lock, whole loop, CI 9f31521 |
+| model against the loop after a 1 ns start error (%) | at most 20 | 3.5 | 6.5 | 9.7 | lock, whole loop (fast: both runs), CI 9f31521 |
+| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | LT_FIG | | | lock_typical, LT_SRC |
+| reference spur (dBc) | at most -35 (stretch) | -82.3 | -84.5 | -76.3 | pfdcp, transistors and vco gain, CI 9f31521 (gain table of the former core, moved after it) |
+| drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI 9f31521 |
+| drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 9f31521 |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
-The OpenROAD flow of the logic, the drawn ramp core's latch delay and gap at slow, the drawn core in
-the loop's rows, and two block rows missed at one corner stand open in signoff/pending, each with its
-figure. A one-level latch, designed and drawn, met every row of the drawn core (329 ps and a 340 ps gap
-at slow, extracted) but is held back because the model disagreed with its ten transistor cycles at
-fast (doc/failures.rst). The datasheet (doc/datasheet.rst) gives every row at every corner, the
-jitter by block, and the drawn core's extracted figures.
+The OpenROAD flow of the logic and the V-to-I's fine linearity at fast stand open in signoff/pending,
+with their figures. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
+plan's 0.45% budget, which leaves the worst seed 0.05% from its limit. The datasheet
+(doc/datasheet.rst) gives every row at every corner, the jitter by block, and the drawn core's
+extracted figures.
 
 ## Using it
 
@@ -82,19 +84,18 @@ On a fresh machine, two commands do all the set-up:
 
 Other targets: `make layout` (the ramp core's GDS from layout/ramp_core.tcl and
 doc/ramp_core_layout.png), `make phase-noise` (the model bench at slow and doc/phase_noise.png),
-`make seeds` (the ramp bench over 100 mismatch seeds, outside CI, not yet run at 100), `make tuning` (vco bench at the
+`make seeds` (the ramp bench over 100 mismatch seeds on the extracted core, outside CI; its command took 92 minutes with five workers beside other runs), `make tuning` (vco bench at the
 three corners and the tuning-curve plots),
 `make model-params` (the model bench at typical and fast, writing the logic bench's fitted parameter
 files), `make logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles`
 (regenerates the seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole
-sign-off run, as CI does it). The CI run of commit dd6791a on a clean clone took 44.0 minutes on 8 cores and exited 0: the sign-off of
-signoff/alyramp.toml took 34.8 minutes for its spec check and 8.4 for its faults, and
-signoff/ramp_core.toml, which runs beside it, 5.5 and 3.3. In signoff sim on a shared machine the
-lock bench took 41.8 and 36.2 minutes at typical and slow with its fit and 14.7 to 18.3 at fast, so
-its limit is 84 minutes, twice its longest corner; that limit is above the 60 minutes the whole run
-must stay under, although the run itself took 44. The ramp bench takes 1.9, 2.6 and 5.4 minutes a
-corner and about 2.2 minutes a seed, and the divider bench at most 6 minutes (signoff sim).
-tools/results_table, which writes the datasheet's results table from a run, needs python3 (3.11 or
+sign-off run, as CI does it). The CI run of commit 9f31521 on a clean clone took 67.4 minutes on 8
+cores, over the 60 minutes the whole run must stay under, and exited 1 (see Results): the spec check
+of signoff/alyramp.toml took 57.3 minutes and its faults 9.0, and signoff/ramp_core.toml, which runs
+beside it, 6.0 and 5.9. In that run the lock bench took 57.2, 54.9 and 38.9 minutes at typical, slow
+and fast with the machine's load near 10, against 32, 31 and 18 minutes in signoff sim with fewer runs
+beside it, so its limit is 116 minutes, twice its longest corner. The ramp bench takes about 4 minutes
+a seed on the extracted core. tools/results_table, which writes the datasheet's results table from a run, needs python3 (3.11 or
 later).
 
 ## Contents
