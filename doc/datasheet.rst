@@ -1667,7 +1667,7 @@ at typical and slow there, against 32 and 31 minutes in signoff sim of the same 
 beside it, and over the 30 minutes a whole-loop corner is planned for. In the same run lock_typical
 (80 reference cycles, whole transistor loop at divide by 4) gave 490 ps of spread, because its
 presets were still the schematic core's lock point (0.939 V against the extracted core's 1.076 V);
-the presets were moved after that run.
+with the presets moved, signoff sim of lock_typical gave 254 ps (see Open items).
 
 The reference spur is the narrow-band FM sideband of the 50 MHz ripple on vctrl in the detector and
 pump bench at zero offset. The bench has no oscillator, so its post step takes each corner's
@@ -1688,6 +1688,9 @@ signoff/pending lists every open item with its reason. In short:
 
 - the OpenROAD flow of the logic is not built;
 - the V-to-I's fine linearity is 6.2% at fast against 5%, after three recorded attempts.
+- lock_typical gives 254 ps against 50 on the extracted core with its presets at the core's lock
+  point (signoff sim after the CI run of commit 9f31521), with a start error of 1.87 ns that the loop
+  has not settled within its 80 cycles.
 
 The edge spacing meets its binding row on the extracted core: over the 20 seeds of CI (RMS 0.552%, worst 1.087%, CI run of commit 9f31521)
 and over 100 seeds, run with the command of make seeds (signoff sim of the ramp bench at typical

@@ -613,8 +613,11 @@ lock_typical at 490 ps with the schematic core's presets
    In the CI run of commit 9f31521, the first with the extracted core in the loop, lock_typical gave
    490 ps of spread: its presets (band 3, 0.939 V) were the lock point of the model fitted to the
    schematic core on floorplan loads, and the extracted core locks at 1.076 V on that band
-   (alymodel analyse of the parameters fitted at typical on the extracted core). The presets now
-   follow the extracted core.
+   (alymodel analyse of the parameters fitted at typical on the extracted core). With the presets
+   at 1.076 V (signoff sim of lock_typical) the spread is 254 ps: the first fb edge comes at 16 ns,
+   the reference starts 1.87 ns ahead of it, the error swings to 4.9 times that and the loop has not
+   settled within the 80 cycles (settling 1.58 us). Not mended yet; the row stands in
+   signoff/pending.
 
 Lock bench of 57 minutes in CI with the extracted core
    In the same run the whole loop took 57.2 and 54.9 minutes at typical and slow and the ten cycles'

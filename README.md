@@ -27,8 +27,8 @@ Every figure below comes from transistor netlists (junction areas, kit resistors
 with the ramp core extracted from its drawing wherever a bench holds it, from the loop model fitted
 to them, or from the extracted layout alone, as the last column says. Figures marked CI 9f31521 come
 from the clean-clone CI run of that commit (`.ci/run`), which exited 1 after 67.4 minutes: its
-lock_typical still had the schematic core's presets (490 ps of spread; the presets were moved after
-it and that bench has not been rerun in CI), and its vco bench at fast passed its 24-minute limit, so
+lock_typical still had the schematic core's presets (490 ps of spread; with the presets moved after
+it, signoff sim gave 254 ps, which stands in signoff/pending, and no CI run has followed), and its vco bench at fast passed its 24-minute limit, so
 the vco figures at fast come from signoff sim. signoff/ramp_core.toml gave SIGNOFF PASS in that run.
 The lock bench runs the whole transistor loop at divide by 6 at typical and slow (1 ns of start
 error, 150 reference edges, the 20 cycles judged from cycle 130 and settled before it). At fast, where
@@ -56,14 +56,14 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | static phase error at divide by 6 (ps) | at most 150 | 20.4 | 29.1 | 13.2 | lock, as above |
 | power at 300 MHz, both phases loaded (mW) | at most 10 | 8.05 | | | lock, whole loop, CI 9f31521 |
 | model against the loop after a 1 ns start error (%) | at most 20 | 3.5 | 6.5 | 9.7 | lock, whole loop (fast: both runs), CI 9f31521 |
-| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | LT_FIG | | | lock_typical, LT_SRC |
+| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 254 (missed) | | | lock_typical, signoff sim after CI 9f31521 (490 in that run, former presets) |
 | reference spur (dBc) | at most -35 (stretch) | -82.3 | -84.5 | -76.3 | pfdcp, transistors and vco gain, CI 9f31521 (gain table of the former core, moved after it) |
 | drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI 9f31521 |
 | drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 9f31521 |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
-The OpenROAD flow of the logic and the V-to-I's fine linearity at fast stand open in signoff/pending,
-with their figures. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
+The OpenROAD flow of the logic, the V-to-I's fine linearity at fast and lock_typical on the extracted
+core stand open in signoff/pending, with their figures. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
 plan's 0.45% budget, which leaves the worst seed 0.05% from its limit. The datasheet
 (doc/datasheet.rst) gives every row at every corner, the jitter by block, and the drawn core's
 extracted figures.
