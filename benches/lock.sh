@@ -72,7 +72,8 @@ run() {
     echo ".include $root/benches/driver.spice"
     echo ".param band_code=$band vctrl_preset=$vctrl"
     echo ".param preroll_edges=$3 initial_error=$4 phase_step=0 step_edge=$(($5 + 1)) reference_edges=$5"
-    # The ten cycles need fb's rate to 0.05%: at fast the core's period read 0.16% short with the
+    # The two-run plan's runs take reltol 1e-4, since the ten cycles need fb's rate to 0.05%: at fast
+    # the core's period read 0.16% short with the
     # default reltol against a step of 2.5 ps, and two runs of the same preset that differed only in
     # length started 0.25% apart; reltol 1e-4, as in the ramp fit, gives 0.02% and costs about a
     # third more time, which the whole loop at typical and slow cannot spare.

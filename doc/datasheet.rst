@@ -1608,7 +1608,7 @@ divider delay late) and the detector, pump, filter, V-to-I and bias are transist
 start error. The ten cycles need fb's rate to about 0.05% (a 0.1% offset moves their error by 200 ps
 and phi1 by the 0.1% its row allows), so a transistor run of their pre-roll first measures fb's period
 at the model's preset, and the lock point of the model with its oscillator made that slow or fast
-(alymodel retune) presets them; the ten cycles and that run use reltol 1e-4, as the ramp fit does,
+(alymodel retune) presets them; the runs of that plan use reltol 1e-4, as the ramp fit does,
 since the default read the core's period 0.16% short at fast. The settling run keeps the model's
 preset. There the model is compared with both runs, started for the ten cycles at their preset and
 measured fb offset, and model_error is the larger of the two.
