@@ -30,6 +30,19 @@ double number(const std::string& text, const std::string& what) {
   return value;
 }
 
+// --ratio and --band of a command, checked
+unsigned ratio_option(const std::string& text, const std::string& command) {
+  const double value = number(text, "--ratio");
+  if (value != 4 && value != 5 && value != 6) throw std::runtime_error(command + ": --ratio must be 4, 5 or 6");
+  return unsigned(value);
+}
+
+unsigned band_option(const std::string& text, const std::string& command) {
+  const double value = number(text, "--band");
+  if (value < 0 || value > 15 || value != std::floor(value)) throw std::runtime_error(command + ": --band must be 0 to 15");
+  return unsigned(value);
+}
+
 int analyse_command(const Parameters& p) {
   for (unsigned ratio : {4u, 5u, 6u}) {
     const std::string n = "n" + std::to_string(ratio);
@@ -95,11 +108,7 @@ int step_command(const Parameters& p, const std::vector<std::string>& arguments)
     if (!options.count(name)) throw std::runtime_error("step: missing --" + name);
   if (options.size() != required.size() + options.count("fb-offset-pct")) throw std::runtime_error("step: unknown option");
 
-  const double ratio_value = number(options["ratio"], "--ratio");
-  const double band_value = number(options["band"], "--band");
-  if (ratio_value != 4 && ratio_value != 5 && ratio_value != 6) throw std::runtime_error("step: --ratio must be 4, 5 or 6");
-  if (band_value < 0 || band_value > 15 || band_value != std::floor(band_value)) throw std::runtime_error("step: --band must be 0 to 15");
-  const unsigned ratio = unsigned(ratio_value), band = unsigned(band_value);
+  const unsigned ratio = ratio_option(options["ratio"], "step"), band = band_option(options["band"], "step");
   const double vctrl = number(options["vctrl"], "--vctrl");
   const double initial_s = number(options["initial-error-ps"], "--initial-error-ps") * 1e-12;
   const double step_at_s = number(options["step-at-us"], "--step-at-us") * 1e-6;
@@ -160,11 +169,7 @@ int retune_command(const Parameters& p, const std::vector<std::string>& argument
   if (arguments.size() != 8 || arguments[0] != "--ratio" || arguments[2] != "--band" || arguments[4] != "--vctrl" ||
       arguments[6] != "--fb-period-ps")
     throw std::runtime_error("retune: expected --ratio N --band B --vctrl V --fb-period-ps P");
-  const double ratio_value = number(arguments[1], "--ratio");
-  const double band_value = number(arguments[3], "--band");
-  if (ratio_value != 4 && ratio_value != 5 && ratio_value != 6) throw std::runtime_error("retune: --ratio must be 4, 5 or 6");
-  if (band_value < 0 || band_value > 15 || band_value != std::floor(band_value)) throw std::runtime_error("retune: --band must be 0 to 15");
-  const unsigned ratio = unsigned(ratio_value), band = unsigned(band_value);
+  const unsigned ratio = ratio_option(arguments[1], "retune"), band = band_option(arguments[3], "retune");
   const double vctrl = number(arguments[5], "--vctrl");
   const double period_s = number(arguments[7], "--fb-period-ps") * 1e-12;
   const double retuned = lock_vctrl(with_fb_period(p, ratio, band, vctrl, period_s), ratio, band);
