@@ -14,24 +14,10 @@ model="$root/build/bin/alymodel"
   exit 1
 }
 
-# Inner nets of the core: the schematic names them xcore.x1.n, the extracted core (flat, with the
-# schematic's ports) xcore.x1_n. A net missing from a flat core would be a new floating node, so
-# every kicked or held net is looked up first.
+# inner nets of the core that are kicked or held
 inner="vco_a vco_b vco_sink_a vco_sink_b pg1_a pg1_sink_a phase xvco_latch.xdetect_a.sense xvco_latch.xdetect_b.sense xvco_latch.set_a xpg1_latch.xdetect_a.sense"
-if grep -qi '^\.subckt ramp_core_latch' "$SIGNOFF_NETLIST"; then
-  extracted=0
-  rename() { cat; }
-else
-  extracted=1
-  rename() { sed -e ':a' -e 's/\(xcore\.[a-z0-9_]*\)\.\([a-z0-9_]\)/\1_\2/' -e 'ta'; }
-  for net in $inner; do
-    flat=$(echo "$net" | tr . _)
-    grep -qi "[[:space:]]$flat\([[:space:]]\|\$\)" "$SIGNOFF_NETLIST" || {
-      echo "jitter: the extracted ramp core has no net $flat" >&2
-      exit 1
-    }
-  done
-fi
+. benches/core_nets.sh
+core_nets xcore $inner || { echo "jitter: the netlist cannot take the kicks" >&2; exit 1; }
 
 # whether the kicks and holds reached the extracted core (1) or the schematic (0)
 echo "jitter_core_extracted = $extracted"

@@ -1,4 +1,4 @@
-alyramp closed loop at divide by 6 after a reference phase error
+alyramp closed loop after a reference phase error
 .include cells/alyramp.spice
 .include cells/bias.spice
 .include cells/pfd.spice
@@ -16,9 +16,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* benches/lock.sh gives the run: band_code and vctrl_preset from the model's cold start, the plan
-* (initial_error, phase_step, and preroll_edges, step_edge and reference_edges in reference edges) and
-* the fitted ramp_charge, latch_delay, latch_delay_root and divider_delay for a settling run
+* benches/lock.sh and benches/lock_typical.sh give the run: band_code and vctrl_preset, the divide
+* ratio (sel5_level, sel6_level), the plan (initial_error, phase_step, and preroll_edges, step_edge
+* and reference_edges in reference edges) and the fitted ramp_charge, latch_delay, latch_delay_root
+* and divider_delay for a settling run
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -31,7 +32,7 @@ vref_late ref_late 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
 rref ref_source ref_drive 50
 xref_driver ref_drive ref_in vbench 0 bench_buffer
 
-* static controls, divide by 6
+* static controls, the divide ratio from sel5_level and sel6_level
 vband3 band3_source 0 {vdd*floor(band_code/8)}
 vband2 band2_source 0 {vdd*(floor(band_code/4)-2*floor(band_code/8))}
 vband1 band1_source 0 {vdd*(floor(band_code/2)-2*floor(band_code/4))}
@@ -40,9 +41,9 @@ rband3 band3_source band3 1k
 rband2 band2_source band2 1k
 rband1 band1_source band1 1k
 rband0 band0_source band0 1k
-vsel5 sel5_source 0 0
+vsel5 sel5_source 0 {vdd*sel5_level}
 rsel5 sel5_source sel5 1k
-vsel6 sel6_source 0 {vdd}
+vsel6 sel6_source 0 {vdd*sel6_level}
 rsel6 sel6_source sel6 1k
 vcal cal_source 0 0
 rcal cal_source cal 1k
@@ -79,7 +80,7 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .options method=trap
 
 .control
-save v(ref_in) v(fb) i(vsupply) v(phi1) v(phi2)
+save v(ref_in) v(fb) i(vsupply) v(vctrl) v(phi1) v(phi2)
 
 * The reference stays low until the first fb edge, and the oscillator's first fb period after its
 * preset state is about 1 ns short, so the first two reference pulses can only follow fb: each is
@@ -164,7 +165,7 @@ stop when time gt $&stop
 resume
 set wr_singlescale
 set wr_vecnames
-wrdata lock.dat v(ref_in) v(fb) i(vsupply)
+wrdata lock.dat v(ref_in) v(fb) i(vsupply) v(vctrl)
 wrdata phases.dat v(phi1) v(phi2)
 quit 0
 .endc

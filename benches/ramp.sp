@@ -89,11 +89,11 @@ let estimate = 0
 let going_on = 1
 
 * The half-period is T/2 = k/i + td, with i the pump share of the tuning current at the operating
-* point, where the core is still off. k and td start from the typical corner without mismatch and
-* are refitted after each pair of runs, so that a run lands within 1% of 200 MHz and from 300 to
-* 306 MHz. The last pair is kept in any case.
-let kramp = 5.75e-14
-let tdelay = 0.333n
+* point, where the core is still off. k and td start from the refit of the extracted core at typical
+* without mismatch and are refitted after each pair of runs, so that a run lands within 1% of 200 MHz
+* and from 300 to 306 MHz. The last pair is kept in any case.
+let kramp = 6.43e-14
+let tdelay = 0.310n
 let vlimit = vsup - 0.5
 
 * Band currents and control voltages come from single operating points, because a sweep point

@@ -616,8 +616,12 @@ lock_typical at 490 ps with the schematic core's presets
    (alymodel analyse of the parameters fitted at typical on the extracted core). With the presets
    at 1.076 V (signoff sim of lock_typical) the spread is 254 ps: the first fb edge comes at 16 ns,
    the reference starts 1.87 ns ahead of it, the error swings to 4.9 times that and the loop has not
-   settled within the 80 cycles (settling 1.58 us). Not mended yet; the row stands in
-   signoff/pending.
+   settled within the 80 cycles (settling 1.58 us). The bench now starts as the lock bench does:
+   the reference follows fb through eight pre-roll edges, so that the core's start is over, and then
+   leads it by the start error (benches/lock_typical.sh, with the lock bench's deck). With 1 ns and
+   80 reference edges the spread was 11.4 ps (29.0 minutes), and with 0.5 ns and 64 edges 6.49 ps
+   (29.6 minutes with three lock runs beside it), both in signoff sim of lock_typical at typical.
+   The bench keeps the second.
 
 Lock bench of 57 minutes in CI with the extracted core
    In the same run the whole loop took 57.2 and 54.9 minutes at typical and slow and the ten cycles'
@@ -625,6 +629,31 @@ Lock bench of 57 minutes in CI with the extracted core
    signoff sim with fewer runs beside it; the run took 67.4 minutes in all, over the 60 allowed, and
    the vco bench at fast passed its 24-minute limit. The lock bench's limit is now twice its CI time;
    the CI time is open.
+
+Ramp bench searched twice in every seed
+   The ramp bench's search started from the schematic core's half-period constants (k = 57.5 fC,
+   t_d = 0.333 ns), so on the extracted core the first pass missed both windows in every run (182.8
+   and 280.3 MHz at typical without mismatch) and each run needed a second pass. The search now
+   starts from the extracted core's refit at typical (64.3 fC, 0.310 ns) and lands at once (199.68
+   and 303.33 MHz): 4.3 minutes against 6.2 at typical in signoff sim, on each of the 20 seeds too.
+
+Block fit made twice at each corner
+   The lock bench and the model bench each fitted the same netlist at the same corner, six fits of
+   about 13 minutes of CPU in every run. benches/fit.sh keeps the first fit in build/fit, under a
+   key of everything it reads, and the other bench copies it (a second signoff sim of the model
+   bench at typical gave the same figures).
+
+Whole loop over 50 minutes a corner on the extracted core
+   With 130 reference edges (the judged window from cycle 110, settled at cycle 70 and 94) the
+   whole transistor loop at typical and slow took 51 and 55 minutes wall in signoff sim of the lock
+   bench at the three corners side by side, with other runs beside them, and in the CI run of commit
+   9f31521 (150 edges) 57 and 55 minutes: beyond the 30 minutes a corner within which the
+   specification asks for the whole loop, and with it the CI run beyond its 60. The two runs now
+   serve at every corner, and make lock-whole runs the whole loop at typical and slow outside CI.
+   The transistor runs took 12 to 15 minutes each at reltol 1e-4 (about three times the default's
+   time a cycle), so they are preset from the parameter sets kept in tests/cases and start at once,
+   beside the fit, which must agree with the kept set; with the fit's 6 to 7 minutes first, the
+   fast corner's chain was 34 minutes.
 
 Integration
 -----------
