@@ -40,11 +40,19 @@ if [ "$plan" = whole ]; then tight=no; else tight=yes; fi
 # run's fit, which goes beside them. The fit must agree with the kept set, or the bench fails.
 kept="$root/tests/cases/model_${SIGNOFF_CORNER}.params"
 [ -s "$kept" ] || fail "no $kept (make model-params)"
-"$bin/alymodel" coldstart "$kept" > "$work/coldstart_kept.txt" || fail "the model's cold start on $kept failed"
-band=$(value lock_band_n6 "$work/coldstart_kept.txt")
-vctrl=$(value lock_vctrl_n6_v "$work/coldstart_kept.txt")
-need "$band" "lock band" coldstart_kept.txt
-need "$vctrl" "lock vctrl" coldstart_kept.txt
+
+# cold_start PARAMS OUT: the band and vctrl that the model's cold start leaves at divide by 6
+cold_start() {
+  "$bin/alymodel" coldstart "$1" > "$work/$2" || fail "the model's cold start on $1 failed"
+  start_band=$(value lock_band_n6 "$work/$2")
+  start_vctrl=$(value lock_vctrl_n6_v "$work/$2")
+  need "$start_band" "lock band" "$2"
+  need "$start_vctrl" "lock vctrl" "$2"
+}
+
+cold_start "$kept" coldstart_kept.txt
+band=$start_band
+vctrl=$start_vctrl
 charge_fc=$(value ramp_charge_fc "$kept")
 latch_ps=$(value latch_delay_ps "$kept")
 root_ps=$(value latch_delay_root_ps "$kept")
@@ -70,11 +78,9 @@ stop_run() {
 fitted() {
   wait "$fit_run" || { for other in "$@"; do stop_run "$other"; done; fail "the block fit failed, see $work/fit.log"; }
   [ -s "$params" ] || fail "the block fit wrote no $params"
-  "$bin/alymodel" coldstart "$params" > "$work/coldstart.txt" || fail "the model's cold start failed"
-  fit_band=$(value lock_band_n6 "$work/coldstart.txt")
-  fit_vctrl=$(value lock_vctrl_n6_v "$work/coldstart.txt")
-  need "$fit_band" "lock band" coldstart.txt
-  need "$fit_vctrl" "lock vctrl" coldstart.txt
+  cold_start "$params" coldstart.txt
+  fit_band=$start_band
+  fit_vctrl=$start_vctrl
   differs=""
   if [ "$fit_band" != "$band" ] || ! awk -v a="$fit_vctrl" -v b="$vctrl" 'BEGIN { exit !(a - b <= 1e-3 && b - a <= 1e-3) }'; then
     differs="presets band $fit_band at $fit_vctrl V against band $band at $vctrl V"
