@@ -13,35 +13,37 @@ mkdir -p "$dir"
 
 # The lock and model benches fit the same netlist at the same corner. The first to start makes the fit
 # and keeps it in build/fit under a key of everything that it reads, and the other copies it from
-# there. A copy waits for the maker and fails with it.
+# there. A copy waits for the maker, fails with it, and makes the fit itself where the maker was
+# stopped without a result (a bench past its minutes).
 key=$({ cat benches/fit.sh benches/fit_*.sp benches/driver.spice "$SIGNOFF_HEADER" build/bin/alymeas \
   "${SPICE_USERINIT_DIR:-.}/.spiceinit" 2>/dev/null; tail -n +2 "$SIGNOFF_NETLIST"; } | sha256sum | cut -c 1-16)
 cache="$root/build/fit"
 mkdir -p "$cache"
-if ! mkdir "$cache/$key.claim" 2>/dev/null; then
-  polls=0
-  while [ ! -d "$cache/$key" ]; do
-    if [ -e "$cache/$key.failed" ]; then
-      echo "fit: the same fit failed in $(cat "$cache/$key.failed")" >&2
-      exit 1
-    fi
-    maker=$(cat "$cache/$key.claim/pid" 2>/dev/null || true)
-    if [ -n "$maker" ] && ! kill -0 "$maker" 2>/dev/null && [ ! -d "$cache/$key" ]; then
-      echo "fit: the run that claimed $cache/$key ended without it" >&2
-      exit 1
-    fi
-    polls=$((polls + 1))
-    if [ "$polls" -gt 720 ]; then
-      echo "fit: $cache/$key did not come within 720 polls" >&2
-      exit 1
-    fi
-    sleep 5
-  done
-  cp "$cache/$key"/* "$dir"/
-  echo "fit: the fit made in $(cat "$dir/made_in.txt"), same netlist, models and decks" >&2
-  grep -E '^fit_[a-z0-9_]+ = ' "$dir/fit.log" || true
-  exit 0
-fi
+polls=0
+while ! mkdir "$cache/$key.claim" 2>/dev/null; do
+  if [ -d "$cache/$key" ]; then
+    cp "$cache/$key"/* "$dir"/
+    echo "fit: the fit made in $(cat "$dir/made_in.txt"), same netlist, models and decks" >&2
+    grep -E '^fit_[a-z0-9_]+ = ' "$dir/fit.log" || true
+    exit 0
+  fi
+  if [ -e "$cache/$key.failed" ]; then
+    echo "fit: the same fit failed in $(cat "$cache/$key.failed")" >&2
+    exit 1
+  fi
+  maker=$(cat "$cache/$key.claim/pid" 2>/dev/null || true)
+  if [ -n "$maker" ] && ! kill -0 "$maker" 2>/dev/null && [ ! -d "$cache/$key" ]; then
+    echo "fit: the run that claimed $cache/$key ended without it, so this one makes it" >&2
+    rm -rf "$cache/$key.claim"
+    continue
+  fi
+  polls=$((polls + 1))
+  if [ "$polls" -gt 720 ]; then
+    echo "fit: $cache/$key did not come within 720 polls" >&2
+    exit 1
+  fi
+  sleep 5
+done
 echo $$ > "$cache/$key.claim/pid"
 trap '[ -d "$cache/$key" ] || echo "$dir" > "$cache/$key.failed"' EXIT
 

@@ -65,10 +65,12 @@ done
 (sh benches/fit.sh "$work/fit" > "$work/fit.log" 2>&1) & fit_run=$!
 params="$work/fit/model.params"
 
-# stop_run ends a background run and every process under it
+# stop_run PID [PARENT]: ends a background run and every process under it, if it still runs under
+# PARENT (this script by default), so that a number taken over by another process is left alone
 stop_run() {
+  [ "$(ps -o ppid= -p "$1" 2>/dev/null | tr -d ' ')" = "${2:-$$}" ] || return 0
   for child in $(pgrep -P "$1"); do
-    stop_run "$child"
+    stop_run "$child" "$1"
   done
   kill "$1" 2>/dev/null || true
 }

@@ -650,10 +650,10 @@ Whole loop over 50 minutes a corner on the extracted core
    9f31521 (150 edges) 57 and 55 minutes: beyond the 30 minutes a corner within which the
    specification asks for the whole loop, and with it the CI run beyond its 60. The two runs now
    serve at every corner, and make lock-whole runs the whole loop at typical and slow outside CI.
-   The transistor runs took 12 to 15 minutes each at reltol 1e-4 (about three times the default's
-   time a cycle), so they are preset from the parameter sets kept in tests/cases and start at once,
-   beside the fit, which must agree with the kept set; with the fit's 6 to 7 minutes first, the
-   fast corner's chain was 34 minutes.
+   The two-run plan's transistor runs took 9 to 15 minutes each at reltol 1e-4 (about three times
+   the default's time a cycle) and waited for the fit's 6 to 7 minutes, so they are now preset from
+   the parameter sets kept in tests/cases and start at once, beside the fit, which must agree with
+   the kept set. signoff sim of the lock bench at typical and slow then took 19.9 minutes.
 
 Integration
 -----------

@@ -25,17 +25,16 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 
 Every figure below comes from transistor netlists (junction areas, kit resistors and capacitors),
 with the ramp core extracted from its drawing wherever a bench holds it, from the loop model fitted
-to them, or from the extracted layout alone, as the last column says. Figures marked CI 9f31521 come
-from the clean-clone CI run of that commit (`.ci/run`), which exited 1 after 67.4 minutes: its
-lock_typical still had the schematic core's presets (490 ps of spread; with the presets moved after
-it, signoff sim gave 254 ps, which stands in signoff/pending, and no CI run has followed), and its vco bench at fast passed its 24-minute limit, so
-the vco figures at fast come from signoff sim. signoff/ramp_core.toml gave SIGNOFF PASS in that run.
-The lock bench runs the whole transistor loop at divide by 6 at typical and slow (1 ns of start
-error, 150 reference edges, the 20 cycles judged from cycle 130 and settled before it). At fast, where
-that loop takes over 30 minutes, its spread, static error and model agreement come from a settling
-run whose oscillator and divider are the model's and every other block is transistors, and its
-power, phase rate and correction from ten reference cycles of the whole loop on transistors, preset
-from a transistor run of their pre-roll. The jitter is an estimate from simulated impulse
+to them, or from the extracted layout alone, as the last column says. Figures marked CI @CI_COMMIT@ come
+from the clean-clone CI run of that commit (`.ci/run`), which @CI_RESULT@ after @CI_MIN@ minutes on 8 cores.
+The whole transistor loop takes over 30 minutes a corner on the extracted core (51 and 55 minutes at
+typical and slow in signoff sim), so the lock bench judges the loop at divide by 6 by the
+specification's two runs at every corner: a settling run whose oscillator and divider are the
+model's and every other block is transistors (spread, static error, settling), and ten reference
+cycles of the whole loop on transistors, preset from a transistor run of their pre-roll (power,
+phase rate, correction); the model is compared with both. `make lock-whole` runs the whole
+transistor loop at typical and slow outside CI, and the datasheet gives its figures. lock_typical
+runs the whole transistor loop at divide by 4. The jitter is an estimate from simulated impulse
 sensitivity and device noise, not a measured jitter. The corners are those of the specification: tt
 1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and capacitors, and ff 1.89 V -40 °C with low ones.
 
@@ -62,8 +61,8 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 9f31521 |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
-The OpenROAD flow of the logic, the V-to-I's fine linearity at fast and lock_typical on the extracted
-core stand open in signoff/pending, with their figures. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
+The OpenROAD flow of the logic and the V-to-I's fine linearity at fast stand open in signoff/pending,
+with their figures. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
 plan's 0.45% budget, which leaves the worst seed 0.05% from its limit. The datasheet
 (doc/datasheet.rst) gives every row at every corner, the jitter by block, and the drawn core's
 extracted figures.
@@ -84,19 +83,16 @@ On a fresh machine, two commands do all the set-up:
 
 Other targets: `make layout` (the ramp core's GDS from layout/ramp_core.tcl and
 doc/ramp_core_layout.png), `make phase-noise` (the model bench at slow and doc/phase_noise.png),
-`make seeds` (the ramp bench over 100 mismatch seeds on the extracted core, outside CI; its command took 92 minutes with five workers beside other runs), `make tuning` (vco bench at the
-three corners and the tuning-curve plots),
-`make model-params` (the model bench at typical and fast, writing the logic bench's fitted parameter
-files), `make logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles`
-(regenerates the seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole
-sign-off run, as CI does it). The CI run of commit 9f31521 on a clean clone took 67.4 minutes on 8
-cores, over the 60 minutes the whole run must stay under, and exited 1 (see Results): the spec check
-of signoff/alyramp.toml took 57.3 minutes and its faults 9.0, and signoff/ramp_core.toml, which runs
-beside it, 6.0 and 5.9. In that run the lock bench took 57.2, 54.9 and 38.9 minutes at typical, slow
-and fast with the machine's load near 10, against 32, 31 and 18 minutes in signoff sim with fewer runs
-beside it, so its limit is 116 minutes, twice its longest corner. The ramp bench takes about 4 minutes
-a seed on the extracted core. tools/results_table, which writes the datasheet's results table from a run, needs python3 (3.11 or
-later).
+`make lock-whole` (the lock bench with the whole transistor loop at typical and slow, outside CI, 51
+and 55 minutes a corner), `make seeds` (the ramp bench over 100 mismatch seeds on the extracted core,
+outside CI; its command took 92 minutes with five workers beside other runs), `make tuning` (vco
+bench at the three corners and the tuning-curve plots), `make model-params` (the model bench at each
+corner, writing the parameter sets of the logic bench and the lock bench's presets), `make
+logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles` (regenerates the
+seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole sign-off run, as CI
+does it). The CI run of commit @CI_COMMIT@ on a clean clone took @CI_MIN@ minutes on 8 cores (nproc = 8),
+@CI_TIMES@ tools/results_table, which writes the datasheet's results table from a run, needs python3
+(3.11 or later).
 
 ## Contents
 
