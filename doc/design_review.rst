@@ -252,7 +252,7 @@ whole sign-off run on a clean clone. Each finding was checked against the files.
        RMS of 0.55% and a worst of 1.14% over the 20 seeds at typical, and 0.72% and 1.32% at
        slow (signoff sim, schematic). On the extracted core the 20 seeds give an RMS of 0.55% and
        a worst of 1.09% (signoff sim). The sigma is still above the 0.45% budget (H2). Open.
-     - edge_spacing over 20 seeds in CI (RMS 0.552%, worst 1.087%, CI run of commit 9f31521) and 100 seeds with the command of make
+     - edge_spacing over 20 seeds in CI (RMS 0.558%, worst 1.093%, CI run of commit 01dd651) and 100 seeds with the command of make
        seeds (RMS 0.570%, standard deviation 0.307%, worst 1.451%, 22 over 0.7% and none over
        1.5%), both on the extracted core
    * - F10
@@ -311,7 +311,7 @@ from signoff sim runs of the named bench unless a CI run is named.
        edges. On the extracted core it took 51 and 55 minutes at typical and slow and at fast over
        41 minutes of CPU, so in CI the two runs serve at every corner, and make lock-whole runs the
        whole loop at typical and slow outside CI.
-     - make lock-whole (signoff sim, extracted core: spread 0.084 and 1.22 ps, static error 20.4 and 28.1 ps, settled 70 and 94 cycles after the error, 51 and 55 minutes); lock at every corner in CI (two runs, CI run of commit @CI_COMMIT@)
+     - make lock-whole (signoff sim, extracted core: spread 0.084 and 1.22 ps, static error 20.4 and 28.1 ps, settled 70 and 94 cycles after the error, 51 and 55 minutes); lock at every corner in CI (two runs, CI run of commit 01dd651)
    * - G2
      - model_error_pct compared the model with a settling run whose oscillator and divider were
        the model's own, so it tested only the detector, pump, filter and V-to-I.
@@ -323,7 +323,7 @@ from signoff sim runs of the named bench unless a CI run is named.
        at the model's lock point for the fb period that a transistor run of their pre-roll
        measures (alymodel retune), because the one-level core's ten cycles started 0.56% and then
        0.26% slow at the model's own lock point.
-     - model_agreement (CI run of commit @CI_COMMIT@: @MODEL_ERR@%, the larger of the settling run and the ten cycles); make lock-whole 3.5 and 6.5% against the whole loop
+     - model_agreement (CI run of commit 01dd651: 7.3, 9.1 and 9.7%, the larger of the settling run and the ten cycles); make lock-whole 3.5 and 6.5% against the whole loop
    * - G3
      - The 20 cycles judged lay 55 to 75 cycles after the step, where the loop's slow tail still
        moved 0.4 to 0.8 ps a cycle.
@@ -331,7 +331,7 @@ from signoff sim runs of the named bench unless a CI run is named.
      - One settling response of 130 reference edges, the 20 judged from cycle 110. Settling is
        counted from the start error with a band of 0.5% of that error, and a run fails when it
        ends after the window begins.
-     - lock (settled @SETTLED@ cycles after the error in CI); measurement tests with an unsettled tail that must fail and a tail settled at the
+     - lock (settled 76, 88 and 56 cycles after the error in CI); measurement tests with an unsettled tail that must fail and a tail settled at the
        window's start that passes
    * - G4
      - The ramp core's wire loads (1 to 5 fF a net, none on p1, p2 and en) were below its devices'
@@ -395,7 +395,7 @@ Review of the changed plan
        the ramp search starts from the extracted core's constants (one pass a seed, 4.3 against
        6.2 minutes); lock_typical runs 48 edges after 0.5 ns; and the lock benches are reniced
        ahead of the rest.
-     - the clean-clone .ci/run's wall time (CI run of commit @CI_COMMIT@: @CI_MIN@ minutes on 8 cores)
+     - the clean-clone .ci/run's wall time (CI run of commit 01dd651: 62.4 minutes on 8 cores)
    * - H2
      - The 20 seeds gave an RMS of 0.54% against the plan's sigma of at most 0.45%.
      - serious (margin)
@@ -403,7 +403,7 @@ Review of the changed plan
        0.44%), and the pass device that would help loads phase. Not mended: a longer sink channel
        (which halves its current mismatch for the same current) and a larger sense nfet need a new
        drawing of the sink row and the ramp rows, which this release does not have. Open.
-     - edge_spacing over 20 seeds in CI (RMS 0.552%, worst 1.087%, CI run of commit 9f31521) and 100 seeds with the command of make seeds (RMS 0.570%, worst 1.451%, none over 1.5%), on the extracted core
+     - edge_spacing over 20 seeds in CI (RMS 0.558%, worst 1.093%, CI run of commit 01dd651) and 100 seeds with the command of make seeds (RMS 0.570%, worst 1.451%, none over 1.5%), on the extracted core
    * - H3
      - Manual band 15 at divide by 4 at slow, then manual = 0, leaves the loop in PULL with no
        flag.

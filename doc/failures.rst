@@ -655,6 +655,15 @@ Whole loop over 50 minutes a corner on the extracted core
    the parameter sets kept in tests/cases and start at once, beside the fit, which must agree with
    the kept set. signoff sim of the lock bench at typical and slow then took 19.9 minutes.
 
+Lock bench at typical failed with the model bench's fit
+   In the first clean-clone CI run of this plan (commit 77e7281, stopped after 21 minutes) the model
+   bench at typical started beside the lock bench and made the shared fit, which took over 15
+   minutes with the machine's load near 20, so signoff stopped it at the model bench's 15-minute
+   limit. The lock bench, waiting for that fit, found its maker gone and failed, and its own runs
+   were stopped. A waiting bench now makes the fit itself where its maker was stopped without a
+   result, the model bench's limit is 40 minutes, the detector-and-pump and divider limits are 20
+   and 30, and the lock script stops only runs that still run under it.
+
 Integration
 -----------
 

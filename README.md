@@ -25,8 +25,8 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 
 Every figure below comes from transistor netlists (junction areas, kit resistors and capacitors),
 with the ramp core extracted from its drawing wherever a bench holds it, from the loop model fitted
-to them, or from the extracted layout alone, as the last column says. Figures marked CI @CI_COMMIT@ come
-from the clean-clone CI run of that commit (`.ci/run`), which @CI_RESULT@ after @CI_MIN@ minutes on 8 cores.
+to them, or from the extracted layout alone, as the last column says. Figures marked CI 01dd651 come
+from the clean-clone CI run of that commit (`.ci/run`), which exited 0 (signoff/alyramp.toml SIGNOFF OPEN with every miss on signoff/pending, signoff/ramp_core.toml SIGNOFF PASS) after 62.4 minutes on 8 cores.
 The whole transistor loop takes over 30 minutes a corner on the extracted core (51 and 55 minutes at
 typical and slow in signoff sim), so the lock bench judges the loop at divide by 6 by the
 specification's two runs at every corner: a settling run whose oscillator and divider are the
@@ -40,25 +40,25 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 
 | figure | limit | typical | slow | fast | bench, from |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (MHz) | at most 200 | 90.1 | 102.9 | 104.5 | vco, transistors, CI 9f31521 (fast: signoff sim) |
+| lowest band, lowest frequency (MHz) | at most 200 | 90.1 | 102.9 | 104.5 | vco, transistors, CI 01dd651 |
 | highest band, highest frequency (MHz) | at least 300 | 426.8 | 365.1 | 531.7 | vco, as above |
-| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.100 | 0.114 | 0.267 | ramp, transistors, CI 9f31521 |
-| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.087 | | | ramp, CI 9f31521 (RMS 0.552%) |
-| the same, worst of 100 seeds (%) | at most 1.5 | 1.451 | | | ramp, make seeds' command (RMS 0.570%) |
-| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 319 | 276 | 353 | ramp, CI 9f31521 |
-| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.32, 2.28, 2.27 | 2.07, 2.18, 2.32 | 2.28, 2.32, 2.39 | model, CI 9f31521 |
-| phase margin, worst ratio (deg) | at least 55 | 64.2 | 64.2 | 63.0 | model, CI 9f31521 |
-| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.52 | 5.28 | 5.52 | model, CI 9f31521 |
-| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 | | 12.6 | | model, estimate, CI 9f31521 |
-| the same, locked at the vlow and vhigh thresholds (ps rms) | at most 15 | | 13.9, 12.3 | | model, estimate, CI 9f31521 |
-| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 0.028 | 0.67 | 0.002 | lock, whole loop (fast: settling run), CI 9f31521 |
-| static phase error at divide by 6 (ps) | at most 150 | 20.4 | 29.1 | 13.2 | lock, as above |
-| power at 300 MHz, both phases loaded (mW) | at most 10 | 8.05 | | | lock, whole loop, CI 9f31521 |
-| model against the loop after a 1 ns start error (%) | at most 20 | 3.5 | 6.5 | 9.7 | lock, whole loop (fast: both runs), CI 9f31521 |
-| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 254 (missed) | | | lock_typical, signoff sim after CI 9f31521 (490 in that run, former presets) |
-| reference spur (dBc) | at most -35 (stretch) | -82.3 | -84.5 | -76.3 | pfdcp, transistors and vco gain, CI 9f31521 (gain table of the former core, moved after it) |
-| drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI 9f31521 |
-| drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 9f31521 |
+| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.099 | 0.098 | 0.343 | ramp, transistors, CI 01dd651 |
+| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.093 | | | ramp, CI 01dd651 (RMS 0.558%) |
+| the same, worst of 100 seeds (%) | at most 1.5 | 1.451 | | | ramp, make seeds' command before the search constants changed (RMS 0.570%) |
+| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 320 | 278 | 356 | ramp, CI 01dd651 |
+| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.32, 2.28, 2.27 | 2.07, 2.18, 2.32 | 2.28, 2.32, 2.39 | model, CI 01dd651 |
+| phase margin, worst ratio (deg) | at least 55 | 64.2 | 64.2 | 63.0 | model, CI 01dd651 |
+| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.52 | 5.28 | 5.52 | model, CI 01dd651 |
+| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 | | 12.6 | | model, estimate, CI 01dd651 |
+| the same, locked at the vlow and vhigh thresholds (ps rms) | at most 15 | | 13.9, 12.3 | | model, estimate, CI 01dd651 |
+| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 0.45 | 2.08 | 0.003 | lock, settling run, CI 01dd651 |
+| static phase error at divide by 6 (ps) | at most 150 | 17.9 | 13.5 | 13.2 | lock, settling run, CI 01dd651 |
+| power at 300 MHz, both phases loaded (mW) | at most 10 | 8.03 | | | lock, ten transistor cycles, CI 01dd651 |
+| model against the loop after a 1 ns start error (%) | at most 20 | 7.3 | 9.1 | 9.7 | lock, larger of both runs, CI 01dd651 |
+| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 11.8 | | | lock_typical, CI 01dd651 |
+| reference spur (dBc) | at most -35 (stretch) | -82.9 | -84.7 | -77.2 | pfdcp, transistors and vco gain, CI 01dd651 |
+| drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI 01dd651 |
+| drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 01dd651 |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
 The OpenROAD flow of the logic and the V-to-I's fine linearity at fast stand open in signoff/pending,
@@ -90,8 +90,8 @@ bench at the three corners and the tuning-curve plots), `make model-params` (the
 corner, writing the parameter sets of the logic bench and the lock bench's presets), `make
 logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles` (regenerates the
 seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole sign-off run, as CI
-does it). The CI run of commit @CI_COMMIT@ on a clean clone took @CI_MIN@ minutes on 8 cores (nproc = 8),
-@CI_TIMES@ tools/results_table, which writes the datasheet's results table from a run, needs python3
+does it). The CI run of commit 01dd651 on a clean clone took 62.4 minutes on 8 cores (nproc = 8),
+over the 60 minutes the whole run must stay under: the spec check of signoff/alyramp.toml took 49.6 minutes and its faults 11.8, and signoff/ramp_core.toml, which runs beside it, 14.8 and 9.7. The lock bench took 29, 25 and 32 minutes at typical, slow and fast, lock_typical 25, and the 20 ramp seeds started only after about 30 minutes, when the lock, vco and model benches left signoff's eight places. The ramp bench takes about 4 minutes a seed on the extracted core. tools/results_table, which writes the datasheet's results table from a run, needs python3
 (3.11 or later).
 
 ## Contents
