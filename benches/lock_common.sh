@@ -41,8 +41,8 @@ run() {
     # The two-run plan's runs take reltol 1e-4, since the ten cycles need fb's rate to 0.05%: at fast
     # the core's period read 0.16% short with the default reltol against a step of 2.5 ps, and two
     # runs of the same preset that differed only in length started 0.25% apart; reltol 1e-4, as in
-    # the ramp fit, gives 0.02% and costs about a third more time, which the whole loop at typical
-    # and slow cannot spare.
+    # the ramp fit, gives 0.02% and costs about three times the default's time a cycle, which the
+    # whole loop cannot spare.
     [ "$tight" = no ] || echo ".options reltol=1e-4"
     if [ "$2" = settle ]; then
       echo ".include $root/benches/lock_settle.spice"
