@@ -364,12 +364,42 @@ from signoff sim runs of the named bench unless a CI run is named.
        1027 fF), is the released core. Its release waited on the model's agreement with the ten
        transistor cycles at fast (38% in the CI run of commit f486474), mended under G2.
      - signoff/ramp_core.toml (SIGNOFF PASS in the CI run of commit 9f31521; 12260 um2)
-   * - G7 to G10
-     - Logic: a reference stop during calibration, hold_gates written while unlocked, the unused
-       lost-lock mask and ORed detector inputs; the stock flow's front end and phi's slack.
+   * - G7
+     - A reference stop of 2 us in a count window saturates the fb count, the search drops the bit
+       and ends below the target (band 3 against 7), and the loop sat in PULL with vctrl at the
+       rail and no flag, because calibration failed needed an end band.
      - serious
-     - Not built yet.
-     - not built
+     - A lock timeout of 1024 reference cycles (a 10-bit timer) counts from every entry to PULL,
+       in either mode, and enters FAILED with cal_failed whatever the band. It replaces the single
+       end-band check 256 cycles after cal falls.
+     - logic bench cases reference_stop_in_search (band 7 against 9, flagged 1024 cycles after cal
+       falls), unreachable_target and just_past_reach (both flag after 1024 cycles)
+   * - G8
+     - hold_gates written while lock is low left gate_en high until relock, or for good.
+     - serious
+     - The write clears the gate register when lock is low, every cycle with hold_gates set and
+       lock low clears it again, and the output is masked in the cycle between, which covers a
+       loss of lock on the edge of the write.
+     - logic bench cases hold_gates_unlocked and random_register_writes (1000 seeded writes with
+       current steps, 20 of them hold_gates with lock low and the gates open, no bad cycle; the
+       same case gave 1609 bad cycles on the logic before this fix and 65 with the clear on the
+       write alone)
+   * - G9
+     - The 1 us lost-lock mask after a band step had no effect, just_past_reach never checked
+       cal_failed, and up and dn were ORed ahead of the first sampling flop.
+     - moderate
+     - The mask is removed. up and dn each pass two flops on each edge of phi before they are
+       combined. just_past_reach checks cal_failed and the failed state.
+     - logic bench cases drift_in_lock (unchanged figures without the mask), just_past_reach and
+       inputs_sampled_alone (tb/input_sampling.ys: every cell driven by up, dn, vlow or vhigh is
+       a flip-flop, six of them)
+   * - G10
+     - phi at 620 MHz left 0.10 ns at slow before the tree and wires, and the stock flow's front
+       end stopped on the return statement of state_code.
+     - serious (flow rows)
+     - The state code is a plain case. flow/flow.sh runs the stock flow at slow and fast with
+       phi at 620 MHz, fb at 160 MHz and clk_ref at 50 MHz in asynchronous groups.
+     - flow bench (flow_routing, flow_setup_slack, flow_hold_slack)
 
 Review of the changed plan
 --------------------------
@@ -408,8 +438,10 @@ Review of the changed plan
      - Manual band 15 at divide by 4 at slow, then manual = 0, leaves the loop in PULL with no
        flag.
      - moderate
-     - Not built yet.
-     - not built
+     - The lock timeout of G7 restarts on every write that changes manual, so the switch is
+       flagged 1024 cycles later.
+     - logic bench case manual_to_automatic_unreachable (at typical, where band 15 is also out of
+       reach: flagged 1025 cycles after the switch, no sequence started)
    * - H4
      - The divider's fast-clock rows ran at fixed rates by corner name, which a faster latch would
        pass at slow.
@@ -423,3 +455,28 @@ Review of the changed plan
      - En low pulls set_a low and holds set_b high, which leaves the dead state.
      - ramp_core_startup, a start-up case from both oscillator ramps at 0 V, at every corner on the
        extracted core (CI run of commit 9f31521: 8, 9 and 8 edges in 20 ns)
+
+Review of the drawn core in the loop
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J6
+     - The one-level latch's dead state (both ramps at 0 V, both phases high) is left only with en
+       low, but a restart, a ratio change and FAILED went from CLOSE to START with en high, and a
+       stopped oscillator stops both the phi samplers and the watchdog.
+     - moderate
+     - CLOSE drops en for two reference cycles on every sequence. The clk_ref domain watches a
+       two-bit Gray count of fb edges. 16 cycles without a change in PULL or LOCKED set lost_lock
+       and start a new sequence, and a good cycle needs fb to have moved in the last three.
+     - logic bench cases oscillator_stall_locked and oscillator_stall_pull (restart 21 to 22
+       cycles after the stall, lock back within 6.1 us), and the en-low checks of
+       ratio_change_locked and restart_and_disable
+

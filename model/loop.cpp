@@ -325,6 +325,7 @@ void Loop::set_controls(const Controls& next) {
   if (next.en && !was_enabled && !running_) {
     start_time_s_ = time_s_ + parameters_.startup_ns * 1e-9;
   } else if (!next.en && was_enabled) {
+    stalled_ = false;
     stop_oscillator();
   }
   divider_count_ %= ratio();
@@ -352,6 +353,12 @@ void Loop::stop_reference(bool stopped) {
     while (next_reference_edge_s() < time_s_ || ((reference_edge_ % 2 == 1) == ref_)) ++reference_edge_;
   }
   reference_stopped_ = stopped;
+}
+
+// itune keeps flowing in the dead state, so the pump still sees it
+void Loop::stall_oscillator() {
+  stalled_ = true;
+  phi_toggle_s_ = phi_ ? -1 : time_s_;
 }
 
 void Loop::set_current_scale(double scale) {
@@ -443,7 +450,9 @@ bool Loop::next_event_until(double limit_s, Event& event) {
         continue;
       case Kind::phi: {
         phi_ = !phi_;
-        if (running_) {
+        if (stalled_) {
+          phi_toggle_s_ = -1;
+        } else if (running_) {
           start_half_period();
         } else {
           phi_toggle_s_ = -1;

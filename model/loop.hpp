@@ -67,6 +67,9 @@ public:
   void preset(unsigned band, double vctrl_v);
   void shift_reference(double seconds);
   void stop_reference(bool stopped);
+  // the ramp core's dead state (both ramps at 0 V): phi parks high and fb stops until en falls
+  void stall_oscillator();
+  bool stalled() const { return stalled_; }
   void set_current_scale(double scale);
 
   // the next event if it comes at or before limit_s; otherwise time moves to limit_s and false is returned
@@ -109,6 +112,7 @@ private:
   bool reference_stopped_ = false;
 
   bool running_ = false;
+  bool stalled_ = false;
   double start_time_s_ = -1;
   double half_period_s_ = 0;
   double phi_toggle_s_ = -1;

@@ -8,15 +8,17 @@ module alyramp_ctrl (
   input  logic       reg_write,
   output logic [7:0] reg_rdata);
 
-  localparam logic [8:0] START_CYCLES  = 9'd32;
-  localparam logic [8:0] SETTLE_CYCLES = 9'd8;
-  localparam logic [8:0] COUNT_CYCLES  = 9'd32;
-  localparam logic [8:0] READ_TIMEOUT  = 9'd16;
-  localparam logic [8:0] CLOSE_CYCLES  = 9'd2;
-  localparam logic [8:0] FAIL_CHECK    = 9'd256;
+  localparam logic [9:0] START_CYCLES  = 10'd32;
+  localparam logic [9:0] SETTLE_CYCLES = 10'd8;
+  localparam logic [9:0] COUNT_CYCLES  = 10'd32;
+  localparam logic [9:0] READ_TIMEOUT  = 10'd16;
+  localparam logic [9:0] CLOSE_CYCLES  = 10'd2;
+  localparam logic [9:0] EN_LOW_CYCLES = 10'd2;
+  localparam logic [9:0] LOCK_TIMEOUT  = 10'd1023;
   localparam logic [5:0] COUNT_KEEP    = 6'd32;
   localparam logic [4:0] TRACK_CYCLES  = 5'd16;
-  localparam logic [5:0] MASK_CYCLES   = 6'd50;
+  localparam logic [4:0] STALL_CYCLES  = 5'd16;
+  localparam logic [4:0] FB_LIVE       = 5'd3;
   localparam logic [7:0] LOCK_MIN      = 8'd16;
   localparam logic [7:0] LOCK_MAX      = 8'd128;
   localparam logic [7:0] LOCK_DEFAULT  = 8'd32;
@@ -51,10 +53,9 @@ module alyramp_ctrl (
   assign rst_phi_fall_n = phi_fall_reset_sync[1];
 
   // fb edge counter
-  // The count saturates, because fb reaches up to 160 MHz in the first search step at the
-  // fast corner, where a wrapped count could read 32 or less and keep that bit. clk_ref reads
-  // it only after the window closes and the fb side has acknowledged, so the bus is static
-  // when it is sampled.
+  // the count saturates, because fb reaches up to 160 MHz in the first search step at the fast
+  // corner, where a wrapped count could read 32 or less and keep that bit. clk_ref reads it only
+  // after the window closes and the fb side has acknowledged, so the bus is static when sampled.
   logic       count_run;
   logic [1:0] run_sync;
   logic       run_last;
@@ -74,9 +75,18 @@ module alyramp_ctrl (
         fb_count <= fb_count + 6'd1;
     end
 
+  // fb activity, a gray count of fb edges
+  // two bits alias only at fb = 200 MHz, above the fastest divided clock, where a single toggle
+  // sampled at 50 MHz would look still at fb = 100 MHz.
+  logic [1:0] fb_gray;
+
+  always_ff @(posedge fb or negedge rst_fb_n)
+    if (!rst_fb_n) fb_gray <= '0;
+    else           fb_gray <= {fb_gray[0], !fb_gray[1]};
+
   // reference watchdog on fb
-  // The reference toggle changes on the falling edge of clk_ref, half a period away from
-  // the fb edge that samples it in lock.
+  // the reference toggle changes on the falling edge of clk_ref, half a period away from the fb
+  // edge that samples it in lock
   logic       ref_toggle;
   logic [2:0] ref_toggle_sync;
   logic [2:0] ref_quiet;
@@ -111,44 +121,50 @@ module alyramp_ctrl (
     end
 
   // error pulse samples on both edges of phi
-  // Each edge keeps its own samples and every path in this domain is one gate deep, because
-  // phi is timed at 620 MHz. A pulse spans three or more edges exactly when two samples in a
-  // row on one edge are high, and two edges when one sample on each edge is high. The first
-  // and the second high sample of a pulse each flip a toggle that clk_ref reads through two
-  // flops.
-  logic       error_pulse;
-  logic [3:0] rise_samples, fall_samples;
+  // up and dn each pass two flops of their own before they are combined, and every path in this
+  // domain is one gate deep, because phi is timed at 620 MHz. A pulse spans three or more edges
+  // exactly when two samples in a row on one edge are high, and two edges when one sample on each
+  // edge is high. The first and the second high sample of a pulse each flip a toggle that clk_ref
+  // reads through two flops.
+  logic [1:0] rise_up, rise_dn, fall_up, fall_dn;
+  logic [2:0] rise_samples, fall_samples;
   logic       rise_first, rise_second, fall_first, fall_second;
   logic       rise_once, rise_twice, fall_once, fall_twice;
 
-  assign error_pulse = up | dn;
-
   always_ff @(posedge phi or negedge rst_phi_n)
     if (!rst_phi_n) begin
+      rise_up      <= '0;
+      rise_dn      <= '0;
       rise_samples <= '0;
       rise_first   <= 1'b0;
       rise_second  <= 1'b0;
       rise_once    <= 1'b0;
       rise_twice   <= 1'b0;
     end else begin
-      rise_samples <= {rise_samples[2:0], error_pulse};
-      rise_first   <= rise_samples[1] && !rise_samples[2];
-      rise_second  <= rise_samples[1] && rise_samples[2] && !rise_samples[3];
+      rise_up      <= {rise_up[0], up};
+      rise_dn      <= {rise_dn[0], dn};
+      rise_samples <= {rise_samples[1:0], rise_up[1] | rise_dn[1]};
+      rise_first   <= rise_samples[0] && !rise_samples[1];
+      rise_second  <= rise_samples[0] && rise_samples[1] && !rise_samples[2];
       rise_once    <= rise_once ^ rise_first;
       rise_twice   <= rise_twice ^ rise_second;
     end
 
   always_ff @(negedge phi or negedge rst_phi_fall_n)
     if (!rst_phi_fall_n) begin
+      fall_up      <= '0;
+      fall_dn      <= '0;
       fall_samples <= '0;
       fall_first   <= 1'b0;
       fall_second  <= 1'b0;
       fall_once    <= 1'b0;
       fall_twice   <= 1'b0;
     end else begin
-      fall_samples <= {fall_samples[2:0], error_pulse};
-      fall_first   <= fall_samples[1] && !fall_samples[2];
-      fall_second  <= fall_samples[1] && fall_samples[2] && !fall_samples[3];
+      fall_up      <= {fall_up[0], up};
+      fall_dn      <= {fall_dn[0], dn};
+      fall_samples <= {fall_samples[1:0], fall_up[1] | fall_dn[1]};
+      fall_first   <= fall_samples[0] && !fall_samples[1];
+      fall_second  <= fall_samples[0] && fall_samples[1] && !fall_samples[2];
       fall_once    <= fall_once ^ fall_first;
       fall_twice   <= fall_twice ^ fall_second;
     end
@@ -163,7 +179,9 @@ module alyramp_ctrl (
   logic [1:0] run_ack_sync;
   logic [2:0] stopped_sync;
   logic [1:0] vlow_sync, vhigh_sync;
-  logic       watchdog_event, outside_window;
+  logic [1:0] fb_gray_sync0, fb_gray_sync1, fb_gray_last;
+  logic [4:0] fb_quiet;
+  logic       watchdog_event, outside_window, fb_live, oscillator_stopped;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -185,6 +203,10 @@ module alyramp_ctrl (
       stopped_sync     <= '0;
       vlow_sync        <= '0;
       vhigh_sync       <= '0;
+      fb_gray_sync0    <= '0;
+      fb_gray_sync1    <= '0;
+      fb_gray_last     <= '0;
+      fb_quiet         <= '0;
       stop_ack         <= 1'b0;
     end else begin
       rise_once_sync0  <= rise_once;
@@ -205,11 +227,18 @@ module alyramp_ctrl (
       stopped_sync     <= {stopped_sync[1:0], ref_stopped};
       vlow_sync        <= {vlow_sync[0], vlow};
       vhigh_sync       <= {vhigh_sync[0], vhigh};
+      fb_gray_sync0    <= fb_gray;
+      fb_gray_sync1    <= fb_gray_sync0;
+      fb_gray_last     <= fb_gray_sync1;
       stop_ack         <= stopped_sync[1];
+      if (fb_gray_sync1 != fb_gray_last)
+        fb_quiet <= '0;
+      else if (fb_quiet != STALL_CYCLES)
+        fb_quiet <= fb_quiet + 5'd1;
     end
 
-  // The two edges of one pulse can reach clk_ref a cycle apart, so a pulse on one edge pairs
-  // with one on the other edge in this cycle or the last.
+  // the two edges of one pulse can reach clk_ref a cycle apart, so a pulse on one edge pairs with
+  // one on the other edge in this cycle or the last
   assign rise_seen       = rise_once_sync1 != rise_once_last;
   assign fall_seen       = fall_once_sync1 != fall_once_last;
   assign very_wide_pulse = rise_twice_sync1 != rise_twice_last || fall_twice_sync1 != fall_twice_last;
@@ -218,32 +247,40 @@ module alyramp_ctrl (
   assign watchdog_event  = stopped_sync[1] && !stopped_sync[2];
   assign outside_window  = vlow_sync[1] || vhigh_sync[1];
 
+  // a stopped oscillator also stops the phi samplers, so a quiet cycle would pass for a good one.
+  // fb at its slowest (15 MHz) moves at least every fourth reference cycle, and in lock every
+  // cycle but one sampled on the aligned edge.
+  assign fb_live            = fb_quiet < FB_LIVE;
+  assign oscillator_stopped = fb_quiet == STALL_CYCLES;
+
   // registers
   logic       enable, manual, hold_gates;
   logic [1:0] ratio;
   logic [3:0] manual_band;
   logic [7:0] lock_count;
   logic       lost_lock, cal_failed, calibrated, ratio_refused, band_moved;
-  logic       sequence_request;
+  logic       sequence_request, mode_change;
 
   // sequencer
   state_t      state;
-  logic [8:0]  timer;
+  logic [9:0]  timer;
   logic [3:0]  bit_mask, kept_band;
   logic        ack_seen;
   logic [7:0]  good_cycles;
   logic [4:0]  high_cycles, low_cycles;
-  logic [5:0]  mask_cycles;
   logic [14:0] error_history;
   logic        en_q, cal_q, sel5_q, sel6_q, gate_q, lock_q;
   logic [3:0]  band_q;
-  logic        good_cycle, lose_lock, step_up, step_down, tracking;
+  logic [1:0]  state_view;
+  logic        good_cycle, lose_lock, step_up, step_down, tracking, stalled;
   logic [4:0]  error_total;
 
-  assign good_cycle = !wide_pulse && !outside_window;
-  assign tracking   = !manual && calibrated && mask_cycles == 6'd0 && (state == PULL || state == LOCKED);
+  assign good_cycle = !wide_pulse && !outside_window && fb_live;
+  assign tracking   = !manual && calibrated && (state == PULL || state == LOCKED);
   assign step_up    = tracking && high_cycles == TRACK_CYCLES - 5'd1 && vhigh_sync[1] && band_q != 4'd15;
   assign step_down  = tracking && low_cycles == TRACK_CYCLES - 5'd1 && vlow_sync[1] && band_q != 4'd0;
+  assign stalled    = oscillator_stopped && (state == PULL || state == LOCKED);
+  assign mode_change = reg_write && reg_addr == 2'd0 && reg_wdata[3] != manual;
 
   always_comb begin
     error_total = '0;
@@ -251,7 +288,15 @@ module alyramp_ctrl (
       error_total = error_total + {4'd0, error_history[i]};
   end
 
-  assign lose_lock = (mask_cycles == 6'd0 && error_total + {4'd0, very_wide_pulse} >= 5'd4) || watchdog_event;
+  assign lose_lock = error_total + {4'd0, very_wide_pulse} >= 5'd4 || watchdog_event;
+
+  always_comb
+    case (state)
+      OFF:          state_view = 2'd0;
+      PULL, FAILED: state_view = 2'd2;
+      LOCKED:       state_view = 2'd3;
+      default:      state_view = 2'd1;
+    endcase
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -276,7 +321,6 @@ module alyramp_ctrl (
       good_cycles      <= '0;
       high_cycles      <= '0;
       low_cycles       <= '0;
-      mask_cycles      <= '0;
       error_history    <= '0;
       en_q             <= 1'b0;
       cal_q            <= 1'b0;
@@ -294,6 +338,9 @@ module alyramp_ctrl (
             enable     <= reg_wdata[0];
             manual     <= reg_wdata[3];
             hold_gates <= reg_wdata[5];
+            // hold_gates closes gates already open without lock
+            if (reg_wdata[5] && !lock_q)
+              gate_q <= 1'b0;
             if (reg_wdata[2:1] == 2'd3) begin
               ratio_refused <= 1'b1;
               if (reg_wdata[0] != enable || (reg_wdata[0] && reg_wdata[4]))
@@ -322,9 +369,7 @@ module alyramp_ctrl (
         endcase
       end
 
-      // lost-lock mask and band tracking counters
-      if (mask_cycles != 6'd0)
-        mask_cycles <= mask_cycles - 6'd1;
+      // band tracking counters
       // a slewing vctrl is no reason to step, so the count also needs a settled phase
       if (!tracking || !vhigh_sync[1] || wide_pulse || step_up)
         high_cycles <= '0;
@@ -335,8 +380,13 @@ module alyramp_ctrl (
       else if (low_cycles != TRACK_CYCLES - 5'd1)
         low_cycles <= low_cycles + 5'd1;
 
+      // a loss of lock on the edge that sets hold_gates leaves the gate register open, so it is
+      // closed on the next edge and the output is masked until then
+      if (hold_gates && !lock_q)
+        gate_q <= 1'b0;
+
       // sequencer
-      timer <= timer + 9'd1;
+      timer <= timer + 10'd1;
       if (sequence_request && !(reg_write && reg_addr == 2'd0)) begin
         // the gates close first, every other output holds until the close ends
         sequence_request <= 1'b0;
@@ -344,17 +394,28 @@ module alyramp_ctrl (
         timer            <= '0;
         gate_q           <= 1'b0;
         count_run        <= 1'b0;
+      end else if (stalled) begin
+        // the ramp core's dead state (both ramps at 0 V) is left only with en low, which the
+        // close gives
+        state     <= CLOSE;
+        timer     <= '0;
+        gate_q    <= 1'b0;
+        lock_q    <= 1'b0;
+        lost_lock <= 1'b1;
       end else begin
         case (state)
           OFF: timer <= '0;
 
-          CLOSE:
-            if (timer == CLOSE_CYCLES - 9'd1) begin
-              timer       <= '0;
-              lock_q      <= 1'b0;
-              calibrated  <= 1'b0;
-              cal_failed  <= 1'b0;
-              mask_cycles <= '0;
+          CLOSE: begin
+            if (timer == CLOSE_CYCLES - 10'd1) begin
+              lock_q     <= 1'b0;
+              calibrated <= 1'b0;
+              cal_failed <= 1'b0;
+              en_q       <= 1'b0;
+              cal_q      <= 1'b0;
+            end
+            if (timer == CLOSE_CYCLES + EN_LOW_CYCLES - 10'd1) begin
+              timer <= '0;
               if (enable) begin
                 state  <= START;
                 en_q   <= 1'b1;
@@ -364,14 +425,13 @@ module alyramp_ctrl (
                 band_q <= manual ? manual_band : 4'b1000;
               end else begin
                 state  <= OFF;
-                en_q   <= 1'b0;
-                cal_q  <= 1'b0;
                 band_q <= 4'd0;
               end
             end
+          end
 
           START:
-            if (timer == START_CYCLES - 9'd1) begin
+            if (timer == START_CYCLES - 10'd1) begin
               timer <= '0;
               if (manual) begin
                 state       <= PULL;
@@ -386,7 +446,7 @@ module alyramp_ctrl (
             end
 
           SETTLE:
-            if (timer == SETTLE_CYCLES - 9'd1) begin
+            if (timer == SETTLE_CYCLES - 10'd1) begin
               state     <= COUNT;
               timer     <= '0;
               count_run <= 1'b1;
@@ -396,7 +456,7 @@ module alyramp_ctrl (
           COUNT: begin
             if (run_ack_sync[1])
               ack_seen <= 1'b1;
-            if (timer == COUNT_CYCLES - 9'd1) begin
+            if (timer == COUNT_CYCLES - 10'd1) begin
               state     <= READ;
               timer     <= '0;
               count_run <= 1'b0;
@@ -405,7 +465,7 @@ module alyramp_ctrl (
 
           // a count that never started (fb stopped) reads as zero
           READ:
-            if (!run_ack_sync[1] || timer == READ_TIMEOUT - 9'd1) begin
+            if (!run_ack_sync[1] || timer == READ_TIMEOUT - 10'd1) begin
               timer <= '0;
               if (!ack_seen || fb_count <= COUNT_KEEP)
                 kept_band <= kept_band | bit_mask;
@@ -421,21 +481,22 @@ module alyramp_ctrl (
             end
 
           FINAL:
-            if (timer == SETTLE_CYCLES - 9'd1) begin
+            if (timer == SETTLE_CYCLES - 10'd1) begin
               state       <= PULL;
               timer       <= '0;
               cal_q       <= 1'b0;
               good_cycles <= '0;
             end
 
+          // the lock timeout counts from every entry to PULL and restarts on a mode change, so a
+          // band left wrong by an interrupted search or a manual band out of reach is flagged
           PULL: begin
-            if (timer == FAIL_CHECK)
-              timer <= FAIL_CHECK;
+            if (mode_change)
+              timer <= '0;
             good_cycles <= good_cycle ? good_cycles + 8'd1 : 8'd0;
             if (step_up || step_down) begin
               band_q      <= step_up ? band_q + 4'd1 : band_q - 4'd1;
               band_moved  <= 1'b1;
-              mask_cycles <= MASK_CYCLES;
               good_cycles <= '0;
             end else if (good_cycle && good_cycles + 8'd1 >= lock_count) begin
               state         <= LOCKED;
@@ -443,25 +504,25 @@ module alyramp_ctrl (
               gate_q        <= 1'b1;
               calibrated    <= 1'b1;
               error_history <= '0;
-            end else if (!manual && !calibrated && timer == FAIL_CHECK - 9'd1 &&
-                         (band_q == 4'd0 || band_q == 4'd15) && outside_window) begin
+            end else if (timer == LOCK_TIMEOUT && !mode_change) begin
               state      <= FAILED;
               cal_failed <= 1'b1;
             end
           end
 
           LOCKED: begin
-            error_history <= mask_cycles != 6'd0 ? 15'd0 : {error_history[13:0], very_wide_pulse};
+            error_history <= {error_history[13:0], very_wide_pulse};
             if (step_up || step_down) begin
               state       <= PULL;
+              timer       <= '0;
               band_q      <= step_up ? band_q + 4'd1 : band_q - 4'd1;
               band_moved  <= 1'b1;
-              mask_cycles <= MASK_CYCLES;
               good_cycles <= '0;
               lock_q      <= 1'b0;
               if (hold_gates) gate_q <= 1'b0;
             end else if (lose_lock) begin
               state       <= PULL;
+              timer       <= '0;
               lost_lock   <= 1'b1;
               good_cycles <= '0;
               lock_q      <= 1'b0;
@@ -479,30 +540,21 @@ module alyramp_ctrl (
       case (reg_addr)
         2'd0:    reg_rdata <= {2'b00, hold_gates, 1'b0, manual, ratio, enable};
         2'd1:    reg_rdata <= {4'd0, band_q};
-        2'd2:    reg_rdata <= {state_code(state), band_moved, ratio_refused, calibrated,
+        2'd2:    reg_rdata <= {state_view, band_moved, ratio_refused, calibrated,
                                cal_failed, lost_lock, lock_q && !stopped_sync[1]};
         default: reg_rdata <= lock_count;
       endcase
     end
 
-  function automatic logic [1:0] state_code(input state_t value);
-    case (value)
-      OFF:            return 2'd0;
-      PULL, FAILED:   return 2'd2;
-      LOCKED:         return 2'd3;
-      default:        return 2'd1;
-    endcase
-  endfunction
-
   // outputs
-  // The watchdog acts on lock and the gates directly from the fb side, because the rest of
-  // the logic stops with the reference.
+  // the watchdog acts on lock and the gates straight from the fb side, because the rest of the
+  // logic stops with the reference
   assign en      = en_q;
   assign cal     = cal_q;
   assign sel5    = sel5_q;
   assign sel6    = sel6_q;
   assign band    = band_q;
   assign lock    = lock_q && !ref_stopped;
-  assign gate_en = gate_q && !(hold_gates && ref_stopped);
+  assign gate_en = gate_q && !(hold_gates && (ref_stopped || !lock_q));
 
 endmodule

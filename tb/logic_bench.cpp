@@ -1,9 +1,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <exception>
 #include <functional>
 #include <memory>
+#include <random>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -225,6 +227,13 @@ public:
     add("reset_mid_search", [this](Case& c) { reset_mid_search(c); });
     add("manual_band", [this](Case& c) { manual_band(c); });
     add("registers", [this](Case& c) { registers(c); });
+    add("reference_stop_in_search", [this](Case& c) { reference_stop_in_search(c); });
+    add("manual_to_automatic_unreachable", [this](Case& c) { manual_to_automatic_unreachable(c); });
+    add("hold_gates_unlocked", [this](Case& c) { hold_gates_unlocked(c); });
+    add("random_register_writes", [this](Case& c) { random_register_writes(c); });
+    add("inputs_sampled_alone", [this](Case& c) { inputs_sampled_alone(c); });
+    add("oscillator_stall_locked", [this](Case& c) { oscillator_stall(c, true); });
+    add("oscillator_stall_pull", [this](Case& c) { oscillator_stall(c, false); });
 
     int failures = 0;
     for (auto& [name, body] : cases_) {
@@ -311,6 +320,25 @@ private:
     for (const auto& change : trace.changes)
       if (change.time_s >= after && change.name != "gate_en") return change.time_s - gate_fall;
     return 1;
+  }
+
+  // the first time cal_failed reads set, polled every reference cycle from now to the deadline
+  double poll_cal_failed(ClosedLoop& closed, double deadline) {
+    while (closed.loop().time() < deadline) {
+      if (closed.read_register(status) & status_cal_failed) return closed.loop().time();
+    }
+    return -1;
+  }
+
+  // shortest time en was low before each rise after `after`, or a negative value when en never rose
+  static double shortest_en_low(const Trace& trace, double after) {
+    double fall = -1, shortest = -1;
+    for (const auto& change : trace.changes) {
+      if (change.name != "en" || change.time_s < after) continue;
+      if (change.value == 0) fall = change.time_s;
+      else if (fall >= 0 && (shortest < 0 || change.time_s - fall < shortest)) shortest = change.time_s - fall;
+    }
+    return shortest;
   }
 
   void cold_start(Case& c, unsigned ratio) {
@@ -400,7 +428,12 @@ private:
       auto closed = start(p, trace, scale);
       double from = closed->loop().time();
       closed->write_register(control, control_word(far.ratio, true));
-      run_for(*closed, 20 * us);
+      c.check(run_to_cal_fall(*closed, from + 10 * us), label + "search ends");
+      double cal_fall = closed->loop().time();
+      double flagged = poll_cal_failed(*closed, from + 30 * us);
+      double cycles = (flagged - cal_fall) / reference_period(p);
+      c.check(flagged > 0 && cycles > 1000 && cycles < 1040, label + "flagged about 1024 cycles after cal falls");
+      if (flagged > 0) c.note(label + format("flagged %.0f cycles after cal falls", cycles));
       unsigned value = closed->read_register(status);
       c.check(value & status_cal_failed, label + "calibration failed flagged");
       c.check(trace.count_value("lock", 1, from) == 0, label + "lock never rises");
@@ -423,6 +456,8 @@ private:
     c.check(trace.count("lock", from) == 0, "lock never toggles");
     c.check(trace.count("gate_en", from) == 0, "gate_en never toggles");
     unsigned value = closed->read_register(status);
+    c.check(value & status_cal_failed, "calibration failed flagged");
+    c.check(status_state(value) == 2 && !(value & status_calibrated), "state reads failed, not calibrated");
     c.note(std::string("calibration failed ") + ((value & status_cal_failed) ? "set" : "clear") +
            format(", vctrl %.3f V", closed->loop().vctrl()));
   }
@@ -546,6 +581,7 @@ private:
     double lead = gates_lead(trace, write - reference_period(p));
     c.check(lead > 0.5 * reference_period(p), "gates close before any other output changes");
     c.note(format("gates closed, then the next output changed %.0f ns later", lead / ns));
+    c.check(shortest_en_low(trace, write) >= 2 * reference_period(p) - 1 * ns, "en low for at least two cycles");
     c.check(closed->lock() && closed->gate_en(), "lock and gates back at divide by 5 within 15 us");
     c.check(closed->loop().controls().sel5 && !closed->loop().controls().sel6, "sel5 set");
     c.check(band_acceptable(p, closed->band(), 1, 1.0), "band right for divide by 5");
@@ -561,6 +597,7 @@ private:
     double lead = gates_lead(trace, write);
     c.check(lead > 0.5 * reference_period(p), "restart: gates close before any other output changes");
     c.check(trace.first("cal", 1, write) > 0, "restart: the sequence runs again");
+    c.check(shortest_en_low(trace, write) >= 2 * reference_period(p) - 1 * ns, "restart: en low for at least two cycles");
     c.check(closed->read_register(control) == control_word(1, true), "restart reads back 0");
     double from = closed->loop().time();
     c.check(run_to_lock(*closed, from, write + 15 * us) > 0, "restart: lock back within 15 us");
@@ -684,6 +721,183 @@ private:
     c.check(lock_time > 0, "lock with a count of 128");
     double cal_fall = trace.first("cal", 0, from);
     c.check(cal_fall > 0 && lock_time + from - cal_fall >= 128 * reference_period(p), "lock no sooner than 128 cycles after cal falls");
+  }
+
+  // the reference stops for 2 us in the first count window, so the saturated count drops bit 3 and
+  // the search ends below the target; the loop must lock or flag, never sit silent in PULL
+  void reference_stop_in_search(Case& c) {
+    const Parameters& p = typical_;
+    unsigned ratio = 2;
+    Trace trace;
+    auto closed = start(p, trace, 1.0);
+    double from = closed->loop().time();
+    closed->write_register(control, control_word(ratio, true));
+    while (!closed->cal() && closed->loop().time() < from + 2 * us) run_for(*closed, 20 * ns);
+    // START, then 8 settling cycles, then the window
+    run_for(*closed, (32 + 8 + 10) * reference_period(p));
+    closed->loop().stop_reference(true);
+    run_for(*closed, 2 * us);
+    closed->loop().stop_reference(false);
+
+    c.check(run_to_cal_fall(*closed, from + 20 * us), "search ends after the reference returns");
+    double cal_fall = closed->loop().time();
+    unsigned band = closed->band();
+    c.note("search ended on band " + std::to_string(band) + (band_acceptable(p, band, ratio, 1.0) ? ", the right one" : ", not the right one"));
+    double locked = -1, flagged = -1;
+    while (closed->loop().time() < cal_fall + 1100 * reference_period(p)) {
+      unsigned value = closed->read_register(status);
+      if (value & status_lock) { locked = closed->loop().time(); break; }
+      if (value & status_cal_failed) { flagged = closed->loop().time(); break; }
+    }
+    c.check(locked > 0 || flagged > 0, "lock or calibration failed within 1100 cycles of cal falling");
+    if (flagged > 0) {
+      c.note(format("calibration failed %.0f cycles after cal fell", (flagged - cal_fall) / reference_period(p)));
+      run_for(*closed, 5 * us);
+      c.check(trace.count_value("lock", 1, from) == 0 && trace.count_value("gate_en", 1, from) == 0,
+              "no lock and no gates on the wrong band");
+      c.check(status_state(closed->read_register(status)) == 2, "state reads failed");
+    } else if (locked > 0) {
+      c.check(band_acceptable(p, band, ratio, 1.0) || closed->lock(), "lock held on the band found");
+      c.note(format("locked %.0f cycles after cal fell", (locked - cal_fall) / reference_period(p)));
+    }
+  }
+
+  // manual band 15 at divide by 4 is far above the target; switching to automatic mode without a
+  // new sequence restarts the lock timeout, which then flags the loop
+  void manual_to_automatic_unreachable(Case& c) {
+    const Parameters& p = typical_;
+    Trace trace;
+    auto closed = start(p, trace, 1.0);
+    double from = closed->loop().time();
+    closed->write_register(band_register, 15);
+    closed->write_register(control, control_word(0, true, true));
+    c.check(run_to_cal_fall(*closed, from + 5 * us), "manual start ends");
+    run_for(*closed, 256 * reference_period(p));
+    closed->write_register(control, control_word(0, true, false));
+    double write = closed->loop().time();
+
+    double flagged = poll_cal_failed(*closed, write + 1100 * reference_period(p));
+    double cycles = (flagged - write) / reference_period(p);
+    c.check(flagged > 0, "calibration failed after the switch to automatic");
+    c.check(flagged < 0 || cycles > 1000, "the switch restarted the lock timeout");
+    if (flagged > 0) c.note(format("flagged %.0f cycles after the switch", cycles));
+    c.check(trace.count_value("cal", 1, write) == 0, "the switch starts no sequence");
+    c.check(trace.count_value("lock", 1, from) == 0 && trace.count_value("gate_en", 1, from) == 0, "no lock and no gates");
+    c.check(closed->band() == 15, "band 15 kept");
+  }
+
+  // lock lost without hold_gates leaves the gates open; writing hold_gates closes them at once
+  void hold_gates_unlocked(Case& c) {
+    const Parameters& p = typical_;
+    Trace trace;
+    auto closed = locked(p, trace, 1, false, c);
+    double step = closed->loop().time();
+    closed->loop().set_current_scale(0.9);
+    while (closed->lock() && closed->loop().time() < step + 5 * us) run_for(*closed, 10 * ns);
+    c.check(!closed->lock() && closed->gate_en(), "lock lost with the gates left open");
+
+    double write = closed->loop().time();
+    closed->write_register(control, control_word(1, true, false, true));
+    double gate_fall = trace.first("gate_en", 0, write);
+    c.check(gate_fall >= 0 && gate_fall - write <= 1.5 * reference_period(p), "gates close within one cycle of the write");
+    c.check(!closed->lock(), "the write fell before relock");
+    double relock = run_to_lock(*closed, write, write + 30 * us);
+    c.check(relock > 0, "lock returns");
+    double gate_rise = trace.first("gate_en", 1, write);
+    double lock_rise = trace.first("lock", 1, write);
+    c.check(gate_rise >= 0 && std::fabs(gate_rise - lock_rise) < 0.5 * reference_period(p), "gates open again with lock");
+  }
+
+  // seeded random writes to every register and current steps that lose lock; once hold_gates is
+  // written, gate_en is never high without lock at a reference edge
+  void random_register_writes(Case& c) {
+    const Parameters& p = typical_;
+    Trace trace;
+    auto closed = start(p, trace, 1.0);
+    std::mt19937 random(19);
+    bool hold = false;
+    int bad_cycles = 0, writes = 1000, hold_unlocked_writes = 0;
+    bool reference_high = false;
+    trace.set_watch([&](const ClosedLoop& loop) {
+      bool rising = loop.loop().level(alyramp::Signal::ref) && !reference_high;
+      reference_high = loop.loop().level(alyramp::Signal::ref);
+      if (rising && hold && loop.gate_en() && !loop.lock()) ++bad_cycles;
+    });
+    unsigned ratio = 1;
+    closed->write_register(control, control_word(ratio, true));
+    run_for(*closed, 8 * us);
+    // most control writes keep enable and the ratio, and current steps of 8% lose lock, so that
+    // the loop spends time locked, unlocked with the gates open, and in new sequences
+    auto chance = [&random](unsigned percent) { return random() % 100 < percent; };
+    bool stepped = false;
+    for (int i = 0; i < writes; ++i) {
+      if (chance(40)) {
+        stepped = !stepped;
+        closed->loop().set_current_scale(stepped ? 0.92 : 1.0);
+        run_for(*closed, (random() % 400) * ns);
+      }
+      unsigned address = chance(50) ? unsigned(control) : 1 + unsigned(random() % 3), value = random() % 256;
+      if (address == control) {
+        if (chance(10)) ratio = (value >> 1) & 3;
+        value = control_word(ratio, !chance(5), chance(10), chance(30), chance(5));
+        if (ratio == 3) ratio = 1;
+      }
+      if (address == control && (value & 32) && !closed->lock() && closed->gate_en()) ++hold_unlocked_writes;
+      closed->write_register(address, value);
+      if (address == control) hold = value & 32;
+      run_for(*closed, (random() % 2000) * ns);
+    }
+    c.check(bad_cycles == 0, "gate_en never high with hold_gates set and lock low");
+    c.check(hold_unlocked_writes >= 10, "at least 10 writes of hold_gates with lock low and the gates open");
+    c.note(std::to_string(writes) + " writes, " + std::to_string(hold_unlocked_writes) +
+           " of them hold_gates with lock low and the gates open, " + std::to_string(bad_cycles) + " bad cycles");
+  }
+
+  // up and dn each pass their own flops before any gate; yosys checks the synthesised logic
+  void inputs_sampled_alone(Case& c) {
+    int status_code = std::system("yosys -q -s tb/input_sampling.ys > /dev/null 2>&1");
+    c.check(status_code == 0, "every cell that up, dn, vlow and vhigh drive is a flip-flop (tb/input_sampling.ys)");
+  }
+
+  // the ramp core parks in its dead state; the logic must see fb stop, flag it and restart
+  void oscillator_stall(Case& c, bool in_lock) {
+    const Parameters& p = typical_;
+    unsigned ratio = 1;
+    Trace trace;
+    std::unique_ptr<ClosedLoop> closed;
+    if (in_lock) {
+      closed = locked(p, trace, ratio, true, c);
+    } else {
+      closed = start(p, trace, 1.0);
+      double from = closed->loop().time();
+      closed->write_register(control, control_word(ratio, true, false, true));
+      c.check(run_to_cal_fall(*closed, from + 10 * us), "search ends");
+      run_for(*closed, 5 * reference_period(p));
+      c.check(!closed->lock(), "stall falls in PULL");
+    }
+    double stall = closed->loop().time();
+    closed->loop().stall_oscillator();
+    run_for(*closed, 1 * us);
+
+    double en_fall = trace.first("en", 0, stall);
+    c.check(en_fall >= 0 && en_fall - stall < 30 * reference_period(p), "restart within 30 cycles of the stall");
+    if (en_fall >= 0) c.note(format("en fell %.0f cycles after the stall", (en_fall - stall) / reference_period(p)));
+    double en_low = shortest_en_low(trace, stall);
+    c.check(en_low >= 2 * reference_period(p) - 1 * ns, "en low for at least two cycles");
+    c.check(!closed->loop().stalled(), "en low cleared the dead state");
+    if (in_lock) {
+      double lock_fall = trace.first("lock", 0, stall), gate_fall = trace.first("gate_en", 0, stall);
+      c.check(lock_fall >= 0 && lock_fall <= en_fall && gate_fall >= 0 && gate_fall <= en_fall,
+              "lock and gates fall no later than en");
+    }
+    unsigned value = closed->read_register(status);
+    c.check(value & status_lost_lock, "lost lock flags the stop");
+
+    double relock = run_to_lock(*closed, stall, stall + 15 * us);
+    c.check(relock > 0, "lock within 15 us of the stall");
+    if (relock > 0) c.note(format("lock back %.2f us after the stall", relock / us));
+    c.check(band_acceptable(p, closed->band(), ratio, 1.0), "band right after the restart");
+    c.check(closed->gate_en(), "gates open with lock");
   }
 
   const Parameters& typical_;

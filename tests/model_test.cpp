@@ -345,6 +345,45 @@ void oscillator() {
     const double scaled_want = 167.607e-15 / 180e-6 + 315e-12;
     check("scaled half-period", near(scaled[2] - scaled[1], scaled_want, 1e-16), show(scaled[2] - scaled[1], scaled_want));
   });
+
+  run("dead state", [] {
+    Parameters p = Parameters::read(hand_file);
+    for (auto* share : {&p.pump_up_share_n6, &p.pump_down_share_n6}) *share = 0;
+    Loop loop(p);
+    loop.stop_reference(true);
+    loop.preset(7, p.vmid_v);
+    Controls controls = controls_for(6, 7);
+    loop.set_controls(controls);
+    while (!loop.level(Signal::fb)) loop.next_event();
+
+    // parked with phi low, so it rises once and stays
+    while (loop.level(Signal::phi)) loop.next_event();
+    loop.stall_oscillator();
+    int phi_rises = 0, phi_falls = 0, fb_changes = 0;
+    Event event{};
+    double until = loop.time() + 100e-9;
+    while (loop.next_event_until(until, event)) {
+      if (event.signal == Signal::phi) (event.level ? phi_rises : phi_falls) += 1;
+      if (event.signal == Signal::fb) ++fb_changes;
+    }
+    check("phi parks high", phi_rises == 1 && phi_falls == 0 && loop.level(Signal::phi),
+          show(phi_rises, phi_falls));
+    check("fb stops", fb_changes == 0, show(fb_changes, 0));
+    check("itune still flows", loop.itune_a() > 0, show(loop.itune_a(), 0));
+
+    // en low clears it, en high starts the oscillator again
+    controls.en = false;
+    loop.set_controls(controls);
+    loop.next_event_until(loop.time() + 50e-9, event);
+    check("en low drops phi", !loop.level(Signal::phi) && !loop.stalled());
+    controls.en = true;
+    loop.set_controls(controls);
+    int toggles = 0;
+    until = loop.time() + (p.startup_ns + 20) * 1e-9;
+    while (loop.next_event_until(until, event))
+      if (event.signal == Signal::phi) ++toggles;
+    check("oscillator runs again", toggles >= 10, show(toggles, 10));
+  });
 }
 
 struct Pulses {
