@@ -116,13 +116,14 @@ reset value.
      - asynchronous reset, active low
    * - fb
      - in
-     - divided clock, counted in the band search and clock of the reference watchdog
+     - divided clock, counted in the band search, watched for a stopped oscillator and clock of the
+       reference watchdog
    * - phi
      - in
      - oscillator clock, both edges sample the error pulse
    * - up, dn
      - in
-     - detector outputs, either one high forms the error pulse
+     - detector outputs, each sampled by its own flops, either one high forms the error pulse
    * - vlow, vhigh
      - in
      - window comparators on vctrl
@@ -197,7 +198,7 @@ the same cycle as a write clears it stays set.
      - hold_gates
      - read, write
      - 0
-     - close the gates whenever lock is lost
+     - keep the gates closed whenever lock is low
    * - 1
      - 3:0
      - manual_band
@@ -221,13 +222,14 @@ the same cycle as a write clears it stays set.
      - lost_lock
      - read, write 1 to clear
      - 0
-     - sticky, set when lock is lost in the locked state
+     - sticky, set when lock is lost in the locked state and when the oscillator stops in PULL or
+       LOCKED
    * - 2
      - 2
      - cal_failed
      - read
      - 0
-     - calibration failed
+     - no lock within 1024 cycles of entering PULL
    * - 2
      - 3
      - calibrated
@@ -262,7 +264,8 @@ the same cycle as a write clears it stays set.
 
 A write to address 0 starts a new sequence when it changes enable, or when it carries enable with restart
 or with a legal ratio other than the one in use. Any other control write only stores its fields.
-hold_gates acts at once. manual and manual_band should be changed together with a restart, because the
+hold_gates acts at once: written while lock is low, it closes gates left open by an earlier loss of
+lock on the edge of the write. manual and manual_band should be changed together with a restart, because the
 sequence reads them as it runs. Setting manual suspends band tracking at once, and clearing it in lock
 lets tracking start from the band in use. A write of ratio 3 sets ratio_refused and leaves the ratio and
 every output unchanged, while enable, manual, hold_gates and restart of the same write are still taken.
@@ -293,10 +296,10 @@ consecutive cycles.
      - low, low
    * - CLOSE
      - 1
-     - 2 cycles
+     - 4 cycles
+     - held for 2 cycles, then low, low
      - held
-     - held
-     - low, held
+     - low, held for 2 cycles
    * - START
      - 1
      - 32 cycles
@@ -343,13 +346,15 @@ consecutive cycles.
      - 2
      - until a new sequence
      - high, low
-     - 0 or 15
-     - low, low
+     - held
+     - low, low (gate_en as in PULL)
 
-CLOSE pulls gate_en low on its first cycle and holds every other output for 2 cycles, lock included. At
-its end lock, calibrated and cal_failed are cleared. With enable set the sequence goes on to START, sets
-en and cal, and sets sel5 for ratio 1 or sel6 for ratio 2. With enable clear it goes to OFF, where en,
-cal and band return to 0. sel5 and sel6 keep their last values while the IP is off.
+CLOSE pulls gate_en low on its first cycle and holds every other output for 2 cycles, lock included.
+Then lock, calibrated and cal_failed are cleared and en and cal fall for 2 cycles, which resets the
+bias, the V-to-I and the ramp core on every sequence and leaves the ramp core's dead state (both ramps
+at 0 V, both phases high), from which only en low releases it. With enable set the sequence goes on to
+START, sets en and cal, and sets sel5 for ratio 1 or sel6 for ratio 2. With enable clear it goes to
+OFF, where band returns to 0. sel5 and sel6 keep their last values while the IP is off.
 
 START waits 32 cycles for the bias and the oscillator. In manual mode the sequencer then drops cal and
 goes to PULL with the manual band. Otherwise the search tests one band bit per step from bit 3 down to
@@ -363,8 +368,8 @@ the result is held with cal high for 8 cycles in FINAL, and then cal falls and P
 thus ends on the highest band whose fb count at vmid is at most 32, which is the highest band at or
 below the target frequency within the count's resolution of 1/32.
 
-With READ taking 4 cycles, cal falls 219 cycles (4.38 us) after the enabling write, and lock can follow
-32 cycles later with the default lock count, 5.02 us after the write.
+With READ taking 4 cycles, cal falls 221 cycles (4.42 us) after the enabling write, and lock can follow
+32 cycles later with the default lock count, 5.06 us after the write.
 
 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~
@@ -375,8 +380,9 @@ that two rising edges or two falling edges in a row catch spans three or more ph
 very wide. Each result reaches clk_ref through two flops and counts in the reference cycle in which it
 arrives.
 
-In PULL a reference cycle is good when it brings no wide pulse and vctrl is inside the window (vlow and
-vhigh both low after two flops). A cycle that is not good restarts the count. At the lock_count-th
+In PULL a reference cycle is good when it brings no wide pulse, vctrl is inside the window (vlow and
+vhigh both low after two flops) and fb has moved in the last 3 cycles, because a stopped oscillator
+also stops the phi samplers and would otherwise bring only good cycles. A cycle that is not good restarts the count. At the lock_count-th
 consecutive good cycle the sequencer enters LOCKED, lock and gate_en rise on the same edge, and
 calibrated is set.
 
@@ -395,21 +401,32 @@ high for 16 consecutive reference cycles the band steps up by one, and when vlow
 one, which moves vctrl back towards the centre. A wide pulse within the first 15 of those cycles
 restarts the count. No step is taken beyond band 0 or band 15.
 
-Every step sets band_moved, restarts the lock count and starts a mask of 50 reference cycles (1 us).
-While the mask runs no further step is taken and the loss-of-lock history is held at zero. A step taken
-in LOCKED also returns the sequencer to PULL and clears lock, and with hold_gates it closes the gates.
-It does not set lost_lock. Lock comes back after lock_count good cycles and a closed gate with it, so
+Every step sets band_moved and restarts the lock count. A step taken in LOCKED also returns the
+sequencer to PULL and clears lock, and with hold_gates it closes the gates. It does not set lost_lock.
+Because the step leaves LOCKED, the loss-of-lock history starts from zero at the next lock, and no
+mask follows the step. Lock comes back after lock_count good cycles and a closed gate with it, so
 with hold_gates every step leaves a gap in the phases of at least the lock count.
 
-Calibration failed
+Lock timeout
+~~~~~~~~~~~~
+
+A band search alone cannot tell a reachable end band from a target out of reach, and a search that the
+reference interrupted can end on a wrong band. Every entry to PULL (after the search or the manual
+start, after a loss of lock and after a tracking step taken in LOCKED) therefore starts a 10-bit timer,
+and a control write that changes manual restarts it. When PULL has not locked 1024 cycles after that
+start, in either mode and whatever the band, the sequencer enters FAILED and sets cal_failed. In
+FAILED en stays high and cal low, the band is held, and lock stays low even if the loop settles later.
+Only a new sequence (restart, ratio change or disable) leaves FAILED, and its CLOSE clears cal_failed.
+
+Stopped oscillator
 ~~~~~~~~~~~~~~~~~~
 
-A band search alone cannot tell a reachable end band from a target out of reach, so the result is
-checked once, 256 reference cycles after cal falls. If at that cycle the sequencer is in PULL in
-automatic mode, has not locked in this sequence, the band is 0 or 15 and vctrl is outside the window,
-it enters FAILED and sets cal_failed. In FAILED en stays high and cal low, the end band is held, and
-lock and gate_en stay low even if the loop settles later. Only a new sequence (restart, ratio change or
-disable) leaves FAILED, and its CLOSE clears cal_failed. Manual mode is never checked.
+fb drives a two-bit Gray count, which the clk_ref domain reads through two flops. Two bits alias only
+at fb = 200 MHz, above the fastest divided clock, where a single toggle would look still at 100 MHz.
+When the count has not moved for 16 reference cycles in PULL or LOCKED, the sequencer clears lock and
+the gate register, sets lost_lock and starts a new sequence, whose CLOSE holds en low for 2 cycles. A
+running oscillator moves the count at least every fourth cycle (fb at 15 MHz), so the check is
+silent in normal operation. A ramp core that stops in its dead state thus restarts on its own.
 
 Reference watchdog
 ~~~~~~~~~~~~~~~~~~
@@ -429,13 +446,12 @@ Known limits
 - Register writes on the first two rising edges of clk_ref after rst_n rises are lost, because the
   clk_ref domain leaves reset through two flops.
 - lock stays high for the 2 cycles of CLOSE after gate_en has fallen.
-- The calibration check is made in a single cycle. If vctrl happens to be inside the window in that
-  cycle, cal_failed is not set and the sequencer waits in PULL until it locks or a new sequence starts.
-- A reference stop outside LOCKED is not flagged. During a count window the fb count then saturates,
-  so the bit under test is dropped and the search can end below the target. Start a new sequence after
-  an interruption of the reference during calibration.
+- A reference stop outside LOCKED is not flagged at once. During a count window the fb count then
+  saturates, so the bit under test is dropped and the search can end below the target. The lock
+  timeout flags it 1024 cycles after PULL begins.
 - After a watchdog event lost_lock is set only once the reference has returned.
-- The 1 us lost-lock mask after a band step is not covered by the logic bench.
+- An oscillator that never runs again restarts the sequence every time the search ends, with
+  lost_lock set.
 
 Logic bench
 ~~~~~~~~~~~
@@ -443,9 +459,9 @@ Logic bench
 tb/logic_bench.cpp closes the Verilated logic around the C++ loop model and checks the logic's outputs
 and registers in each case. The run behind this table was ``build/bin/logic_bench
 tests/cases/model_typical.params tests/cases/model_fast.params``, as CI runs it, on the parameter files
-that make model-params wrote from the model bench at typical and fast (signoff sim, with the latch delay
-that grows as 1/sqrt(I)). fast_first_step scales the band currents to put band 8 at 640 and 440 MHz.
-All 17 cases passed (failures = 0) in 0.4 s of CPU time. The OpenROAD flow of the logic was not run.
+that make model-params wrote from the model bench at typical and fast. fast_first_step scales the band
+currents to put band 8 at 640 and 440 MHz. All 24 cases passed (failures = 0) in 1.6 s of CPU time.
+The Icarus reset test (tb/logic_reset.sh) showed no unknown output.
 
 .. list-table::
    :header-rows: 1
@@ -456,7 +472,7 @@ All 17 cases passed (failures = 0) in 0.4 s of CPU time. The OpenROAD flow of th
    * - cold_start_n4, _n5, _n6
      - lock within 15 us of enable, gate_en with lock, search from band 8 to the highest band at or
        below the target, lock count of narrow pulses, outputs and status held for 5 us, sel5 and sel6
-     - lock after 5.66, 5.26 and 5.31 us on bands 2, 5 and 7
+     - lock after 5.61, 5.41 and 5.31 us on bands 3, 6 and 9
    * - fast_first_step
      - band 8 at 640 and 440 MHz, the saturated count drops bit 3 and the search ends right
      - bands 8, 4, 2, 1, 0 in both runs
@@ -464,26 +480,28 @@ All 17 cases passed (failures = 0) in 0.4 s of CPU time. The OpenROAD flow of th
      - targets inside the fine reach of band 0 and band 15 lock without cal_failed
      - pass
    * - unreachable_target
-     - targets far above and below reach set cal_failed, never lock or open the gates
-     - pass
+     - targets far above and below reach set cal_failed 1024 cycles after cal falls, never lock or
+       open the gates
+     - flagged after 1024 cycles in both
    * - just_past_reach
-     - a target 1% past the reach of band 15 never toggles lock or gate_en
-     - cal_failed set, vctrl 1.309 V
+     - a target 1% past the reach of band 15 never toggles lock or gate_en, and sets cal_failed
+     - cal_failed set, vctrl 1.308 V
    * - drift_in_lock
      - a drift worth three bands and back with hold_gates, steps with the drift only, lock and gates
        back after every step, no gate interval under 16 cycles, band_moved set and cleared, lost_lock
        clear
-     - band 5 to 7 and back to 6, shortest gate interval 1.28 us
+     - band 6 to 8 and back to 7, shortest gate interval 1.22 us
    * - reference_stop, reference_stop_hold
      - lock low within 300 ns of a reference stop, gates closed only with hold_gates, lost_lock set after
        the return, relock within 20 us, band kept
-     - lock low after 149 ns, back 3.91 us after the return
+     - lock low after 135 ns, back 3.52 us after the return
    * - ratio_change_locked
-     - divide by 4 to 5 in lock, gates close before any other output changes, relock with sel5 and the
-       right band within 15 us
+     - divide by 4 to 5 in lock, gates close before any other output changes, en low for 2 cycles,
+       relock with sel5 and the right band within 15 us
      - next output 40 ns after the gates
    * - restart_and_disable
-     - restart and disable close the gates first, restart reads 0 and relocks, disable ends in OFF
+     - restart and disable close the gates first, restart holds en low for 2 cycles, reads 0 and
+       relocks, disable ends in OFF
      - pass
    * - ratio_3_refused
      - ratio 3 in lock sets ratio_refused, keeps ratio 0 and every output, a legal write clears it
@@ -491,7 +509,7 @@ All 17 cases passed (failures = 0) in 0.4 s of CPU time. The OpenROAD flow of th
    * - frequency_step_loss
      - a 10% current step sets lost_lock and clears lock with the gates left open, relock within 30 us,
        lost_lock sticky until written 1
-     - lock back after 5.01 us
+     - lock back after 5.02 us
    * - reset_mid_search
      - reset during the search gives reset outputs and registers, and a second cold start locks
      - pass
@@ -502,6 +520,32 @@ All 17 cases passed (failures = 0) in 0.4 s of CPU time. The OpenROAD flow of th
      - reset values, lock_count clamping and read back, restart reading 0, band reading the band in use,
        nothing starting while disabled, lock no sooner than 128 cycles after cal with a count of 128
      - pass
+   * - reference_stop_in_search
+     - divide by 6, the reference stopped for 2 us in the first count window, then lock or cal_failed
+       within 1100 cycles of cal falling, never lock or gates on a wrong band
+     - band 7 against 9, cal_failed 1024 cycles after cal fell
+   * - manual_to_automatic_unreachable
+     - manual band 15 at divide by 4, manual cleared 256 cycles into PULL, cal_failed 1000 to 1100
+       cycles after that write, no new sequence, no lock, no gates
+     - flagged 1025 cycles after the write
+   * - hold_gates_unlocked
+     - hold_gates written after a loss of lock without it closes the open gates within one cycle, and
+       they open again with lock
+     - pass
+   * - random_register_writes
+     - 1000 seeded random writes to every register with 8% current steps, gate_en never high without
+       lock at a reference edge once hold_gates is written, at least 10 writes of hold_gates with
+       lock low and the gates open
+     - 20 such writes, no bad cycle
+   * - inputs_sampled_alone
+     - every cell that up, dn, vlow and vhigh drive in the synthesised logic is a flip-flop
+       (tb/input_sampling.ys, six flops)
+     - pass
+   * - oscillator_stall_locked, oscillator_stall_pull
+     - the oscillator parked in the ramp core's dead state in LOCKED (with hold_gates) and in PULL:
+       restart within 30 cycles with en low for 2 cycles, lock and gates down no later than en,
+       lost_lock set, lock within 15 us of the stall on the right band
+     - en fell 22 and 21 cycles after the stall, lock back after 5.77 and 6.01 us
 
 Results
 -------

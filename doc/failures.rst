@@ -368,6 +368,21 @@ Probe read 1% high at 55 ns
    At slow a 200 MHz run read 201.19 MHz at 53 ns against 199.26 MHz settled. Readings are now
    extrapolated from three two-period readings at 75 ns.
 
+logic
+-----
+
+hold_gates left open by a loss of lock on the edge of its write
+   Clearing the gate register on the write of hold_gates alone missed a loss of lock taken on the
+   same edge, because the locked state's own clear reads the old hold_gates. The random-writes case
+   of the logic bench found it (65 cycles with gate_en high and lock low in 1000 writes). Every
+   cycle with hold_gates set and lock low now clears the gate register, and gate_en is masked by
+   the same condition for the cycle between.
+
+A stopped oscillator passed for good cycles
+   The phi samplers stop with the oscillator, so in PULL a dead oscillator brought only good cycles
+   and could reach the lock count before the stop was seen. A good cycle now also needs fb to have
+   moved in the last 3 reference cycles.
+
 model
 -----
 
