@@ -542,9 +542,10 @@ The Icarus reset test (tb/logic_reset.sh) showed no unknown output.
        (tb/input_sampling.ys, six flops)
      - pass
    * - oscillator_stall_locked, oscillator_stall_pull
-     - the oscillator parked in the ramp core's dead state in LOCKED (with hold_gates) and in PULL:
-       restart within 30 cycles with en low for 2 cycles, lock and gates down no later than en,
-       lost_lock set, lock within 15 us of the stall on the right band
+     - the oscillator parked in the ramp core's dead state in LOCKED (with hold_gates) and in PULL
+       12 cycles before lock would rise: restart within 30 cycles with en low for 2 cycles, lock and
+       gates down no later than en, no lock on the stopped oscillator, lost_lock set, lock within
+       15 us of the stall on the right band
      - en fell 22 and 21 cycles after the stall, lock back after 5.77 and 6.01 us
 
 Results

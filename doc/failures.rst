@@ -378,11 +378,6 @@ hold_gates left open by a loss of lock on the edge of its write
    cycle with hold_gates set and lock low now clears the gate register, and gate_en is masked by
    the same condition for the cycle between.
 
-A stopped oscillator passed for good cycles
-   The phi samplers stop with the oscillator, so in PULL a dead oscillator brought only good cycles
-   and could reach the lock count before the stop was seen. A good cycle now also needs fb to have
-   moved in the last 3 reference cycles.
-
 model
 -----
 

@@ -868,12 +868,19 @@ private:
     if (in_lock) {
       closed = locked(p, trace, ratio, true, c);
     } else {
+      // a first run finds the lock time, and the stall falls 12 cycles before it, when most of the
+      // lock count is already good
+      Trace first_trace;
+      auto first = start(p, first_trace, 1.0);
+      double first_from = first->loop().time();
+      first->write_register(control, control_word(ratio, true, false, true));
+      double lock_time = run_to_lock(*first, first_from, first_from + 15 * us);
+      c.check(lock_time > 0, "lock in the run without a stall");
+
       closed = start(p, trace, 1.0);
-      double from = closed->loop().time();
       closed->write_register(control, control_word(ratio, true, false, true));
-      c.check(run_to_cal_fall(*closed, from + 10 * us), "search ends");
-      run_for(*closed, 5 * reference_period(p));
-      c.check(!closed->lock(), "stall falls in PULL");
+      run_for(*closed, lock_time - 12 * reference_period(p));
+      c.check(!closed->lock() && !closed->cal(), "stall falls in PULL");
     }
     double stall = closed->loop().time();
     closed->loop().stall_oscillator();
@@ -889,6 +896,9 @@ private:
       double lock_fall = trace.first("lock", 0, stall), gate_fall = trace.first("gate_en", 0, stall);
       c.check(lock_fall >= 0 && lock_fall <= en_fall && gate_fall >= 0 && gate_fall <= en_fall,
               "lock and gates fall no later than en");
+    } else {
+      double lock_rise = trace.first("lock", 1, stall);
+      c.check(lock_rise < 0 || lock_rise > en_fall, "no lock on the stopped oscillator");
     }
     unsigned value = closed->read_register(status);
     c.check(value & status_lost_lock, "lost lock flags the stop");
