@@ -122,12 +122,13 @@ module alyramp_ctrl (
 
   // error pulse samples on both edges of phi
   // up and dn each pass two flops of their own before they are combined, and every path in this
-  // domain is one gate deep, because phi is timed at 620 MHz. A pulse spans three or more edges
-  // exactly when two samples in a row on one edge are high, and two edges when one sample on each
-  // edge is high. The first and the second high sample of a pulse each flip a toggle that clk_ref
-  // reads through two flops.
+  // domain is one gate deep, because phi is timed at 620 MHz. The combined samples hold the quiet
+  // level, so that a nor feeds their flops; they clear to a pulse, which makes no first or second
+  // sample as quiet samples shift in. A pulse spans three or more edges exactly when two samples in
+  // a row on one edge are high, and two edges when one sample on each edge is high. The first and
+  // the second high sample of a pulse each flip a toggle that clk_ref reads through two flops.
   logic [1:0] rise_up, rise_dn, fall_up, fall_dn;
-  logic [2:0] rise_samples, fall_samples;
+  logic [2:0] rise_quiet, fall_quiet;
   logic       rise_first, rise_second, fall_first, fall_second;
   logic       rise_once, rise_twice, fall_once, fall_twice;
 
@@ -135,7 +136,7 @@ module alyramp_ctrl (
     if (!rst_phi_n) begin
       rise_up      <= '0;
       rise_dn      <= '0;
-      rise_samples <= '0;
+      rise_quiet   <= '0;
       rise_first   <= 1'b0;
       rise_second  <= 1'b0;
       rise_once    <= 1'b0;
@@ -143,9 +144,9 @@ module alyramp_ctrl (
     end else begin
       rise_up      <= {rise_up[0], up};
       rise_dn      <= {rise_dn[0], dn};
-      rise_samples <= {rise_samples[1:0], rise_up[1] | rise_dn[1]};
-      rise_first   <= rise_samples[0] && !rise_samples[1];
-      rise_second  <= rise_samples[0] && rise_samples[1] && !rise_samples[2];
+      rise_quiet   <= {rise_quiet[1:0], !(rise_up[1] || rise_dn[1])};
+      rise_first   <= !rise_quiet[0] && rise_quiet[1];
+      rise_second  <= !rise_quiet[0] && !rise_quiet[1] && rise_quiet[2];
       rise_once    <= rise_once ^ rise_first;
       rise_twice   <= rise_twice ^ rise_second;
     end
@@ -154,7 +155,7 @@ module alyramp_ctrl (
     if (!rst_phi_fall_n) begin
       fall_up      <= '0;
       fall_dn      <= '0;
-      fall_samples <= '0;
+      fall_quiet   <= '0;
       fall_first   <= 1'b0;
       fall_second  <= 1'b0;
       fall_once    <= 1'b0;
@@ -162,9 +163,9 @@ module alyramp_ctrl (
     end else begin
       fall_up      <= {fall_up[0], up};
       fall_dn      <= {fall_dn[0], dn};
-      fall_samples <= {fall_samples[1:0], fall_up[1] | fall_dn[1]};
-      fall_first   <= fall_samples[0] && !fall_samples[1];
-      fall_second  <= fall_samples[0] && fall_samples[1] && !fall_samples[2];
+      fall_quiet   <= {fall_quiet[1:0], !(fall_up[1] || fall_dn[1])};
+      fall_first   <= !fall_quiet[0] && fall_quiet[1];
+      fall_second  <= !fall_quiet[0] && !fall_quiet[1] && fall_quiet[2];
       fall_once    <= fall_once ^ fall_first;
       fall_twice   <= fall_twice ^ fall_second;
     end
