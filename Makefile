@@ -81,6 +81,7 @@ test: all clock_buffer_test
 	tests/cli.sh $(bin)/alymeas
 	$(bin)/model_test
 	$(bin)/fit_test
+	tests/flow_test.sh
 
 # gate rule check of the clock_buffer benches, and the seeded toggles in its deck
 clock_buffer_test: $(bin)/gate_test $(bin)/alymeas
@@ -174,6 +175,11 @@ logic-lint:
 
 logic-reset:
 	SIGNOFF_DIR=build/logic_reset tb/logic_reset.sh
+
+# the logic through the stock OpenROAD flow at slow and fast, with its violations and slacks
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=build/flow sh flow/flow.sh
 
 logic-bench: $(bin)/logic_bench
 

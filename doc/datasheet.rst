@@ -548,6 +548,55 @@ The Icarus reset test (tb/logic_reset.sh) showed no unknown output.
        15 us of the stall on the right band
      - en fell 22 and 21 cycles after the stall, lock back after 5.77 and 6.01 us
 
+Implementation
+~~~~~~~~~~~~~~
+
+flow/flow.sh takes rtl/alyramp_ctrl.sv through the stock OpenROAD flow on sky130hd (``make flow``, or
+the flow bench in signoff). The constraints time clk_ref at 50 MHz, fb at 160 MHz and phi at 620 MHz
+on both edges, in three asynchronous groups. 620 MHz lies above the oscillator's highest rate at every
+corner (531.7 MHz at fast and 365.1 MHz at slow on the extracted core), because the flow times one
+clock set for both Liberty corners. up, dn, vlow, vhigh and rst_n are false paths into their
+synchronisers. The register port has 30% of the reference period as input and output delay, and the
+analog controls are bounded at a quarter of the reference period. A 5% derate applies to every cell
+and net, early and late, and hold is repaired with 50 ps of margin.
+
+The slow corner is ss_n40C_1v60 and the fast corner ff_n40C_1v95. The Liberty set has no 125 C view,
+and at 1.60 V the -40 C view is the slower of the two ss views for this logic, by 0.16 ns on the
+phi paths. Two flow settings were needed at slow. The falling-edge flop with a clear (dfrtn_1) is
+kept out of synthesis, so the falling-edge registers of phi are rising-edge flops behind a clock
+inverter, and after the clock tree each reset net that misses its removal time gets a buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - setup slack (ns)
+     - 0.008
+     - 1.165
+   * - hold slack, removal included (ns)
+     - 0.041
+     - 0.092
+   * - routing, antenna and unrouted-net violations
+     - 0
+     -
+   * - standard-cell area, tap cells left out (um2)
+     - 9,676
+     -
+   * - standard cells, tap cells left out
+     - 847
+     -
+   * - flow run time, two cores (s)
+     - 167
+     -
+
+These figures come from ``SIGNOFF_DIR=build/flow sh flow/flow.sh`` on this release's logic (the flow's
+final report and metrics). The worst setup path is the toggle of the phi samplers on phi's falling
+edge (clock to output 0.83 ns, xor 0.41 ns, setup 0.37 ns) at 620 MHz, which at the slow corner's
+own highest rate of 365 MHz would have over 1 ns of slack. No DRC or LVS deck was run on the flow's
+GDS.
+
 Results
 -------
 
@@ -1609,8 +1658,9 @@ and every transistor row of signoff/alyramp.toml simulates the extracted core.
 Area
 ----
 
-The drawn ramp core takes 12,260 um2 (ramp_core.area_um2, CI run of commit 9f31521). The
-rest of the IP is not drawn. The kit passives as sized in the schematics take about 17,500 um2: the
+The drawn ramp core takes 12,260 um2 (ramp_core.area_um2, CI run of commit 9f31521). The logic
+takes 9,676 um2 of standard cells (847 cells, tap cells left out) in the stock OpenROAD flow (see
+Implementation). The rest of the IP is not drawn. The kit passives as sized in the schematics take about 17,500 um2: the
 loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and buffer capacitors
 1,800 um2, and the V-to-I's capacitor and resistors about 1,000 um2.
 
@@ -1768,7 +1818,6 @@ Open items
 
 signoff/pending lists every open item with its reason. In short:
 
-- the OpenROAD flow of the logic is not built;
 - the V-to-I's fine linearity is 6.2% at fast against 5%, after three recorded attempts;
 - the whole transistor loop at divide by 6 takes over 30 minutes a corner on the extracted core, so
   CI judges the two runs at every corner and the whole loop runs in make lock-whole (see

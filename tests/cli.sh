@@ -2,27 +2,7 @@
 set -u
 meas=${1:-build/bin/alymeas}
 cases=tests/cases
-passed=0
-failed=0
-
-# want is a line of the output, or "exit N" for a failure with exactly that status; a missing
-# binary (127) or a crash (above 128) never counts as the expected failure
-expect() {
-  local what=$1 want=$2
-  shift 2
-  local output status
-  output=$("$@" 2>&1)
-  status=$?
-  case "$want" in
-    "exit "*)
-      if [ $status -eq "${want#exit }" ]; then passed=$((passed + 1)); return; fi ;;
-    *)
-      if [ $status -eq 0 ] && grep -qx -- "$want" <<<"$output"; then passed=$((passed + 1)); return; fi ;;
-  esac
-  failed=$((failed + 1))
-  echo "FAIL $what (exit $status)"
-  echo "$output" | sed 's/^/     /'
-}
+. "$(dirname "$0")/expect.sh"
 
 if [ ! -x "$meas" ]; then
   echo "cli: $meas is no executable"

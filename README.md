@@ -59,19 +59,22 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | reference spur (dBc) | at most -35 (stretch) | -82.9 | -84.7 | -77.2 | pfdcp, transistors and vco gain, CI 01dd651 |
 | drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI 01dd651 |
 | drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 01dd651 |
+| logic: routing, antenna and unrouted-net violations | at most 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, make flow |
+| logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.008, 0.041 | | | flow, as above (phi at 620 MHz) |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
-The OpenROAD flow of the logic and the V-to-I's fine linearity at fast stand open in signoff/pending,
-with their figures. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
+The V-to-I's fine linearity at fast stands open in signoff/pending, with its figure. The logic takes
+9,676 um2 of standard cells (847 cells) in the stock OpenROAD flow. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
 plan's 0.45% budget, which leaves the worst seed 0.05% from its limit. The datasheet
 (doc/datasheet.rst) gives every row at every corner, the jitter by block, and the drawn core's
 extracted figures.
 
 ## Using it
 
-The project needs ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its Python
-module (`$PYTHON_EXE`), g++ with Eigen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine (tools/setup installs or checks
-each of them). Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+The project needs ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), python3, g++ with
+Eigen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine
+(tools/setup installs or checks each of them). Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending.
 
 On a fresh machine, two commands do all the set-up:
@@ -79,7 +82,7 @@ On a fresh machine, two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `tools/setup && make lock` | the main job: builds the measurement code and the model and runs the closed loop on transistors at typical (lock_typical), printing its figures and writing doc/lock_transient.png |
-| `tools/setup && make test` | builds and runs the tests of the measurement code, the fit and the model |
+| `tools/setup && make test` | builds and runs the tests of the measurement code, the fit, the model and the flow's report reader |
 
 Other targets: `make layout` (the ramp core's GDS from layout/ramp_core.tcl and
 doc/ramp_core_layout.png), `make phase-noise` (the model bench at slow and doc/phase_noise.png),
@@ -88,7 +91,8 @@ and 55 minutes a corner), `make seeds` (the ramp bench over 100 mismatch seeds o
 outside CI; its command took 92 minutes with five workers beside other runs), `make tuning` (vco
 bench at the three corners and the tuning-curve plots), `make model-params` (the model bench at each
 corner, writing the parameter sets of the logic bench and the lock bench's presets), `make
-logic-lint`, `make logic-reset` and `make logic-bench`, `make clock_buffer_toggles` (regenerates the
+logic-lint`, `make logic-reset` and `make logic-bench`, `make flow` (the logic through the stock
+OpenROAD flow at slow and fast, about 3 minutes), `make clock_buffer_toggles` (regenerates the
 seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole sign-off run, as CI
 does it). The CI run of commit 01dd651 on a clean clone took 62.4 minutes on 8 cores (nproc = 8),
 over the 60 minutes the whole run must stay under: the spec check of signoff/alyramp.toml took 49.6 minutes and its faults 11.8, and signoff/ramp_core.toml, which runs beside it, 14.8 and 9.7. The lock bench took 29, 25 and 32 minutes at typical, slow and fast, lock_typical 25, and the 20 ramp seeds started only after about 30 minutes, when the lock, vco and model benches left signoff's eight places. The ramp bench takes about 4 minutes a seed on the extracted core. tools/results_table, which writes the datasheet's results table from a run, needs python3
@@ -101,7 +105,8 @@ over the 60 minutes the whole run must stay under: the spec check of signoff/aly
 | cells/ | one subcircuit a block, and alyramp.spice, the top level |
 | layout/ | the ramp core's layout, a Magic Tcl script |
 | rtl/ | alyramp_ctrl, the control logic (SystemVerilog) |
-| tb/ | the logic's reset test (Icarus) and its bench closed around the loop model (Verilator) |
+| flow/ | the logic's run through the stock OpenROAD flow: settings, constraints and the report reader |
+| tb/ | the logic's reset test (Icarus), its bench closed around the loop model (Verilator) and the check that the asynchronous inputs meet flip-flops first (Yosys) |
 | benches/ | ngspice decks and scripts of the blocks and of the whole IP |
 | model/ | the event-driven loop model around the Verilated logic, and the jitter estimate (C++17) |
 | measure/ | the measurement code (C++17): edges, phase error, edge spacing, gap, tuning and spur |
