@@ -398,8 +398,13 @@ from signoff sim runs of the named bench unless a CI run is named.
        end stopped on the return statement of state_code.
      - serious (flow rows)
      - The state code is a plain case. flow/flow.sh runs the stock flow at slow and fast with
-       phi at 620 MHz, fb at 160 MHz and clk_ref at 50 MHz in asynchronous groups.
-     - flow bench (flow_routing, flow_setup_slack, flow_hold_slack)
+       phi at 620 MHz, fb at 160 MHz and clk_ref at 50 MHz in asynchronous groups. The falling-edge
+       phi registers are rising-edge flops behind a clock inverter (dfrtn_1 kept out), each reset
+       net that misses removal gets a buffer after the tree, and the combined error samples hold
+       the quiet level so that a nor feeds them (an or2 there cost 0.21 ns).
+     - flow bench: no routing, antenna or unrouted-net violation, setup slack 0.008 ns (slow, the
+       phi toggles) and 1.165 ns (fast), hold slack 0.041 and 0.092 ns (make flow on this
+       release's logic)
 
 Review of the changed plan
 --------------------------

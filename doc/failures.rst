@@ -378,6 +378,23 @@ hold_gates left open by a loss of lock on the edge of its write
    cycle with hold_gates set and lock low now clears the gate register, and gate_en is masked by
    the same condition for the cycle between.
 
+Setup missed at slow on phi's falling edge
+   In the first flow run the phi toggles on the falling edge missed 620 MHz at slow by 0.037 ns,
+   because dfrtn_1, the only falling-edge flop with a clear, has more clock to output and setup
+   than dfrtp_1. dfrtn_1 is kept out of synthesis, so those registers are dfrtp_1 behind a clock
+   inverter.
+
+Removal missed at slow on the reset synchronisers
+   At slow a clear's removal time (0.95 to 1.2 ns) is about a synchroniser's clock to output into
+   eight clears, and hold slack was -0.137 ns. The resizer's delay cell is slower than the
+   recovery slack allows and was never inserted. After the clock tree each reset net that misses
+   removal gets a buf_4 behind its driver.
+
+An or2 between the sample flops cost 0.21 ns
+   Sampling up and dn through their own flops put an or2_4 (0.64 ns at slow) between the second
+   sample flop and the combined sample, and setup slack at slow fell to -0.211 ns. The combined
+   samples now hold the quiet level, so a nor feeds them, and slack is +0.008 ns.
+
 model
 -----
 
