@@ -573,28 +573,29 @@ inverter, and after the clock tree each reset net that misses its removal time g
      - slow
      - fast
    * - setup slack (ns)
-     - 0.008
-     - 1.165
+     - 0.028
+     - 1.185
    * - hold slack, removal included (ns)
-     - 0.041
-     - 0.092
+     - 0.065
+     - 0.065
    * - routing, antenna and unrouted-net violations
      - 0
      -
    * - standard-cell area, tap cells left out (um2)
-     - 9,676
+     - 9,840
      -
    * - standard cells, tap cells left out
-     - 847
+     - 833
      -
    * - flow run time, two cores (s)
-     - 167
+     - 171
      -
 
 These figures come from ``SIGNOFF_DIR=build/flow sh flow/flow.sh`` on this release's logic (the flow's
-final report and metrics). The worst setup path is the toggle of the phi samplers on phi's falling
-edge (clock to output 0.83 ns, xor 0.41 ns, setup 0.37 ns) at 620 MHz, which at the slow corner's
-own highest rate of 365 MHz would have over 1 ns of slack. No DRC or LVS deck was run on the flow's
+final report and metrics). The worst setup path is a toggle of the phi samplers on phi's falling
+edge (clock to output 0.80 ns, xor 0.39 ns, setup 0.38 ns) at 620 MHz, which at the slow corner's
+own highest rate of 365 MHz would have over 1 ns of slack. The slack of this path moves by tens of
+ps with placement: a release of the logic one gate different in the clk_ref domain gave 0.008 ns. No DRC or LVS deck was run on the flow's
 GDS.
 
 Results
@@ -1660,7 +1661,7 @@ Area
 ----
 
 The drawn ramp core takes 12,260 um2 (ramp_core.area_um2, CI run of commit 9f31521). The logic
-takes 9,676 um2 of standard cells (847 cells, tap cells left out) in the stock OpenROAD flow (see
+takes 9,840 um2 of standard cells (833 cells, tap cells left out) in the stock OpenROAD flow (see
 Implementation). The rest of the IP is not drawn. The kit passives as sized in the schematics take about 17,500 um2: the
 loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and buffer capacitors
 1,800 um2, and the V-to-I's capacitor and resistors about 1,000 um2.

@@ -402,9 +402,9 @@ from signoff sim runs of the named bench unless a CI run is named.
        phi registers are rising-edge flops behind a clock inverter (dfrtn_1 kept out), each reset
        net that misses removal gets a buffer after the tree, and the combined error samples hold
        the quiet level so that a nor feeds them (an or2 there cost 0.21 ns).
-     - flow bench: no routing, antenna or unrouted-net violation, setup slack 0.008 ns (slow, the
-       phi toggles) and 1.165 ns (fast), hold slack 0.041 and 0.092 ns (make flow on this
-       release's logic)
+     - flow bench: no routing, antenna or unrouted-net violation, setup slack 0.028 ns (slow, the
+       phi toggles) and 1.185 ns (fast), hold slack 0.065 ns at both (make flow on this release's
+       logic)
 
 Review of the changed plan
 --------------------------

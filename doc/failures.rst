@@ -393,7 +393,8 @@ Removal missed at slow on the reset synchronisers
 An or2 between the sample flops cost 0.21 ns
    Sampling up and dn through their own flops put an or2_4 (0.64 ns at slow) between the second
    sample flop and the combined sample, and setup slack at slow fell to -0.211 ns. The combined
-   samples now hold the quiet level, so a nor feeds them, and slack is +0.008 ns.
+   samples now hold the quiet level, so a nor feeds them, and slack came to +0.008 ns (+0.028 ns
+   on the release, after a change of one gate in the clk_ref domain moved the placement).
 
 model
 -----

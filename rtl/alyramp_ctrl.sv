@@ -339,9 +339,6 @@ module alyramp_ctrl (
             enable     <= reg_wdata[0];
             manual     <= reg_wdata[3];
             hold_gates <= reg_wdata[5];
-            // hold_gates closes gates already open without lock
-            if (reg_wdata[5] && !lock_q)
-              gate_q <= 1'b0;
             if (reg_wdata[2:1] == 2'd3) begin
               ratio_refused <= 1'b1;
               if (reg_wdata[0] != enable || (reg_wdata[0] && reg_wdata[4]))
@@ -381,8 +378,8 @@ module alyramp_ctrl (
       else if (low_cycles != TRACK_CYCLES - 5'd1)
         low_cycles <= low_cycles + 5'd1;
 
-      // a loss of lock on the edge that sets hold_gates leaves the gate register open, so it is
-      // closed on the next edge and the output is masked until then
+      // hold_gates closes gates left open without lock: the output is masked from the edge that
+      // sets it, and the gate register is cleared on the next
       if (hold_gates && !lock_q)
         gate_q <= 1'b0;
 

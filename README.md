@@ -63,11 +63,11 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI 325e3cb |
 | drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 325e3cb |
 | logic: routing, antenna and unrouted-net violations | at most 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, CI 325e3cb |
-| logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.008, 0.041 | | | flow, as above (phi at 620 MHz) |
+| logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.028, 0.065 | | | flow, as above (phi at 620 MHz) |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
 The V-to-I's fine linearity at fast stands open in signoff/pending, with its figure. The logic takes
-9,676 um2 of standard cells (847 cells) in the stock OpenROAD flow. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
+9,840 um2 of standard cells (833 cells) in the stock OpenROAD flow. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
 plan's 0.45% budget, which leaves the worst seed 0.05% from its limit. The datasheet
 (doc/datasheet.rst) gives every row at every corner, the jitter by block, and the drawn core's
 extracted figures.
