@@ -377,9 +377,9 @@ from signoff sim runs of the named bench unless a CI run is named.
    * - G8
      - hold_gates written while lock is low left gate_en high until relock, or for good.
      - serious
-     - The write clears the gate register when lock is low, every cycle with hold_gates set and
-       lock low clears it again, and the output is masked in the cycle between, which covers a
-       loss of lock on the edge of the write.
+     - gate_en is masked while hold_gates is set and lock is low, from the edge of the write, and
+       every such cycle clears the gate register, which also covers a loss of lock on the edge of
+       the write.
      - logic bench cases hold_gates_unlocked and random_register_writes (1000 seeded writes with
        current steps, 20 of them hold_gates with lock low and the gates open, no bad cycle; the
        same case gave 1609 bad cycles on the logic before this fix and 65 with the clear on the
