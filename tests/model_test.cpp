@@ -315,15 +315,21 @@ void agreement() {
   }
 }
 
+// the oscillator alone at divide by 6 and band 7, with no reference and no pump
+Loop free_running(const Parameters& p) {
+  Parameters pumpless = p;
+  for (auto* share : {&pumpless.pump_up_share_n6, &pumpless.pump_down_share_n6}) *share = 0;
+  Loop loop(pumpless);
+  loop.stop_reference(true);
+  loop.preset(7, p.vmid_v);
+  loop.set_controls(controls_for(6, 7));
+  return loop;
+}
+
 // half-period against q/I + t_d
 void oscillator() {
   run("half-period", [] {
-    Parameters p = Parameters::read(hand_file);
-    for (auto* share : {&p.pump_up_share_n6, &p.pump_down_share_n6}) *share = 0;
-    Loop loop(p);
-    loop.stop_reference(true);
-    loop.preset(7, p.vmid_v);
-    loop.set_controls(controls_for(6, 7));
+    Loop loop = free_running(Parameters::read(hand_file));
 
     auto toggles = [&loop](int count) {
       std::vector<double> times;
@@ -347,13 +353,9 @@ void oscillator() {
   });
 
   run("dead state", [] {
-    Parameters p = Parameters::read(hand_file);
-    for (auto* share : {&p.pump_up_share_n6, &p.pump_down_share_n6}) *share = 0;
-    Loop loop(p);
-    loop.stop_reference(true);
-    loop.preset(7, p.vmid_v);
+    const Parameters p = Parameters::read(hand_file);
+    Loop loop = free_running(p);
     Controls controls = controls_for(6, 7);
-    loop.set_controls(controls);
     while (!loop.level(Signal::fb)) loop.next_event();
 
     // parked with phi low, so it rises once and stays
