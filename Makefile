@@ -95,23 +95,35 @@ runs := build/signoff/alyramp.sim
 lock_run := $(runs).lock_typical/spec/lock_typical/typical/whole
 vco_run := $(runs).vco/spec/vco
 
-# closed loop on transistors at typical, with its figures and the lock-transient plot
+# closed loop on transistors at typical, with its figures and its lock-transient plot in build/; the
+# committed plots come from one named run (make plots)
 lock: all layout
 	$(SIGNOFF) sim $(CONFIG) lock_typical --corner typical
-	gnuplot -e "run='$(lock_run)'" doc/plots/lock_transient.gp
+	gnuplot -e "run='$(lock_run)'; out='build/lock_transient.png'; source='signoff sim lock_typical'" doc/plots/lock_transient.gp
 
-# the lock bench with the whole transistor loop at typical and slow, outside CI (over 50 minutes a
+# the lock bench with the whole transistor loop at the three corners, outside CI (over 50 minutes a
 # corner), and its figures
 .PHONY: lock-whole
 lock-whole: all layout
-	LOCK_PLAN=whole $(SIGNOFF) sim $(CONFIG) lock --corner typical,slow
+	LOCK_PLAN=whole $(SIGNOFF) sim $(CONFIG) lock --corner typical,slow,fast
 
-# tuning curves at the three corners
+# tuning curves at the three corners, in build/
 tuning: all layout
 	for corner in typical slow fast; do \
 	  $(SIGNOFF) sim $(CONFIG) vco --corner $$corner && \
-	  gnuplot -e "run='$(vco_run)/$$corner'; corner='$$corner'" doc/plots/tuning_curves.gp || exit 1; \
+	  gnuplot -e "run='$(vco_run)/$$corner'; corner='$$corner'; out='build/tuning_curves_$$corner.png'; source='signoff sim vco'" doc/plots/tuning_curves.gp || exit 1; \
 	done
+
+# the committed plots, from the spec folder of one signoff run and its name:
+# make plots RUN=build/signoff/alyramp/spec NAME="clean-clone CI run of commit ..."
+.PHONY: plots
+plots:
+	@test -n "$(RUN)" && test -n "$(NAME)" || { echo "plots: give RUN (a spec folder) and NAME (the run's name)" >&2; exit 1; }
+	gnuplot -e "run='$(RUN)/lock_typical/typical/whole'; out='doc/lock_transient.png'; source='$(NAME)'" doc/plots/lock_transient.gp
+	for corner in typical slow fast; do \
+	  gnuplot -e "run='$(RUN)/vco/$$corner'; corner='$$corner'; out='doc/tuning_curves_$$corner.png'; source='$(NAME)'" doc/plots/tuning_curves.gp || exit 1; \
+	done
+	gnuplot -e "run='$(RUN)/model/slow'; out='doc/phase_noise.png'; source='$(NAME)'" doc/plots/phase_noise.gp
 
 # edge spacing over 100 mismatch seeds at typical on the extracted core, outside CI (92 minutes with
 # five workers on a shared machine)
@@ -153,12 +165,12 @@ model-params: all layout
 	    grep -v '^#' $(model_run)/$$corner/model.params; } > tests/cases/model_$$corner.params || exit 1; \
 	done
 
-# phase noise by block at slow and 300 MHz, from the jitter estimate of the model bench
+# phase noise by block at slow and 300 MHz, from the jitter estimate of the model bench, in build/
 .PHONY: phase-noise
 phase-noise: all layout
 	$(SIGNOFF) sim $(CONFIG) model --corner slow > /dev/null; \
 	test -s $(model_run)/slow/phase_noise.txt || { echo "phase-noise: no spectrum at slow" >&2; exit 1; }
-	gnuplot -e "run='$(model_run)/slow'" doc/plots/phase_noise.gp
+	gnuplot -e "run='$(model_run)/slow'; out='build/phase_noise.png'; source='signoff sim model'" doc/plots/phase_noise.gp
 
 signoff: all layout
 	$(SIGNOFF) run $(CONFIG)

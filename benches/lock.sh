@@ -1,9 +1,6 @@
 #!/bin/sh
 set -eu
 
-# the suite's longest chains of runs, ahead of the benches beside them where the system allows
-renice -n -5 -p $$ > /dev/null 2>&1 || true
-
 root=$(pwd)
 bin="$root/build/bin"
 work="$SIGNOFF_DIR"
@@ -12,8 +9,9 @@ work="$SIGNOFF_DIR"
 # of this bench at the three corners side by side), and at fast it had not ended after 41 minutes of
 # CPU on an earlier core, so two runs serve at every corner, as the specification allows beyond 30
 # minutes a corner: a settling run with the oscillator and divider fitted at the corner and the rest
-# on transistors, and ten reference cycles on transistors alone, started in lock. The runs go side by
-# side. LOCK_PLAN=whole runs the whole transistor loop instead (make lock-whole, outside CI).
+# on transistors, and ten reference cycles on transistors alone, started in lock. LOCK_PLAN=whole runs
+# the whole transistor loop instead (make lock-whole, outside CI). The bench's own block fit runs
+# beside them, one deck at a time, so that no more than two ngspice processes run at once.
 case "${SIGNOFF_CORNER:-}" in
   typical | slow | fast) ;;
   *) echo "lock: no plan for corner '${SIGNOFF_CORNER:-}'" >&2; exit 1 ;;
@@ -32,7 +30,8 @@ preroll=8
 start_error=1n
 edges=130
 ratio=6
-if [ "$plan" = whole ]; then tight=no; else tight=yes; fi
+# LOCK_WHOLE_TIGHT=yes gives the whole loop reltol 1e-4 too (61.5 minutes at fast, outside CI)
+if [ "$plan" = whole ]; then tight=${LOCK_WHOLE_TIGHT:-no}; else tight=yes; fi
 . benches/lock_common.sh
 
 # The presets, and the settling run's oscillator, come from the parameter set fitted at this corner
@@ -61,10 +60,6 @@ for name in charge_fc latch_ps root_ps divider_ps; do
   eval "need \"\$$name\" $name $kept"
 done
 
-# block fit at this corner
-(sh benches/fit.sh "$work/fit" > "$work/fit.log" 2>&1) & fit_run=$!
-params="$work/fit/model.params"
-
 # stop_run PID [PARENT]: ends a background run and every process under it, if it still runs under
 # PARENT (this script by default), so that a number taken over by another process is left alone
 stop_run() {
@@ -73,6 +68,12 @@ stop_run() {
     stop_run "$child" "$1"
   done
   kill "$1" 2>/dev/null || true
+}
+
+# the block fit at this corner, made by this run from the netlists
+params="$work/fit/model.params"
+start_fit() {
+  (sh benches/fit.sh "$work/fit" > "$work/fit.log" 2>&1) & fit_run=$!
 }
 
 # fitted waits for the fit and checks it against the kept set: the same presets, and the settling
@@ -102,6 +103,7 @@ fitted() {
 
 if [ "$plan" = whole ]; then
   (run whole transistor $preroll $start_error $edges) & whole_run=$!
+  start_fit
   fitted "$whole_run"
   wait "$whole_run" || fail "the whole-loop run failed"
   settle="$work/whole"
@@ -110,36 +112,40 @@ else
   # Ten cycles started in lock with 100 ps of error. A 0.1% offset of fb at their start moves the
   # error by 200 ps over them and phi1 by the 0.1% that its row allows, and the transistor oscillator
   # ran 0.26% slow at the model's lock point at fast, so a short transistor run of the same pre-roll
-  # first measures fb's period there and the model's lock point of an oscillator that slow or fast
-  # presets the ten cycles; the settling run keeps the model's preset.
-  (run trim transistor $preroll 100p 6) & trim_run=$!
+  # first measures fb's period there and the kept set's lock point of an oscillator that slow or fast
+  # presets the ten cycles; the settling run keeps the model's preset. Two processes at a time: the
+  # settling run and the short run start together, the fit follows the short run, and the ten cycles
+  # follow the settling run.
   (run settle settle $preroll $start_error $edges) & settle_run=$!
-  fitted "$trim_run" "$settle_run"
+  (run trim transistor $preroll 100p 6) & trim_run=$!
   wait "$trim_run" || { stop_run "$settle_run"; fail "the trim run failed"; }
+  start_fit
   (cd "$work/trim" && "$bin/alymeas" correction lock.dat "$SIGNOFF_VDD" 'v(ref_in)' 'v(fb)' 'i(vsupply)' \
-    "$(value first_reference_s lock.log)" 6 > correction_figures.txt) || fail "alymeas correction failed on $work/trim/lock.dat"
+    "$(value first_reference_s lock.log)" 6 > correction_figures.txt) \
+    || { stop_run "$settle_run"; stop_run "$fit_run"; fail "alymeas correction failed on $work/trim/lock.dat"; }
   trim_period=$(value period_before_ps "$work/trim/correction_figures.txt")
-  need "$trim_period" period_before_ps "$work/trim/correction_figures.txt"
-  "$bin/alymodel" retune "$params" --ratio "$ratio" --band "$band" --vctrl "$vctrl" --fb-period-ps "$trim_period" \
-    > "$work/trim/retune.txt" || fail "the model's retune failed"
+  [ -n "$trim_period" ] || { stop_run "$settle_run"; stop_run "$fit_run"; fail "no period_before_ps in $work/trim/correction_figures.txt"; }
+  "$bin/alymodel" retune "$kept" --ratio "$ratio" --band "$band" --vctrl "$vctrl" --fb-period-ps "$trim_period" \
+    > "$work/trim/retune.txt" || { stop_run "$settle_run"; stop_run "$fit_run"; fail "the model's retune failed"; }
   cycles_vctrl=$(value retuned_vctrl_v "$work/trim/retune.txt")
-  need "$cycles_vctrl" retuned_vctrl_v "$work/trim/retune.txt"
-  (vctrl=$cycles_vctrl; run transistor transistor $preroll 100p 10) || { stop_run "$settle_run"; fail "the ten-cycle run failed"; }
-  wait "$settle_run" || fail "the settling run failed"
+  [ -n "$cycles_vctrl" ] || { stop_run "$settle_run"; stop_run "$fit_run"; fail "no retuned_vctrl_v in $work/trim/retune.txt"; }
+  wait "$settle_run" || { stop_run "$fit_run"; fail "the settling run failed"; }
+  (vctrl=$cycles_vctrl; run transistor transistor $preroll 100p 10) & cycles_run=$!
+  fitted "$cycles_run"
+  wait "$cycles_run" || fail "the ten-cycle run failed"
   settle="$work/settle"
   cycles="$work/transistor"
 fi
 
 # settling, residual, static error and power over the last 20 reference cycles
-cd "$settle"
-first=$(value first_reference_s lock.log)
-stop=$(value stop_s lock.log)
-initial_error=$(value initial_error_s lock.log)
+first=$(value first_reference_s "$settle/lock.log")
+stop=$(value stop_s "$settle/lock.log")
+initial_error=$(value initial_error_s "$settle/lock.log")
 for name in first stop initial_error; do
   eval "need \"\$$name\" $name $settle/lock.log"
 done
-"$bin/alymeas" lock lock.dat "$SIGNOFF_VDD" 'v(ref_in)' 'v(fb)' 'i(vsupply)' --settle-from "$first" \
-  --trace lock_error.txt > lock_figures.txt || fail "alymeas lock failed on $settle/lock.dat"
+sh benches/lock_figures.sh "$settle" "$SIGNOFF_VDD" "$first" || exit 1
+cd "$settle"
 window=$(value window_start_s lock_figures.txt)
 need "$window" window_start_s "$settle/lock_figures.txt"
 
@@ -153,7 +159,8 @@ need "$model_first" "first reference edge" model_error.txt
 "$bin/alymeas" compare-start lock_error.txt "$first" model_error.txt "$model_first" "$error_ps" \
   > compare_figures.txt || fail "alymeas compare-start failed"
 
-# count and correction after the start error, and the phases in the judged window or the ten cycles
+# correction after the start error, and phi1's rate and count over cycles in which the loop does not
+# correct: the whole loop's judged window, or the three pre-roll cycles before the ten cycles' error
 cd "$cycles"
 first_cycle=$(value first_reference_s lock.log)
 need "$first_cycle" first_reference_s "$cycles/lock.log"
@@ -166,10 +173,10 @@ need "$before_ps" period_before_ps correction_figures.txt
 offset_pct=$(awk -v p="$before_ps" 'BEGIN { printf "%.6g", 100 * (20000 / p - 1) }')
 if [ "$plan" = whole ]; then
   power=$(value power_mw "$settle/lock_figures.txt")
-  phases_from="$window"
+  rate_stop=$(awk -v s="$stop" 'BEGIN { printf "%.12g", s - 10e-9 }')
+  rate_periods=20
 else
   power=$(value power_mw correction_figures.txt)
-  phases_from="$first_cycle"
 
   # the model from the ten cycles' preset, start error and fb rate
   cycles_error=$(value initial_error_s lock.log)
@@ -177,6 +184,8 @@ else
   need "$cycles_error" initial_error_s "$cycles/lock.log"
   need "$cycles_stop" stop_s "$cycles/lock.log"
   cycles_error_ps=$(awk -v e="$cycles_error" 'BEGIN { print e * 1e12 }')
+  rate_stop=$(awk -v a="$first_cycle" -v e="$cycles_error" 'BEGIN { printf "%.12g", a - e }')
+  rate_periods=3
   cycles_span_us=$(awk -v a="$first_cycle" -v b="$cycles_stop" 'BEGIN { print (b - a) * 1e6 + 0.1 }')
   "$bin/alymodel" step "$params" --ratio "$ratio" --band "$band" --vctrl "$cycles_vctrl" --initial-error-ps "$cycles_error_ps" \
     --step-at-us 100 --step-ps 0 --stop-us "$cycles_span_us" --fb-offset-pct "$offset_pct" \
@@ -186,8 +195,8 @@ else
   "$bin/alymeas" compare-start cycles_error.txt "$first_cycle" model_error.txt "$model_first" "$cycles_error_ps" \
     > compare_figures.txt || fail "alymeas compare-start failed on the ten cycles"
 fi
-"$bin/alymeas" phases "$SIGNOFF_VDD" 'v(phi1)' 'v(phi2)' "$phases_from" phases.dat \
-  > phase_figures.txt || fail "alymeas phases failed on $cycles/phases.dat"
+"$bin/alymeas" rate phases.dat "$SIGNOFF_VDD" 'v(phi1)' 'v(fb)' "$rate_stop" "$rate_periods" \
+  > rate_figures.txt || fail "alymeas rate failed on $cycles/phases.dat"
 
 # figures
 for name in residual_ps static_phase_error_ps phase_offset_ps settling_ns settled_cycles; do
@@ -197,9 +206,15 @@ for name in residual_ps static_phase_error_ps phase_offset_ps settling_ns settle
 done
 need "$power" power_mw "$cycles"
 echo "power_mw = $power"
-half_ps=$(value phases_half_period_ps phase_figures.txt)
-need "$half_ps" "half period" phase_figures.txt
-awk -v h="$half_ps" 'BEGIN { printf "phi1_mhz = %.6g\n", 1e6 / (2 * h) }'
+for name in phase_mhz phase_periods_per_fb_min phase_periods_per_fb_max; do
+  figure=$(value $name rate_figures.txt)
+  need "$figure" $name "$cycles/rate_figures.txt"
+  case $name in
+    phase_mhz) echo "phi1_mhz = $figure" ;;
+    *) echo "phi1${name#phase} = $figure" ;;
+  esac
+done
+echo "phi1_rate_fb_periods = $rate_periods"
 figure=$(value correction_pct correction_figures.txt)
 need "$figure" correction_pct correction_figures.txt
 echo "correction_pct = $figure"
@@ -217,20 +232,22 @@ else
 fi
 echo "preset_band = $band"
 echo "preset_vctrl_v = $vctrl"
+if [ "$plan" = whole ]; then echo "plan_runs = 1"; else echo "plan_runs = 2"; fi
 if [ "$plan" = two_runs ]; then
   echo "trim_fb_period_ps = $(value period_before_ps "$work/trim/correction_figures.txt")"
   echo "cycles_preset_vctrl_v = $cycles_vctrl"
 fi
 if [ "$plan" = whole ]; then
   echo "lock: every figure comes from the whole transistor loop, $edges reference edges after 1 ns of" \
-    "start error; spread, static error, power and phi1 over its last 20 cycles, correction over its first" \
-    "five, and the model compared with its response to the start error" >&2
+    "start error; spread, static error, power, phi1 and its count over its last 20 cycles, correction over" \
+    "its first five, and the model compared with its response to the start error (plan_runs = 1)" >&2
 else
   echo "lock: spread and static error come from the settling run (oscillator and divider fitted at this" \
-    "corner, the rest on transistors, $edges reference edges after 1 ns of start error); power, phi1 and" \
+    "corner, the rest on transistors, $edges reference edges after 1 ns of start error); power and" \
     "correction from ten reference cycles on transistors, started 100 ps off in lock at vctrl retuned from" \
-    "a short transistor run of their pre-roll (trim_fb_period_ps, cycles_preset_vctrl_v), with the fb offset" \
+    "a short transistor run of their pre-roll (trim_fb_period_ps, cycles_preset_vctrl_v), phi1 and its count" \
+    "over the three pre-roll cycles before their start error, in which the loop does not correct, the fb offset" \
     "they started at as correction_start_offset_pct; model_error_pct is the larger of the model against" \
     "the settling run (model_error_settle_pct) and against the ten cycles, the model started at their" \
-    "start error and fb offset (model_error_cycles_pct)" >&2
+    "start error and fb offset (model_error_cycles_pct) (plan_runs = 2)" >&2
 fi

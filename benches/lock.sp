@@ -166,7 +166,7 @@ resume
 set wr_singlescale
 set wr_vecnames
 wrdata lock.dat v(ref_in) v(fb) i(vsupply) v(vctrl)
-wrdata phases.dat v(phi1) v(phi2)
+wrdata phases.dat v(phi1) v(phi2) v(fb)
 quit 0
 .endc
 .end

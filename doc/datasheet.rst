@@ -1675,145 +1675,95 @@ behavioural oscillator and divider (not kept), and then on transistors alone.
 lock_typical runs every analog block as transistors at divide by 4, with the lock bench's deck and
 start (below): band 3 and 1.076 V, the lock point at divide by 4 of the model fitted at typical
 (tests/cases/model_typical.params), are preset, eight pre-roll edges follow, and the reference then
-leads fb by 0.5 ns for 48 reference edges. In CI it gives 11.8 ps of spread over the last 20
-cycles (25 minutes). The reference is fed through a 50 ohm source and a two-stage driver with
+reaches the detector 100 ps after fb for 110 reference edges. The run fails unless the error has
+settled within 2 ps of the judged window's mean by the window's first cycle (benches/lock_figures.sh).
+In signoff sim it settled 83 cycles after the error, before the window's 90, with 2.59 ps of spread
+over the last 20 cycles and four phi1 periods in each fb period (26.6 minutes); the earlier 48 edges
+after 0.5 ns gave 11.8 ps while the error still moved across the window. The reference is fed through a 50 ohm source and a two-stage driver with
 100 ps edges, and each phase drives 1.2 pF. The spread comes from a noiseless transient and is no
 random jitter.
 
 The lock bench runs the loop at divide by 6. The band and vctrl that the model's cold start leaves
 at divide by 6 are preset together with the oscillator latch and the divider state, which gives the
 transient an operating point in about 10 s. They come from the parameter set fitted at the corner
-and kept in tests/cases (make model-params), so that the transistor runs start at once. The run's
-own fit goes beside them and must agree with the kept set (the same band, vctrl within 1 mV, and the
-settling run's oscillator within 0.1%), or the bench fails. Eight pre-roll edges follow, since the
-first fb periods after the preset are short while the core's tuning gate settles. The reference
-follows the first two fb edges, its next pulse comes early by their two lags (about 130 ps each at
-the detector) so that the pump's charge over the pre-roll sums to about zero, and the rest meet fb.
-The reference train then reaches ref_in 1 ns after the next fb edge and runs 130 reference edges
-(20 ps maximum step). The 20 cycles judged begin 110 cycles after the error. Settling is counted
-from the start error with a band of 0.5% of that error, and a run fails when it ends after the
-judged window begins. The model runs the same start, and model_error is the largest difference of
+and kept in tests/cases (make model-params), so that the transistor runs start at once. The bench
+makes its own block fit from the netlists (benches/fit.sh, its four decks one after another, no
+result kept between runs or shared with the model bench), and the fit must agree with the kept set
+(the same band, vctrl within 1 mV, and the settling run's oscillator within 0.1%), or the bench
+fails. Eight pre-roll edges follow, since the first fb periods after the preset are short while the
+core's tuning gate settles. The reference follows the first two fb edges, its next pulse comes early
+by their two lags (about 130 ps each at the detector) so that the pump's charge over the pre-roll
+sums to about zero, and the rest meet fb. The reference train then reaches ref_in 1 ns after the
+next fb edge and runs 130 reference edges (20 ps maximum step). The 20 cycles judged begin 110
+cycles after the error. Settling is counted from the start error with a band of 0.5% of that error,
+and a run fails when it ends after the judged window begins (benches/lock_figures.sh, the call that
+lock_typical makes too). The model runs the same start, and model_error is the largest difference of
 the two responses, as a share of the start error. lock_correction takes the fb period over the five
 cycles after the start error against the three before it, in percent of the error, positive when it
-opposes the error, and the fb offset over those three cycles is printed beside it.
+opposes the error, and the fb offset over those three cycles is printed beside it. phi1's rate is
+read from its rising edges over cycles in which the loop does not correct, and the phi1 periods in
+each fb period are counted there and must equal the ratio (lock_count_low and lock_count_high). The
+bench prints plan_runs, 2 for the two runs below and 1 for the whole loop.
 
-The whole transistor loop takes over 30 minutes a corner on the extracted core: 51 and 55 minutes at
-typical and slow in signoff sim of the lock bench at the three corners side by side, while at fast it
-had not ended after 41 minutes of CPU on an earlier core. In CI the specification's two runs therefore
-serve at every corner, side by side: a settling run with the same plan, in which the oscillator and
-divider are the model's (each half-period C dV / I + t_d(I) at the current of the core's own master
-diode, whose gate line keeps the 14 sink gates, and fb one divider delay late) and the detector,
-pump, filter, V-to-I and bias are transistors (benches/lock_settle.spice), and ten reference cycles
-of the whole loop on transistors with 100 ps of start error. The ten cycles need fb's rate to about
-0.05% (a 0.1% offset moves their error by 200 ps and phi1 by the 0.1% its row allows), so a
-transistor run of their pre-roll first measures fb's period at the preset, and the lock point of the
-model with its oscillator made that slow or fast (alymodel retune) presets them. The runs of that plan
-use reltol 1e-4, as the ramp fit does, since the default read the core's period 0.16% short at fast.
-The model is compared with both runs, started for the ten cycles at their preset and measured fb
-offset, and model_error is the larger of the two.
+The whole transistor loop takes over 30 minutes a corner on the extracted core, so in CI the
+specification's two runs serve at every corner: a settling run with the same plan, in which the
+oscillator and divider are the model's (each half-period C dV / I + t_d(I) at the current of the
+core's own master diode, whose gate line keeps the 14 sink gates, and fb one divider delay late) and
+the detector, pump, filter, V-to-I and bias are transistors (benches/lock_settle.spice), and ten
+reference cycles of the whole loop on transistors with 100 ps of start error. The ten cycles need
+fb's rate to about 0.05% (a 0.1% offset moves their error by 200 ps and phi1 by the 0.1% its row
+allows), so a transistor run of their pre-roll first measures fb's period at the preset, and the lock
+point of the kept model with its oscillator made that slow or fast (alymodel retune) presets them.
+phi1 and its count come from the three pre-roll cycles of the ten-cycle run before its start error.
+The runs of that plan use reltol 1e-4, as the ramp fit does, since the default read the core's
+period 0.16% short at fast. The model is compared with both runs, started for the ten cycles at
+their preset and measured fb offset, and model_error is the larger of the two. The bench runs no more
+than two ngspice processes at once: the settling run and the pre-roll run start together, the fit
+follows the pre-roll run, and the ten cycles follow the settling run.
 
-.. list-table::
-   :header-rows: 1
+Figures of the lock bench from signoff sim runs of this release on this machine (8 cores, with up to
+eight other ngspice runs beside them), before a clean-clone CI run of this bench arrangement:
 
-   * - figure (lock bench, two runs, ramp core extracted)
-     - typical
-     - slow
-     - fast
-   * - phase-error spread, last 20 cycles (ps, settling run)
-     - 0.450
-     - 2.08
-     - 0.003
-   * - static phase error (ps, settling run)
-     - 17.9
-     - 13.5
-     - 13.2
-   * - settled, cycles after the start error (settling run)
-     - 76
-     - 88
-     - 56
-   * - model against the settling run and the ten cycles (%)
-     - 4.7, 7.3
-     - 4.1, 9.1
-     - 3.9, 9.7
-   * - phi1 rate (MHz, ten cycles)
-     - 299.855
-     - 299.836
-     - 299.775
-   * - fb period change after the start error, share of the error (%, ten cycles)
-     - 13.9
-     - 13.5
-     - 14.5
-   * - fb offset before the start error (%, ten cycles)
-     - 0.006
-     - -0.002
-     - -0.037
-   * - power (mW, ten cycles)
-     - 8.03
-     - 7.36
-     - 8.63
-   * - preset band and vctrl (V); ten cycles' vctrl (pre-roll run's fb period)
-     - 9, 0.951; 0.950 (19994 ps)
-     - 12, 0.838; 0.839 (20004 ps)
-     - 6, 0.982; 0.988 (20040 ps)
-   * - wall time (minutes)
-     - 29
-     - 25
-     - 32
+.. csv-table::
+   :header: figure, typical, slow, fast
 
-These figures are from the CI run of commit 01dd651 on a clean clone. The runs of the transistor
-chain (pre-roll run, then ten cycles) and the settling run are reniced ahead of the benches beside
-them where the system allows.
+   "two runs: spread, last 20 cycles (ps, settling run)", 0.450, 2.08, 0.003
+   "two runs: static phase error (ps, settling run)", 17.9, 13.5, 13.2
+   "two runs: settled, cycles after the start error (settling run)", 76, 88, 56
+   "two runs: model against settling run and ten cycles (%)", "4.7, 7.3", "4.1, 9.1", "3.9, 9.7"
+   "two runs: phi1 (MHz, pre-roll of the ten cycles)", 300.022, 299.970, 299.874
+   "two runs: phi1 periods in each fb period", 6, 6, 6
+   "two runs: power (mW, ten cycles)", 8.03, 7.36, 8.63
+   "two runs: wall time (minutes)", 22.1, 19.5, 24.3
+   "whole loop: spread, last 20 cycles (ps)", 0.084, 1.22, "11.6 (1.62 at reltol 1e-4)"
+   "whole loop: static phase error (ps)", 20.4, 28.1, "24.2 (18.4)"
+   "whole loop: settled, cycles after the start error", 70, 94, "127, after the window's 110 (60)"
+   "whole loop: model against the loop (%)", 3.5, 6.5, "not reached (20.3)"
+   "whole loop: phi1 (MHz), periods in each fb period", "300.00, 6", "300.00, 6", "not reached (300.00, 6)"
+   "whole loop: power (mW)", 8.05, 7.38, "8.65 (8.65)"
+   "whole loop: wall time (minutes)", 39.7, 32.5, "43.0 (61.5)"
 
-``make lock-whole`` runs the lock bench with the whole transistor loop at typical and slow instead,
-outside CI. On this release's core (signoff sim of the lock bench at the three corners side by side,
-whole loop at typical and slow, 130 reference edges, figures from the bench's measurement steps on
-those runs' waveforms) it gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure (lock bench, whole transistor loop, ramp core extracted)
-     - typical
-     - slow
-   * - phase-error spread, last 20 cycles (ps)
-     - 0.084
-     - 1.22
-   * - static phase error (ps)
-     - 20.4
-     - 28.1
-   * - settled, cycles after the start error
-     - 70
-     - 94
-   * - model against the loop (%)
-     - 3.5
-     - 6.5
-   * - phi1 rate (MHz)
-     - 300.001
-     - 300.001
-   * - fb period change after the start error, share of the error (%)
-     - 14.2
-     - 12.8
-   * - fb offset before the start error (%)
-     - 0.018
-     - -0.014
-   * - power (mW)
-     - 8.05
-     - 7.38
-   * - wall time (minutes)
-     - 51
-     - 55
+The whole loop (the command of make lock-whole, LOCK_PLAN=whole, one corner a run) fails its settling
+check at fast with the default reltol: its error wanders between -17 and -34 ps over the last 40
+cycles, with jumps of 4 ps from one cycle to the next. The same run at reltol 1e-4 settles 60 cycles
+after the error with 1.62 ps of spread, so the wander is numerical, not the circuit's. At that
+tolerance the model against the loop reads 20.3% against the row's 20, since the run starts 0.20%
+off the model's lock point, and the run took 61.5 minutes and over 6 GB. make lock-whole keeps the
+default reltol at every corner, so its fast corner still fails the settling check; this is open.
 
 The reference spur is the narrow-band FM sideband of the 50 MHz ripple on vctrl in the detector and
 pump bench at zero offset. The bench has no oscillator, so its post step takes each corner's
 oscillator gain near 300 MHz from the vco bench on the extracted core (75, 61 and 94 MHz/V at typical, slow and fast),
 typed into benches/pfdcp.sh. That table must follow the vco bench when the oscillator changes.
 
-The plots are drawn by the gnuplot scripts in doc/plots. doc/lock_transient.png (phase error at the
-detector and vctrl of lock_typical) comes from the CI run of commit 03138b2.
-doc/tuning_curves_typical.png, _slow.png and _fast.png come from signoff sim runs of the vco bench at
-each corner on an earlier schematic core and have not been redrawn on the extracted core; the vco
-bench's rows in the results table are the extracted core's. doc/phase_noise.png was drawn by ``make
-phase-noise`` on the extracted core (model bench at slow on commit 5f091dc).
+The plots are drawn by the gnuplot scripts in doc/plots, each from the run that its title names:
+``make plots`` draws doc/lock_transient.png (phase error at the detector and vctrl of lock_typical),
+doc/tuning_curves_typical.png, _slow.png and _fast.png (vco bench) and doc/phase_noise.png (the model
+bench's jitter estimate at slow) from one signoff run's folder. The committed plots have not yet been redrawn with make plots: they
+still come from earlier runs (the lock transient from the CI run of commit 03138b2, the tuning
+curves from an earlier schematic core), which is open.
+doc/ramp_core_layout.png is drawn from the GDS by make layout. make lock, make tuning and make
+phase-noise write their own plots into build/ and leave the committed ones alone.
 
 Open items
 ----------

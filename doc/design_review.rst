@@ -473,6 +473,40 @@ Review of the drawn core in the loop
      - severity
      - fix
      - covered by
+   * - J1
+     - lock_typical called the lock measurement without the start of its error, so the settling
+       check never ran there: with 0.5 ns of start error and 48 edges the judged cycles were 28 to
+       47 after the error, and the row's 11.8 ps was the tail's slope.
+     - serious
+     - The closed-loop benches make one call (benches/lock_figures.sh) with the error's start, and
+       lock_typical passes an absolute band of 2 ps. 110 edges after 100 ps: settled 83 cycles after the error, window from cycle 90, spread 2.59 ps (signoff sim, 26.6 minutes).
+     - lock_typical; cli.sh cases "a window drifting 2 ps a cycle" (fails) and "cycles to settle
+       within 1 ps" through benches/lock_figures.sh
+   * - J3
+     - A lock bench ran up to nine ngspice processes (its two runs beside the fit's decks) and
+       reniced itself, so every limit in minutes was measured with the load near 19 on 8 cores.
+     - moderate
+     - At most two ngspice processes a bench: the lock bench's settling and pre-roll runs start
+       together, the fit follows the pre-roll run and the ten cycles follow the settling run; no
+       renice; limits at about twice the idle clean-clone CI time.
+     - signoff sim of lock at the three corners (19.5 to 24.3 minutes); a clean-clone CI run of this arrangement is not done yet
+   * - J4
+     - lock.phi1_mhz was read over the ten cycles while the loop corrected their start error, 0.054%
+       low: 299.775 MHz at fast against 299.7.
+     - moderate
+     - phi1 is read from its rising edges over the three pre-roll cycles before the start error, or
+       over the whole loop's judged window, and its periods in each fb period are counted there.
+     - lock_rate (signoff sim of lock: 300.022, 299.970 and 299.874 MHz at typical, slow and fast),
+       lock_count_low and lock_count_high (6 in every fb period), lock_typical_count_low and _high
+       (4); cli.sh rate cases (300 MHz, a missing pulse in the first or last fb period)
+   * - J5
+     - The results table marked the extracted core's latch delay and gap as schematic, and the
+       settling run's spread and static error as schematic.
+     - moderate
+     - tools/results_table labels each figure model, schematic, schematic with extracted core,
+       extracted layout, settling run or ten cycles, from its bench and the plan that the lock bench
+       prints (plan_runs) at each corner, and fails where a run gives no plan.
+     - the datasheet's results table, regenerated from a clean-clone CI run
    * - J6
      - The one-level latch's dead state (both ramps at 0 V, both phases high) is left only with en
        low, but a restart, a ratio change and FAILED went from CLOSE to START with en high, and a
@@ -484,4 +518,22 @@ Review of the drawn core in the loop
      - logic bench cases oscillator_stall_locked and oscillator_stall_pull (restart 21 to 22
        cycles after the stall, lock back within 6.1 us), and the en-low checks of
        ratio_change_locked and restart_and_disable
-
+   * - K1
+     - The lock and model benches shared one block fit through a cache in build/fit.
+     - serious (rule)
+     - Each bench makes its own fit from the netlists, its decks one at a time, and keeps nothing.
+     - benches/fit.sh; two signoff sim runs of lock at typical in the same tree each ran the fit
+   * - K2
+     - The committed plots were not the released design's (lock transient from an earlier CI run,
+       tuning curves from an earlier schematic core), and make lock rewrote the committed lock plot.
+     - moderate
+     - make plots draws every committed plot from one named run, whose name each plot's title
+       carries; make lock, make tuning and make phase-noise write their plots into build/.
+     - not done yet: the committed plots are still the earlier runs'
+   * - K5
+     - No run showed the whole transistor loop at fast on the extracted core; at this review it
+       wandered by 11.6 ps over its last 20 cycles.
+     - moderate
+     - The same whole-loop run at reltol 1e-4 settles at cycle 60 with 1.62 ps of spread, so the
+       wander is numerical; make lock-whole keeps the default reltol, and its fast corner stays open.
+     - the command of make lock-whole at fast, default reltol and 1e-4 (43.0 and 61.5 minutes)

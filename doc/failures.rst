@@ -692,6 +692,52 @@ Lock bench at typical failed with the model bench's fit
    result, the model bench's limit is 40 minutes, the detector-and-pump and divider limits are 20
    and 30, and the lock script stops only runs that still run under it.
 
+Block fit shared through a cache
+   The shared fit of "Block fit made twice at each corner" broke the rule that benches share no
+   results and write no cache: a later run in the same tree copied an earlier run's fit, or its
+   failure, whose marker was never cleared, and the key left out the kit's model files and the
+   simulator. Each of the lock and model benches now makes its own fit from the netlists, with no
+   cache, and pays for it by running the fit's decks one at a time beside its transistor runs (dc,
+   ramp, filter and timing took 6.0 minutes at typical in signoff sim of the lock bench, with six
+   other ngspice runs on 8 cores).
+
+Nine ngspice processes in one lock bench
+   signoff holds a place for each bench, but a lock bench ran its pre-roll run and its settling run
+   beside the fit's three decks and then its four ramp decks, up to nine processes, and reniced
+   itself ahead of the rest, so three lock corners and lock_typical put the load near 19 on 8 cores
+   in the first 20 minutes of CI and every limit in minutes was measured under that load. A bench
+   now runs at most two ngspice processes at once and never renices. The lock bench starts the
+   settling run and the pre-roll run together, the fit follows the pre-roll run, and the ten cycles
+   follow the settling run, preset from the kept parameter set's retune so that they need not wait
+   for the fit. signoff sim of the lock bench took 22.1 minutes at typical and 24.3 at fast (two
+   runs, with five other ngspice runs beside them on 8 cores), against 27.4 and 31.2 in the CI run
+   of commit f4a947f, with the same figures.
+
+phi1 read while the loop corrected
+   lock.phi1_mhz was read over the ten transistor cycles while the loop corrected their 100 ps start
+   error, which lowered it by about 0.054%: 299.775 MHz at fast against the row's 299.7, after a
+   retune that left fb 0.037% slow. phi1 is now read from its rising edges over the three pre-roll
+   cycles before the start error, in which the reference meets fb and the loop does not correct,
+   and the phi1 periods in each fb period are counted there (lock_count_low and lock_count_high,
+   which must both be 6). signoff sim of the lock bench gave 300.022 MHz at typical and 299.874 at
+   fast, six periods in every fb period, with every other figure as before.
+
+lock_typical judged a window that had not settled
+   lock_typical called the lock measurement without the error's start, so its 11.8 ps (0.5 ns of
+   start error, 48 edges) was the tail's slope. It now makes the lock bench's call with a 2 ps band.
+   Attempts in signoff sim at typical: 100 ps and 100 edges with a 1 ps band settled 83 cycles after
+   the error against a window from cycle 80 (32 minutes); 30 ps and 96 edges settled at 92 against
+   76; 50 ps and 96 edges left the last cycle outside the band. In all three the error moved from
+   about -35 to -23 ps between 75 and 85 cycles after the start, whatever the start error. 100 ps,
+   110 edges and 2 ps settled at 83 against 90, with 2.59 ps of spread (26.6 minutes).
+
+Whole loop wandering at fast
+   The whole transistor loop at fast with the default reltol failed its settling check (127 cycles
+   against 110, 11.6 ps of spread, 43.0 minutes). At reltol 1e-4 the same run settled at cycle 60
+   with 1.62 ps (61.5 minutes, over 6 GB; a first try was stopped by the machine running out of
+   memory beside two other whole-loop runs), so the wander is numerical. The model against that run
+   read 20.3%, over the row's 20, from a 0.20% start offset. Open: make lock-whole keeps the default.
+
 Integration
 -----------
 

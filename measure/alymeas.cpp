@@ -53,9 +53,10 @@ void write_trace(const std::string& path, const std::vector<double>& ref_edges, 
 int usage()
 {
     std::fprintf(stderr,
-                 "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--settle-from START] [--trace OUT]\n"
+                 "usage: alymeas lock FILE VDD REF FB [SUPPLY] [--settle-from START [--settle-band-ps BAND]] [--trace OUT]\n"
                  "       alymeas correction FILE VDD REF FB SUPPLY START CYCLES [--trace OUT]\n"
                  "       alymeas phases VDD PHASE1 PHASE2 START FILE...\n"
+                 "       alymeas rate FILE VDD PHASE FB STOP PERIODS\n"
                  "       alymeas tuning FILE\n"
                  "       alymeas spur FILE COLUMN FREF KVCO_HZ_PER_V PERIODS\n"
                  "       alymeas gate VDD IN GATE_EN OUT FILE...\n"
@@ -68,14 +69,15 @@ int usage()
 
 int lock(const std::vector<std::string>& args)
 {
-    std::string trace, settle_from;
+    std::string trace, settle_from, band;
     std::vector<std::string> positional;
     for (size_t i = 0; i < args.size(); ++i) {
         if (args[i] == "--trace" && i + 1 < args.size()) trace = args[++i];
         else if (args[i] == "--settle-from" && i + 1 < args.size()) settle_from = args[++i];
+        else if (args[i] == "--settle-band-ps" && i + 1 < args.size()) band = args[++i];
         else positional.push_back(args[i]);
     }
-    if (positional.size() < 4 || positional.size() > 5) return usage();
+    if (positional.size() < 4 || positional.size() > 5 || (!band.empty() && settle_from.empty())) return usage();
 
     const Table table = read_table(positional[0]);
     const double vdd = number(positional[1], "vdd");
@@ -91,8 +93,11 @@ int lock(const std::vector<std::string>& args)
         figure("", "settling_ns", lock.settling_ns);
         figure("", "overshoot_pct", lock.overshoot_pct);
     } else {
-        // a 0.5% band, so that a window still drifting 0.5 ps a cycle after 1 ns of error fails
-        const SettlingFigures settling = settling_figures(ref, fb, lock, number(settle_from, "start"), 0.005);
+        // by default a 0.5% band, so that a window still drifting 0.5 ps a cycle after 1 ns of error fails
+        const double band_ps = band.empty() ? 0 : number(band, "settling band");
+        if (!band.empty() && !(band_ps > 0)) throw MeasureError("the settling band must be above 0 ps");
+        const SettlingFigures settling =
+            settling_figures(ref, fb, lock, number(settle_from, "start"), 0.005, band_ps);
         figure("", "initial_error_ps", settling.start_error_ps);
         figure("", "settling_band_ps", settling.band_ps);
         figure("", "settling_ns", settling.settling_ns);
@@ -158,6 +163,25 @@ int phases(const std::vector<std::string>& args)
     }
     figure("", "edge_spacing_pct", worst_spacing);
     figure("", "gap_ps", worst_gap);
+    return 0;
+}
+
+int rate(const std::vector<std::string>& args)
+{
+    if (args.size() != 6) return usage();
+    const Table table = read_table(args[0]);
+    const double vdd = number(args[1], "vdd");
+    const double periods = number(args[5], "periods");
+    if (!(periods >= 1) || periods != std::floor(periods) || periods > 1e6)
+        throw MeasureError("periods '" + args[5] + "' is not a whole positive number");
+    const auto [phase, fb] = detector_edges(table, vdd, args[2], args[3]);
+    const RateFigures result = rate_figures(fb, phase, number(args[4], "stop"), static_cast<int>(periods));
+    figure("", "phase_mhz", result.phase_mhz);
+    figure("", "phase_periods_per_fb_min", result.count_min);
+    figure("", "phase_periods_per_fb_max", result.count_max);
+    figure("", "fb_periods", result.fb_periods);
+    std::printf("rate_window_start_s = %.12g\n", result.window_start);
+    std::printf("rate_window_stop_s = %.12g\n", result.window_stop);
     return 0;
 }
 
@@ -265,6 +289,7 @@ int main(int argc, char** argv)
         if (command == "lock") return lock(args);
         if (command == "correction") return correction(args);
         if (command == "phases") return phases(args);
+        if (command == "rate") return rate(args);
         if (command == "tuning") return tuning(args);
         if (command == "spur") return spur(args);
         if (command == "gate") return gate(args);

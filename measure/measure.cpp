@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <limits>
 #include <numeric>
 #include <sstream>
 #include <utility>
@@ -232,9 +233,10 @@ LockFigures lock_figures(const std::vector<double>& ref_edges, const std::vector
 }
 
 SettlingFigures settling_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
-                                 const LockFigures& lock, double start, double settle_share)
+                                 const LockFigures& lock, double start, double settle_share, double band_ps)
 {
     if (!(settle_share > 0 && settle_share < 1)) throw MeasureError("the settling share must lie between 0 and 1");
+    if (!(band_ps >= 0 && band_ps < 1e6)) throw MeasureError("the settling band must be 0 or a positive number of ps");
     if (ref_edges.size() < 3) throw MeasureError("too few reference edges");
     const double period = median_spacing(ref_edges);
     const auto first = std::lower_bound(ref_edges.begin(), ref_edges.end(), start - period / 4);
@@ -257,7 +259,7 @@ SettlingFigures settling_figures(const std::vector<double>& ref_edges, const std
     const double step = figures.start_error_ps - lock.phase_offset_ps;
     if (std::fabs(step) < 10)
         throw MeasureError("a start error of " + std::to_string(figures.start_error_ps) + " ps leaves nothing to settle");
-    figures.band_ps = settle_share * std::fabs(step);
+    figures.band_ps = band_ps > 0 ? band_ps : settle_share * std::fabs(step);
 
     int last_outside = 0;
     for (int k = 0; k < figures.cycles; ++k)
@@ -324,6 +326,39 @@ double supply_power_mw(const std::vector<double>& time, const std::vector<double
     const double delivered = -mean_over(time, supply_current, start, stop);
     if (delivered <= 0) throw MeasureError("supply delivers no power; current sense reversed?");
     return delivered * vdd * 1e3;
+}
+
+RateFigures rate_figures(const std::vector<double>& fb_edges, const std::vector<double>& phase_edges, double stop,
+                         int periods)
+{
+    if (periods < 1) throw MeasureError("a rate needs at least one fb period");
+    if (fb_edges.size() < 3) throw MeasureError("too few fb edges");
+    const double period = median_spacing(fb_edges);
+    const auto end = std::upper_bound(fb_edges.begin(), fb_edges.end(), stop + period / 4);
+    if (end - fb_edges.begin() < periods + 1)
+        throw MeasureError("only " + std::to_string(end - fb_edges.begin()) + " fb edges up to " +
+                           std::to_string(stop * 1e9) + " ns, " + std::to_string(periods + 1) + " needed");
+    if (stop - *(end - 1) > period / 4)
+        throw MeasureError("no fb edge within a quarter period of the stop at " + std::to_string(stop * 1e9) + " ns");
+    const auto first = end - periods - 1;
+
+    RateFigures figures;
+    figures.fb_periods = periods;
+    figures.window_start = *first;
+    figures.window_stop = *(end - 1);
+    figures.count_min = std::numeric_limits<int>::max();
+    for (auto fb = first; fb + 1 != end; ++fb) {
+        const auto from = std::lower_bound(phase_edges.begin(), phase_edges.end(), fb[0]);
+        const auto to = std::lower_bound(phase_edges.begin(), phase_edges.end(), fb[1]);
+        const int count = static_cast<int>(to - from);
+        figures.count_min = std::min(figures.count_min, count);
+        figures.count_max = std::max(figures.count_max, count);
+    }
+    const auto from = std::lower_bound(phase_edges.begin(), phase_edges.end(), figures.window_start);
+    const auto to = std::lower_bound(phase_edges.begin(), phase_edges.end(), figures.window_stop);
+    if (to - from < 2) throw MeasureError("fewer than two phase edges within the fb periods");
+    figures.phase_mhz = 1e-6 * static_cast<double>(to - from - 1) / (*(to - 1) - *from);
+    return figures;
 }
 
 PhaseFigures phase_figures(const std::vector<double>& time, const std::vector<double>& phase1,

@@ -74,10 +74,11 @@ struct SettlingFigures {
 
 // Settling from a start error at the reference edge nearest start, which must lie within a quarter
 // period of it. Every reference edge from there on needs exactly one fb edge within half a period.
-// The run is settled at the first cycle after the last one whose error lies more than settle_share of
-// the start error from the judged window's mean, and that cycle must not come after the window starts.
+// The run is settled at the first cycle after the last one whose error lies outside the band around the
+// judged window's mean, and that cycle must not come after the window starts. The band is band_ps where
+// that is given (above 0), else settle_share of the start error.
 SettlingFigures settling_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
-                                 const LockFigures& lock, double start, double settle_share);
+                                 const LockFigures& lock, double start, double settle_share, double band_ps = 0);
 
 struct CorrectionFigures {
     int cycles = 0;
@@ -113,6 +114,20 @@ struct PhaseFigures {
 // with both phases below 10% of the supply
 PhaseFigures phase_figures(const std::vector<double>& time, const std::vector<double>& phase1,
                            const std::vector<double>& phase2, double vdd, double start);
+
+struct RateFigures {
+    int fb_periods = 0;
+    int count_min = 0;
+    int count_max = 0;
+    double phase_mhz = 0;
+    double window_start = 0;
+    double window_stop = 0;
+};
+
+// The last periods fb periods that end at or before stop (a quarter period later at most), the rising
+// edges of a phase counted in each, and the phase's rate from its first and last rising edges there.
+RateFigures rate_figures(const std::vector<double>& fb_edges, const std::vector<double>& phase_edges, double stop,
+                         int periods);
 
 struct BandPoint {
     int band;

@@ -107,6 +107,84 @@ expect "a tail still moving in the judged window" "exit 1" "$meas" lock "$scratc
 expect "a start between reference edges" "exit 1" "${settled[@]}" --settle-from 190e-9
 expect "a start that is no number" "exit 1" "${settled[@]}" --settle-from 180ns
 
+# the closed-loop benches' own call (benches/lock_figures.sh) with a 1 ps band: eight pre-roll cycles
+# from 20 ns, then fb leading by 100 ps falling with a 5-cycle time constant over 80 cycles, or the same
+# with the last 30 cycles drifting 2 ps a cycle
+for drift in 0 2; do
+  mkdir -p "$scratch/drift_$drift"
+  awk -v drift=$drift 'function pulse(d) {
+         if (d < 0 || d >= 10.1e-9) return 0
+         if (d < 100e-12) return 1.8 * d / 100e-12
+         if (d < 10e-9) return 1.8
+         return 1.8 * (1 - (d - 10e-9) / 100e-12)
+       }
+       BEGIN {
+         print "time v(ref_in) v(fb) i(vsupply)"
+         for (i = 0; i <= 71200; ++i) {
+           t = i * 25e-12; ref = 0; fb = 0
+           k = int((t - 20e-9) / 20e-9)
+           for (j = k - 1; j <= k + 1; ++j) {
+             if (j < 0 || j >= 88) continue
+             edge = 20e-9 + j * 20e-9
+             n = j - 8
+             error = n < 0 ? 0 : 100e-12 * exp(-n / 5) + (n >= 50 ? drift * 1e-12 * (n - 49) : 0)
+             ref += pulse(t - edge)
+             fb += pulse(t - edge + error)
+           }
+           printf "%.6e %.6f %.6f -2e-3\n", t, ref, fb
+         }
+       }' > "$scratch/drift_$drift/lock.dat"
+done
+figures_of() {
+  sh benches/lock_figures.sh "$@" && cat "$1/lock_figures.txt"
+}
+expect "cycles to settle within 1 ps" "settled_cycles = 24" figures_of "$scratch/drift_0" 1.8 180e-9 1
+expect "the band of the benches' call" "settling_band_ps = 1" figures_of "$scratch/drift_0" 1.8 180e-9 1
+expect "a window drifting 2 ps a cycle" "exit 1" figures_of "$scratch/drift_2" 1.8 180e-9 1
+expect "a settled run judged from a start off its edges" "exit 1" figures_of "$scratch/drift_0" 1.8 190e-9 1
+expect "a band that is no number" "exit 1" figures_of "$scratch/drift_0" 1.8 180e-9 1ps
+expect "a band of 0 ps" "exit 1" figures_of "$scratch/drift_0" 1.8 180e-9 0
+expect "a run folder without its lock.dat" "exit 1" figures_of "$scratch" 1.8 180e-9 1
+expect "a band without a start" "exit 2" "$meas" lock "$scratch/drift_0/lock.dat" 1.8 'v(ref_in)' 'v(fb)' --settle-band-ps 1
+
+# rate: fb at 50 MHz from 20 ns and phi1 at 300 MHz, both with 100 ps edges, or with one of phi1's
+# pulses missing in the third or fifth fb period
+for missing in none 2 4; do
+  awk -v missing=$missing 'function pulse(d, high) {
+         if (d < 0 || d >= high + 100e-12) return 0
+         if (d < 100e-12) return 1.8 * d / 100e-12
+         if (d < high) return 1.8
+         return 1.8 * (1 - (d - high) / 100e-12)
+       }
+       BEGIN {
+         print "time v(phi1) v(fb)"
+         for (i = 0; i <= 8000; ++i) {
+           t = i * 25e-12
+           j = int((t - 20e-9) / 20e-9)
+           p = int((t - 20e-9) / (20e-9 / 6))
+           fb = t < 20e-9 ? 0 : pulse(t - 20e-9 - j * 20e-9, 10e-9)
+           phi = t < 20e-9 || (j == missing && p == 6 * j + 3) ? 0 : pulse(t - 20e-9 - p * 20e-9 / 6, 10e-9 / 6 - 100e-12)
+           printf "%.6e %.6f %.6f\n", t, phi, fb
+         }
+       }' > "$scratch/rate_$missing.dat"
+done
+rate=("$meas" rate "$scratch/rate_none.dat" 1.8 'v(phi1)' 'v(fb)')
+expect "phi1 at 300 MHz" "phase_mhz = 300" "${rate[@]}" 120e-9 3
+expect "six phi periods in each fb period" "phase_periods_per_fb_min = 6" "${rate[@]}" 120e-9 3
+expect "six phi periods at most" "phase_periods_per_fb_max = 6" "${rate[@]}" 120e-9 3
+expect "the rate window's first fb edge" "rate_window_start_s = 6.005e-08" "${rate[@]}" 120e-9 3
+expect "fb taken for the phase" "exit 1" "$meas" rate "$scratch/rate_none.dat" 1.8 'v(fb)' 'v(phi1)' 120e-9 3
+expect "a missing pulse in the window's first period" "phase_periods_per_fb_min = 5" "$meas" rate "$scratch/rate_2.dat" 1.8 'v(phi1)' 'v(fb)' 120e-9 3
+expect "a missing pulse in the window's last period" "phase_periods_per_fb_min = 5" "$meas" rate "$scratch/rate_4.dat" 1.8 'v(phi1)' 'v(fb)' 120e-9 3
+expect "a missing pulse before the window" "phase_periods_per_fb_min = 6" "$meas" rate "$scratch/rate_2.dat" 1.8 'v(phi1)' 'v(fb)' 160e-9 2
+expect "more periods than the data holds" "exit 1" "${rate[@]}" 120e-9 6
+expect "a stop between fb edges" "exit 1" "${rate[@]}" 130e-9 3
+expect "a stop past the data" "exit 1" "${rate[@]}" 400e-9 3
+expect "a count that is no whole number" "exit 1" "${rate[@]}" 120e-9 2.5
+expect "a rate without its fb column" "exit 1" "$meas" rate "$scratch/rate_none.dat" 1.8 'v(phi1)' 'v(ref)' 120e-9 3
+expect "a garbled rate file" "exit 1" "$meas" rate $cases/lock_garbled.dat 1.8 'v(ref)' 'v(fb)' 120e-9 3
+expect "a short rate command" "exit 2" "${rate[@]}" 120e-9
+
 # compare-start: the settled run's own trace against a model trace 30 ps apart at its fifth edge
 "${settled[@]}" --settle-from 180e-9 --trace "$scratch/start_transistor.txt" > /dev/null
 awk 'NR > 9 { printf "%.12g %.12g\n", $1 * 1e-6 + 5e-9, -($2 + (NR == 14 ? 30 : 0)) * 1e-12 }' \

@@ -1,7 +1,7 @@
-# usage: gnuplot -e "run='RUN_FOLDER'" lock_transient.gp
+# usage: gnuplot -e "run='RUN_FOLDER'; out='PNG'; source='RUN_NAME'" lock_transient.gp
 set terminal pngcairo size 900,560 font "sans,10" noenhanced
-set output "doc/lock_transient.png"
-set multiplot layout 2,1 title "lock transient, divide by 4, typical (transistors, ramp core extracted, lock_typical bench)"
+set output out
+set multiplot layout 2,1 title "lock transient, divide by 4, typical: schematic with extracted ramp core, lock_typical bench\n".source
 set grid
 set xlabel "time (us)"
 set ylabel "phase error at the detector (ps)"

@@ -1,8 +1,8 @@
-# usage: gnuplot -e "run='RUN_FOLDER'" phase_noise.gp
+# usage: gnuplot -e "run='RUN_FOLDER'; out='PNG'; source='RUN_NAME'" phase_noise.gp
 # reads phase_noise.txt from the model bench's jitter estimate at slow
-set terminal pngcairo size 760,520 font "sans,10" noenhanced
-set output "doc/phase_noise.png"
-set title "phase noise by block at 300 MHz (divide by 6), slow corner\nmodel estimate from ISF kicks and .noise, ramp core extracted, model bench"
+set terminal pngcairo size 760,560 font "sans,10" noenhanced
+set output out
+set title "phase noise by block at 300 MHz (divide by 6), slow corner\nmodel estimate from ISF kicks and .noise, ramp core extracted, model bench\n".source
 set grid
 set logscale x
 set format x "%.0s%c"

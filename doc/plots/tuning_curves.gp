@@ -1,7 +1,7 @@
-# usage: gnuplot -e "run='RUN_FOLDER'; corner='typical'" tuning_curves.gp
+# usage: gnuplot -e "run='RUN_FOLDER'; corner='typical'; out='PNG'; source='RUN_NAME'" tuning_curves.gp
 set terminal pngcairo size 760,560 font "sans,10" noenhanced
-set output "doc/tuning_curves_".corner.".png"
-set title "oscillator tuning by band, ".corner." (transistors, ramp core extracted, vco bench, circled points from transients)"
+set output out
+set title "oscillator tuning by band, ".corner.": schematic with extracted ramp core, vco bench, circled points from transients\n".source
 set grid
 set xlabel "vctrl (V)"
 set ylabel "frequency (MHz)"

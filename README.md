@@ -84,15 +84,17 @@ On a fresh machine, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `tools/setup && make lock` | the main job: builds the measurement code and the model and runs the closed loop on transistors at typical (lock_typical), printing its figures and writing doc/lock_transient.png |
+| `tools/setup && make lock` | the main job: builds the measurement code and the model and runs the closed loop on transistors at typical (lock_typical), printing its figures and writing build/lock_transient.png |
 | `tools/setup && make test` | builds and runs the tests of the measurement code, the fit, the model and the flow's report reader |
 
 Other targets: `make layout` (the ramp core's GDS from layout/ramp_core.tcl and
-doc/ramp_core_layout.png), `make phase-noise` (the model bench at slow and doc/phase_noise.png),
+doc/ramp_core_layout.png), `make phase-noise` (the model bench at slow and build/phase_noise.png),
+`make plots RUN=... NAME=...` (the committed plots of doc/ from one signoff run's spec folder, with
+the run's name in each title),
 `make lock-whole` (the lock bench with the whole transistor loop at typical and slow, outside CI, 51
 and 55 minutes a corner), `make seeds` (the ramp bench over 100 mismatch seeds on the extracted core,
 outside CI; its command took 92 minutes with five workers beside other runs), `make tuning` (vco
-bench at the three corners and the tuning-curve plots), `make model-params` (the model bench at each
+bench at the three corners and the tuning-curve plots in build/), `make model-params` (the model bench at each
 corner, writing the parameter sets of the logic bench and the lock bench's presets), `make
 logic-lint`, `make logic-reset` and `make logic-bench`, `make flow` (the logic through the stock
 OpenROAD flow at slow and fast, about 3 minutes), `make clock_buffer_toggles` (regenerates the
