@@ -206,14 +206,7 @@ for name in residual_ps static_phase_error_ps phase_offset_ps settling_ns settle
 done
 need "$power" power_mw "$cycles"
 echo "power_mw = $power"
-for name in phase_mhz phase_periods_per_fb_min phase_periods_per_fb_max; do
-  figure=$(value $name rate_figures.txt)
-  need "$figure" $name "$cycles/rate_figures.txt"
-  case $name in
-    phase_mhz) echo "phi1_mhz = $figure" ;;
-    *) echo "phi1${name#phase} = $figure" ;;
-  esac
-done
+print_rate "$cycles/rate_figures.txt"
 echo "phi1_rate_fb_periods = $rate_periods"
 figure=$(value correction_pct correction_figures.txt)
 need "$figure" correction_pct correction_figures.txt

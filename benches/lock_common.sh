@@ -15,6 +15,18 @@ need() {
   [ -n "$1" ] || fail "no $2 in $3"
 }
 
+# print_rate FILE: phi1's rate and its periods in each fb period, from the figures of alymeas rate
+print_rate() {
+  for name in phase_mhz phase_periods_per_fb_min phase_periods_per_fb_max; do
+    figure=$(value $name "$1")
+    need "$figure" $name "$1"
+    case $name in
+      phase_mhz) echo "phi1_mhz = $figure" ;;
+      *) echo "phi1${name#phase} = $figure" ;;
+    esac
+  done
+}
+
 # the core's inner nets that the deck presets
 . benches/core_nets.sh
 core_nets xdut.xcore $(grep -o 'v(xdut\.xcore\.[a-z0-9_.]*)' benches/lock_dut.spice | sed 's/^v(xdut\.xcore\.//; s/)$//') \

@@ -50,13 +50,6 @@ rate_stop=$(awk -v s="$stop" 'BEGIN { printf "%.12g", s - 10e-9 }')
 "$bin/alymeas" phases "$SIGNOFF_VDD" 'v(phi1)' 'v(phi2)' "$window" phases.dat \
   > phase_figures.txt || fail "alymeas phases failed on $run_dir/phases.dat"
 grep -E '^[a-z0-9_]+ = ' lock_figures.txt phase_figures.txt | cut -d : -f 2-
-for name in phase_mhz phase_periods_per_fb_min phase_periods_per_fb_max; do
-  figure=$(value $name rate_figures.txt)
-  need "$figure" $name "$run_dir/rate_figures.txt"
-  case $name in
-    phase_mhz) echo "phi1_mhz = $figure" ;;
-    *) echo "phi1${name#phase} = $figure" ;;
-  esac
-done
+print_rate "$run_dir/rate_figures.txt"
 echo "preset_band = $band"
 echo "preset_vctrl_v = $vctrl"
