@@ -120,15 +120,21 @@ else
   (run trim transistor $preroll 100p 6) & trim_run=$!
   wait "$trim_run" || { stop_run "$settle_run"; fail "the trim run failed"; }
   start_fit
+  # give_up MESSAGE: stops the settling run and the fit, then fails
+  give_up() {
+    stop_run "$settle_run"
+    stop_run "$fit_run"
+    fail "$*"
+  }
   (cd "$work/trim" && "$bin/alymeas" correction lock.dat "$SIGNOFF_VDD" 'v(ref_in)' 'v(fb)' 'i(vsupply)' \
     "$(value first_reference_s lock.log)" 6 > correction_figures.txt) \
-    || { stop_run "$settle_run"; stop_run "$fit_run"; fail "alymeas correction failed on $work/trim/lock.dat"; }
+    || give_up "alymeas correction failed on $work/trim/lock.dat"
   trim_period=$(value period_before_ps "$work/trim/correction_figures.txt")
-  [ -n "$trim_period" ] || { stop_run "$settle_run"; stop_run "$fit_run"; fail "no period_before_ps in $work/trim/correction_figures.txt"; }
+  [ -n "$trim_period" ] || give_up "no period_before_ps in $work/trim/correction_figures.txt"
   "$bin/alymodel" retune "$kept" --ratio "$ratio" --band "$band" --vctrl "$vctrl" --fb-period-ps "$trim_period" \
-    > "$work/trim/retune.txt" || { stop_run "$settle_run"; stop_run "$fit_run"; fail "the model's retune failed"; }
+    > "$work/trim/retune.txt" || give_up "the model's retune failed"
   cycles_vctrl=$(value retuned_vctrl_v "$work/trim/retune.txt")
-  [ -n "$cycles_vctrl" ] || { stop_run "$settle_run"; stop_run "$fit_run"; fail "no retuned_vctrl_v in $work/trim/retune.txt"; }
+  [ -n "$cycles_vctrl" ] || give_up "no retuned_vctrl_v in $work/trim/retune.txt"
   wait "$settle_run" || { stop_run "$fit_run"; fail "the settling run failed"; }
   (vctrl=$cycles_vctrl; run transistor transistor $preroll 100p 10) & cycles_run=$!
   fitted "$cycles_run"

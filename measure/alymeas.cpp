@@ -33,6 +33,15 @@ double number(const std::string& text, const char* what)
     return value;
 }
 
+// a count of cycles or periods: a whole number from 1 to a million
+int whole_count(const std::string& text, const char* what)
+{
+    const double value = number(text, what);
+    if (!(value >= 1) || value != std::floor(value) || value > 1e6)
+        throw MeasureError(std::string(what) + " '" + text + "' is not a whole positive number");
+    return static_cast<int>(value);
+}
+
 // rising edges of the detector's two inputs at mid-supply
 std::pair<std::vector<double>, std::vector<double>> detector_edges(const Table& table, double vdd,
                                                                    const std::string& ref, const std::string& fb)
@@ -125,11 +134,9 @@ int correction(std::vector<std::string> args)
     const Table table = read_table(args[0]);
     const double vdd = number(args[1], "vdd");
     const double start = number(args[5], "start");
-    const double cycles = number(args[6], "cycles");
-    if (!(cycles >= 1) || cycles != std::floor(cycles) || cycles > 1e6)
-        throw MeasureError("cycles '" + args[6] + "' is not a whole positive number");
+    const int cycles = whole_count(args[6], "cycles");
     const auto [ref, fb] = detector_edges(table, vdd, args[2], args[3]);
-    const CorrectionFigures result = correction_figures(ref, fb, start, static_cast<int>(cycles));
+    const CorrectionFigures result = correction_figures(ref, fb, start, cycles);
     figure("", "start_error_ps", result.start_error_ps);
     figure("", "end_error_ps", result.end_error_ps);
     figure("", "period_before_ps", result.period_before_ps);
@@ -171,11 +178,9 @@ int rate(const std::vector<std::string>& args)
     if (args.size() != 6) return usage();
     const Table table = read_table(args[0]);
     const double vdd = number(args[1], "vdd");
-    const double periods = number(args[5], "periods");
-    if (!(periods >= 1) || periods != std::floor(periods) || periods > 1e6)
-        throw MeasureError("periods '" + args[5] + "' is not a whole positive number");
+    const int periods = whole_count(args[5], "periods");
     const auto [phase, fb] = detector_edges(table, vdd, args[2], args[3]);
-    const RateFigures result = rate_figures(fb, phase, number(args[4], "stop"), static_cast<int>(periods));
+    const RateFigures result = rate_figures(fb, phase, number(args[4], "stop"), periods);
     figure("", "phase_mhz", result.phase_mhz);
     figure("", "phase_periods_per_fb_min", result.count_min);
     figure("", "phase_periods_per_fb_max", result.count_max);
