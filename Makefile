@@ -104,8 +104,12 @@ lock: all layout
 # the lock bench with the whole transistor loop at the three corners, outside CI (over 50 minutes a
 # corner), and its figures
 .PHONY: lock-whole
+# fast runs after the other two at reltol 1e-4, where the default reltol wanders (over 6 GB)
 lock-whole: all layout
-	LOCK_PLAN=whole $(SIGNOFF) sim $(CONFIG) lock --corner typical,slow,fast
+	status=0; \
+	LOCK_PLAN=whole $(SIGNOFF) sim $(CONFIG) lock --corner typical,slow --out build/lock_whole || status=1; \
+	LOCK_PLAN=whole LOCK_WHOLE_TIGHT=yes $(SIGNOFF) sim $(CONFIG) lock --corner fast --out build/lock_whole_fast || status=1; \
+	exit $$status
 
 # tuning curves at the three corners, in build/
 tuning: all layout

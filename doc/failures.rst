@@ -713,6 +713,13 @@ Nine ngspice processes in one lock bench
    runs, with five other ngspice runs beside them on 8 cores), against 27.4 and 31.2 in the CI run
    of commit f4a947f, with the same figures.
 
+Two threads in every ngspice run
+   ngspice built with OpenMP runs two threads a simulation unless told otherwise, so a bench's two
+   ngspice processes used up to four cores and CI ran about twice as many threads as the 8 cores
+   hold. Every deck now sets num_threads to 1 at the start of its control block. On one deck of the
+   ramp_core bench at slow (the 60 uA point) one thread took 6.75 s at 89% of a core and two threads
+   7.91 s at 154%, with a CI run beside them.
+
 phi1 read while the loop corrected
    lock.phi1_mhz was read over the ten transistor cycles while the loop corrected their 100 ps start
    error, which lowered it by about 0.054%: 299.775 MHz at fast against the row's 299.7, after a
