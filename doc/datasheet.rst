@@ -1735,21 +1735,23 @@ eight other ngspice runs beside them), before a clean-clone CI run of this bench
    "two runs: phi1 periods in each fb period", 6, 6, 6
    "two runs: power (mW, ten cycles)", 8.03, 7.36, 8.63
    "two runs: wall time (minutes)", 22.1, 19.5, 24.3
-   "whole loop: spread, last 20 cycles (ps)", 0.084, 1.22, "11.6 (1.62 at reltol 1e-4)"
-   "whole loop: static phase error (ps)", 20.4, 28.1, "24.2 (18.4)"
-   "whole loop: settled, cycles after the start error", 70, 94, "127, after the window's 110 (60)"
-   "whole loop: model against the loop (%)", 3.5, 6.5, "not reached (20.3)"
-   "whole loop: phi1 (MHz), periods in each fb period", "300.00, 6", "300.00, 6", "not reached (300.00, 6)"
+   "whole loop: spread, last 20 cycles (ps)", 0.084, 1.22, "1.62 (11.6)"
+   "whole loop: static phase error (ps)", 20.4, 28.1, "18.4 (24.2)"
+   "whole loop: settled, cycles after the start error", 70, 94, "60 (127, after the window's 110)"
+   "whole loop: model against the loop (%)", 3.5, 6.5, "20.3, over the row's 20 (not reached)"
+   "whole loop: phi1 (MHz), periods in each fb period", "300.00, 6", "300.00, 6", "300.00, 6 (not reached)"
    "whole loop: power (mW)", 8.05, 7.38, "8.65 (8.65)"
-   "whole loop: wall time (minutes)", 39.7, 32.5, "43.0 (61.5)"
+   "whole loop: wall time (minutes)", 39.7, 32.5, "61.5 (43.0)"
 
-The whole loop (the command of make lock-whole, LOCK_PLAN=whole, one corner a run) fails its settling
-check at fast with the default reltol: its error wanders between -17 and -34 ps over the last 40
-cycles, with jumps of 4 ps from one cycle to the next. The same run at reltol 1e-4 settles 60 cycles
-after the error with 1.62 ps of spread, so the wander is numerical, not the circuit's. At that
-tolerance the model against the loop reads 20.3% against the row's 20, since the run starts 0.20%
-off the model's lock point, and the run took 61.5 minutes and over 6 GB. make lock-whole keeps the
-default reltol at every corner, so its fast corner still fails the settling check; this is open.
+The whole loop (the command of make lock-whole, LOCK_PLAN=whole) runs at the default reltol at
+typical and slow, and at reltol 1e-4 (LOCK_WHOLE_TIGHT=yes) at fast, which follows the other two
+because it takes over 6 GB. At fast the default reltol's error wanders between -17 and -34 ps over
+the last 40 cycles, with jumps of 4 ps from one cycle to the next, and the settling check fails; at
+reltol 1e-4 the same run settles 60 cycles after the error with 1.62 ps of spread, so the wander is
+numerical, not the circuit's. The fast column gives the reltol 1e-4 run with the default's figures
+in parentheses. At that tolerance the model against the loop reads 20.3% against the row's 20,
+because the run starts 0.20% off the model's lock point; the two runs that CI judges give 9.7% at
+fast. The whole-loop figures come from signoff sim runs with other runs beside them.
 
 The reference spur is the narrow-band FM sideband of the 50 MHz ripple on vctrl in the detector and
 pump bench at zero offset. The bench has no oscillator, so its post step takes each corner's

@@ -535,5 +535,6 @@ Review of the drawn core in the loop
        wandered by 11.6 ps over its last 20 cycles.
      - moderate
      - The same whole-loop run at reltol 1e-4 settles at cycle 60 with 1.62 ps of spread, so the
-       wander is numerical; make lock-whole keeps the default reltol, and its fast corner stays open.
+       wander is numerical. make lock-whole runs fast at reltol 1e-4 after typical and slow, and its
+       model agreement there (20.3% against 20) stands in the datasheet as a miss of that run.
      - the command of make lock-whole at fast, default reltol and 1e-4 (43.0 and 61.5 minutes)

@@ -234,6 +234,41 @@ One-level latch held back from the release
    "Ramp fit read 0.4% short with a step of a hundredth of a cycle", and lock, "Ten transistor cycles
    started 0.26% slow at fast"), and the one-level latch and its drawing are released.
 
+Pass devices carrying most of the edge-spacing spread
+   On the released extracted core at typical and 134 uA (285.8 MHz), over seeds 1 to 10 of a scratch
+   copy of the ramp_core bench's 300 MHz run, with the kit's mismatch zeroed in every group but one
+   (the random draws kept in place, so each device keeps its own values), the pass devices alone
+   gave an edge-spacing RMS of 0.456%, the sense pfets 0.235%, the sinks and master 0.137%, the
+   latches, buffers and enable 0.146%, and the sense nfets, switches, resets and ramp capacitors
+   under 0.1% each, against 0.389% with every device mismatched. Per seed the offsets add, and the
+   variance shares of the sum are about 68% pass, 18% sense pfet, 8% sinks and 5% the rest. The pass
+   device sets the idle sink node about a threshold below vdd, and the switch shares that node's
+   charge with the ramp, so its threshold (about 11 mV of sigma at w = 2, l = 0.15) moves some 50 fF
+   of sink node and wiring by the same voltage.
+
+Ramp revision attempts, schematic with wire loads
+   These ran on scratch copies of the ramp_core bench at slow (ss, 1.71 V, 125 C), where the
+   released schematic gives 309 ps of latch delay, 129.9 uA for 300 MHz, a gap of 344 ps and 9
+   start-up edges.
+
+   - Sinks straight on the ramps, no switch or pass (reset w = 4): the reset pfet carries the sink
+     current while the ramp idles, which left the ramps 143 to 223 mV below vdd, and at 120 uA the
+     oscillator fell into the dead state after the first reset.
+   - A cascode between each sink node and its switch, with the pass on the node between (ideal gate
+     voltage): 290 ps and 129.5 uA at 1.5 V, but with the pass at w = 2 that node idles at 0.64 V at
+     slow (0.55 V in a phase generator), so the cascode sits in triode while idle and the sink node
+     still follows the pass. At typical and 1.4 V the cascode holds (0.23 V across it while idle),
+     and 20 seeds of the schematic gave an RMS of 0.352% against 0.447% (different draws, 276 MHz).
+   - The same with a low-threshold pass: 350 to 368 ps and 136.7 uA, since the stronger pass takes
+     more of the sink current while both phases overlap.
+   - The same with a pass of w = 4: 386 to 402 ps and 135.5 uA, for the same reason.
+   - A pfet pass gated by its own phase, which has no overlap: at typical the node idles near vdd and
+     has to fall about 0.6 V before the switch conducts, which cost 8% of frequency.
+   - No switch or pass, the cascode's drain on the ramp and a reset pfet of w = 12 that holds the
+     ramp against the sink current (30 to 57 mV below vdd): 276 to 286 ps and 134 uA, but the
+     start-up case failed at a cascode gate of 1.5 V (0 edges, 9 at 1.4 V). At en's release the
+     phase rises before the en_b side lets set_a go, and ramp_a crosses while set_a is still held.
+
 vtoi
 ----
 
@@ -713,12 +748,15 @@ Nine ngspice processes in one lock bench
    runs, with five other ngspice runs beside them on 8 cores), against 27.4 and 31.2 in the CI run
    of commit f4a947f, with the same figures.
 
-Two threads in every ngspice run
+One thread in every ngspice run
    ngspice built with OpenMP runs two threads a simulation unless told otherwise, so a bench's two
-   ngspice processes used up to four cores and CI ran about twice as many threads as the 8 cores
-   hold. Every deck now sets num_threads to 1 at the start of its control block. On one deck of the
-   ramp_core bench at slow (the 60 uA point) one thread took 6.75 s at 89% of a core and two threads
-   7.91 s at 154%, with a CI run beside them.
+   ngspice processes can use four cores. With num_threads set to 1 in every deck (commit 1ca4ba7),
+   one deck of the ramp_core bench at slow took 6.75 s at 89% of a core against 7.91 s at 154%
+   with two threads, but the clean-clone CI run of that commit ran past 60 minutes: lock_typical's
+   one whole-loop run took 46.5 minutes and the lock bench 35.1 to 39.0, against 23.9 and 27.4 to
+   31.2 in the CI run of commit f4a947f with two threads. These are the longest runs of CI and each is
+   one transient, which only threads can share out, so the decks keep ngspice's default of two
+   threads.
 
 phi1 read while the loop corrected
    lock.phi1_mhz was read over the ten transistor cycles while the loop corrected their 100 ps start
