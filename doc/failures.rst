@@ -752,7 +752,7 @@ One thread in every ngspice run
    ngspice built with OpenMP runs two threads a simulation unless told otherwise, so a bench's two
    ngspice processes can use four cores. With num_threads set to 1 in every deck (commit 1ca4ba7),
    one deck of the ramp_core bench at slow took 6.75 s at 89% of a core against 7.91 s at 154%
-   with two threads, but the clean-clone CI run of that commit ran past 60 minutes: lock_typical's
+   with two threads, but the clean-clone CI run of that commit took 63.7 minutes: lock_typical's
    one whole-loop run took 46.5 minutes and the lock bench 35.1 to 39.0, against 23.9 and 27.4 to
    31.2 in the CI run of commit f4a947f with two threads. These are the longest runs of CI and each is
    one transient, which only threads can share out, so the decks keep ngspice's default of two
