@@ -488,8 +488,9 @@ Review of the drawn core in the loop
      - moderate
      - At most two ngspice processes a bench: the lock bench's settling and pre-roll runs start
        together, the fit follows the pre-roll run and the ten cycles follow the settling run; no
-       renice; limits at about twice the idle clean-clone CI time.
-     - signoff sim of lock at the three corners (19.5 to 24.3 minutes); a clean-clone CI run of this arrangement is not done yet
+       renice; limits at about twice the bench's time in the clean-clone CI run of commit 8ad081e.
+     - that CI run (67.2 minutes, over the 60 allowed: lock_typical 49.1 and the lock bench 33.6 to
+       37.6 minutes with the other benches beside them); cutting its CPU time is open
    * - J4
      - lock.phi1_mhz was read over the ten cycles while the loop corrected their start error, 0.054%
        low: 299.775 MHz at fast against 299.7.
@@ -506,7 +507,7 @@ Review of the drawn core in the loop
      - tools/results_table labels each figure model, schematic, schematic with extracted core,
        extracted layout, settling run or ten cycles, from its bench and the plan that the lock bench
        prints (plan_runs) at each corner, and fails where a run gives no plan.
-     - the datasheet's results table, regenerated from a clean-clone CI run
+     - the datasheet's results table, regenerated from the clean-clone CI run of commit 8ad081e
    * - J6
      - The one-level latch's dead state (both ramps at 0 V, both phases high) is left only with en
        low, but a restart, a ratio change and FAILED went from CLOSE to START with en high, and a
@@ -529,7 +530,7 @@ Review of the drawn core in the loop
      - moderate
      - make plots draws every committed plot from one named run, whose name each plot's title
        carries; make lock, make tuning and make phase-noise write their plots into build/.
-     - not done yet: the committed plots are still the earlier runs'
+     - make plots from the clean-clone CI run of commit 8ad081e, named in each plot's title
    * - K5
      - No run showed the whole transistor loop at fast on the extracted core; at this review it
        wandered by 11.6 ps over its last 20 cycles.

@@ -26,43 +26,45 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 Every figure below comes from transistor netlists (junction areas, kit resistors and capacitors),
 with the ramp core extracted from its drawing wherever a bench holds it, from the loop model fitted
 to them, from the extracted layout alone, or from the logic's flow, as the last column says. Figures
-marked CI f4a947f come from the clean-clone CI run of that commit (`.ci/run`), which exited 0
+marked CI 8ad081e come from the clean-clone CI run of that commit (`.ci/run`), which exited 0
 (signoff/alyramp.toml SIGNOFF OPEN with every miss on signoff/pending, signoff/ramp_core.toml
-SIGNOFF PASS) after 49.2 minutes on 8 cores. Every analog and model figure of the table except the
-cold start is the same to the last printed digit as in the CI run of commit 01dd651.
-The whole transistor loop takes over 30 minutes a corner on the extracted core (51 and 55 minutes at
-typical and slow in signoff sim), so the lock bench judges the loop at divide by 6 by the
+SIGNOFF PASS) after 67.2 minutes on 8 cores. Every figure of the table but lock_typical's spread
+(11.8 ps before it was judged from the error's start) and the new phi1 row is the same to the last
+printed digit as in the CI run of commit f4a947f. The whole transistor loop takes over 30 minutes a
+corner on the extracted core (39.7 and 32.5 minutes at typical and slow, 61.5 at fast with the
+tighter tolerance it needs there, in signoff sim), so the lock bench judges the loop at divide by 6 by the
 specification's two runs at every corner: a settling run whose oscillator and divider are the
 model's and every other block is transistors (spread, static error, settling), and ten reference
 cycles of the whole loop on transistors, preset from a transistor run of their pre-roll (power,
 phase rate, correction); the model is compared with both. `make lock-whole` runs the whole
-transistor loop at typical and slow outside CI, and the datasheet gives its figures. lock_typical
+transistor loop at the three corners outside CI, and the datasheet gives its figures. lock_typical
 runs the whole transistor loop at divide by 4. The jitter is an estimate from simulated impulse
 sensitivity and device noise, not a measured jitter. The corners are those of the specification: tt
 1.8 V 27 °C, ss 1.71 V 125 °C with high resistors and capacitors, and ff 1.89 V -40 °C with low ones.
 
 | figure | limit | typical | slow | fast | bench, from |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (MHz) | at most 200 | 90.1 | 102.9 | 104.5 | vco, transistors, CI f4a947f |
+| lowest band, lowest frequency (MHz) | at most 200 | 90.1 | 102.9 | 104.5 | vco, schematic with extracted core, CI 8ad081e |
 | highest band, highest frequency (MHz) | at least 300 | 426.8 | 365.1 | 531.7 | vco, as above |
-| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.099 | 0.098 | 0.343 | ramp, transistors, CI f4a947f |
-| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.093 | | | ramp, CI f4a947f (RMS 0.558%) |
+| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.099 | 0.098 | 0.343 | ramp, schematic with extracted core, CI 8ad081e |
+| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.093 | | | ramp, schematic with extracted core, CI 8ad081e (RMS 0.558%) |
 | the same, worst of 100 seeds (%) | at most 1.5 | 1.451 | | | ramp, make seeds' command before the search constants changed (RMS 0.570%) |
-| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 320 | 278 | 356 | ramp, CI f4a947f |
-| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.32, 2.28, 2.27 | 2.07, 2.18, 2.32 | 2.28, 2.32, 2.39 | model, CI f4a947f |
-| phase margin, worst ratio (deg) | at least 55 | 64.2 | 64.2 | 63.0 | model, CI f4a947f |
-| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.58 | 5.32 | 5.58 | model, CI f4a947f |
-| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 | | 12.6 | | model, estimate, CI f4a947f |
-| the same, locked at the vlow and vhigh thresholds (ps rms) | at most 15 | | 13.9, 12.3 | | model, estimate, CI f4a947f |
-| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 0.45 | 2.08 | 0.003 | lock, settling run, CI f4a947f |
-| static phase error at divide by 6 (ps) | at most 150 | 17.9 | 13.5 | 13.2 | lock, settling run, CI f4a947f |
-| power at 300 MHz, both phases loaded (mW) | at most 10 | 8.03 | | | lock, ten transistor cycles, CI f4a947f |
-| model against the loop after a 1 ns start error (%) | at most 20 | 7.3 | 9.1 | 9.7 | lock, larger of both runs, CI f4a947f |
-| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 11.8 | | | lock_typical, CI f4a947f |
-| reference spur (dBc) | at most -35 (stretch) | -82.9 | -84.7 | -77.2 | pfdcp, transistors and vco gain, CI f4a947f |
-| drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI f4a947f |
-| drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI f4a947f |
-| logic: routing, antenna and unrouted-net violations | at most 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, CI f4a947f |
+| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 320 | 278 | 356 | ramp, CI 8ad081e |
+| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.32, 2.28, 2.27 | 2.07, 2.18, 2.32 | 2.28, 2.32, 2.39 | model, CI 8ad081e |
+| phase margin, worst ratio (deg) | at least 55 | 64.2 | 64.2 | 63.0 | model, CI 8ad081e |
+| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.58 | 5.32 | 5.58 | model, CI 8ad081e |
+| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 | | 12.6 | | model, estimate, CI 8ad081e |
+| the same, locked at the vlow and vhigh thresholds (ps rms) | at most 15 | | 13.9, 12.3 | | model, estimate, CI 8ad081e |
+| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 0.45 | 2.08 | 0.003 | lock, settling run, CI 8ad081e |
+| static phase error at divide by 6 (ps) | at most 150 | 17.9 | 13.5 | 13.2 | lock, settling run, CI 8ad081e |
+| power at 300 MHz, both phases loaded (mW) | at most 10 | 8.03 | | | lock, ten transistor cycles, CI 8ad081e |
+| model against the loop after a 1 ns start error (%) | at most 20 | 7.3 | 9.1 | 9.7 | lock, larger of both runs, CI 8ad081e |
+| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 2.59 | | | lock_typical, schematic with extracted core, settled 83 cycles after a 100 ps error, CI 8ad081e |
+| phi1 at divide by 6, from cycles without correction (MHz) | 299.7 to 300.3 | 300.022 | 299.967 | 299.874 | lock, pre-roll of the ten cycles, CI 8ad081e |
+| reference spur (dBc) | at most -35 (stretch) | -82.9 | -84.7 | -77.2 | pfdcp, schematic and vco gain, CI 8ad081e |
+| drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI 8ad081e |
+| drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 8ad081e |
+| logic: routing, antenna and unrouted-net violations | at most 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, CI 8ad081e |
 | logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.028, 0.065 | | | flow, as above (phi at 620 MHz) |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
@@ -91,22 +93,25 @@ Other targets: `make layout` (the ramp core's GDS from layout/ramp_core.tcl and
 doc/ramp_core_layout.png), `make phase-noise` (the model bench at slow and build/phase_noise.png),
 `make plots RUN=... NAME=...` (the committed plots of doc/ from one signoff run's spec folder, with
 the run's name in each title),
-`make lock-whole` (the lock bench with the whole transistor loop at typical and slow, outside CI, 51
-and 55 minutes a corner), `make seeds` (the ramp bench over 100 mismatch seeds on the extracted core,
+`make lock-whole` (the lock bench with the whole transistor loop outside CI: typical and slow
+side by side, 40 and 33 minutes, then fast at reltol 1e-4, 62 minutes and over 6 GB), `make seeds` (the ramp bench over 100 mismatch seeds on the extracted core,
 outside CI; its command took 92 minutes with five workers beside other runs), `make tuning` (vco
 bench at the three corners and the tuning-curve plots in build/), `make model-params` (the model bench at each
 corner, writing the parameter sets of the logic bench and the lock bench's presets), `make
 logic-lint`, `make logic-reset` and `make logic-bench`, `make flow` (the logic through the stock
 OpenROAD flow at slow and fast, about 3 minutes), `make clock_buffer_toggles` (regenerates the
 seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole sign-off run, as CI
-does it). The CI run of commit f4a947f on a clean clone took 49.2 minutes on 8 cores (nproc = 8)
-with nothing else running, under the 60 minutes the whole run must stay under. The spec check of
-signoff/alyramp.toml took 40.7 minutes and its faults 7.5, and signoff/ramp_core.toml, which runs
-beside it, 11.2 and 7.7. The machine's load averaged 11.1 over the run and peaked at 20.5 in its
-first 20 minutes, while the three lock benches and lock_typical ran their fits and transistor runs
-side by side. The lock bench took 27.4, 23.7 and 31.2 minutes at typical, slow and fast,
-lock_typical 23.9, the vco bench 30.3 at fast, and the flow bench 2.9. An earlier clean-clone run
-of commit 325e3cb took 53.0 minutes. The ramp bench takes about 4 minutes a seed on the extracted core. tools/results_table, which writes the datasheet's results table from a run, needs python3
+does it). The CI run of commit 8ad081e on a clean clone took 67.2 minutes on 8 cores (nproc = 8),
+over the 60 minutes that the whole run must stay under, with no other simulation beside it (only a
+few Magic and DRC runs of a few seconds each). The spec check of signoff/alyramp.toml took 53.1
+minutes and its faults 13.2, and signoff/ramp_core.toml, which runs beside it, 3.4 and 3.3. The
+machine's load, sampled every 30 s, averaged 7.3 and peaked at 13.6. The benches ran at most two
+ngspice processes each and never reniced, so the longest runs shared the cores with the rest:
+lock_typical took 49.1 minutes, the lock bench 33.6 to 37.6 a corner, the model bench 12.3 to 16.1,
+the vco bench 23.9 at fast, and the ramp bench's 23 runs 118.5 minutes between them. The CI run of
+commit f4a947f, in which the lock benches reniced themselves, took 49.2 minutes. The run is bound
+by its CPU time, about 400 minutes of benches on 8 cores, and cutting it is open.
+The ramp bench takes about 4 minutes a seed on the extracted core. tools/results_table, which writes the datasheet's results table from a run, needs python3
 (3.11 or later).
 
 ## Contents
