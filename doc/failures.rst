@@ -268,6 +268,19 @@ Ramp revision attempts, schematic with wire loads
      ramp against the sink current (30 to 57 mV below vdd): 276 to 286 ps and 134 uA, but the
      start-up case failed at a cascode gate of 1.5 V (0 edges, 9 at 1.4 V). At en's release the
      phase rises before the en_b side lets set_a go, and ramp_a crosses while set_a is still held.
+     With the latches' hold side released by en_d, an inverter of en_b, the start-up case gave 9
+     edges at 1.4, 1.5 and 1.6 V.
+
+   That last arrangement was drawn (branch ramp-cascode, commit eefbde0): w = 16 cascodes and
+   w = 12 resets in place of the switch and pass, 7 um MIM squares, the cascode gate at 0.83 vdd
+   from six equal xhigh_po segments (about 10 uA) with a w = 16, l = 8 nfet of 1.1 pF on it, and
+   en_d. It passes DRC and LVS (13,201 um2 against 12,260). signoff sim of the ramp_core bench on
+   its extraction gave latch delays of 235, 285 and 206 ps at typical, slow and fast (296, 329 and
+   236 released), 136.9, 133.0 and 134.5 uA for 300 MHz (141.5, 135.8, 138.7), gaps of 399, 356 and
+   429 ps and 9 start-up edges at every corner. The ramp bench's 20 seeds at typical on it gave an
+   RMS of 0.435%, a worst of 0.709% and one seed over 0.7% (0.558%, 1.093% and five released), so
+   the pass devices' share is gone but the RMS is still above the 0.4% aimed at. The model, the
+   kept parameter sets and the benches have not been refit to it, and it has not been through CI.
 
 vtoi
 ----
