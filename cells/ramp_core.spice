@@ -105,7 +105,7 @@ cw_set_b set_b vss 12f
 
 * clear is high while the ramp resets. force high pulls set low, hold low pulls set high.
 .subckt ramp_core_threshold ramp clear force hold set vdd vss
-xsense_p sense ramp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 6 um2 for a threshold sigma near 2 mV, two fingers share the drain on sense
+xsense_p sense ramp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 6 um2, about 2.4 mV of threshold sigma in the kit, two fingers share the drain on sense
 xsense_n sense ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, weak side
 xclear_n sense clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the set pulse before the other ramp can cross
 xset_n set sense stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ falling edge sets the latch
