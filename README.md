@@ -49,7 +49,7 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.099 | 0.098 | 0.343 | ramp, schematic with extracted core, CI 8ad081e |
 | sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.093 | | | ramp, schematic with extracted core, CI 8ad081e (RMS 0.558%) |
 | the same, worst of 100 seeds (%) | at most 1.5 | 1.451 | | | ramp, make seeds' command before the search constants changed (RMS 0.570%) |
-| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 320 | 278 | 356 | ramp, CI 8ad081e |
+| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 320 | 278 | 356 | ramp, schematic with extracted core, CI 8ad081e |
 | loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.32, 2.28, 2.27 | 2.07, 2.18, 2.32 | 2.28, 2.32, 2.39 | model, CI 8ad081e |
 | phase margin, worst ratio (deg) | at least 55 | 64.2 | 64.2 | 63.0 | model, CI 8ad081e |
 | cold start to lock, band search included, worst ratio (us) | at most 15 | 5.58 | 5.32 | 5.58 | model, CI 8ad081e |
