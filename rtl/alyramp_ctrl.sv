@@ -84,6 +84,14 @@ module alyramp_ctrl (
     if (!rst_fb_n) fb_gray <= '0;
     else           fb_gray <= {fb_gray[0], !fb_gray[1]};
 
+  // oscillator activity, a gray count of phi edges
+  // a twisted ring of four flops counts to eight and keeps the phi side one inverter deep
+  logic [3:0] phi_gray;
+
+  always_ff @(posedge phi or negedge rst_phi_n)
+    if (!rst_phi_n) phi_gray <= '0;
+    else            phi_gray <= {phi_gray[2:0], !phi_gray[3]};
+
   // reference watchdog on fb
   // the reference toggle changes on the falling edge of clk_ref, half a period away from the fb
   // edge that samples it in lock
@@ -182,7 +190,8 @@ module alyramp_ctrl (
   logic [1:0] vlow_sync, vhigh_sync;
   logic [1:0] fb_gray_sync0, fb_gray_sync1, fb_gray_last;
   logic [4:0] fb_quiet;
-  logic       watchdog_event, outside_window, fb_live, oscillator_stopped;
+  logic [3:0] phi_gray_sync0, phi_gray_sync1;
+  logic       watchdog_event, outside_window, fb_live, phi_live, oscillator_stopped;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -208,6 +217,8 @@ module alyramp_ctrl (
       fb_gray_sync1    <= '0;
       fb_gray_last     <= '0;
       fb_quiet         <= '0;
+      phi_gray_sync0   <= '0;
+      phi_gray_sync1   <= '0;
       stop_ack         <= 1'b0;
     end else begin
       rise_once_sync0  <= rise_once;
@@ -231,6 +242,8 @@ module alyramp_ctrl (
       fb_gray_sync0    <= fb_gray;
       fb_gray_sync1    <= fb_gray_sync0;
       fb_gray_last     <= fb_gray_sync1;
+      phi_gray_sync0   <= phi_gray;
+      phi_gray_sync1   <= phi_gray_sync0;
       stop_ack         <= stopped_sync[1];
       if (fb_gray_sync1 != fb_gray_last)
         fb_quiet <= '0;
@@ -254,6 +267,13 @@ module alyramp_ctrl (
   assign fb_live            = fb_quiet < FB_LIVE;
   assign oscillator_stopped = fb_quiet == STALL_CYCLES;
 
+  // phi moves the ring 3 to 7 steps between two samples in lock, and 1 to 7 anywhere between 50
+  // and 350 MHz, so a single quiet sample means a stop. The first synchroniser flop is compared with
+  // the sample before it, so that lock clears on the edge after the first quiet sample. While phi
+  // runs, the two differ in a bit that is not changing, so a flop still resolving cannot make them
+  // look equal. The restart, which reruns the search, still waits for the stall count on fb.
+  assign phi_live = phi_gray_sync0 != phi_gray_sync1;
+
   // registers
   logic       enable, manual, hold_gates;
   logic [1:0] ratio;
@@ -276,8 +296,8 @@ module alyramp_ctrl (
   logic        good_cycle, lose_lock, step_up, step_down, tracking, stalled;
   logic [4:0]  error_total;
 
-  assign good_cycle = !wide_pulse && !outside_window && fb_live;
-  assign tracking   = !manual && calibrated && (state == PULL || state == LOCKED);
+  assign good_cycle = !wide_pulse && !outside_window && fb_live && phi_live;
+  assign tracking   = !manual && calibrated && phi_live && (state == PULL || state == LOCKED);
   assign step_up    = tracking && high_cycles == TRACK_CYCLES - 5'd1 && vhigh_sync[1] && band_q != 4'd15;
   assign step_down  = tracking && low_cycles == TRACK_CYCLES - 5'd1 && vlow_sync[1] && band_q != 4'd0;
   assign stalled    = oscillator_stopped && (state == PULL || state == LOCKED);
@@ -289,7 +309,7 @@ module alyramp_ctrl (
       error_total = error_total + {4'd0, error_history[i]};
   end
 
-  assign lose_lock = error_total + {4'd0, very_wide_pulse} >= 5'd4 || watchdog_event;
+  assign lose_lock = error_total + {4'd0, very_wide_pulse} >= 5'd4 || watchdog_event || !phi_live;
 
   always_comb
     case (state)
@@ -539,7 +559,7 @@ module alyramp_ctrl (
         2'd0:    reg_rdata <= {2'b00, hold_gates, 1'b0, manual, ratio, enable};
         2'd1:    reg_rdata <= {4'd0, band_q};
         2'd2:    reg_rdata <= {state_view, band_moved, ratio_refused, calibrated,
-                               cal_failed, lost_lock, lock_q && !stopped_sync[1]};
+                               cal_failed, lost_lock, lock_q && !stopped_sync[1] && phi_live};
         default: reg_rdata <= lock_count;
       endcase
     end

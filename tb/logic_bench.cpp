@@ -234,6 +234,7 @@ public:
     add("inputs_sampled_alone", [this](Case& c) { inputs_sampled_alone(c); });
     add("oscillator_stall_locked", [this](Case& c) { oscillator_stall(c, true); });
     add("oscillator_stall_pull", [this](Case& c) { oscillator_stall(c, false); });
+    add("oscillator_stall_lock_fall", [this](Case& c) { oscillator_stall_lock_fall(c); });
 
     int failures = 0;
     for (auto& [name, body] : cases_) {
@@ -908,6 +909,68 @@ private:
     if (relock > 0) c.note(format("lock back %.2f us after the stall", relock / us));
     c.check(band_acceptable(p, closed->band(), ratio, 1.0), "band right after the restart");
     c.check(closed->gate_en(), "gates open with lock");
+  }
+
+  // lock, its status bit and the gates when the oscillator stops in lock, at eight stall times
+  // spread over a reference cycle with hold gates and at one without
+  void oscillator_stall_lock_fall(Case& c) {
+    const Parameters& p = typical_;
+    unsigned ratio = 1;
+    double period = reference_period(p);
+    Trace trace;
+    auto closed = locked(p, trace, ratio, true, c);
+
+    int steps = 8;
+    std::string lock_cycles, status_cycles;
+    for (int i = 0; i <= steps; ++i) {
+      bool hold = i < steps;
+      double offset = (hold ? i : 3) * period / steps;
+      std::string label = format("stall %.3f cycles after a reference edge", offset / period) +
+                          (hold ? ": " : " without hold gates: ");
+      if (!hold) closed->write_register(control, control_word(ratio, true, false, false));
+      closed->write_register(status, status_lost_lock);
+
+      // the read returns on a rising reference edge
+      unsigned before = closed->read_register(status);
+      c.check((before & status_lock) && !(before & status_lost_lock), label + "locked, lost lock clear, before the stall");
+      run_for(*closed, offset);
+      double stall = closed->loop().time();
+      closed->loop().stall_oscillator();
+
+      double status_fall = -1;
+      while (closed->loop().time() < stall + 40 * period) {
+        if (!(closed->read_register(status) & status_lock)) {
+          status_fall = closed->loop().time();
+          break;
+        }
+      }
+      unsigned after = closed->read_register(status);
+      run_for(*closed, 1 * us);
+
+      double lock_fall = trace.first("lock", 0, stall);
+      double gate_fall = trace.first("gate_en", 0, stall);
+      double en_fall = trace.first("en", 0, stall);
+      c.check(lock_fall >= 0 && lock_fall - stall <= 3 * period, label + "lock falls within 3 cycles of the stall");
+      c.check(status_fall >= 0 && status_fall - stall <= 3 * period, label + "status lock clears within 3 cycles of the stall");
+      c.check(status_fall >= 0 && (after & status_lost_lock), label + "lost lock reads set on the read after lock clears");
+      c.check(en_fall > lock_fall && trace.count("band", stall, en_fall) == 0, label + "band holds until the restart");
+      if (hold) {
+        c.check(lock_fall >= 0 && gate_fall >= 0 && std::fabs(gate_fall - lock_fall) < 0.5 * period,
+                label + "hold gates closes the gates with lock");
+      } else {
+        c.check(lock_fall >= 0 && gate_fall > lock_fall && en_fall > gate_fall && en_fall - gate_fall < 2.5 * period,
+                label + "the gates stay open until the restart closes them");
+      }
+      lock_cycles += format(" %.2f", lock_fall >= 0 ? (lock_fall - stall) / period : -1);
+      status_cycles += format(" %.2f", status_fall >= 0 ? (status_fall - stall) / period : -1);
+
+      double relock = run_to_lock(*closed, stall, stall + 15 * us);
+      c.check(relock > 0, label + "lock within 15 us of the stall");
+      if (relock < 0) break;
+      run_for(*closed, 2 * us);
+    }
+    c.note("cycles from the stall to the fall of lock:" + lock_cycles);
+    c.note("cycles from the stall to the status read with lock clear:" + status_cycles);
   }
 
   const Parameters& typical_;
