@@ -21,9 +21,9 @@ xen_p en en_in vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 
 xdut itune en phi p1 p2 vdd vss ramp_core
 
-* Every run starts from both oscillator ramps at 0 V. With en low that state is forced out at once,
-* and the start-up run below holds en high over it first.
-.ic v(xdut.vco_a)=0 v(xdut.vco_b)=0
+* Every run starts from all six ramps at 0 V. With en low that state is forced out at once, and the
+* dead-state and start-up runs below hold en high over it first.
+.ic v(xdut.vco_a)=0 v(xdut.vco_b)=0 v(xdut.pg1_a)=0 v(xdut.pg1_b)=0 v(xdut.pg2_a)=0 v(xdut.pg2_b)=0
 
 * phi load, divider clock input and wiring
 xphi_n phi_load phi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -191,6 +191,34 @@ let spacing = spacing*100
 echo "gap_ps = $&gap"
 echo "edge_spacing_pct = $&spacing"
 echo "idd_ua = $&idd"
+
+* dead state: every ramp at 0 v and en high throughout, at 200 ua
+* the highest level that p1 and p2 reach together, and phi rising edges from 10 to 30 ns
+let drive = 200e-6
+alter ireplica dc = $&drive
+op
+let drive = 200e-6 + v(replica)/100e3
+alter iset dc = $&drive
+alter @ven[pulse] = [ 0 0 1 80p 80p 1 2 ]
+let step = 1/($f_200*1e6)/100
+tran $&step 30n 0 $&step
+let supply = v(vdd)[0]
+let empty = v(xdut.vco_a)[0] lt 0.1 and v(xdut.vco_b)[0] lt 0.1 and v(xdut.pg1_a)[0] lt 0.1 and v(xdut.pg1_b)[0] lt 0.1
+let empty = empty and v(xdut.pg2_a)[0] lt 0.1 and v(xdut.pg2_b)[0] lt 0.1
+if not empty or v(xdut.phase)[0] < 0.9*supply or v(xdut.phase_b)[0] < 0.9*supply
+  echo "dead-state run did not start with every ramp empty and both phases high"
+  quit 1
+end
+let both = (v(p1) lt v(p2))*v(p1) + (v(p1) ge v(p2))*v(p2)
+let overlap = vecmax(both)/supply*100
+echo "dead_overlap_pct = $&overlap"
+let vh = supply/2
+let high = v(phi) gt vh
+let points = length(high)
+let rising = (high[1,points-1] - high[0,points-2]) gt 0.5
+let window = time[1,points-1] gt 10n
+let edges = mean(rising*window)*(points - 1)
+echo "dead_edges = $&edges"
 
 * start-up from both ramps at 0 v with en high, then en low for 2 ns from 10 ns
 * phi rising edges counted over 20 ns from 5 ns after en returns

@@ -20,7 +20,7 @@ xvco_sink_b2 vco_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 a
 
 * phase generator 1, started by phase
 xpg1_ramp phase phase_b pg1_a pg1_b pg1_sink_a pg1_sink_b vdd vss ramp_core_ramp
-xpg1_latch pg1_a pg1_b phase_b phase en en_b p1 p1_b vdd vss ramp_core_latch
+xpg1_latch pg1_a pg1_b phase_b phase en en_b pg1_q pg1_q_b vdd vss ramp_core_latch
 xpg1_sink_a1 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 units, ends p1 at 1.5 i
 xpg1_sink_a2 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg1_sink_a3 pg1_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -29,12 +29,32 @@ xpg1_sink_b2 pg1_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 a
 
 * phase generator 2, started by phase_b
 xpg2_ramp phase_b phase pg2_a pg2_b pg2_sink_a pg2_sink_b vdd vss ramp_core_ramp
-xpg2_latch pg2_a pg2_b phase phase_b en en_b p2 p2_b vdd vss ramp_core_latch
+xpg2_latch pg2_a pg2_b phase phase_b en en_b pg2_q pg2_q_b vdd vss ramp_core_latch
 xpg2_sink_a1 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 units, ends p2 at 1.5 i
 xpg2_sink_a2 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg2_sink_a3 pg2_sink_a itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg2_sink_b1 pg2_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpg2_sink_b2 pg2_sink_b itune vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* phase outputs
+* Each phase is taken from its latch's complement side, which is high whenever both ramps of the
+* cell are below threshold, so a phase generator in the dead state drives its phase low.
+xout1_n p1 pg1_q_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock_buffer input and wiring, about 20 fF
+xout1_p p1 pg1_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout2_n p2 pg2_q_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout2_p p2 pg2_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dead-state release
+* Both phases high for longer than a latch transition pulls both oscillator ramps above threshold,
+* and the latch falls to one side. The weak foot keeps the normal overlap of about one gate delay
+* from reaching the lift gates.
+xrelease_p1 release_b phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ under 1 fF on each phase line
+xrelease_p2 release_b phase_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrelease_n1 release_b phase release_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrelease_n2 release_m phase_b release_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrelease_foot release_f en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tens of uA, a few hundred ps to the lift threshold
+xlift_a vco_a release_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ beats both vco sinks at 200 uA
+xlift_b vco_b release_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * phase buffers, equal loads
 xbuffer_phi phase phi vdd vss ramp_core_buffer
@@ -46,13 +66,20 @@ xdummy_p dummy_out dummy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xdummy_wire dummy vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, logic and port wiring on phi
 
 * wiring, from the compact drawing's extraction (coupling counted on both nets)
-cw_phase phase vss 46f $ spine over three cell columns, switch, reset and pass gates, latch strips
-cw_phase_b phase_b vss 46f $ mirror of phase
-cw_p1 p1 vss 11f $ latch to the cell edge and strips
-cw_p1_b p1_b vss 11f
-cw_p2 p2 vss 11f
-cw_p2_b p2_b vss 11f
-cw_en en vss 30f $ along the spine to three latches' force and hold gates
+cw_phase phase vss 49f $ spine over three cell columns, switch, reset, pass and release gates, latch strips
+cw_phase_b phase_b vss 49f $ mirror of phase
+cw_p1 p1 vss 3f $ output inverter at the cell edge
+cw_p2 p2 vss 3f
+cw_pg1_q pg1_q vss 11f $ latch strips
+cw_pg1_q_b pg1_q_b vss 15f $ and the output inverter's gate
+cw_pg2_q pg2_q vss 11f
+cw_pg2_q_b pg2_q_b vss 15f
+cw_release_b release_b vss 5f $ release gate split between the oscillator's halves
+cw_release_m release_m vss 5f
+cw_release_f release_f vss 4f
+cw_vco_a vco_a vss 2.5f $ lift drain and its column, beyond the ramp cell's own wire
+cw_vco_b vco_b vss 2.5f
+cw_en en vss 34f $ along the spine to three latches' force and hold gates and the release foot
 cw_en_b en_b vss 33f
 
 .ends ramp_core
@@ -92,8 +119,8 @@ xdetect_a ramp_a clear_a en_b vdd set_a vdd vss ramp_core_threshold
 xdetect_b ramp_b clear_b vss en set_b vdd vss ramp_core_threshold
 
 * one latch level, drives three ramp cells
-* With en high, both ramps at 0 V is a stable state (both set inputs low, both phases high), which
-* only en low leaves.
+* With en high, both ramps at 0 V holds both set inputs low and both phases high. The core's release
+* lifts the oscillator's ramps out of that state, and the phase generators' outputs stay low in it.
 xphase_b phase_b set_a phase vdd vss ramp_core_nand
 xphase phase set_b phase_b vdd vss ramp_core_nand
 

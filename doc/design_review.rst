@@ -515,10 +515,21 @@ Review of the drawn core in the loop
      - moderate
      - CLOSE drops en for two reference cycles on every sequence. The clk_ref domain watches a
        two-bit Gray count of fb edges. 16 cycles without a change in PULL or LOCKED set lost_lock
-       and start a new sequence, and a good cycle needs fb to have moved in the last three.
+       and start a new sequence, and a good cycle needs fb to have moved in the last three. Since
+       L1, lock also falls on the first sample in which phi has not moved.
      - logic bench cases oscillator_stall_locked and oscillator_stall_pull (restart 21 to 22
        cycles after the stall, lock back within 6.1 us), and the en-low checks of
        ratio_change_locked and restart_and_disable
+   * - J2
+     - Edge spacing has no margin where no seeds are drawn: over 100 seeds at typical the RMS is 0.57%
+       of a half-period and the worst 1.451%, no seeds are drawn at slow or fast, and the ramp
+       capacitors went from the plan's 150 fF to 107 fF without the budget being recomputed.
+     - serious (margin)
+     - Not built. The shares were measured on the released core (pass devices about 68% of the
+       variance, sense pfets 18%, sinks 8%), and a cascode core without switch or pass devices is
+       on the schematic with a replica bias (design failures, "Cascode with a replica bias"); its
+       drawing, its shares and the seed runs at slow and fast are not made.
+     - make seeds at typical (100 seeds, released core); seeds at slow and fast not run
    * - K1
      - The lock and model benches shared one block fit through a cache in build/fit.
      - serious (rule)
@@ -539,3 +550,72 @@ Review of the drawn core in the loop
        wander is numerical. make lock-whole runs fast at reltol 1e-4 after typical and slow, and its
        model agreement there (20.3% against 20) stands in the datasheet as a miss of that run.
      - the command of make lock-whole at fast, default reltol and 1e-4 (43.0 and 61.5 minutes)
+
+Review of the logic, the flow and the lock benches
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - With en high, both oscillator ramps below threshold is a stable state of the one-level
+       latch, in which both phases are high and both phase generators drive p1 and p2 high. At slow
+       the pass devices lift the ramps only to 0.64 V, below threshold, and the state holds. The
+       logic flagged it after 16 quiet fb cycles and dropped en about 21 cycles later, with lock
+       high for most of them.
+     - serious
+     - Each p output comes from an inverter on its phase generator latch's complement side, which
+       is high in that state, so p1 and p2 are low there. A weak NAND of phase and phase_b turns on
+       a pfet on each oscillator ramp, which lifts both above threshold, and the core runs again
+       with en high. The logic clears lock on the first reference sample in which a four-flop ring
+       clocked by phi has not moved.
+     - ramp_core bench rows dead_overlap and dead_restart at every corner on the extracted drawing
+       (both phases together at most 0.09% of vdd, 8 to 9 phi edges; on the released core 100% and,
+       at slow, none); logic bench case oscillator_stall_lock_fall (lock falls 2.00 to 2.88 cycles
+       after the stall)
+   * - L2
+     - The whole-loop plan ran the model without the fb offset that the ten-cycle plan passes, so
+       its 20.3% at fast against the row's 20 includes a 0.20% start offset.
+     - serious (misleads)
+     - Not built.
+     - not built
+   * - L3
+     - The decks went back to two ngspice threads with no measured gain, the two-run plan costs more
+       CPU than the whole loop it stands in for, and the benches need about 400 CPU-minutes.
+     - serious
+     - Not built.
+     - not built
+   * - L4
+     - lock_rate read phi1 over the three pre-roll cycles, where the reference follows fb, and the
+       count was judged on those three periods.
+     - moderate
+     - Not built.
+     - not built
+   * - L5
+     - lock_typical's error moved from -33 to -22.5 ps between 1.5 and 1.9 us at any start error,
+       with every slow node of the loop still. The move is numerical, and the default settings read
+       the static error about 9 ps low.
+     - moderate
+     - Not built.
+     - not built
+   * - L6
+     - The cascode revision used xhigh_po, which the specification does not allow, and held the
+       cascode gates at a fixed 0.83 vdd, which tracks neither threshold nor current.
+     - serious until run (rule)
+     - On the schematic, the cascode gate comes from a diode of a sixteenth of a sink unit's W/L fed
+       with a quarter of the unit current from a quarter sink unit and a pfet mirror, with no
+       resistor. The oscillator's sink drains sit 50 to 100 mV above vdsat at slow until their ramp
+       crosses. Not drawn, and the released core keeps its switch and pass devices.
+     - ramp_core bench with wire loads at the three corners and the slow-and-cold crossing (design
+       failures, "Cascode with a replica bias"); drawing, seeds and crossings not run
+   * - L7
+     - A stale copy of the logic, rtl/alyramp_ctrl.sv.orig, is committed beside it.
+     - minor
+     - Not built.
+     - not built

@@ -2,7 +2,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ramp_core.tcl
 
 # device sizes {type w l nf} as in cells/ramp_core.spice, w summed over the fingers
-# Fingers of one device share their drains, so the wide devices are folded rather than split.
+# Fingers of one device share their drains, so the wide devices are folded rather than split. The
+# lift stays one finger, which leaves room for the release gate and its foot between the two lifts.
 array set size {
     reset             {pfet 4 0.15 2}
     switch            {nfet 6 0.15 2}
@@ -22,6 +23,12 @@ array set size {
     buffer_second_p   {pfet 6 0.15 2}
     inverter_n        {nfet 1 0.15 1}
     inverter_p        {pfet 2 0.15 1}
+    output_n          {nfet 2 0.15 1}
+    output_p          {pfet 4 0.15 2}
+    release_p         {pfet 0.42 0.15 1}
+    release_n         {nfet 0.42 0.15 1}
+    release_foot      {nfet 0.42 2 1}
+    lift              {pfet 2 0.15 1}
     sink              {nfet 16 4 1}
     ramp_cap          {mim 7.2 7.2}
     dummy_wire        {mim 3.1 3.1}
@@ -35,18 +42,24 @@ array set size {
     feedback_p        {pfet 2 0.15 1}
 }
 
-# ramp row, one half of a cell: {slot device source gate drain}
+# ramp row, one half of a cell: {slot device source gate drain}, then the cells that have it if not all
 # The slots before the crossing run from the outer edge of the cell in, the rest follow it.
+# The oscillator's release gate is split between its halves, a pfet and a series nfet on each phase,
+# so that phase and phase_b carry the same gates. The lift takes its ramp on the source strip, the
+# one nearer the crossing, which keeps the ramp's track short.
 set ramp_devices {
-    {pass   pass    sink  start_other vdd}
-    {switch switch  sink  start       ramp}
-    {switch reset   vdd   start       ramp}
-    {sense  sense_p vdd   ramp        sense}
-    {sense  sense_n vss   ramp        sense}
-    {clear  clear_n vss   start_other sense}
+    {pass   pass         sink          start_other vdd}
+    {switch switch       sink          start       ramp}
+    {switch reset        vdd           start       ramp}
+    {sense  sense_p      vdd           ramp        sense}
+    {sense  sense_n      vss           ramp        sense}
+    {clear  clear_n      vss           start_other sense}
+    {lift   lift         ramp          release     vdd          vco}
+    {nand   release_p    vdd           start       release      vco}
+    {nand   release_n    release_outer start       release_m    vco}
 }
 set ramp_slots {pass switch clear sense}
-set ramp_slots_after {}
+set ramp_slots_after {lift nand}
 
 # latch row above it, with the threshold's output stage beside the NAND that set drives
 set latch_devices {
@@ -63,6 +76,13 @@ set latch_devices {
 }
 set latch_slots {force hold set}
 set latch_slots_after {in feedback}
+
+# phase output inverter beyond each outer end of the latch row, beside the side that drives it
+set output_devices {
+    {output output_n vss out_b out}
+    {output output_p vdd out_b out}
+}
+set output_slots {output}
 
 # buffer and inverter at each end of the ramp row
 set aux_devices {
@@ -83,6 +103,11 @@ set track_order(ramp) {sink ramp vss quiet phase spare vdd space phase_b gap en_
 set track_order(latch) {sense vss vdd en_b en tmid set stack out out_b imid}
 set global_nets(ramp) {vss vdd phase phase_b en_b en}
 set global_nets(latch) {vss vdd en_b en}
+
+# release nets on tracks that the cells leave free
+# release_m swings with every phase edge, so it keeps to the top, away from the ramp and sink tracks.
+# Its strips share their columns with the release pfets' drains, which come down to release_b above.
+set release_tracks {release_b tmid release_m sense release_f set}
 
 # floorplan, um
 set margin 0.75
@@ -140,6 +165,7 @@ proc tap {kind x1 x2 y {rail 1}} {
 set track_y [dict create]
 set track_x [dict create]
 set net_role [dict create]
+foreach {net role} $release_tracks { dict set net_role ramp:$net $role }
 set drawn_columns {}
 
 proc track_of {row net role} {
@@ -300,13 +326,18 @@ proc device {key x0 sign edge dir gate_u nets rail_net rail_y} {
         [expr {$gate_x + $sign * 0.145}] [expr {$edge - $dir * 0.39}]
     connect [lindex $gate 0] $gate_x $pad [lindex $gate 1]
 
-    # drains on the channel side
+    # drains on the channel side, or a single finger's straight to the rail
     lassign $drain net track
     set drains {}
     for {set j 1} {$j <= $fingers} {incr j 2} { lappend drains [lindex $strips $j] }
-    foreach x $drains { via1 $x $near }
-    rect metal2 [expr {[lindex $drains 0] - 0.14}] [expr {$near - 0.16}] [expr {[lindex $drains end] + 0.14}] [expr {$near + 0.16}]
-    connect $net [lindex $drains end] $near $track
+    if {$fingers == 1 && $net eq $rail_net} {
+        set x [lindex $drains 0]
+        rect metal1 [expr {$x - 0.115}] [expr {$edge + $dir * $finger / 2.0}] [expr {$x + 0.115}] $rail_y
+    } else {
+        foreach x $drains { via1 $x $near }
+        rect metal2 [expr {[lindex $drains 0] - 0.14}] [expr {$near - 0.16}] [expr {[lindex $drains end] + 0.14}] [expr {$near + 0.16}]
+        connect $net [lindex $drains end] $near $track
+    }
 
     # sources to the rail or to a track
     lassign $source net track
@@ -428,13 +459,13 @@ proc sink_track {net} {
     return [expr {-2.6 - 1.4 * [lsearch $sink_order $net] + $sink_shift}]
 }
 
-# devices of one row in one half, roles giving the net of each role
-proc draw_row {row layout devices xref sign roles} {
+# devices of one row in one half of a cell, roles giving the net of each role
+proc draw_row {cell row layout devices xref sign roles} {
     foreach placed $layout {
         lassign $placed slot centre gate_u
         foreach entry $devices {
-            lassign $entry entry_slot key source gate drain
-            if {$entry_slot ne $slot} { continue }
+            lassign $entry entry_slot key source gate drain cells
+            if {$entry_slot ne $slot || ($cells ne "" && $cell ni $cells)} { continue }
             lassign $::edge($row:[lindex $::size($key) 0]) edge_y dir rail_net rail_y
             set nets {}
             foreach role [list $source $gate $drain] {
@@ -451,10 +482,10 @@ proc draw_row {row layout devices xref sign roles} {
 }
 
 # one half of a ramp cell: ramp row, latch row, capacitor and the crossing columns
-proc half {xref sign roles} {
+proc half {cell xref sign roles} {
     global ramp_layout ramp_devices latch_layout latch_devices cross_u half_width
-    draw_row ramp $ramp_layout $ramp_devices $xref $sign $roles
-    draw_row latch $latch_layout $latch_devices $xref $sign $roles
+    draw_row $cell ramp $ramp_layout $ramp_devices $xref $sign $roles
+    draw_row $cell latch $latch_layout $latch_devices $xref $sign $roles
 
     set ramp_net [dict get $roles ramp]
     set ramp_x [expr {$xref + $sign * ($cross_u + 0.25)}]
@@ -545,9 +576,9 @@ snap internal
 box values 0 0 0 0
 
 set cells {
-    pg1 {0 1 phase phase_b p1 p1_b}
+    pg1 {0 1 phase phase_b pg1_q pg1_q_b}
     vco {1 1 phase phase_b phase phase_b}
-    pg2 {2 -1 phase_b phase p2 p2_b}
+    pg2 {2 -1 phase_b phase pg2_q pg2_q_b}
 }
 
 # ramp cells, pg2 mirrored
@@ -567,16 +598,31 @@ foreach {cell setting} $cells {
         set other [expr {$side eq "a" ? "b" : "a"}]
         if {$side eq "a"} {
             set roles [list start $start start_other $start_b out $out_b out_other $out force en_b hold vdd]
+            lappend roles release_outer release_b
         } else {
             set roles [list start $start_b start_other $start out $out out_other $out_b force vss hold en]
+            lappend roles release_outer release_f
         }
         foreach role {sense set tmid stack imid sink} {
             lappend roles $role ${cell}_${role}_$side
         }
-        lappend roles ramp ${cell}_$side vdd vdd vss vss
-        half $xref $sign $roles
+        lappend roles ramp ${cell}_$side vdd vdd vss vss release release_b release_m release_m
+        half $cell $xref $sign $roles
     }
 }
+
+# release foot on the oscillator's axis
+# Its gate column rises from the middle of the gate up the axis, between the feedback gates of the
+# latch row, straight to en there. That keeps the ramp row's en track at the enable inverter, away
+# from the sense tracks, and the column as far from one lift as from the other.
+lassign $edge(ramp:nfet) edge_y dir rail_net rail_y
+device release_foot [expr {$cell_width + $half_width}] 1 $edge_y $dir 0.0 \
+    [list {vss {}} [list en [track_of latch en en]] [list release_f [track_of ramp release_f set]]] $rail_net $rail_y
+
+# phase outputs, pg2's mirrored
+lassign [place $output_slots $output_devices $margin 1] output_layout
+draw_row pg1 latch $output_layout $output_devices 0 -1 {vss vss vdd vdd out_b pg1_q_b out p1}
+draw_row pg2 latch $output_layout $output_devices [expr {3 * $cell_width}] 1 {vss vss vdd vdd out_b pg2_q_b out p2}
 
 # end sections: phi buffer and enable inverter, dummy buffer and dummy load
 set aux_width [aux 0 -1 {vss vss vdd vdd in phase middle phi_middle out phi inv_in en inv_out en_b}]

@@ -9,7 +9,10 @@ and discharged in turn by the tuning current into one NAND SR latch level. Two i
 from opposite oscillator phases, discharge the ramp that ends their phase at 1.5 times the oscillator
 current, which ends each phase early and opens the non-overlap gap (F. Rezzi, F. Montecchi and
 R. Castello, "A PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and
-II.B). Edge spacing rests on the match of the three cells, not on a divide-by-two.
+II.B). Edge spacing rests on the match of the three cells, not on a divide-by-two. The one-level latch
+has a second stable state with both ramps below threshold and both phases high; there the phase
+outputs, taken from each phase generator's complement side, stay low, and a weak release lifts the
+oscillator's ramps until it runs again.
 
 ```
 ref_in ─► pfd ─► charge_pump ─vcp─► loop_filter ─vctrl─► vtoi ─itune─► ramp_core ─p1, p2─► clock_buffer ×2 ─► phi1, phi2
@@ -62,8 +65,10 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 2.59 | | | lock_typical, schematic with extracted core, settled 83 cycles after a 100 ps error, CI 8ad081e |
 | phi1 at divide by 6, from cycles without correction (MHz) | 299.7 to 300.3 | 300.022 | 299.967 | 299.874 | lock, pre-roll of the ten cycles, CI 8ad081e |
 | reference spur (dBc) | at most -35 (stretch) | -82.9 | -84.7 | -77.2 | pfdcp, schematic and vco gain, CI 8ad081e |
-| drawn ramp core: latch delay (ps) | at most 350 | 296 | 329 | 236 | ramp_core, extracted layout, CI 8ad081e |
-| drawn ramp core: gap before the buffers (ps) | at least 250 | 378 | 340 | 415 | ramp_core, extracted layout, CI 8ad081e |
+| drawn ramp core: latch delay (ps) | at most 350 | 298 | 333 | 247 | ramp_core, extracted layout, signoff sim |
+| drawn ramp core: gap before the buffers (ps) | at least 250 | 430 | 402 | 450 | ramp_core, extracted layout, signoff sim |
+| drawn ramp core: both phases together, started in the dead state (% of vdd) | at most 10 | 0.09 | 0.09 | 0.09 | ramp_core, extracted layout, signoff sim |
+| drawn ramp core: phi edges from 10 to 30 ns after the dead state | at least 5 | 8 | 9 | 8 | ramp_core, extracted layout, signoff sim |
 | logic: routing, antenna and unrouted-net violations | at most 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, CI 8ad081e |
 | logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.028, 0.065 | | | flow, as above (phi at 620 MHz) |
 
