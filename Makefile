@@ -134,12 +134,13 @@ plots:
 # The exit status of signoff sim also carries the seeds past the row's limit, so the spread is
 # written in any case and the number of seeds read is checked instead.
 seeds_count ?= 100
-seeds_run := build/seeds
-.PHONY: seeds
+seeds_corner ?= typical
+seeds_run = build/seeds/$(seeds_corner)
+.PHONY: seeds seeds-corners
 seeds: all layout
 	@mkdir -p $(seeds_run)
-	-$(SIGNOFF) sim $(CONFIG) ramp --corner typical --samples $(seeds_count) --out $(seeds_run)/sim > $(seeds_run)/sim.log 2>&1
-	@awk -F, -v count=$(seeds_count) ' \
+	-$(SIGNOFF) sim $(CONFIG) ramp --corner $(seeds_corner) --samples $(seeds_count) --out $(seeds_run)/sim > $(seeds_run)/sim.log 2>&1
+	@awk -F, -v count=$(seeds_count) -v corner=$(seeds_corner) ' \
 	  $$1 == "edge_spacing" && $$2 ~ /sample/ { \
 	    if ($$3 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$$/) bad = 1; \
 	    n++; sum += $$3; squares += $$3 * $$3; \
@@ -149,11 +150,16 @@ seeds: all layout
 	    if (bad) { print "seeds: an edge-spacing figure is not a number" > "/dev/stderr"; exit 1 } \
 	    if (n != count || n < 2) { print "seeds: " n + 0 " of " count " edge-spacing figures read" > "/dev/stderr"; exit 1 } \
 	    mean = sum / n; sigma = sqrt((squares - n * mean * mean) / (n - 1)); \
-	    printf "ramp.edge_spacing_pct over %d mismatch seeds at typical (extracted layout)\n", n; \
+	    printf "ramp.edge_spacing_pct over %d mismatch seeds at %s (extracted layout)\n", n, corner; \
 	    printf "mean %.3f %%\nsigma %.3f %%\nworst %.3f %% (%s)\nover 0.7 %%: %d\nover 1.5 %%: %d\n", \
 	      mean, sigma, worst, where, over_stretch, over_limit }' \
 	  $(seeds_run)/sim/spec/values.csv > $(seeds_run)/edge_spacing.txt || { rm -f $(seeds_run)/edge_spacing.txt; exit 1; }
 	cat $(seeds_run)/edge_spacing.txt
+
+# the same over 50 seeds at slow and 50 at fast, outside CI
+seeds-corners:
+	$(MAKE) seeds seeds_corner=slow seeds_count=50
+	$(MAKE) seeds seeds_corner=fast seeds_count=50
 
 # fitted parameter sets of the logic bench and the lock bench's presets, from the model bench at
 # each corner

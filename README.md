@@ -99,8 +99,10 @@ doc/ramp_core_layout.png), `make phase-noise` (the model bench at slow and build
 `make plots RUN=... NAME=...` (the committed plots of doc/ from one signoff run's spec folder, with
 the run's name in each title),
 `make lock-whole` (the lock bench with the whole transistor loop outside CI: typical and slow
-side by side, 40 and 33 minutes, then fast at reltol 1e-4, 62 minutes and over 6 GB), `make seeds` (the ramp bench over 100 mismatch seeds on the extracted core,
-outside CI; its command took 92 minutes with five workers beside other runs), `make tuning` (vco
+side by side, 40 and 33 minutes, then fast at reltol 1e-4, 62 minutes and over 6 GB), `make seeds` (the ramp bench over 100 mismatch seeds at typical on the extracted core,
+outside CI; its command took 92 minutes with five workers beside other runs, on the drawing before
+the dead-state release), `make seeds-corners` (50 seeds at slow and 50 at fast, outside CI; not run
+yet), `make tuning` (vco
 bench at the three corners and the tuning-curve plots in build/), `make model-params` (the model bench at each
 corner, writing the parameter sets of the logic bench and the lock bench's presets), `make
 logic-lint`, `make logic-reset` and `make logic-bench`, `make flow` (the logic through the stock
