@@ -325,9 +325,15 @@ Cascode with a replica bias, schematic
    The cascode gate sits at 1.29 V at slow and 135 uA, and the oscillator's sink drains at 0.46 to
    0.51 V against 0.41 V of vdsat, so they hold saturation until their ramp crosses, at about
    0.7 V. The lowest levels in the table are the phase generators' sink drains after their ramps
-   have crossed, when the 1.5 times ramp goes on down to about 0.28 V until its phase ends. The
-   drawing, seeds and refits of this arrangement have not been made, and the released core keeps
-   its switch and pass devices.
+   have crossed, when the 1.5 times ramp goes on down to about 0.28 V until its phase ends.
+
+   Over seeds 1 to 10 of the ramp bench at typical on the schematic with wire loads (signoff sim
+   --schematic, the edge spacing read from each seed's waveforms by alymeas phases), the cascode
+   core gave a root mean square of 0.237% of a half-period, a mean of 0.193% and a worst of 0.438%,
+   against 0.424%, 0.390% and 0.632% for the switch and pass core with the dead-state release on
+   the same seeds. The drawing, the shares by device group, the seeds on an extraction and the
+   refits of this arrangement have not been made, and the released core keeps its switch and pass
+   devices.
 
 vtoi
 ----
