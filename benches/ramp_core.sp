@@ -81,6 +81,7 @@ end
 let td = ($period_200*200e-6 - $period_60*60e-6)/(2*(200e-6 - 60e-6))
 let td_ps = td*1e12
 echo "td_ps = $&td_ps"
+set delay = "$&td"
 
 * currents for 200 and 300 mhz, half-period a/i + b through the two points around each
 let slope = ($period_160 - $period_200)/(1/160e-6 - 1/200e-6)
@@ -107,6 +108,8 @@ alter ireplica dc = $&drive
 op
 let drive = $current*1e-6 + v(replica)/100e3
 alter iset dc = $&drive
+let vdsat = @m.xreplica1.msky130_fd_pr__nfet_01v8[vdsat]*1e3
+set vdsat = "$&vdsat"
 let step = 1/300e6/200
 let stop = 40n + 1e-11/($current*1e-6) + 8/300e6
 tran $&step $&stop 0 $&step
@@ -186,11 +189,54 @@ if $failed = 1
   echo "measurement failed"
   quit 1
 end
+* sink drains at the moment each ramp trips, a latch delay before the edge it sets, over the judged
+* cycles
+let sink_low = v(vdd)[0]
+set sinks = ( vco_sink_a vco_sink_b pg1_sink_a pg1_sink_b pg2_sink_a pg2_sink_b )
+set edges = ( phase_b phase pg1_q_b pg1_q pg2_q_b pg2_q )
+let k = 1
+while k <= 6
+  set n = "$&k"
+  let count = 0
+  let edge = rise_first
+  while edge < rise_last - half
+    let m:edge = -1
+    meas tran m:edge when v(xdut.$edges[$n])=vh rise=1 td=edge
+    let mark = m:edge
+    if mark < 0
+      set failed = 1
+      break
+    end
+    let trip = mark - $delay
+    let m:sink = -1
+    meas tran m:sink find v(xdut.$sinks[$n]) at=trip
+    if m:sink < 0
+      set failed = 1
+      break
+    end
+    if m:sink < sink_low
+      let sink_low = m:sink
+    end
+    let count = count + 1
+    let edge = mark + half/4
+  end
+  if count < 4
+    set failed = 1
+  end
+  let k = k + 1
+end
+if $failed = 1
+  echo "sink drain measurement failed"
+  quit 1
+end
+let sink_low = sink_low*1e3
 let gap = gap*1e12
 let spacing = spacing*100
 echo "gap_ps = $&gap"
 echo "edge_spacing_pct = $&spacing"
 echo "idd_ua = $&idd"
+echo "sink_low_mv = $&sink_low"
+echo "sink_vdsat_mv = $vdsat"
 
 * dead state: every ramp at 0 v and en high throughout, at 200 ua
 * the highest level that p1 and p2 reach together, and phi rising edges from 10 to 30 ns

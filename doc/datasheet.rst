@@ -18,8 +18,9 @@ Operation
 
 The oscillator is a relaxation VCO at the phase rate (F. Rezzi, F. Montecchi and R. Castello, "A
 PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and II.B). Each of
-its two ramp nodes (a 107 fF MIM capacitor and about 30 fF of threshold gate) is reset to vdd by a pfet
-and discharged by the tuning current until a skewed threshold inverter fires, and one NAND SR latch
+its two ramp nodes (a 96 fF MIM capacitor, about 30 fF of threshold gate and a cascode's drain) is
+reset to vdd by a pfet, which also carries the sink current while the ramp idles, and is discharged
+by the tuning current through the cascode until a skewed threshold inverter fires, and one NAND SR latch
 level, driven straight from the two thresholds, swaps the ramps. Each threshold's sense node is cleared
 while its own ramp resets, so its set pulse ends before the other ramp can cross, and en low pulls one
 set input low and holds the other high, so every latch rests with its phase low. A half-period is C (vdd - V_sw) / I + t_d, with the latch delay t_d kept
@@ -31,7 +32,12 @@ Two phase generators are copies of the same ramp and latch cells. They are trigg
 oscillator phases, and the ramp that ends a phase is discharged at 1.5 times the oscillator current, so
 each phase ends a third of a ramp time early and both phases are low for about T_r/3 between sampling
 edges. The sampling edges are the falling edges of phi1 and phi2. Their spacing rests on the match of
-the three cells, which share one repeated sink unit (nfet w = 16, l = 4). Both oscillator latch
+the three cells, which share one repeated sink unit (nfet w = 16, l = 4). Every sink runs all the time
+under an nfet cascode, so its drain never switches and shares no charge with the ramp. The cascode
+gate comes from a quarter sink unit feeding a pfet mirror into a diode of a sixteenth of the unit's
+W/L, so it sits a threshold and about twice the unit's overdrive above vss and follows the current
+and temperature. The phase generators' 1.5 times sinks have cascodes of 1.5 times the width. Both
+oscillator latch
 outputs have identical buffers, one driving phi and the other an equal dummy load. Each phase output
 is an inverter on its phase generator latch's complement side.
 
@@ -1658,12 +1664,13 @@ Layout
 The ramp core is drawn by a Magic Tcl script (layout/ramp_core.tcl, make layout), in which the kit's
 device procedures draw the transistors and MIM capacitors and the script places and wires them. The
 three cells (phase generator 1, oscillator, phase generator 2) stand side by side at a 31.2 um pitch,
-phase generator 2 mirrored and the two halves of each cell mirrored. Each half has a ramp row (pass,
-switch, clear and sense devices) and a latch row above it (force, hold and set devices, then the
+phase generator 2 mirrored and the two halves of each cell mirrored. Each half has a ramp row (cascode,
+reset, clear and sense devices) and a latch row above it (force, hold and set devices, then the
 NAND), so every latch sits beside its own ramp. Fingers are joined by a poly bar and share their
 drains. The six ramp capacitors stand in one row below, with dummies at both ends, and the 16 sink
 units and the diode master in one row with dummies at both ends and in the centre, every cell's
-group centred on the row's middle unit. doc/ramp_core_layout.png is drawn from the GDS by
+group centred on the row's middle unit. The cascode bias sits in the sink row beside the master,
+its 1.1 pF bypass under a dummy capacitor, and vcas runs on its own track below the sink tracks. doc/ramp_core_layout.png is drawn from the GDS by
 tools/layout_png.py.
 
 signoff/ramp_core.toml holds the drawn core to zero DRC errors (the kit's KLayout deck and Magic's
@@ -1673,45 +1680,47 @@ routes the oscillator ramp vco_a along the whole row on a spare metal3 track, wh
 and the edge spacing catches at every corner (3.17, 2.78 and 3.45% in a signoff run of the
 configuration).
 
-Extracted figures from signoff sim of the ramp_core bench on the extraction of the drawing with the
-dead-state release (signoff/ramp_core.toml, one corner a run). The drawing before it stands in
-parentheses, from the CI runs of commits 8ad081e and 9f31521 on that drawing and, at the crossing,
-from a run of the same bench at design review. The crossing column is ss at 1.71 V and -40 C with
-high passives, outside the CI corners.
+Extracted figures from signoff sim of the ramp_core bench on the extraction of the cascode drawing
+(signoff/ramp_core.toml, one corner a run, made while the drawing was brought up). The switch and
+pass drawing with the dead-state release, which it replaces, stands in parentheses from the same
+bench. The crossing column is ss at 1.71 V and -40 C with high passives, outside the CI corners. The
+sink drains are sampled where each ramp trips, a latch delay before the edge it sets, and the unit's
+vdsat is the kit model's at the same current.
 
 .. csv-table::
    :header: "ramp_core bench, extracted", "typical", "slow", "fast", "slow, -40 C"
 
-   "latch delay (ps)", "298 (296)", "333 (329)", "247 (236)", "337 (335)"
-   "current for 300 MHz (uA)", "143.9 (141.5)", "138.1 (135.8)", "141.2 (138.7)", "181.9 (179.1)"
-   "current for 200 MHz (uA)", "89.0", "84.0", "88.6", "112.8"
-   "gap before the buffers (ps)", "430 (378)", "402 (340)", "450 (415)", "412"
-   "start-up edges in 20 ns from every ramp at 0 V", "8", "9", "8", "6"
-   "edge spacing, no mismatch (%)", "0.069 (0.114)", "0.078 (0.106)", "0.124 (0.021)", "0.082"
-   "both phases together in the dead state (% of vdd)", "0.09", "0.09", "0.09", "0.08"
-   "phi edges from 10 to 30 ns after the dead state", "8", "9", "8", "7"
+   "latch delay (ps)", "232 (298)", "322 (333)", "182 (247)", "278 (337)"
+   "current for 300 MHz (uA)", "137.0 (143.9)", "134.0 (138.1)", "133.2 (141.2)", "170.3 (181.9)"
+   "current for 200 MHz (uA)", "86.5 (89.0)", "82.9 (84.0)", "85.1 (88.6)", "106.3 (112.8)"
+   "gap before the buffers (ps)", "423 (430)", "391 (402)", "439 (450)", "419 (412)"
+   "start-up edges in 20 ns from every ramp at 0 V", "9 (8)", "9 (9)", "9 (8)", "7 (6)"
+   "edge spacing, no mismatch (%)", "0.194 (0.069)", "0.226 (0.078)", "0.207 (0.124)", "0.220 (0.082)"
+   "both phases together in the dead state (% of vdd)", "0.09", "0.17", "0.04", "0.03"
+   "phi edges from 10 to 30 ns after the dead state", "8", "9", "9", "8"
+   "sink drains' lowest level at the trip (mV)", "410", "441", "387", "274"
+   "sink unit vdsat (mV)", "321", "406", "249", "282"
 
-The release costs the oscillator's ramps about 2.5 fF each (the lift drains and their column), so
-300 MHz needs 1.6% more current than before. At the slow-and-cold crossing that is 181.9 uA, above
-the 180 uA the band DAC is sized for there; the crossing is not a CI corner, and the cascode revision
-in the design failures (170.7 uA there on the schematic) is the planned remedy. On the released core
-the dead-state case gave both phases at the supply from the start at every corner and no phi edge at
-slow.
+300 MHz needs 170.3 uA at the slow-and-cold crossing, 5.4% inside the 180 uA the band DAC is sized
+for there. The sink units stay in saturation up to the trip at every CI corner. At the crossing the
+sense pfet trips only at 0.37 to 0.41 V, and the sinks end their ramps about 8 mV inside triode.
+The edge spacing without mismatch is about 0.2% on this drawing against 0.07 to 0.12% on the one
+before; phase carries 1.2 fF more than phase_b.
 
-The drawing carries about 1040 fF of wiring. The extracted timing nets are 49 fF on phase and on
-phase_b, 19.4 fF on each oscillator ramp and 16.9 fF on each phase generator ramp, 31 to 33 fF on
-each sink node, 11 to 12 fF on set, 14 to 15 fF on sense, 15 fF on the phase generators' complement
-outputs, 3 fF on p1 and p2 at the output inverters, and 34 and 33 fF on en and en_b. Magic counts
-each MIM capacitor's edge capacitance on top of the kit model's own, so about 5 fF of each ramp's
-figure is counted twice. The phase spine runs about 100 um across the three cells, so phase and
-phase_b carry more than the floorplan's 20 fF. The schematic carries these extracted loads (less the
-MIM edge on the ramps), and every transistor row of signoff/alyramp.toml simulates the extracted
-core.
+The extracted timing nets are 42 and 41 fF on phase and
+phase_b, 22.7 fF on each oscillator ramp and 20.1 to 21.7 fF on each phase generator ramp, 33 to
+35 fF on each sink node, 48 fF on vcas, 11 to 12 fF on set, 15 fF on sense, 15 fF on the phase
+generators' complement outputs, 3 fF on p1 and p2 at the output inverters, and 21, 36 and 30 fF on
+en, en_b and en_d. Magic counts each MIM capacitor's edge capacitance on top of the kit model's own,
+so about 5 fF of each ramp's figure is counted twice. The phase spine runs about 100 um across the
+three cells, so phase and phase_b carry more than the floorplan's 20 fF. The schematic carries these
+extracted loads (less the MIM edge on the ramps), and every transistor row of signoff/alyramp.toml
+simulates the extracted core.
 
 Area
 ----
 
-The drawn ramp core takes 12,260 um2 (ramp_core.area_um2, CI run of commit 9f31521). The logic
+The drawn ramp core takes 12,263 um2 (the bounding box of make layout's GDS on the cascode drawing). The logic
 takes 9,840 um2 of standard cells (833 cells, tap cells left out) in the stock OpenROAD flow (see
 Implementation). The rest of the IP is not drawn. The kit passives as sized in the schematics take about 17,500 um2: the
 loop filter 14,600 um2 (C1 alone 14,000 um2), the pump's compensation and buffer capacitors
@@ -1832,19 +1841,20 @@ signoff/pending lists every open item with its reason. In short:
 - the clean-clone CI run of commit 8ad081e took 67.2 minutes on 8 cores, over the 60 it must stay
   under and the 30 it aims at; its benches need about 400 minutes of CPU.
 
-The edge spacing meets its binding row on the extracted core: over the 20 seeds of CI (RMS 0.558%, worst 1.093%, CI run of commit 01dd651)
-and over 100 seeds, run with the command of make seeds (signoff sim of the ramp bench at typical
-with 100 samples, -j 5, on the drawing of this release): RMS 0.570%, standard deviation 0.307% about
-a mean of 0.481%, worst 1.451% (seed 75), none over 1.5% and 22 over the 0.7% stretch limit. The
-figure is the worst deviation of either interval; its RMS of 0.57% of a half-period is above the
-0.45% the plan's budget allows, so the worst of 100 seeds stands 0.05% from the limit. On the worst
-of 20 earlier seeds the sense devices, the pass devices and the sink units each carried a similar
-share. A wider and longer pass device loads phase too much (412 ps at slow), and larger sink units
-of the same channel length did not lower the spread over six seeds; a longer sink channel and a
-larger sense nfet need a new drawing and are not in this release. make seeds took 92 minutes with
-five workers beside other runs.
+The edge spacing's binding row is judged over the 20 seeds of CI on the extracted core. On the switch
+and pass drawing that this release replaces, CI gave an RMS of 0.558% and a worst of 1.093% (CI run
+of commit 01dd651), and 100 seeds run with the command of make seeds gave an RMS of 0.570%, a
+standard deviation of 0.307% about a mean of 0.481%, a worst of 1.451% (seed 75), none over 1.5%
+and 22 over the 0.7% stretch limit. The pass devices carried about 68% of that variance. The
+cascode core removes them. On its schematic with wire loads (w = 16 cascodes throughout, 7 um
+squares), seeds 1 to 10 of the ramp bench gave an
+RMS of 0.237% and a worst of 0.438%, and the shares by device group over seeds 1 to 10 (see the
+design failures, "Shares of the cascode core's edge-spacing spread") are 60% sense pfets, 20% sink
+units, 10% latches and buffers and under 5% for each other group. make seeds and make seeds-corners
+have not been run on the cascode drawing, so its spread at 100 seeds and at slow and fast is not
+given here.
 
-The ramp capacitors are 107 fF of MIM, below the 150 fF that the plan sets as the matching floor,
-because the larger sense gate adds about 30 fF to each ramp node and the range at slow needed the
-room. The kit's MIM mismatch at 107 fF is about 0.065% against 0.055% at 152 fF. This change has not
-been through a design review.
+The ramp capacitors are 96 fF of MIM, below the 150 fF that the plan sets as the matching floor,
+because the sense gate and the cascode's drain add about 35 fF to each ramp node and the range at the
+slow-and-cold crossing needed the room. The kit's MIM mismatch at 96 fF is about 0.069% against
+0.055% at 152 fF, and the capacitors carry about 4% of the spread.

@@ -525,11 +525,13 @@ Review of the drawn core in the loop
        of a half-period and the worst 1.451%, no seeds are drawn at slow or fast, and the ramp
        capacitors went from the plan's 150 fF to 107 fF without the budget being recomputed.
      - serious (margin)
-     - Not built. The shares were measured on the released core (pass devices about 68% of the
-       variance, sense pfets 18%, sinks 8%), and a cascode core without switch or pass devices is
-       on the schematic with a replica bias (design failures, "Cascode with a replica bias"); its
-       drawing, its shares and the seed runs at slow and fast are not made.
-     - make seeds at typical (100 seeds, released core); seeds at slow and fast not run
+     - Partly built. The pass devices carried about 68% of the variance, so the core now discharges
+       each ramp through a cascode over a sink that never switches, and is drawn that way. On its
+       schematic the shares over 10 seeds are 60% sense pfets, 20% sinks and under 10% for every
+       other group (design failures, "Shares of the cascode core's edge-spacing spread"). The budget
+       at 100 seeds and the seeds at slow and fast are not run on the new drawing.
+     - the ramp bench's 20 CI seeds at typical on the extracted cascode core; make seeds and make
+       seeds-corners not run on it (100 seeds at typical on the switch and pass core)
    * - K1
      - The lock and model benches shared one block fit through a cache in build/fit.
      - serious (rule)
@@ -575,10 +577,10 @@ Review of the logic, the flow and the lock benches
        a pfet on each oscillator ramp, which lifts both above threshold, and the core runs again
        with en high. The logic clears lock on the first reference sample in which a four-flop ring
        clocked by phi has not moved.
-     - ramp_core bench rows dead_overlap and dead_restart at every corner on the extracted drawing
-       (both phases together at most 0.09% of vdd, 8 to 9 phi edges; on the released core 100% and,
-       at slow, none); logic bench case oscillator_stall_lock_fall (lock falls 2.00 to 2.88 cycles
-       after the stall)
+     - ramp_core bench rows dead_overlap and dead_restart at every corner on the extracted cascode
+       drawing, whose lifts are w = 4 (both phases together at most 0.17% of vdd, 8 to 9 phi
+       edges; on the released core 100% and, at slow, none); logic bench case
+       oscillator_stall_lock_fall (lock falls 2.00 to 2.88 cycles after the stall)
    * - L2
      - The whole-loop plan ran the model without the fb offset that the ten-cycle plan passes, so
        its 20.3% at fast against the row's 20 includes a 0.20% start offset.
@@ -608,12 +610,14 @@ Review of the logic, the flow and the lock benches
      - The cascode revision used xhigh_po, which the specification does not allow, and held the
        cascode gates at a fixed 0.83 vdd, which tracks neither threshold nor current.
      - serious until run (rule)
-     - On the schematic, the cascode gate comes from a diode of a sixteenth of a sink unit's W/L fed
-       with a quarter of the unit current from a quarter sink unit and a pfet mirror, with no
-       resistor. The oscillator's sink drains sit 50 to 100 mV above vdsat at slow until their ramp
-       crosses. Not drawn, and the released core keeps its switch and pass devices.
-     - ramp_core bench with wire loads at the three corners and the slow-and-cold crossing (design
-       failures, "Cascode with a replica bias"); drawing, seeds and crossings not run
+     - The cascode gate comes from a diode of a sixteenth of a sink unit's W/L fed with a quarter
+       of the unit current from a quarter sink unit and a pfet mirror, with no resistor. The phase
+       generators' 1.5 times sinks have cascodes of w = 24. The core is drawn this way. The ramp_core
+       bench prints the sink drains' lowest level where each ramp trips beside the unit's vdsat: 410,
+       441 and 387 mV against 321, 406 and 249 mV at typical, slow and fast on the extraction, and
+       274 against 282 mV at the slow-and-cold crossing.
+     - ramp_core bench at every corner on the extraction (figures sink_low_mv and sink_vdsat_mv),
+       and at the crossing by signoff sim (design failures, "Cascode core drawn")
    * - L7
      - A stale copy of the logic, rtl/alyramp_ctrl.sv.orig, is committed beside it.
      - minor

@@ -322,18 +322,50 @@ Cascode with a replica bias, schematic
    sink unit vdsat (mV)    322      408      247      282
    ======================  =======  =======  =======  ===================
 
-   The cascode gate sits at 1.29 V at slow and 135 uA, and the oscillator's sink drains at 0.46 to
-   0.51 V against 0.41 V of vdsat, so they hold saturation until their ramp crosses, at about
-   0.7 V. The lowest levels in the table are the phase generators' sink drains after their ramps
-   have crossed, when the 1.5 times ramp goes on down to about 0.28 V until its phase ends.
-
-   Over seeds 1 to 10 of the ramp bench at typical on the schematic with wire loads (signoff sim
-   --schematic, the edge spacing read from each seed's waveforms by alymeas phases), the cascode
+   The lowest levels in that table are taken over whole cycles, so they are the phase generators'
+   sink drains after their ramps have crossed, when the 1.5 times ramp goes on down until its phase
+   ends. Over seeds 1 to 10 of the ramp bench at typical on the schematic with wire loads (signoff
+   sim --schematic, the edge spacing read from each seed's waveforms by alymeas phases), the cascode
    core gave a root mean square of 0.237% of a half-period, a mean of 0.193% and a worst of 0.438%,
    against 0.424%, 0.390% and 0.632% for the switch and pass core with the dead-state release on
-   the same seeds. The drawing, the shares by device group, the seeds on an extraction and the
-   refits of this arrangement have not been made, and the released core keeps its switch and pass
-   devices.
+   the same seeds.
+
+Phase generator sinks out of saturation at the crossing
+   Sampled where each ramp trips (a latch delay before the edge it sets), the schematic's sink
+   drains sat 73, 24 and 123 mV above the unit's vdsat at typical, slow and fast, but the phase
+   generators' 1.5 times sinks, which share the w = 16 cascode size, came to 259 mV against 285 mV
+   at the slow-and-cold crossing, where the sense pfet trips only at 0.37 to 0.41 V. Those two
+   cascodes are now w = 24 (six fingers), the oscillator's current density, which brings their
+   drains to 281 mV there, level with the oscillator's, at no cost in latch delay. The cascodes
+   moved to the top level of the core beside their sink units for that. At that crossing every sink
+   unit still ends its ramp about 10 mV inside triode, because the whole stack of sink, cascode and
+   trip level has about 0.4 V to fit in.
+
+Cascode core drawn, 300 MHz at 176 uA at the crossing
+   The drawing keeps the floorplan. Each cascode takes the columns of the switch and pass it
+   replaces, in fingers of 4 um that share their drain on the ramp, and the w = 24 pair grows into
+   the row's outer margins. The resets are two fingers of 6 um, en_d comes from an inverter beside
+   the enable inverter, the bias sits in the sink row beside the master, and its 1.1 pF bypass under
+   the right dummy capacitor. vcas takes its own track below the sink tracks, since on the spare
+   track beside phase it loaded phase alone (44.8 against 40.8 fF on phase_b). The area is 12,263
+   um2 against 12,260. With 7 um MIM squares the extraction needed 176.0 uA for 300 MHz at the
+   slow-and-cold crossing (signoff sim of the ramp_core bench at slow with temp = -40), 2.2% below
+   the 180 uA the band DAC reaches, so the squares are 6.8 um: 170.3 uA there, and 137.0, 134.0 and
+   133.2 uA at typical, slow and fast.
+
+Shares of the cascode core's edge-spacing spread
+   On the schematic with wire loads (7 um squares) at typical and 140 uA, over seeds 1 to 10 of a scratch copy of
+   the ramp_core bench's 300 MHz run, with every device outside one group given mult = 1e12 (which
+   divides only its mismatch term, so every device keeps its own random draw), the signed offset
+   between the two half-periods had an RMS of 0.269% with every device mismatched. The groups alone
+   gave 0.175% for the sense pfets, 0.100% for the sink units and master, 0.070% for the latches,
+   buffers, enable and release, 0.047% for the ramp capacitors, 0.042% for the resets, 0.029% for
+   the cascodes, 0.026% for the sense nfets and 0.020% for the cascode bias. As shares of their
+   summed variance that is 60% sense pfets, 20% sinks, 10% the latches and the rest, 4% capacitors,
+   3% resets and under 2% each for the cascodes, sense nfets and bias. The pass devices' 68% is
+   gone. The sense pfet's threshold now sets the spread, and its gate is the ramp, so a larger sense
+   pfet trades against the ramp capacitor and the latch delay. The seeds were not rerun on the
+   extraction.
 
 vtoi
 ----

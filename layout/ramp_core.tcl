@@ -5,9 +5,9 @@
 # Fingers of one device share their drains, so the wide devices are folded rather than split. The
 # lift stays one finger, which leaves room for the release gate and its foot between the two lifts.
 array set size {
-    reset             {pfet 4 0.15 2}
-    switch            {nfet 6 0.15 2}
-    pass              {nfet 2 0.15 1}
+    reset             {pfet 12 0.15 2}
+    cascode           {nfet 16 0.15 4}
+    cascode_wide      {nfet 24 0.15 6}
     sense_p           {pfet 24 0.25 4}
     sense_n           {nfet 2 1 1}
     clear_n           {nfet 1 0.15 1}
@@ -28,9 +28,13 @@ array set size {
     release_p         {pfet 0.42 0.15 1}
     release_n         {nfet 0.42 0.15 1}
     release_foot      {nfet 0.42 2 1}
-    lift              {pfet 2 0.15 1}
+    lift              {pfet 4 0.15 1}
     sink              {nfet 16 4 1}
-    ramp_cap          {mim 7.2 7.2}
+    cascode_sink      {nfet 4 4 1}
+    cascode_mirror    {pfet 2 2 1}
+    cascode_diode     {nfet 1 4 1}
+    cascode_bypass    {nfet 16 8 2}
+    ramp_cap          {mim 6.8 6.8}
     dummy_wire        {mim 3.1 3.1}
 }
 
@@ -48,17 +52,16 @@ array set size {
 # so that phase and phase_b carry the same gates. The lift takes its ramp on the source strip, the
 # one nearer the crossing, which keeps the ramp's track short.
 set ramp_devices {
-    {pass   pass         sink          start_other vdd}
-    {switch switch       sink          start       ramp}
-    {switch reset        vdd           start       ramp}
-    {sense  sense_p      vdd           ramp        sense}
-    {sense  sense_n      vss           ramp        sense}
-    {clear  clear_n      vss           start_other sense}
-    {lift   lift         ramp          release     vdd          vco}
-    {nand   release_p    vdd           start       release      vco}
-    {nand   release_n    release_outer start       release_m    vco}
+    {cascode cascode   sink          vcas        ramp}
+    {cascode reset     vdd           start       ramp}
+    {sense   sense_p   vdd           ramp        sense}
+    {sense   sense_n   vss           ramp        sense}
+    {clear   clear_n   vss           start_other sense}
+    {lift    lift      ramp          release     vdd          vco}
+    {nand    release_p vdd           start       release      vco}
+    {nand    release_n release_outer start       release_m    vco}
 }
-set ramp_slots {pass switch clear sense}
+set ramp_slots {cascode clear sense}
 set ramp_slots_after {lift nand}
 
 # latch row above it, with the threshold's output stage beside the NAND that set drives
@@ -84,25 +87,28 @@ set output_devices {
 }
 set output_slots {output}
 
-# buffer and inverter at each end of the ramp row
+# buffer and inverter at each end of the ramp row, and the enable's second inverter at the left
 set aux_devices {
-    {first  buffer_first_n  vss in     middle}
-    {first  buffer_first_p  vdd in     middle}
-    {second buffer_second_n vss middle out}
-    {second buffer_second_p vdd middle out}
-    {invert inverter_n      vss inv_in inv_out}
-    {invert inverter_p      vdd inv_in inv_out}
+    {first  buffer_first_n  vss in       middle}
+    {first  buffer_first_p  vdd in       middle}
+    {second buffer_second_n vss middle   out}
+    {second buffer_second_p vdd middle   out}
+    {invert inverter_n      vss inv_in   inv_out}
+    {invert inverter_p      vdd inv_in   inv_out}
+    {delay  inverter_n      vss delay_in delay_out}
+    {delay  inverter_p      vdd delay_in delay_out}
 }
-set aux_slots {invert first second}
 
 # channel tracks, bottom up
 # Where an nfet and a pfet of one slot take columns at one x, the nfet's track must lie on its own
 # side of the pfet's. The latch row has its nfets on top, so tmid sits below set, set below stack
-# and out, out_b below imid there.
-set track_order(ramp) {sink ramp vss quiet phase spare vdd space phase_b gap en_b en sense set tmid}
-set track_order(latch) {sense vss vdd en_b en tmid set stack out out_b imid}
-set global_nets(ramp) {vss vdd phase phase_b en_b en}
-set global_nets(latch) {vss vdd en_b en}
+# and out, out_b below imid there. The ramp row has them below, so vcas sits below both phases.
+# vcas takes the bottom track, beside the sinks, which hold still; beside phase it would load one
+# phase and not the other.
+set track_order(ramp) {vcas sink ramp vss quiet phase spare vdd space phase_b en_d en_b en sense set tmid}
+set track_order(latch) {sense vss vdd en_b en en_d tmid set stack out out_b imid}
+set global_nets(ramp) {vss vdd vcas phase phase_b en_d en_b en}
+set global_nets(latch) {vss vdd en_b en en_d}
 
 # release nets on tracks that the cells leave free
 # release_m swings with every phase edge, so it keeps to the top, away from the ramp and sink tracks.
@@ -248,6 +254,14 @@ proc cap_cell {key} {
         load ramp_core
     }
     return $name
+}
+
+# device cell with its channel centred on x and its lower edge at y
+proc place_device {key contact x y} {
+    set name [device_cell $key $contact]
+    lassign [cellname property $name channel] x1 y1 x2 y2
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [fmt [expr {$x - ($x1 + $x2) / 2.0}]]um [fmt [expr {$y - $y1}]]um
 }
 
 # finger pitch and the x of the last strip, from the centre of the device
@@ -460,12 +474,20 @@ proc sink_track {net} {
 }
 
 # devices of one row in one half of a cell, roles giving the net of each role
+# A half that names a wider device for a key in its roles draws that one, grown outward from the
+# slot, so its gate and last drain keep their columns.
 proc draw_row {cell row layout devices xref sign roles} {
     foreach placed $layout {
         lassign $placed slot centre gate_u
         foreach entry $devices {
             lassign $entry entry_slot key source gate drain cells
             if {$entry_slot ne $slot || ($cells ne "" && $cell ni $cells)} { continue }
+            set shift 0.0
+            if {[dict exists $roles $key]} {
+                set wide [dict get $roles $key]
+                set shift [expr {[last_strip $wide] - [last_strip $key]}]
+                set key $wide
+            }
             lassign $::edge($row:[lindex $::size($key) 0]) edge_y dir rail_net rail_y
             set nets {}
             foreach role [list $source $gate $drain] {
@@ -476,7 +498,8 @@ proc draw_row {cell row layout devices xref sign roles} {
                     lappend nets [list $net [track_of $row $net $role]]
                 }
             }
-            device $key [expr {$xref + $sign * $centre}] $sign $edge_y $dir $gate_u $nets $rail_net $rail_y
+            device $key [expr {$xref + $sign * ($centre - $shift)}] $sign $edge_y $dir [expr {$gate_u + $shift}] \
+                $nets $rail_net $rail_y
         }
     }
 }
@@ -548,10 +571,10 @@ proc ramp_capacitor {x sign tap_x net} {
 }
 
 # buffer and inverter at one end of the ramp row
-proc aux {xref sign roles} {
-    global aux_devices aux_slots margin
-    lassign [place $aux_slots $aux_devices $margin 1] layout width
-    set track_roles {vss vss vdd vdd in in middle sense out tmid inv_in tmid inv_out set}
+proc aux {xref sign slots roles} {
+    global aux_devices margin
+    lassign [place $slots $aux_devices $margin 1] layout width
+    set track_roles {vss vss vdd vdd in in middle sense out tmid inv_in tmid inv_out set delay_in en_b delay_out en_d}
     foreach placed $layout {
         lassign $placed slot centre gate_u
         foreach entry $aux_devices {
@@ -582,6 +605,9 @@ set cells {
 }
 
 # ramp cells, pg2 mirrored
+# The halves with three sink units carry 1.5 times the current, and their cascodes are as much
+# wider. They sit at the ends of the row, where the extra fingers grow into the margin.
+set wide_halves {pg1_a pg2_a}
 foreach {cell setting} $cells {
     lassign $setting index flip start start_b out out_b
     set x0 [expr {$index * $cell_width}]
@@ -600,13 +626,14 @@ foreach {cell setting} $cells {
             set roles [list start $start start_other $start_b out $out_b out_other $out force en_b hold vdd]
             lappend roles release_outer release_b
         } else {
-            set roles [list start $start_b start_other $start out $out out_other $out_b force vss hold en]
+            set roles [list start $start_b start_other $start out $out out_other $out_b force vss hold en_d]
             lappend roles release_outer release_f
         }
         foreach role {sense set tmid stack imid sink} {
             lappend roles $role ${cell}_${role}_$side
         }
-        lappend roles ramp ${cell}_$side vdd vdd vss vss release release_b release_m release_m
+        lappend roles ramp ${cell}_$side vdd vdd vss vss vcas vcas release release_b release_m release_m
+        if {"${cell}_$side" in $wide_halves} { lappend roles cascode cascode_wide }
         half $cell $xref $sign $roles
     }
 }
@@ -624,13 +651,16 @@ lassign [place $output_slots $output_devices $margin 1] output_layout
 draw_row pg1 latch $output_layout $output_devices 0 -1 {vss vss vdd vdd out_b pg1_q_b out p1}
 draw_row pg2 latch $output_layout $output_devices [expr {3 * $cell_width}] 1 {vss vss vdd vdd out_b pg2_q_b out p2}
 
-# end sections: phi buffer and enable inverter, dummy buffer and dummy load
-set aux_width [aux 0 -1 {vss vss vdd vdd in phase middle phi_middle out phi inv_in en inv_out en_b}]
-aux [expr {3 * $cell_width}] 1 {vss vss vdd vdd in phase_b middle dummy_middle out dummy inv_in dummy inv_out dummy_out}
+# end sections: phi buffer and enable inverters, dummy buffer and dummy load
+set aux_left [aux 0 -1 {invert delay first second} \
+    {vss vss vdd vdd in phase middle phi_middle out phi inv_in en inv_out en_b delay_in en_b delay_out en_d}]
+set aux_right [aux [expr {3 * $cell_width}] 1 {invert first second} \
+    {vss vss vdd vdd in phase_b middle dummy_middle out dummy inv_in dummy inv_out dummy_out}]
 
-# en and en_b rise to the latch row beside the enable inverter
+# en, en_b and en_d rise to the latch row beside the enable inverters
 cross en -0.25 [track_of ramp en en] [track_of latch en en]
 cross en_b 0.25 [track_of ramp en_b en_b] [track_of latch en_b en_b]
+cross en_d 0.75 [track_of ramp en_d en_d] [track_of latch en_d en_d]
 
 # dummy capacitors at both ends of the capacitor row
 ramp_capacitor [expr {-$half_width / 2.0}] 1 0 vss
@@ -677,9 +707,72 @@ foreach net $sink_row {
     dict lappend track_x $net:$low $drain_x
 }
 
-# itune gate line along the lower gate contacts
+# cascode bias at the right end of the sink row
+# The replica sink takes the next unit place on the itune line, and the vcas diode sits above it.
+# Both have their sources on the inner strip, taken down on metal2 across the itune line, so the
+# drains meet the mirror beside them on metal1.
+set bias_x [expr {$sink_center + 10 * $sink_step}]
+set bias_source [expr {$bias_x - 2.145}]
+set bias_drain [expr {$bias_x + 2.145}]
+set diode_y [expr {$sink_bottom + 5.5}]
+place_device cascode_sink bottom $bias_x $sink_bottom
+place_device cascode_diode bottom $bias_x $diode_y
+
+set bias_rail [expr {$sink_bottom - 1.4}]
+column $bias_source $bias_rail [expr {$diode_y + 0.5}]
+foreach y [list $bias_rail [expr {$sink_bottom + 2.0}] [expr {$diode_y + 0.5}]] { via1 $bias_source $y }
+rect metal1 [expr {$bias_x + 1.5}] [expr {$diode_y - 0.39}] [expr {$bias_drain + 0.13}] [expr {$diode_y + 0.66}]
+
+# mirror pair on one gate
+# The output stands 0.64 above the input, where the two gate contacts fall on one another.
+set mirror_x [expr {$bias_x + 4.3}]
+set mirror_top [expr {$sink_bottom + 3.5}]
+place_device cascode_mirror top $mirror_x [expr {$mirror_top - 2.0}]
+place_device cascode_mirror bottom $mirror_x [expr {$mirror_top + 0.64}]
+set mirror_drain [expr {$mirror_x - 1.145}]
+set mirror_source [expr {$mirror_x + 1.145}]
+rect metal1 [expr {$mirror_drain - 0.115}] [expr {$mirror_top - 0.5}] [expr {$mirror_x - 0.7}] [expr {$mirror_top + 0.435}]
+rect metal1 [expr {$bias_drain - 0.115}] [expr {$sink_bottom + 2.05}] [expr {$mirror_drain + 0.115}] [expr {$sink_bottom + 2.35}]
+rect metal1 [expr {$bias_drain - 0.115}] [expr {$diode_y + 0.3}] [expr {$mirror_drain + 0.115}] [expr {$diode_y + 0.6}]
+set mirror_supply [list [expr {$mirror_top - 1.0}] [expr {$mirror_top + 1.64}]]
+
+# mirror well and its tap
+set well_tap [expr {$mirror_x + 2.1}]
+rect nsd [expr {$well_tap - 0.25}] [expr {$sink_bottom + 2.0}] [expr {$well_tap + 0.25}] [expr {$sink_bottom + 5.6}]
+rect locali [expr {$well_tap - 0.085}] [expr {$sink_bottom + 2.1}] [expr {$well_tap + 0.085}] [expr {$sink_bottom + 5.5}]
+rect nsc [expr {$well_tap - 0.085}] [expr {$sink_bottom + 2.2}] [expr {$well_tap + 0.085}] [expr {$sink_bottom + 5.4}]
+rect mcon [expr {$well_tap - 0.085}] [expr {$sink_bottom + 2.2}] [expr {$well_tap + 0.085}] [expr {$sink_bottom + 5.4}]
+rect metal1 [expr {$well_tap - 0.15}] [expr {$sink_bottom + 2.0}] [expr {$well_tap + 0.15}] [expr {$sink_bottom + 5.6}]
+set bias_right [expr {$well_tap + 0.5}]
+rect nwell [expr {$mirror_x - 1.6}] [expr {$sink_bottom + 1.0}] $bias_right [expr {$sink_bottom + 6.6}]
+
+# bypass under the right dummy capacitor
+# Its sources and drains rise to the vss rail on metal2 past the upper gate contacts.
+set bypass_x [expr {3 * $cell_width + $half_width / 2.0}]
+set bypass_y [expr {$cap_y - 3.5}]
+place_device cascode_bypass both $bypass_x $bypass_y
+set bypass_pitch [pitch_of cascode_bypass]
+foreach j {-1 0 1} {
+    set x [expr {$bypass_x + $j * $bypass_pitch}]
+    via1 $x [expr {$bypass_y + 7.6}]
+    column $x [expr {$bypass_y + 7.6}] $vss_rail(ramp)
+    via1 $x $vss_rail(ramp)
+}
+rect metal1 [expr {$bypass_x - 8.0}] [expr {$bypass_y - 0.9}] [expr {$bias_drain + 0.13}] [expr {$bypass_y - 0.3}]
+
+# vcas from the ramp row down past the bypass to the diode
+set top [track_of ramp vcas vcas]
+set bottom [expr {$diode_y + 0.5}]
+lappend drawn_columns [list $bias_drain $bottom $top vcas]
+column $bias_drain $bottom $top
+via2 $bias_drain $top
+dict lappend track_x vcas:$top $bias_drain
+via1 $bias_drain $bottom
+via1 $bias_drain [expr {$bypass_y - 0.6}]
+
+# itune gate line along the lower gate contacts, on to the replica sink
 set line_left [expr {$sink_center - 9 * $sink_step - 2.5}]
-set line_right [expr {$sink_center + 9 * $sink_step + 2.5}]
+set line_right [expr {$bias_x + 2.5}]
 rect metal1 $line_left [expr {$sink_bottom - 0.6}] $line_right [expr {$sink_bottom - 0.16}]
 
 # dummy wire load on the dummy buffer output, in the capacitor row beyond the dummy capacitor
@@ -695,8 +788,8 @@ rect metal3 [expr {$dummy_x - 0.3}] [expr {$high + 1.55}] [expr {$dummy_x + 0.3}
 cross dummy $dummy_x [expr {$high + 2.35}] [track_of ramp dummy tmid]
 
 # rails, taps and well
-set left [expr {min(-$aux_width, $line_left, -$half_width / 2.0 - 4.8)}]
-set right [expr {max(3 * $cell_width + $aux_width, $dummy_x + 3.0, $line_right)}]
+set left [expr {min(-$aux_left, $line_left, -$half_width / 2.0 - 4.8)}]
+set right [expr {max(3 * $cell_width + $aux_right, $dummy_x + 3.0, $line_right, $bias_right)}]
 set strap_vdd_left [expr {$left - 1.5}]
 set strap_vss_left [expr {$left - 3.0}]
 set strap_vdd_right [expr {$right + 1.5}]
@@ -709,8 +802,8 @@ tap ps $rail_left $rail_right $vss_rail(latch)
 tap ns $rail_left $rail_right $vdd_rail
 set well_low [expr {$p_edge(ramp) - 1.6}]
 set well_high [expr {$p_edge(latch) + 1.6}]
-tap ns [expr {-$aux_width}] [expr {3 * $cell_width + $aux_width}] [expr {$well_low + 0.5}] 0
-tap ns [expr {-$aux_width}] [expr {3 * $cell_width + $aux_width}] [expr {$well_high - 0.5}] 0
+tap ns [expr {-$aux_left}] [expr {3 * $cell_width + $aux_right}] [expr {$well_low + 0.5}] 0
+tap ns [expr {-$aux_left}] [expr {3 * $cell_width + $aux_right}] [expr {$well_high - 0.5}] 0
 rect nwell [expr {$rail_left - 0.3}] $well_low [expr {$rail_right + 0.3}] $well_high
 tap ps $rail_left $rail_right [expr {$sink_bottom - 1.4}]
 tap ps $rail_left $rail_right $sink_rail
@@ -750,6 +843,13 @@ foreach strap [list $strap_vdd_left $strap_vdd_right] {
     }
 }
 rect metal4 $rail_left [expr {$cap_rail - 1.0}] $rail_right [expr {$cap_rail + 0.5}]
+
+# the right vdd strap runs on down to the mirror
+rect metal2 [expr {$strap_vdd_right - 0.4}] [expr {[lindex $mirror_supply 0] - 0.4}] [expr {$strap_vdd_right + 0.4}] [track_of ramp vdd vdd]
+foreach y $mirror_supply {
+    rect metal1 [expr {$mirror_source - 0.115}] [expr {$y - 0.15}] $strap_vdd_right [expr {$y + 0.15}]
+    via1 $strap_vdd_right $y
+}
 
 # sink tracks of mirrored cells get mirrored spans, so each pair carries the same wire
 set axis [expr {3 * $cell_width}]

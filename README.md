@@ -5,7 +5,8 @@ alyramp is a charge-pump PLL clock generator for the double-sampled switched-cap
 4, 5 or 6 and delivers two non-overlapping phases, 180° apart, at 200 to 300 MHz into 1.2 pF each.
 
 The oscillator runs at the phase rate. It is a relaxation VCO whose two ramp capacitors are reset to vdd
-and discharged in turn by the tuning current into one NAND SR latch level. Two identical ramp cells, triggered
+and discharged in turn by the tuning current, through cascodes over sinks that never switch, into one
+NAND SR latch level. Two identical ramp cells, triggered
 from opposite oscillator phases, discharge the ramp that ends their phase at 1.5 times the oscillator
 current, which ends each phase early and opens the non-overlap gap (F. Rezzi, F. Montecchi and
 R. Castello, "A PLL-Based Frequency Synthesizer for 160-MHz Double-Sampled SC Filters", sections II.A and
@@ -65,17 +66,21 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 2.59 | | | lock_typical, schematic with extracted core, settled 83 cycles after a 100 ps error, CI 8ad081e |
 | phi1 at divide by 6, from cycles without correction (MHz) | 299.7 to 300.3 | 300.022 | 299.967 | 299.874 | lock, pre-roll of the ten cycles, CI 8ad081e |
 | reference spur (dBc) | at most -35 (stretch) | -82.9 | -84.7 | -77.2 | pfdcp, schematic and vco gain, CI 8ad081e |
-| drawn ramp core: latch delay (ps) | at most 350 | 298 | 333 | 247 | ramp_core, extracted layout, signoff sim |
-| drawn ramp core: gap before the buffers (ps) | at least 250 | 430 | 402 | 450 | ramp_core, extracted layout, signoff sim |
-| drawn ramp core: both phases together, started in the dead state (% of vdd) | at most 10 | 0.09 | 0.09 | 0.09 | ramp_core, extracted layout, signoff sim |
-| drawn ramp core: phi edges from 10 to 30 ns after the dead state | at least 5 | 8 | 9 | 8 | ramp_core, extracted layout, signoff sim |
+| drawn ramp core: latch delay (ps) | at most 350 | 232 | 322 | 182 | ramp_core, extracted cascode layout, signoff sim |
+| drawn ramp core: current for 300 MHz (uA) | at most 180 | 137.0 | 134.0 | 133.2 | ramp_core, as above (170.3 at ss, 1.71 V, -40 °C) |
+| drawn ramp core: gap before the buffers (ps) | at least 250 | 423 | 391 | 439 | ramp_core, as above |
+| drawn ramp core: both phases together, started in the dead state (% of vdd) | at most 10 | 0.09 | 0.17 | 0.04 | ramp_core, as above |
+| drawn ramp core: phi edges from 10 to 30 ns after the dead state | at least 5 | 8 | 9 | 9 | ramp_core, as above |
+| drawn ramp core: sink drains where each ramp trips, against the unit's vdsat (mV) | | 410, 321 | 441, 406 | 387, 249 | ramp_core, as above (274, 282 at ss, 1.71 V, -40 °C) |
 | logic: routing, antenna and unrouted-net violations | at most 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, CI 8ad081e |
 | logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.028, 0.065 | | | flow, as above (phi at 620 MHz) |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
 The V-to-I's fine linearity at fast stands open in signoff/pending, with its figure. The logic takes
-9,840 um2 of standard cells (833 cells) in the stock OpenROAD flow. The edge spacing's RMS over 100 seeds (0.57% of a half-period) is above the
-plan's 0.45% budget, which leaves the worst seed 0.05% from its limit. The datasheet
+9,840 um2 of standard cells (833 cells) in the stock OpenROAD flow. The edge-spacing rows of CI 8ad081e and the 100 seeds come from the switch and pass core,
+whose RMS over 100 seeds (0.57% of a half-period) was above the plan's 0.45% budget; the cascode
+core that replaces it gave 0.237% over 10 seeds on its schematic, and make seeds has not been run
+on its drawing. The datasheet
 (doc/datasheet.rst) gives every row at every corner, the jitter by block, and the drawn core's
 extracted figures.
 
