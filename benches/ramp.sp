@@ -92,8 +92,8 @@ let going_on = 1
 * point, where the core is still off. k and td start from the refit of the extracted core at typical
 * without mismatch and are refitted after each pair of runs, so that a run lands within 1% of 200 MHz
 * and from 300 to 306 MHz. The last pair is kept in any case.
-let kramp = 6.43e-14
-let tdelay = 0.310n
+let kramp = 6.56e-14
+let tdelay = 0.228n
 let vlimit = vsup - 0.5
 
 * Band currents and control voltages come from single operating points, because a sweep point
