@@ -487,8 +487,9 @@ tb/logic_bench.cpp closes the Verilated logic around the C++ loop model and chec
 and registers in each case. The run behind this table was ``build/bin/logic_bench
 tests/cases/model_typical.params tests/cases/model_fast.params``, as CI runs it, on the parameter files
 that make model-params wrote from the model bench at typical and fast. fast_first_step scales the band
-currents to put band 8 at 640 and 440 MHz. All 25 cases passed (failures = 0), with one listed
-miss in drift_in_lock, in 2.0 s of CPU time.
+currents to put band 8 at 640 and 440 MHz. All 25 cases passed (failures = 0, listed_misses = 0)
+on the parameter sets of the cascode core. drift_in_lock's check that the band returns within one of
+the start stays listed, because its bound does not follow from the design (see Known limits).
 The Icarus reset test (tb/logic_reset.sh) showed no unknown output.
 
 .. list-table::
@@ -518,8 +519,9 @@ The Icarus reset test (tb/logic_reset.sh) showed no unknown output.
      - a drift worth three bands and back with hold_gates, steps with the drift only, lock and gates
        back after every step, no gate interval under 16 cycles, band_moved set and cleared, lost_lock
        clear
-     - band 6 to 9 and back to 8, shortest gate interval 1.22 us; the check that the band returns
-       within one of the start is a listed miss (see Known limits)
+     - band 6 to 8 and back to 7, shortest gate interval 1.22 us; the check that the band returns
+       within one of the start is listed and met on these sets (6 to 9 and back to 8 on the sets
+       before)
    * - reference_stop, reference_stop_hold
      - lock low within 300 ns of a reference stop, gates closed only with hold_gates, lost_lock set after
        the return, relock within 20 us, band kept

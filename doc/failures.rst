@@ -367,6 +367,19 @@ Shares of the cascode core's edge-spacing spread
    pfet trades against the ramp capacitor and the latch delay. The seeds were not rerun on the
    extraction.
 
+Edge spacing of 0.2% without mismatch on the cascode drawing
+   The extraction gives 0.194, 0.226 and 0.207% at typical, slow and fast on the ramp_core bench
+   (0.069 to 0.124% on the drawing before), and the ramp bench 0.301% at typical at phi1 and phi2.
+   The p2 fall comes 0.197% of a half-period early after the p1 fall in every period. 0.5 fF more on
+   vco_b or on pg1_a moves it by a further 0.12 and 0.17%, so the offset is about 0.6 fF of
+   effective ramp load. The ramps' own totals differ by only 0.1 fF, and 1.2 fF more on phase_b
+   changed nothing. Their couplings to switching nets differ: pg2_a couples 0.18 fF to the dummy
+   buffer's output, pg1_a 0.27 fF to en_d instead, and vco_a 0.48 fF to release_b against vco_b's
+   0.20 fF to release_b and 0.27 fF to release_f. The drawing has not yet been changed for it.
+   Over the 13 of 20 ramp bench seeds at typical that finished within 18 minutes on a machine
+   loaded to about 20 (signoff sim, seeds 1 and 9 to 20), the edge spacing had an RMS of 0.464% and
+   a worst of 1.175% (seed 15, 1.116% at 200 MHz), so the offset takes a large part of the spread.
+
 vtoi
 ----
 
@@ -539,6 +552,8 @@ Band two above the start after a drift
    at band 7. The window's hysteresis allows up to about 1.6 band steps beyond the start, so the
    check's bound does not follow from the design. It stays in the bench as a listed miss, printed
    apart from the failures (listed_misses), and the old RTL gives the same result on the new sets.
+   On the sets refitted on the cascode core the case goes 6 to 8 and back to 7, and the listed
+   check is met.
 
 model
 -----
