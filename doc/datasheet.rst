@@ -1692,22 +1692,23 @@ vdsat is the kit model's at the same current.
 .. csv-table::
    :header: "ramp_core bench, extracted", "typical", "slow", "fast", "slow, -40 C"
 
-   "latch delay (ps)", "232 (298)", "322 (333)", "182 (247)", "278 (337)"
-   "current for 300 MHz (uA)", "137.0 (143.9)", "134.0 (138.1)", "133.2 (141.2)", "170.3 (181.9)"
-   "current for 200 MHz (uA)", "86.5 (89.0)", "82.9 (84.0)", "85.1 (88.6)", "106.3 (112.8)"
-   "gap before the buffers (ps)", "423 (430)", "391 (402)", "439 (450)", "419 (412)"
+   "latch delay (ps)", "232 (298)", "323 (333)", "185 (247)", "277 (337)"
+   "current for 300 MHz (uA)", "137.1 (143.9)", "134.2 (138.1)", "133.3 (141.2)", "170.5 (181.9)"
+   "current for 200 MHz (uA)", "86.6 (89.0)", "83.0 (84.0)", "85.2 (88.6)", "106.5 (112.8)"
+   "gap before the buffers (ps)", "423 (430)", "391 (402)", "439 (450)", "418 (412)"
    "start-up edges in 20 ns from every ramp at 0 V", "9 (8)", "9 (9)", "9 (8)", "7 (6)"
-   "edge spacing, no mismatch (%)", "0.194 (0.069)", "0.226 (0.078)", "0.207 (0.124)", "0.220 (0.082)"
-   "both phases together in the dead state (% of vdd)", "0.09", "0.17", "0.04", "0.03"
-   "phi edges from 10 to 30 ns after the dead state", "8", "9", "9", "8"
-   "sink drains' lowest level at the trip (mV)", "410", "441", "387", "274"
-   "sink unit vdsat (mV)", "321", "406", "249", "282"
+   "edge spacing, no mismatch (%)", "0.052 (0.069)", "0.073 (0.078)", "0.061 (0.124)", "0.082 (0.082)"
+   "both phases together in the dead state (% of vdd)", "0.04", "0.20", "0.04", "0.05"
+   "phi edges from 10 to 30 ns after the dead state", "9", "9", "9", "8"
+   "sink drains' lowest level at the trip (mV)", "410", "442", "388", "274"
+   "sink unit vdsat (mV)", "321", "407", "249", "282"
 
-300 MHz needs 170.3 uA at the slow-and-cold crossing, 5.4% inside the 180 uA the band DAC is sized
+300 MHz needs 170.5 uA at the slow-and-cold crossing, 5.3% inside the 180 uA the band DAC is sized
 for there. The sink units stay in saturation up to the trip at every CI corner. At the crossing the
 sense pfet trips only at 0.37 to 0.41 V, and the sinks end their ramps about 8 mV inside triode.
-The edge spacing without mismatch is about 0.2% on this drawing against 0.07 to 0.12% on the one
-before; phase carries 1.2 fF more than phase_b.
+Each ramp's couplings to switching nets match its mirror partner's within about 0.09 fF, with vss
+columns between the ramps and the dummy buffer's output and the release nets, and the enable tracks
+run across all three latches.
 
 The extracted timing nets are 42 and 41 fF on phase and
 phase_b, 22.7 fF on each oscillator ramp and 20.1 to 21.7 fF on each phase generator ramp, 33 to

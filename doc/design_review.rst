@@ -578,7 +578,7 @@ Review of the logic, the flow and the lock benches
        with en high. The logic clears lock on the first reference sample in which a four-flop ring
        clocked by phi has not moved.
      - ramp_core bench rows dead_overlap and dead_restart at every corner on the extracted cascode
-       drawing, whose lifts are w = 4 (both phases together at most 0.17% of vdd, 8 to 9 phi
+       drawing, whose lifts are w = 4 (both phases together at most 0.20% of vdd, 9 phi
        edges; on the released core 100% and, at slow, none); logic bench case
        oscillator_stall_lock_fall (lock falls 2.00 to 2.88 cycles after the stall)
    * - L2
@@ -614,7 +614,7 @@ Review of the logic, the flow and the lock benches
        of the unit current from a quarter sink unit and a pfet mirror, with no resistor. The phase
        generators' 1.5 times sinks have cascodes of w = 24. The core is drawn this way. The ramp_core
        bench prints the sink drains' lowest level where each ramp trips beside the unit's vdsat: 410,
-       441 and 387 mV against 321, 406 and 249 mV at typical, slow and fast on the extraction, and
+       442 and 388 mV against 321, 407 and 249 mV at typical, slow and fast on the extraction, and
        274 against 282 mV at the slow-and-cold crossing.
      - ramp_core bench at every corner on the extraction (figures sink_low_mv and sink_vdsat_mv),
        and at the crossing by signoff sim (design failures, "Cascode core drawn")

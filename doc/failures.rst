@@ -375,10 +375,20 @@ Edge spacing of 0.2% without mismatch on the cascode drawing
    effective ramp load. The ramps' own totals differ by only 0.1 fF, and 1.2 fF more on phase_b
    changed nothing. Their couplings to switching nets differ: pg2_a couples 0.18 fF to the dummy
    buffer's output, pg1_a 0.27 fF to en_d instead, and vco_a 0.48 fF to release_b against vco_b's
-   0.20 fF to release_b and 0.27 fF to release_f. The drawing has not yet been changed for it.
-   Over the 13 of 20 ramp bench seeds at typical that finished within 18 minutes on a machine
-   loaded to about 20 (signoff sim, seeds 1 and 9 to 20), the edge spacing had an RMS of 0.464% and
-   a worst of 1.175% (seed 15, 1.116% at 200 MHz), so the offset takes a large part of the spread.
+   0.20 fF to release_b and 0.27 fF to release_f. Over the 13 of 20 ramp bench seeds at typical that
+   finished within 18 minutes on a machine loaded to about 20 (signoff sim, seeds 1 and 9 to 20),
+   the edge spacing had an RMS of 0.464% and a worst of 1.175% (seed 15, 1.116% at 200 MHz), so
+   the offset takes a large part of the spread. Moving only pg2_a's coupling to dummy_out onto vss
+   in a copy of the extraction took the offset to -0.097%. The drawing now has vss columns at the
+   outer edges of the end cells, between pg2_a's columns and the dummy inverter and in the same
+   place beside pg1_a, and between each lift's ramp column and the release nfets. The enable tracks
+   of the latch row run across all three cells, so pg2's latch nets cross them as pg1's do (their
+   loads differed by up to 0.56 fF), and the phase tracks sit one track nearer the ramp, which
+   halves the difference in length between the reset and clear gate columns of the two halves.
+   signoff sim then gave 0.052, 0.073 and 0.061% at typical, slow and fast and 0.082% at the
+   slow-and-cold crossing. Matching the remaining phase couplings exactly in a copy of the
+   extraction made the offset worse (-0.05 to -0.075%), so a smaller source of about -0.05% is
+   still unknown and partly cancelled.
 
 vtoi
 ----

@@ -104,8 +104,10 @@ set aux_devices {
 # side of the pfet's. The latch row has its nfets on top, so tmid sits below set, set below stack
 # and out, out_b below imid there. The ramp row has them below, so vcas sits below both phases.
 # vcas takes the bottom track, beside the sinks, which hold still; beside phase it would load one
-# phase and not the other.
-set track_order(ramp) {vcas sink ramp vss quiet phase spare vdd space phase_b en_d en_b en sense set tmid}
+# phase and not the other. phase and phase_b sit either side of vdd, as close as they can be without
+# facing each other, because every gate column that drops to one of them runs beside a ramp or sense
+# column, and the mirror cell's runs to the other.
+set track_order(ramp) {vcas sink ramp vss quiet spare phase vdd phase_b space en_d en_b en sense set tmid}
 set track_order(latch) {sense vss vdd en_b en en_d tmid set stack out out_b imid}
 set global_nets(ramp) {vss vdd vcas phase phase_b en_d en_b en}
 set global_nets(latch) {vss vdd en_b en en_d}
@@ -646,6 +648,22 @@ lassign $edge(ramp:nfet) edge_y dir rail_net rail_y
 device release_foot [expr {$cell_width + $half_width}] 1 $edge_y $dir 0.0 \
     [list {vss {}} [list en [track_of latch en en]] [list release_f [track_of ramp release_f set]]] $rail_net $rail_y
 
+# vss columns between each lift's ramp column and the release nfet's source
+# That source is release_b on one side and release_f on the other, so unshielded the two
+# oscillator ramps would see different nets.
+foreach placed $ramp_layout {
+    lassign $placed slot centre
+    set at($slot) $centre
+}
+set shield_u [expr {($at(lift) + $at(nand)) / 2.0 - [pitch_of lift] / 2.0}]
+set low [track_of ramp vss vss]
+set top [expr {[track_of ramp release_b tmid] - 0.5}]
+foreach x [list [expr {$cell_width + $shield_u}] [expr {2 * $cell_width - $shield_u}]] {
+    lappend drawn_columns [list $x $low $top vss]
+    column $x $low $top
+    via2 $x $low
+}
+
 # phase outputs, pg2's mirrored
 lassign [place $output_slots $output_devices $margin 1] output_layout
 draw_row pg1 latch $output_layout $output_devices 0 -1 {vss vss vdd vdd out_b pg1_q_b out p1}
@@ -661,6 +679,24 @@ set aux_right [aux [expr {3 * $cell_width}] 1 {invert first second} \
 cross en -0.25 [track_of ramp en en] [track_of latch en en]
 cross en_b 0.25 [track_of ramp en_b en_b] [track_of latch en_b en_b]
 cross en_d 0.75 [track_of ramp en_d en_d] [track_of latch en_d en_d]
+
+# enable tracks of the latch row out to the mirror of the crossings, so pg1 and pg2 cross the same
+# wires
+foreach {net x} {en -0.25 en_b 0.25 en_d 0.75} {
+    dict lappend track_x $net:[track_of latch $net $net] [expr {3 * $cell_width - $x}]
+}
+
+# vss columns at the outer edges of the end cells
+# The right one stands in for the en_d crossing, and the left one continues it down to the vss
+# track. Magic couples wires up to 8 um apart, and without them pg2_a and its sink node would see
+# the dummy inverter's output, which falls as the ramp runs down.
+set low [track_of ramp vss vss]
+set high [expr {[track_of latch en_d en_d] + 0.185}]
+foreach {x top} [list 0.75 [expr {[track_of ramp en_d en_d] - 0.5}] [expr {3 * $cell_width - 0.75}] $high] {
+    lappend drawn_columns [list $x $low $top vss]
+    column $x $low $top
+    via2 $x $low
+}
 
 # dummy capacitors at both ends of the capacitor row
 ramp_capacitor [expr {-$half_width / 2.0}] 1 0 vss

@@ -66,12 +66,12 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 2.59 | | | lock_typical, schematic with extracted core, settled 83 cycles after a 100 ps error, CI 8ad081e |
 | phi1 at divide by 6, from cycles without correction (MHz) | 299.7 to 300.3 | 300.022 | 299.967 | 299.874 | lock, pre-roll of the ten cycles, CI 8ad081e |
 | reference spur (dBc) | at most -35 (stretch) | -82.9 | -84.7 | -77.2 | pfdcp, schematic and vco gain, CI 8ad081e |
-| drawn ramp core: latch delay (ps) | at most 350 | 232 | 322 | 182 | ramp_core, extracted cascode layout, signoff sim |
-| drawn ramp core: current for 300 MHz (uA) | at most 180 | 137.0 | 134.0 | 133.2 | ramp_core, as above (170.3 at ss, 1.71 V, -40 °C) |
+| drawn ramp core: latch delay (ps) | at most 350 | 232 | 323 | 185 | ramp_core, extracted cascode layout, signoff sim |
+| drawn ramp core: current for 300 MHz (uA) | at most 180 | 137.1 | 134.2 | 133.3 | ramp_core, as above (170.5 at ss, 1.71 V, -40 °C) |
 | drawn ramp core: gap before the buffers (ps) | at least 250 | 423 | 391 | 439 | ramp_core, as above |
-| drawn ramp core: both phases together, started in the dead state (% of vdd) | at most 10 | 0.09 | 0.17 | 0.04 | ramp_core, as above |
-| drawn ramp core: phi edges from 10 to 30 ns after the dead state | at least 5 | 8 | 9 | 9 | ramp_core, as above |
-| drawn ramp core: sink drains where each ramp trips, against the unit's vdsat (mV) | | 410, 321 | 441, 406 | 387, 249 | ramp_core, as above (274, 282 at ss, 1.71 V, -40 °C) |
+| drawn ramp core: both phases together, started in the dead state (% of vdd) | at most 10 | 0.04 | 0.20 | 0.04 | ramp_core, as above |
+| drawn ramp core: phi edges from 10 to 30 ns after the dead state | at least 5 | 9 | 9 | 9 | ramp_core, as above |
+| drawn ramp core: sink drains where each ramp trips, against the unit's vdsat (mV) | | 410, 321 | 442, 407 | 388, 249 | ramp_core, as above (274, 282 at ss, 1.71 V, -40 °C) |
 | logic: routing, antenna and unrouted-net violations | at most 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, CI 8ad081e |
 | logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.028, 0.065 | | | flow, as above (phi at 620 MHz) |
 
