@@ -71,7 +71,8 @@ let rates = 0*vector(3)
 
 * The count starts 80 ns in, as the vco bench reads the top band, because starting the core kicks
 * the itune gate, which then settles. The first run allows a 250 MHz clock, and the others take
-* their length from the rate measured in it.
+* their length from the rate measured in it. Every run is long enough for four fb edges at divide by
+* 6, so that a divider that divides by the wrong ratio is still measured.
 let settle = 80n
 let period = 4n
 let index = 0
@@ -81,7 +82,7 @@ while index < 3
   let on6 = vsup*(ratio = 6)
   alter vsel5 dc = $&on5
   alter vsel6 dc = $&on6
-  let stop = settle + (4*ratio + 2)*period
+  let stop = settle + 26*period
   tran 20p $&stop 0 20p
 
   * three fb periods against the clock periods they span

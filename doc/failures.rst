@@ -520,6 +520,13 @@ Ramp bench repeated its whole search in every seed
    points and takes vctrl from one secant step: 3.9, 3.6 and 7.5 minutes a corner became 1.9, 2.6
    and 5.4, and 176 s a seed 134 s (signoff sim, two-level core).
 
+Fault run at fast stopped before its fourth fb edge
+   The divider_oscillator deck sized each run for the ratio it selects, so with the deliberate test
+   bug of the circuit fault (divide by 5 and 6 swapped) the divide-by-5 run ended before four fb
+   edges of a divide by 6 at fast, where the cascode core clocks the divider at 560 MHz. The deck
+   quit with no figure, and the fault check, which needs the row to go from pass to fail, failed in
+   the clean-clone CI run of commit 26fcaf5. Every run is now long enough for divide by 6.
+
 Probe read 1% high at 55 ns
    At slow a 200 MHz run read 201.19 MHz at 53 ns against 199.26 MHz settled. Readings are now
    extrapolated from three two-period readings at 75 ns.
