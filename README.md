@@ -30,11 +30,8 @@ bias: beta multiplier with start-up, nbias and vmid = vdd/2 for every block
 Every figure below comes from transistor netlists (junction areas, kit resistors and capacitors),
 with the ramp core extracted from its drawing wherever a bench holds it, from the loop model fitted
 to them, from the extracted layout alone, or from the logic's flow, as the last column says. Figures
-marked CI 8ad081e come from the clean-clone CI run of that commit (`.ci/run`), which exited 0
-(signoff/alyramp.toml SIGNOFF OPEN with every miss on signoff/pending, signoff/ramp_core.toml
-SIGNOFF PASS) after 67.2 minutes on 8 cores. Every figure of the table but lock_typical's spread
-(11.8 ps before it was judged from the error's start) and the new phi1 row is the same to the last
-printed digit as in the CI run of commit f4a947f. The whole transistor loop takes over 30 minutes a
+marked CI 8f505ad come from the clean-clone CI run of that commit (`.ci/run`), which exited 0 in 65.5 minutes on 8 cores with 409 CPU-minutes (signoff/alyramp.toml SIGNOFF OPEN
+with vtoi_fine_linearity on signoff/pending, signoff/ramp_core.toml SIGNOFF PASS). The whole transistor loop takes over 30 minutes a
 corner on the extracted core (39.7 and 32.5 minutes at typical and slow, 61.5 at fast with the
 tighter tolerance it needs there, in signoff sim), so the lock bench judges the loop at divide by 6 by the
 specification's two runs at every corner: a settling run whose oscillator and divider are the
@@ -48,39 +45,37 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 
 | figure | limit | typical | slow | fast | bench, from |
 |---|---|---|---|---|---|
-| lowest band, lowest frequency (MHz) | at most 200 | 90.1 | 102.9 | 104.5 | vco, schematic with extracted core, CI 8ad081e |
-| highest band, highest frequency (MHz) | at least 300 | 426.8 | 365.1 | 531.7 | vco, as above |
-| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.099 | 0.098 | 0.343 | ramp, schematic with extracted core, CI 8ad081e |
-| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 1.093 | | | ramp, schematic with extracted core, CI 8ad081e (RMS 0.558%) |
-| the same, worst of 100 seeds (%) | at most 1.5 | 1.451 | | | ramp, make seeds' command before the search constants changed (RMS 0.570%) |
-| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 320 | 278 | 356 | ramp, schematic with extracted core, CI 8ad081e |
-| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.32, 2.28, 2.27 | 2.07, 2.18, 2.32 | 2.28, 2.32, 2.39 | model, CI 8ad081e |
-| phase margin, worst ratio (deg) | at least 55 | 64.2 | 64.2 | 63.0 | model, CI 8ad081e |
-| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.58 | 5.32 | 5.58 | model, CI 8ad081e |
-| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 | | 12.6 | | model, estimate, CI 8ad081e |
-| the same, locked at the vlow and vhigh thresholds (ps rms) | at most 15 | | 13.9, 12.3 | | model, estimate, CI 8ad081e |
-| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 0.45 | 2.08 | 0.003 | lock, settling run, CI 8ad081e |
-| static phase error at divide by 6 (ps) | at most 150 | 17.9 | 13.5 | 13.2 | lock, settling run, CI 8ad081e |
-| power at 300 MHz, both phases loaded (mW) | at most 10 | 8.03 | | | lock, ten transistor cycles, CI 8ad081e |
-| model against the loop after a 1 ns start error (%) | at most 20 | 7.3 | 9.1 | 9.7 | lock, larger of both runs, CI 8ad081e |
-| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 2.59 | | | lock_typical, schematic with extracted core, settled 83 cycles after a 100 ps error, CI 8ad081e |
-| phi1 at divide by 6, from cycles without correction (MHz) | 299.7 to 300.3 | 300.022 | 299.967 | 299.874 | lock, pre-roll of the ten cycles, CI 8ad081e |
-| reference spur (dBc) | at most -35 (stretch) | -82.9 | -84.7 | -77.2 | pfdcp, schematic and vco gain, CI 8ad081e |
-| drawn ramp core: latch delay (ps) | at most 350 | 232 | 323 | 185 | ramp_core, extracted cascode layout, signoff sim |
-| drawn ramp core: current for 300 MHz (uA) | at most 180 | 137.1 | 134.2 | 133.3 | ramp_core, as above (170.5 at ss, 1.71 V, -40 °C) |
+| lowest band, lowest frequency (MHz) | at most 200 | 88.5 | 99.9 | 105.1 | vco, schematic with extracted core, CI 8f505ad |
+| highest band, highest frequency (MHz) | at least 300 | 442.6 | 367.6 | 559.6 | vco, as above |
+| sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.183 | 0.104 | 0.219 | ramp, schematic with extracted core, CI 8f505ad |
+| sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 0.905 |  |  | ramp, as above (RMS 0.396%, 1 over 0.7%) |
+| non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 373 | 348 | 384 | ramp, as above |
+| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.40, 2.32, 2.47 | 2.36, 2.21, 2.28 | 2.52, 2.54, 2.57 | model, CI 8f505ad |
+| phase margin, worst ratio (deg) | at least 55 | 64.0 | 63.9 | 63.2 | model, as above |
+| cold start to lock, band search included, worst ratio (us) | at most 15 | 5.70 | 5.60 | 5.70 | model, as above |
+| integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 |  | 12.3 |  | model, estimate, as above |
+| the same, locked at the vlow and vhigh thresholds (ps rms) | at most 15 |  | 13.5, 12.0 |  | model, estimate, as above |
+| closed loop at divide by 6: phase-error spread, last 20 cycles (ps) | at most 50 | 0.10 | 0.70 | 0.52 | lock, settling run, CI 8f505ad |
+| static phase error at divide by 6 (ps) | at most 150 | 12.9 | 12.4 | 16.7 | lock, settling run, as above |
+| power at 300 MHz, both phases loaded (mW) | at most 10 | 7.98 |  |  | lock, ten transistor cycles, as above |
+| model against the loop after a 1 ns start error (%) | at most 20 | 5.8 | 6.9 | 9.1 | lock, larger of both runs, as above |
+| closed loop at divide by 4, whole transistor loop: spread (ps) | at most 50 | 0.205 |  |  | lock_typical, schematic with extracted core, settled 78 cycles after a 100 ps error, CI 8f505ad |
+| phi1 at divide by 6, from cycles without correction (MHz) | 299.7 to 300.3 | 299.982 | 299.974 | 299.881 | lock, pre-roll of the ten cycles, as above |
+| reference spur (dBc) | at most -35 (stretch) | -82.3 | -84.7 | -76.6 | pfdcp, schematic and vco gain, as above |
+| drawn ramp core: latch delay (ps) | at most 350 | 232 | 323 | 185 | ramp_core, extracted layout, CI 8f505ad |
+| drawn ramp core: current for 300 MHz (uA) | at most 180 | 137.1 | 134.2 | 133.3 | ramp_core, as above (170.5 at ss, 1.71 V, -40 °C in signoff sim) |
 | drawn ramp core: gap before the buffers (ps) | at least 250 | 423 | 391 | 439 | ramp_core, as above |
 | drawn ramp core: both phases together, started in the dead state (% of vdd) | at most 10 | 0.04 | 0.20 | 0.04 | ramp_core, as above |
 | drawn ramp core: phi edges from 10 to 30 ns after the dead state | at least 5 | 9 | 9 | 9 | ramp_core, as above |
-| drawn ramp core: sink drains where each ramp trips, against the unit's vdsat (mV) | | 410, 321 | 442, 407 | 388, 249 | ramp_core, as above (274, 282 at ss, 1.71 V, -40 °C) |
-| logic: routing, antenna and unrouted-net violations | at most 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, CI 8ad081e |
-| logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.028, 0.065 | | | flow, as above (phi at 620 MHz) |
+| drawn ramp core: sink drains where each ramp trips, against the unit's vdsat (mV) |  | 410, 321 | 441, 407 | 388, 249 | ramp_core, as above (274, 282 at ss, 1.71 V, -40 °C in signoff sim) |
+| logic: routing, antenna and unrouted-net violations | at most 0 | 0 |  |  | flow, stock OpenROAD flow on sky130hd, CI 8f505ad |
+| logic: worst setup and hold slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | 0.0310, 0.0593 (slow); 1.1712, 0.0638 (fast) |  |  | flow, as above (phi at 620 MHz) |
 
 The spread of the lock benches comes from a noiseless transient, so it is no measure of random jitter.
 The V-to-I's fine linearity at fast stands open in signoff/pending, with its figure. The logic takes
-9,840 um2 of standard cells (833 cells) in the stock OpenROAD flow. The edge-spacing rows of CI 8ad081e and the 100 seeds come from the switch and pass core,
-whose RMS over 100 seeds (0.57% of a half-period) was above the plan's 0.45% budget; the cascode
-core that replaces it gave 0.237% over 10 seeds on its schematic, and make seeds has not been run
-on its drawing. The datasheet
+10,392 um2 of standard cells (901 cells) in the stock OpenROAD flow. The switch and pass core that the cascode core replaces gave an edge-spacing RMS of 0.57% of a
+half-period over 100 seeds, above the plan's 0.45% budget. The cascode core's 20 CI seeds give
+0.396%, and make seeds and make seeds-corners have not been run on its drawing. The datasheet
 (doc/datasheet.rst) gives every row at every corner, the jitter by block, and the drawn core's
 extracted figures.
 
@@ -113,16 +108,13 @@ corner, writing the parameter sets of the logic bench and the lock bench's prese
 logic-lint`, `make logic-reset` and `make logic-bench`, `make flow` (the logic through the stock
 OpenROAD flow at slow and fast, about 3 minutes), `make clock_buffer_toggles` (regenerates the
 seeded gate_en toggles of the clock buffer bench) and `make signoff` (the whole sign-off run, as CI
-does it). The CI run of commit 8ad081e on a clean clone took 67.2 minutes on 8 cores (nproc = 8),
-over the 60 minutes that the whole run must stay under, with no other simulation beside it (only a
-few Magic and DRC runs of a few seconds each). The spec check of signoff/alyramp.toml took 53.1
-minutes and its faults 13.2, and signoff/ramp_core.toml, which runs beside it, 3.4 and 3.3. The
-machine's load, sampled every 30 s, averaged 7.3 and peaked at 13.6. The benches ran at most two
-ngspice processes each and never reniced, so the longest runs shared the cores with the rest:
-lock_typical took 49.1 minutes, the lock bench 33.6 to 37.6 a corner, the model bench 12.3 to 16.1,
-the vco bench 23.9 at fast, and the ramp bench's 23 runs 118.5 minutes between them. The CI run of
-commit f4a947f, in which the lock benches reniced themselves, took 49.2 minutes. The run is bound
-by its CPU time, about 400 minutes of benches on 8 cores, and cutting it is open.
+does it). The CI run of commit 8f505ad on a clean clone took 65.5 minutes on 8 cores
+(nproc = 8) and 409 CPU-minutes, over the 60 minutes that the whole run must stay under. The spec
+check of signoff/alyramp.toml took 50.9 minutes and its faults 13.5, and signoff/ramp_core.toml,
+which runs beside it, 9.4 and 5.4. The machine's load, sampled every 30 s, averaged 9.8 and peaked at
+23.7; for its first 7 minutes the benches of a stopped run of the commit before still shared the
+machine. The benches ran at most two ngspice processes each and never reniced. The run is bound by
+its CPU time, and cutting it is open.
 The ramp bench takes about 4 minutes a seed on the extracted core. tools/results_table, which writes the datasheet's results table from a run, needs python3
 (3.11 or later).
 
