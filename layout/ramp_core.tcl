@@ -214,6 +214,14 @@ proc cross {net x low high} {
     }
 }
 
+# vss column tied to the vss track at its foot, a shield between wires of two nets
+proc shield {x low top} {
+    global drawn_columns
+    lappend drawn_columns [list $x $low $top vss]
+    column $x $low $top
+    via2 $x $low
+}
+
 # device cells, drawn once for each size
 
 # a single finger gets its gate contact on the channel side only, so its source strip can run
@@ -659,9 +667,7 @@ set shield_u [expr {($at(lift) + $at(nand)) / 2.0 - [pitch_of lift] / 2.0}]
 set low [track_of ramp vss vss]
 set top [expr {[track_of ramp release_b tmid] - 0.5}]
 foreach x [list [expr {$cell_width + $shield_u}] [expr {2 * $cell_width - $shield_u}]] {
-    lappend drawn_columns [list $x $low $top vss]
-    column $x $low $top
-    via2 $x $low
+    shield $x $low $top
 }
 
 # phase outputs, pg2's mirrored
@@ -693,9 +699,7 @@ foreach {net x} {en -0.25 en_b 0.25 en_d 0.75} {
 set low [track_of ramp vss vss]
 set high [expr {[track_of latch en_d en_d] + 0.185}]
 foreach {x top} [list 0.75 [expr {[track_of ramp en_d en_d] - 0.5}] [expr {3 * $cell_width - 0.75}] $high] {
-    lappend drawn_columns [list $x $low $top vss]
-    column $x $low $top
-    via2 $x $low
+    shield $x $low $top
 }
 
 # dummy capacitors at both ends of the capacitor row
