@@ -621,5 +621,5 @@ Review of the logic, the flow and the lock benches
    * - L7
      - A stale copy of the logic, rtl/alyramp_ctrl.sv.orig, is committed beside it.
      - minor
-     - Not built.
-     - not built
+     - Removed. Nothing referred to it.
+     - the tree itself; make test and make logic-bench after the removal
