@@ -50,7 +50,7 @@ sensitivity and device noise, not a measured jitter. The corners are those of th
 | sampling-edge spacing, no mismatch (%) | at most 1.5 | 0.183 | 0.104 | 0.219 | ramp, schematic with extracted core, CI 8f505ad |
 | sampling-edge spacing, worst of 20 seeds (%) | at most 1.5 (0.7 stretch) | 0.905 |  |  | ramp, as above (RMS 0.396%, 1 over 0.7%) |
 | non-overlap at 300 MHz into 1.2 pF (ps) | at least 120 | 373 | 348 | 384 | ramp, as above |
-| loop bandwidth, divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.40, 2.32, 2.47 | 2.36, 2.21, 2.28 | 2.52, 2.54, 2.57 | model, CI 8f505ad |
+| loop bandwidth (closed-loop -3 dB), divide by 4, 5, 6 (MHz) | 1.5 to 3 | 2.40, 2.32, 2.47 | 2.36, 2.21, 2.28 | 2.52, 2.54, 2.57 | model, CI 8f505ad |
 | phase margin, worst ratio (deg) | at least 55 | 64.0 | 63.9 | 63.2 | model, as above |
 | cold start to lock, band search included, worst ratio (us) | at most 15 | 5.70 | 5.60 | 5.70 | model, as above |
 | integrated jitter at 300 MHz, 10 kHz to 25 MHz (ps rms) | at most 15 |  | 12.3 |  | model, estimate, as above |
