@@ -54,8 +54,8 @@ a fine current (vctrl - vmid) / R_vi of 45 uA/V. The pump reference iref_cp is o
 itune, so the loop gain follows the ramp current. Near vlow at -40 C the fine converter's slope, and
 the loop gain with it, falls (see Loop rows). The pump scales iref_cp by 1, 0.97 and 0.94 at divide
 by 6, 5 and 4. The loop filter is R1 = 16 kohm in series with C1 = 28 pF, C2 = 0.5 pF at the pump
-node and R3 = 20 kohm with C3 = 0.3 pF in front of the V-to-I converter. While cal is high the pump output is off and a divider of the filter's own holds
-vcp and C1 at vdd/2.
+node and R3 = 20 kohm with C3 = 0.3 pF in front of the V-to-I converter. While cal is high the pump
+output is off and a divider of the filter's own holds vcp and C1 at vdd/2.
 
 Ports
 -----

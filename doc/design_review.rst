@@ -624,8 +624,8 @@ Review of the logic, the flow and the lock benches
      - Removed. Nothing referred to it.
      - the tree itself; make test and make logic-bench after the removal
    * - L8
-     - The bandwidth rows did not name the closed-loop -3 dB bandwidth, and the datasheet called the
+     - The bandwidth rows did not name the closed-loop -3 dB bandwidth; the datasheet called the
        loop gain independent of vctrl, untrue near vlow at -40 C.
      - minor
-     - Both stated in the datasheet and the README.
+     - Both in the datasheet; the README row names the bandwidth.
      - the documents
