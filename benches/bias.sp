@@ -30,6 +30,7 @@ vsense_p copy_p half 0
 .option method=gear
 
 .control
+set num_threads=1
 tran 1n 10u 0 2n
 let failed = 0
 let sentinel = -1e30

@@ -55,6 +55,7 @@ vout_source vctrl 0 0.9
 xpump up upb dn dnb iref sel5 sel6 cal vctrl nbias vdd 0 charge_pump
 
 .control
+set num_threads=1
 op
 set failed = 0
 let vsupply = v(vdd)

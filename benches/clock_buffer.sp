@@ -34,6 +34,7 @@ cload out 0 1.2p
 .save v(vdd) v(in) v(gate_en) v(out) i(vdd)
 
 .control
+set num_threads=1
 tran 2p 290n 0 10p
 
 * waveforms for the gate rule check

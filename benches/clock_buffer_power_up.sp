@@ -29,6 +29,7 @@ cload out 0 1.2p
 .save v(vdd) v(in) v(gate_en) v(out) v(xbuffer.enable_latched)
 
 .control
+set num_threads=1
 * Results leave each transient plot as strings and are kept in the store plot,
 * because a vector made with let belongs to the plot that was current.
 set curplot = new

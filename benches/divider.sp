@@ -39,6 +39,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 .save v(vdd) v(clk) v(fb) i(vdd)
 .options noinit
 .control
+set num_threads=1
 * Results leave each transient plot as strings and are kept in the store plot,
 * because a vector made with let belongs to the plot that was current.
 set curplot = new

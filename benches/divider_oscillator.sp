@@ -53,6 +53,7 @@ cw_fb fb 0 15f
 .options method=trap
 
 .control
+set num_threads=1
 save v(phi) v(fb)
 
 * results live in the constant plot, which destroy keeps

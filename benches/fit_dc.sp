@@ -55,6 +55,7 @@ vpump_hold pump_out 0 {vdd/2}
 .csparam vsup={vdd}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set measured = measured_dc.txt

@@ -71,6 +71,7 @@ cw_precharge_vctrl precharge_vctrl 0 10f
 .csparam vsup={vdd}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set measured = measured_filter.txt

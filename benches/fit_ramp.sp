@@ -60,6 +60,7 @@ xpump_load iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 .csparam current_15={current_15}
 
 .control
+set num_threads=1
 set measured = measured_ramp.txt
 echo "source fit_ramp" > $measured
 save v(vdd) v(phi) vtune_meter#branch

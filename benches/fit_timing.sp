@@ -40,6 +40,7 @@ xload_pfd off divided load_up load_upb load_dn load_dnb vdd 0 pfd
 .ic v(xdivider.a)=0 v(xdivider.b)=0 v(xdivider.c_bar)=0
 
 .control
+set num_threads=1
 set measured = measured_timing.txt
 echo "source fit_timing" > $measured
 save v(vdd) v(ref) v(fb) v(up) v(dn) v(clock) v(divided)

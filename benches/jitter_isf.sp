@@ -34,6 +34,7 @@ xp2_p p2_load p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 .csparam stop={stop}
 
 .control
+set num_threads=1
 * trap, 200 steps a cycle
 option method=trap
 save v(phi) v(p1)

@@ -83,6 +83,7 @@ rinput input 0 1k noisy=0
 .csparam vsup={vdd}
 
 .control
+set num_threads=1
 * default solver, klu breaks .noise
 * Each noise run leaves its integrated plot current, so the spectrum is the plot before it.
 set filetype=ascii

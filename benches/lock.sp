@@ -80,6 +80,7 @@ xlogic_vhigh vhigh vbench 0 logic_input
 .options method=trap
 
 .control
+set num_threads=1
 save v(ref_in) v(fb) i(vsupply) v(vctrl) v(phi1) v(phi2)
 
 * The reference stays low until the first fb edge, and the oscillator's first fb period after its

@@ -55,6 +55,7 @@ xleak_high_drive_p high_cal vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 .option method=gear noinit
 
 .control
+set num_threads=1
 let failed = 0
 
 * impedance

@@ -38,6 +38,7 @@ cw_up up 0 5f
 cw_dn dn 0 5f
 
 .control
+set num_threads=1
 let failed = 0
 let skew = 0
 let up_width0 = 0

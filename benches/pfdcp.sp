@@ -55,6 +55,7 @@ cw_vctrl vctrl 0 10f
 .options method=trap
 
 .control
+set num_threads=1
 save v(xfilter.plate) v(vctrl)
 
 * filter capacitance, c1 + c2 + c3 at their drawn values, for the current estimate

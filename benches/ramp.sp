@@ -54,6 +54,7 @@ cw_fb fb 0 15f
 .options method=trap
 
 .control
+set num_threads=1
 save v(phi) v(phi1) v(phi2) i(vpump_sense)
 
 * results live in the constant plot, which destroy keeps

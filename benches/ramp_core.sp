@@ -39,6 +39,7 @@ xp2_p p2_load p2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xp2_wire p2 vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 .control
+set num_threads=1
 * meas results carry a colon so that the log shows them apart from the figures
 set failed = 0
 set unit = _mhz

@@ -36,6 +36,7 @@ xoffset en cal vctrl_offset vmid_offset itune_offset vdd 0 startup_slice
 
 .options method=gear
 .control
+set num_threads=1
 tran 1n 2.02u 0 1n
 let decision = 0.82e-6
 let final = 2.0e-6

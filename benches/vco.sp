@@ -52,6 +52,7 @@ cw_fb fb 0 15f
 .options method=trap
 
 .control
+set num_threads=1
 save v(phi) v(itune)
 
 * results live in the constant plot, which destroy keeps

@@ -51,6 +51,7 @@ vcheck_tune check_tune 0 0.6
 vcheck_pump check_pump 0 0.6
 
 .control
+set num_threads=1
 setplot const
 let vh = 0
 let vmid_v = 0

@@ -49,6 +49,7 @@ hsense tune_sense 0 vtune_meter 1
 .csparam vsup={vdd}
 
 .control
+set num_threads=1
 op
 let tune_dc = i(vtune_meter)
 if tune_dc < 10e-6

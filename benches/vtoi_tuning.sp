@@ -40,6 +40,7 @@ vpump_hold pump_hold 0 {vdd/2}
 .csparam vsup={vdd}
 
 .control
+set num_threads=1
 let lag_deg = -1000
 let pole1_mhz = 0
 let pole2_mhz = 0
